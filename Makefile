@@ -1,0 +1,60 @@
+# diabalun-sizer build and sign-off
+
+SHELL := /bin/bash
+PYTHON ?= python3
+VENV := .venv
+BIN := $(VENV)/bin
+KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+# lay out a fresh sizing from the sizer when there is one
+CSCD_SIZING := $(if $(wildcard build/cscd/sizing.yaml),build/cscd/sizing.yaml,designs/cscd.yaml)
+
+.PHONY: all setup netlist load cscd-sizing cscd-gds views test signoff check pending lock clean
+
+all: signoff
+
+setup: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(BIN)/pip install --no-cache-dir --disable-pip-version-check -q -e ".[test]"
+	touch $@
+
+netlist: setup
+	$(BIN)/diabalun-sizer netlist $(CSCD_SIZING) -o build/cells/cscd.spice
+
+load: setup
+	mkdir -p build/loads
+	$(BIN)/python loads/make_load.py loads/mixer_rf_pair.yaml -o build/loads/mixer_rf_pair.sp
+
+cscd-sizing:
+	@test -f $(CSCD_SIZING) || { echo "cscd-sizing: $(CSCD_SIZING) is missing"; exit 1; }
+	@echo "cscd-sizing: $(CSCD_SIZING) sha256 $$(sha256sum $(CSCD_SIZING) | cut -d' ' -f1)"
+
+cscd-gds: cscd-sizing
+	@test -d $(KIT_KLAYOUT) || { echo "cscd-gds: no SG13G2 KLayout folder under PDK_ROOT"; exit 1; }
+	mkdir -p build/gds
+	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r layout/cscd.py -rd sizing=$(CSCD_SIZING) -rd output=build/gds/cscd.gds
+	@test -s build/gds/cscd.gds || { echo "cscd-gds: no GDS written"; exit 1; }
+
+views: netlist load cscd-gds
+
+test: setup
+	$(BIN)/python -m pytest -q tests
+
+signoff: views
+	signoff run signoff/cscd.toml
+
+pending:
+	@echo "== signoff/pending"
+	@grep -v '^#' signoff/pending
+
+check: test views
+	status=0; signoff run signoff/cscd.toml || status=$$?; $(MAKE) -s pending; exit $$status
+
+# copy the locked specification; never run in CI
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+clean:
+	rm -rf build

@@ -1,0 +1,71 @@
+"""SG13G2 kit facts."""
+
+import os
+from pathlib import Path
+
+KIT = "ihp-sg13g2"
+
+NMOS = "sg13_lv_nmos"
+RESISTOR = "rppd"
+MIM = "cap_cmim"
+
+# section names of the corner libraries, by process and passive corner
+MOS_SECTION = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff", "sf": "mos_sf", "fs": "mos_fs"}
+RES_SECTION = {"typ": "res_typ", "bcs": "res_bcs", "wcs": "res_wcs"}
+CAP_SECTION = {"typ": "cap_typ", "bcs": "cap_bcs", "wcs": "cap_wcs"}
+
+
+class KitError(RuntimeError):
+    pass
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitError("PDK_ROOT is not set")
+    kit = Path(root) / KIT
+    if not kit.is_dir():
+        raise KitError(f"{KIT} is not installed under {root}")
+    return Path(root)
+
+
+def ngspice_dir():
+    return pdk_root() / KIT / "libs.tech" / "ngspice"
+
+
+def model_dir():
+    return ngspice_dir() / "models"
+
+
+def spiceinit():
+    path = ngspice_dir() / ".spiceinit"
+    if not path.is_file():
+        raise KitError(f"missing {path}")
+    return path
+
+
+def klayout_dir():
+    return pdk_root() / KIT / "libs.tech" / "klayout"
+
+
+def model_lines(process, res="typ", cap="typ", mismatch=False):
+    """Library lines for one corner; mismatch sections carry the local variation."""
+    if process not in MOS_SECTION:
+        raise KitError(f"unknown process corner {process!r}")
+    if res not in RES_SECTION or cap not in CAP_SECTION:
+        raise KitError(f"unknown passive corner {res!r}/{cap!r}")
+    suffix = "_mismatch" if mismatch else ""
+    models = model_dir()
+    return [
+        f".lib {models}/cornerMOSlv.lib {MOS_SECTION[process]}{suffix}",
+        f".lib {models}/cornerRES.lib {RES_SECTION[res]}{suffix}",
+        f".lib {models}/cornerCAP.lib {CAP_SECTION[cap]}{suffix}",
+    ]
+
+
+def run_environment():
+    env = dict(os.environ)
+    env["PDK_ROOT"] = str(pdk_root())
+    env["PDK"] = KIT
+    env["OMP_NUM_THREADS"] = "1"
+    return env

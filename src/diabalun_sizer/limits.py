@@ -1,0 +1,93 @@
+"""Locked specification: corners and rows."""
+
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+
+@dataclass
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    res: str = "typ"
+    cap: str = "typ"
+
+
+@dataclass
+class Row:
+    name: str
+    figure: str
+    min: float | None = None
+    max: float | None = None
+    unit: str = ""
+    stretch: bool = False
+    samples: int = 0
+    extra: dict = field(default_factory=dict)
+
+    def holds(self, value):
+        if value is None or value != value:
+            return False
+        if self.min is not None and value < self.min:
+            return False
+        if self.max is not None and value > self.max:
+            return False
+        return True
+
+    def margin(self, value):
+        """Distance inside the limit; negative where the row is missed."""
+        margins = []
+        if self.min is not None:
+            margins.append(value - self.min)
+        if self.max is not None:
+            margins.append(self.max - value)
+        if not margins:
+            return float("inf")
+        return min(margins)
+
+
+@dataclass
+class Specification:
+    corners: list
+    rows: list
+
+    def corner(self, name):
+        for corner in self.corners:
+            if corner.name == name:
+                return corner
+        raise KeyError(f"no corner {name!r} in the specification")
+
+
+def load(path):
+    path = Path(path)
+    with path.open("rb") as handle:
+        data = tomllib.load(handle)
+    if "corner" not in data or "spec" not in data:
+        raise ValueError(f"{path}: no [[corner]] or [[spec]] table")
+    corners = [
+        Corner(
+            name=entry["name"],
+            process=entry["process"],
+            vdd=float(entry["vdd"]),
+            temp=float(entry["temp"]),
+            res=entry.get("res", "typ"),
+            cap=entry.get("cap", "typ"),
+        )
+        for entry in data["corner"]
+    ]
+    known = {"name", "figure", "min", "max", "unit", "stretch", "samples"}
+    rows = [
+        Row(
+            name=entry["name"],
+            figure=entry["figure"],
+            min=entry.get("min"),
+            max=entry.get("max"),
+            unit=entry.get("unit", ""),
+            stretch=bool(entry.get("stretch", False)),
+            samples=int(entry.get("samples", 0)),
+            extra={key: value for key, value in entry.items() if key not in known},
+        )
+        for entry in data["spec"]
+    ]
+    return Specification(corners=corners, rows=rows)

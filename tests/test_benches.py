@@ -1,0 +1,127 @@
+import math
+
+import pytest
+
+from diabalun_sizer import benches, spice
+from conftest import CASES
+
+BOLTZMANN = 1.380649e-23
+
+
+def run_case(name, bench, corner, run_dir):
+    cells = (CASES / name).read_text()
+    return benches.run(bench, cells, corner, run_dir)
+
+
+def test_op_divider(typical, run_dir):
+    print("op bench on a resistor ladder")
+    figures = run_case("divider.spice", "op", typical, run_dir)
+    assert figures["idd_ma"] == pytest.approx(1.0, abs=1e-4)
+    assert figures["v_drain"] == pytest.approx(0.6, abs=1e-4)
+    assert figures["v_gate"] == pytest.approx(0.4, abs=1e-4)
+    assert figures["v_source"] == pytest.approx(0.2, abs=1e-4)
+
+
+def test_op_prints_no_device_vector():
+    deck = benches.deck_path("op").read_text()
+    assert "@" not in deck
+
+
+def test_ac_rc_network(typical, run_dir):
+    print("ac bench on the RC network")
+    figures = run_case("rc_network.spice", "ac", typical, run_dir)
+    assert figures["gain_rfout1_db"] == pytest.approx(20 * math.log10(math.cos(math.radians(30))), abs=0.01)
+    assert figures["gain_rfout2_db"] == pytest.approx(20 * math.log10(0.5), abs=0.01)
+    assert figures["gain_diff_db"] == pytest.approx(4.771, abs=0.01)
+    assert figures["phase_diff_deg"] == pytest.approx(150.0, abs=0.1)
+
+
+def test_ac_swapped_outputs(typical, run_dir):
+    print("ac bench with the outputs swapped")
+    figures = run_case("rc_network_swapped.spice", "ac", typical, run_dir)
+    assert figures["gain_rfout1_db"] == pytest.approx(20 * math.log10(0.5), abs=0.01)
+    assert figures["gain_rfout2_db"] == pytest.approx(20 * math.log10(math.cos(math.radians(30))), abs=0.01)
+    assert figures["gain_diff_db"] == pytest.approx(4.771, abs=0.01)
+    assert figures["phase_diff_deg"] == pytest.approx(210.0, abs=0.1)
+
+
+def hand_noise_figure(resistance, kelvin):
+    return 10 * math.log10(1 + resistance * kelvin / (50 * 290))
+
+
+@pytest.mark.parametrize("case, worse", [("noise_network.spice", "nf_rfout2_db"),
+                                         ("noise_network_swapped.spice", "nf_rfout1_db")])
+def test_noise_figure(case, worse, typical, run_dir):
+    print(f"noise bench on {case}")
+    figures = run_case(case, "noise", typical, run_dir)
+    kelvin = typical.temp + 273.15
+    one_db, two_db = sorted((figures["nf_rfout1_db"], figures["nf_rfout2_db"]))
+    assert hand_noise_figure(12.5085, kelvin) == pytest.approx(1.0, abs=1e-3)
+    assert one_db == pytest.approx(1.0, abs=0.05)
+    assert two_db == pytest.approx(2.0, abs=0.05)
+    assert figures["nf_worst_db"] == pytest.approx(figures[worse], abs=1e-4)
+
+
+def test_dynamic_range(typical, run_dir):
+    print("noise bench integrated noise and dynamic range")
+    figures = run_case("noise_network.spice", "noise", typical, run_dir)
+    kelvin = typical.temp + 273.15
+    bandwidth = 1e12 - 1e6
+    for name, resistance in (("onoise_rfout1_v", 12.5085), ("onoise_rfout2_v", 28.263)):
+        expected = math.sqrt(4 * BOLTZMANN * kelvin * resistance * bandwidth)
+        assert figures[name] == pytest.approx(expected, rel=0.02)
+    noisier = math.sqrt(4 * BOLTZMANN * kelvin * 28.263 * bandwidth)
+    expected_dr = 10 * math.log10(typical.vdd ** 2 / 8 / noisier ** 2)
+    assert figures["dr_db"] == pytest.approx(expected_dr, abs=0.1)
+
+
+def hand_p1db_dbm(a1, a3):
+    amplitude = math.sqrt(4 / 3 * (1 - 10 ** (-1 / 20)) * a1 / a3)
+    return 10 * math.log10(amplitude ** 2 / (8 * 50) / 1e-3)
+
+
+@pytest.mark.parametrize("case", ["cubic_stage.spice", "cubic_stage_swapped.spice"])
+def test_p1db_cubic(case, typical, run_dir):
+    print(f"p1db bench on {case}")
+    figures = run_case(case, "p1db", typical, run_dir)
+    assert hand_p1db_dbm(0.5, 2) == pytest.approx(-10.42, abs=0.01)
+    assert figures["ip1db_dbm"] == pytest.approx(hand_p1db_dbm(0.5, 2), abs=0.1)
+
+
+def test_p1db_void_without_compression(typical, run_dir):
+    print("p1db bench on a linear stage")
+    with pytest.raises(spice.SimulationError, match="no 1 dB compression"):
+        run_case("linear_stage.spice", "p1db", typical, run_dir)
+
+
+@pytest.mark.parametrize("bench", ["op", "ac", "noise"])
+def test_garbled_cell_fails(bench, typical, run_dir):
+    print(f"{bench} bench on a garbled cell")
+    with pytest.raises(spice.SimulationError):
+        run_case("garbled_cell.spice", bench, typical, run_dir)
+
+
+def test_missing_deck_fails(typical, run_dir, tmp_path):
+    with pytest.raises(spice.SimulationError, match="missing"):
+        spice.compose(tmp_path / "absent.sp", "", typical)
+
+
+def test_missing_include_fails(typical, tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("bench with a lost include\n.include nowhere.sp\n.end\n")
+    with pytest.raises(spice.SimulationError, match="missing"):
+        spice.compose(deck, "", typical)
+
+
+def test_startup_settled_cell(typical, run_dir):
+    print("startup bench on a resistor ladder")
+    figures = run_case("divider.spice", "startup", typical, run_dir)
+    assert figures["idd_op_ma"] == pytest.approx(1.0, abs=1e-4)
+    assert figures["startup_error_pct"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_startup_unsettled_cell(typical, run_dir):
+    print("startup bench on a cell that has not settled")
+    figures = run_case("slow_supply_cell.spice", "startup", typical, run_dir)
+    assert figures["idd_op_ma"] == pytest.approx(1.2, abs=1e-4)
+    assert 95 < figures["startup_error_pct"] < 100.5

@@ -1,0 +1,46 @@
+# diabalun-sizer
+
+diabalun-sizer sizes, simulates, lays out and signs off an active balun for a 5.8 GHz receiver on the IHP SG13G2 process (1.2 V thin-oxide devices). The balun sits between a single-ended LNA and a double-balanced mixer. The first block is the common-source/drain (CS/CD) balun: one NMOS whose source output (RFOUT1) is in phase with RFIN and whose drain output (RFOUT2) is inverted, with rppd loads, cap_cmim coupling, a source capacitor that balances phase at 5.8 GHz, supply decoupling and a resistor-fed replica bias. Its design note is doc/cscd.md and its specification is signoff/cscd.limits.toml.
+
+## Getting started
+
+You need a Debian machine with ngspice, KLayout, Magic, Netgen, Python 3.11 or newer, the process kits under `PDK_ROOT` (ihp-sg13g2) and the sign-off command `signoff` on your PATH. The project cannot be signed off without `signoff`.
+
+Run the main job (build the committed design and sign it off) with
+
+    make signoff
+
+and run the tests, build every netlist and layout from source, sign off and print the open items with
+
+    make check
+
+Both commands create the virtual environment in `.venv` and install the package on first use. `make check` is what CI runs, through `.ci/run`.
+
+Only a last sign-off line of `SIGNOFF PASS` means the block is signed off. `SIGNOFF OPEN` means every failing item is listed in signoff/pending, and the block is not signed off.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| src/diabalun_sizer/ | the package and its command `diabalun-sizer` |
+| designs/ | committed sizings (designs/cscd.yaml) |
+| cells/ | schematic netlists generated from the sizings |
+| loads/ | the mixer RF-pair load description and its generator |
+| benches/ | ngspice testbenches used by sign-off and by the tests |
+| layout/ | KLayout scripts |
+| signoff/ | sign-off configuration, the locked limits and the open items |
+| doc/ | design notes and the design review table |
+| tests/ | unit and bench tests, with their own inputs in tests/cases/ |
+
+## Commands
+
+| Command | Does |
+|---|---|
+| `diabalun-sizer netlist designs/cscd.yaml` | writes cells/cscd.spice from a sizing |
+| `make netlist load cscd-gds` | builds the schematic, load and layout views into build/ |
+| `make test` | runs the unit and bench tests |
+| `make pending` | prints the open items |
+
+`make cscd-gds` lays out build/cscd/sizing.yaml when that file exists and designs/cscd.yaml otherwise, and prints the file and its SHA-256. The schematic for sign-off is built from the same file, while the committed cells/cscd.spice is compared with it, so a sizing that has not been adopted into designs/ never signs off.
+
+IHP ngspice runs need `PDK=ihp-sg13g2` and the kit's .spiceinit. The package sets both for its own runs.
