@@ -1,7 +1,7 @@
 """Locked specification: corners and rows."""
 
 import tomllib
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 
@@ -24,27 +24,6 @@ class Row:
     unit: str = ""
     stretch: bool = False
     samples: int = 0
-    extra: dict = field(default_factory=dict)
-
-    def holds(self, value):
-        if value is None or value != value:
-            return False
-        if self.min is not None and value < self.min:
-            return False
-        if self.max is not None and value > self.max:
-            return False
-        return True
-
-    def margin(self, value):
-        """Distance inside the limit; negative where the row is missed."""
-        margins = []
-        if self.min is not None:
-            margins.append(value - self.min)
-        if self.max is not None:
-            margins.append(self.max - value)
-        if not margins:
-            return float("inf")
-        return min(margins)
 
 
 @dataclass
@@ -76,7 +55,6 @@ def load(path):
         )
         for entry in data["corner"]
     ]
-    known = {"name", "figure", "min", "max", "unit", "stretch", "samples"}
     rows = [
         Row(
             name=entry["name"],
@@ -86,7 +64,6 @@ def load(path):
             unit=entry.get("unit", ""),
             stretch=bool(entry.get("stretch", False)),
             samples=int(entry.get("samples", 0)),
-            extra={key: value for key, value in entry.items() if key not in known},
         )
         for entry in data["spec"]
     ]

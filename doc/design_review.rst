@@ -1,0 +1,140 @@
+Design review of the plan
+=========================
+
+The plan was reviewed once before design work began, and a second set of cases was
+filed afterwards. Each finding is kept here with the case that shows it, its
+severity, the fix, and the test, run or open item that covers it. A finding whose
+part is not built yet names its row in signoff/pending.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 24 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The paper's kT/C bracket ignores the degeneration by R1 and overstates the
+       source-node noise several times, so a correct design fails a 35 percent
+       window.
+     - high
+     - Per-node brackets with degeneration and the bias-resistor terms, with the
+       paper's figure printed beside them.
+     - Not built: ``brief:prediction-check``.
+   * - 2
+     - Dropping the 2 from gm/ID = 2/Vov cannot fail a check that compares the
+       table design with its own tables.
+     - high
+     - The hand design's gm/ID is held against ngspice within 25 percent.
+     - Not built: ``brief:fault-gmid_without_factor_2``, ``brief:verify``.
+   * - 3
+     - The layout could be drawn from a sizing other than the one just verified.
+     - medium
+     - ``make cscd-gds`` and ``make netlist`` take build/cscd/sizing.yaml when it
+       exists, else designs/cscd.yaml, and print the file and its SHA-256.
+       Sign-off compares the committed netlist with the built one.
+     - tests/test_make.py (both cases and a missing sizing).
+   * - 4
+     - A device operating-point probe in the sign-off op deck is an error on the
+       extracted netlist.
+     - medium
+     - benches/op.sp prints node voltages and current only.
+     - ``test_op_prints_no_device_vector``, and the op bench in every
+       ``signoff run`` on the extracted netlist.
+   * - 5
+     - The resistor-fed replica spreads the current over the corners, so noise
+       figure at ss_hot and the current limit cannot both be met.
+     - high
+     - A bias study, and supply current held at every crossing.
+     - Seen in the first sizing (1.23 mA at ss_hot, 2.29 mA at the ff 85 C
+       crossing). Open: ``brief:bias-study``, ``brief:crossings``,
+       ``cscd:spec:nf_worse_output``.
+   * - 6
+     - pygmid reads .pkl and .mat only and extrapolates outside its grid.
+     - medium
+     - Tables as .pkl and bounds-checked lookups.
+     - Not built: ``brief:lut``.
+   * - 7
+     - ngspice-45 heats a resistor given its own temp to 317 K, so the noise
+       figure reads high.
+     - medium
+     - The source resistor is noisy=0 and 4 k T0 Rs is added in the formula.
+     - ``test_noise_figure`` (1 dB and 2 dB networks within 0.05 dB, in both
+       orders).
+   * - 8
+     - At the centred-swing point the load resistors alone set about 10.2 to
+       10.5 dB at ss_hot.
+     - high
+     - V1 and the loads are free. The first sizing uses R1 near 100 Ohm and R2
+       near 67 Ohm with V1 near 0.16 V.
+     - Spec row nf_worse_output in every ``signoff run``. The noise budget
+       report is not built: ``brief:size-cscd``.
+   * - 9
+     - A schematic written with ng understates the per-finger gate capacitance
+       and misplaces the phase by several degrees.
+     - high
+     - M1 is written as repeated single-finger instances.
+     - ``test_single_fingers_without_m``, and the schematic and extracted phase
+       difference side by side in the block's design note.
+   * - 10
+     - The max-min objective can leave 0.4 to 0.5 dB of nominal gain
+       difference, so every mismatch sample fails the 0.3 dB stretch row.
+     - medium
+     - Gain difference at tt is a hard constraint of 0.15 dB in the sizer.
+     - Stretch row gain_difference_mc in every ``signoff run``. The sizer is not
+       built: ``brief:size-cscd``.
+
+Second review
+-------------
+
+The second set of cases was read from the plan and the specification. Each was
+tried with the shortest run that shows it, on the first sizing at one corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 30
+
+   * - #
+     - Case
+     - Run
+     - Outcome
+   * - 1
+     - R2 returns to VDD, so any supply inductance adds to the drain load and
+       moves the phase of RFOUT2, while every bench used an ideal supply.
+     - ac bench at tt with the supply fed through 0.3 nH: 178.9 deg with an ideal
+       supply, 171.3 deg through 0.3 nH without decoupling, 181.6 deg through
+       0.3 nH with the block's 9.6 pF of cap_cmim decoupling.
+     - Fixed. The block contains VDD to VSS decoupling, every bench feeds VDD
+       through 0.3 nH, and the design note states it as an integration
+       condition. VSS is taken as the common ground of the tile.
+   * - 2
+     - A self-biased loop can stay at zero current when VDD ramps, and no bench
+       ramps the supply.
+     - benches/startup.sp ramps VDD from a discharged block in 1 us and in 1 ns
+       and compares the settled current with the operating point. The
+       resistor-fed replica settles within 0.001 percent at tt, ss_hot, ff_cold
+       and ss at -40 C.
+     - Handled for the committed bias, which has a single operating state. The
+       bench and the project row supply_startup guard later bias candidates.
+       ``brief:bias-study`` holds the rule.
+   * - 3
+     - Mismatch between the replica and M1 can use up the current margin, and
+       only gain difference was sampled.
+     - 40 mismatch samples of the op bench: 2.04 to 2.15 mA at ff_cold and 2.22
+       to 2.33 mA at the ff 85 C crossing (sigma 0.022 mA).
+     - Handled for the current: the project row supply_current_mc holds 40
+       samples at ff_cold in every ``signoff run``. Mismatch of the noise
+       figure at ss_hot is not run, because the nominal figure already misses
+       (``cscd:spec:nf_worse_output``). Open: ``brief:mc-verify``.
+   * - 4
+     - A second extraction is accepted however far its capacitance is from
+       sign-off's.
+     - Not run: klayout-pex is not installed here.
+     - Not built: ``brief:extraction-kpex`` carries the rule that every binding
+       row passes on both extractions with a limit on each RF net's capacitance
+       difference.
