@@ -45,6 +45,8 @@ MIM_GAP = 1.3
 MARGIN = 1.0
 STUB = 3.0
 TM1_SPACE = 1.7
+LANDING = 5.0
+FLANK = 2.0
 
 
 def snap(value):
@@ -449,6 +451,31 @@ class Balun:
         _, self.decap_columns, grid_width = best
         return grid_width
 
+    def draw_damping(self, top):
+        values, canvas = self.values, self.canvas
+        damping = values.damping
+        cell = self.pcell("rsil", w=um(damping.width_um), l=um(damping.length_um))
+        ends = sorted(geometry(cell, "Metal1"), key=lambda item: item.bottom)
+        low, high = ends[0], ends[-1]
+
+        # Stack both ends to Metal5 over a tall, flanked landing each. Via1 to Via4 are 9 Ohm a cut,
+        # so the landings are sized to keep the wiring near a tenth of the rsil.
+        dx = snap(-(low.left + low.right) / 2)
+        dy = snap(top - LANDING - high.top)
+        canvas.place(cell, dx, dy)
+        low, high = low.moved(dx, dy), high.moved(dx, dy)
+        upper = box(high.left - FLANK, high.top, high.right + FLANK, top)
+        lower = box(low.left - FLANK, low.bottom - LANDING, low.right + FLANK, low.bottom)
+        canvas.stack(1, 5, upper)
+        canvas.stack(1, 5, lower)
+        canvas.rect("Metal1", box(high.left, high.bottom, high.right, upper.top))
+        canvas.rect("Metal1", box(low.left, lower.bottom, low.right, low.top))
+
+        # join the upper landing to the VSS rail and the lower one to the decap plane
+        canvas.rect("Metal5", box(upper.left, upper.bottom, upper.right, top + 0.5))
+        canvas.rect("Metal5", box(lower.left, lower.bottom - 0.3, lower.right, lower.top))
+        return lower.bottom
+
     def draw_decap(self, top):
         values, canvas = self.values, self.canvas
         unit, count, columns = values.decoupling, values.decoupling_units, self.decap_columns
@@ -467,6 +494,9 @@ class Balun:
             plates.append(plate)
         self.decap_box = box(min(p.left for p in plates) - 0.65, min(p.bottom for p in plates) - 0.65,
                              max(p.right for p in plates) + 0.65, top + 0.65)
+
+        # bridge the top plates over the damping resistor to the VDD rail
+        canvas.rect("TopMetal1", box(self.decap_box.left, top, self.decap_box.right, self.vdd_rail.bottom + 0.65))
 
     def draw_supplies(self, half, top):
         canvas = self.canvas
@@ -537,10 +567,17 @@ class Balun:
         self.outer, self.sides = canvas.ring(inner)
         outer, sides = self.outer, self.sides
 
-        # tie the decoupling plane down to the ring
-        plane = self.decap_box
-        canvas.rect("Metal5", box(plane.left, sides["bottom"].bottom, plane.right, plane.bottom + 0.1))
-        canvas.stack(1, 5, box(plane.left, sides["bottom"].bottom, plane.right, sides["bottom"].top))
+        # Strap the bottom and both sides of the ring on Metal1 to Metal5 up to the VSS rail. The decap plane
+        # lies between the rail and the VSS pin, and the bare ring would leave some ohms from one to the other.
+        vss = self.vss_rail
+        canvas.rect("Metal5", box(sides["left"].left, vss.bottom, sides["right"].right, vss.top))
+        floor = box(outer.left, outer.bottom, outer.right, sides["bottom"].top + RING / 2)
+        canvas.stack(1, 5, floor)
+        for column in (box(outer.left, floor.top + 0.2, sides["left"].right + RING / 2, vss.top),
+                       box(sides["right"].left - RING / 2, floor.top + 0.2, outer.right, vss.top)):
+            canvas.stack(1, 5, column)
+            for level in range(1, 6):
+                canvas.rect(METALS[level], box(column.left, floor.top - 0.1, column.right, column.top))
 
         # tie CS to the left side of the ring
         if self.cs is not None:
@@ -587,10 +624,11 @@ class Balun:
         self.draw_bias(-half, top)
         self.connect_array()
 
-        print("  placing the supply band and the decoupling")
+        print("  placing the supply band, the damping resistor and the decoupling")
         band = snap(min(self.array_bottom - 0.3, self.bias_bottom - 0.3, self.cout[0].bottom + self.cout_inset - TM1_SPACE))
         base = self.draw_supplies(half, band)
-        self.draw_decap(base - 0.65)
+        plane = self.draw_damping(base - 0.65)
+        self.draw_decap(plane - 0.65)
 
         print("  placing CIN and CS")
         self.draw_inputs()
@@ -608,7 +646,8 @@ def main():
     values = design.load(path)
     print(f"cscd layout: sizing {path}")
     print(f"  M1 {values.fingers} x {values.finger_width_um} um, R1 {values.r1_segments}, R2 {values.r2_segments},"
-          f" RB {values.rb_series}, MB {values.replica_fingers}, {values.decoupling_units} decoupling units")
+          f" RB {values.rb_series}, MB {values.replica_fingers}, {values.decoupling_units} decoupling units,"
+          f" RDAMP {values.damping.width_um} x {values.damping.length_um} um")
     balun = Balun(values)
     balun.build()
     output = Path(globals().get("output") or "build/gds/cscd.gds")

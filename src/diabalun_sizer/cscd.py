@@ -34,6 +34,7 @@ class Sizing:
     cout: Rect
     decoupling: Rect
     decoupling_units: int
+    damping: Rect
     replica_fingers: int
     feed: Rect
     gate: Rect
@@ -97,6 +98,7 @@ def load(path):
             cout=_rect(data, "cout"),
             decoupling=_rect(data, "decoupling"),
             decoupling_units=_count(data["decoupling"].get("units"), "decoupling.units"),
+            damping=_rect(data["decoupling"], "damping"),
             replica_fingers=_count(bias["replica_fingers"], "bias.replica_fingers"),
             feed=_rect(bias, "feed"),
             gate=_rect(bias, "gate"),
@@ -162,9 +164,13 @@ def netlist(sizing, command=""):
     lines.append(_mim("XCOUT1", "RFOUT1", "source", sizing.cout))
     lines.append(_mim("XCOUT2", "RFOUT2", "drain", sizing.cout))
 
-    lines.append("* supply decoupling")
+    # The series resistor damps the decoupling against the supply wiring, which
+    # would otherwise resonate with it near 5.8 GHz for some tens of pH.
+    lines.append("* damped supply decoupling")
     for index in range(1, sizing.decoupling_units + 1):
-        lines.append(_mim(f"XCDEC_{index}", "VDD", "VSS", sizing.decoupling))
+        lines.append(_mim(f"XCDEC_{index}", "VDD", "decap", sizing.decoupling))
+    damping = sizing.damping
+    lines.append(f"XRDAMP decap VSS VSS {kit.LOW_RESISTOR} w={_um(damping.width_um)} l={_um(damping.length_um)} b=0")
 
     lines.append("* replica bias")
     lines.append(_rppd("XRFEED", "VDD", "bias", sizing.feed))

@@ -7,6 +7,7 @@ KIT = "ihp-sg13g2"
 
 NMOS = "sg13_lv_nmos"
 RESISTOR = "rppd"
+LOW_RESISTOR = "rsil"
 MIM = "cap_cmim"
 
 # section names of the corner libraries, by process and passive corner
