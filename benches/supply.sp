@@ -16,7 +16,6 @@ setplot const
 let phase_lowest = 1000
 let phase_highest = -1000
 let gain_diff_highest = 0
-let lowest_rfout_gain = 1000
 compose wiring values 1e-15 10e-12 20e-12 30e-12 40e-12 50e-12 60e-12 70e-12 80e-12 90e-12 100e-12 150e-12 200e-12 300e-12 500e-12
 let step = 0
 while step lt length(wiring)
@@ -28,13 +27,8 @@ while step lt length(wiring)
   let turns = (cph(a1) - cph(a2)) * 180 / pi / 360
   let phase_now = 360 * (turns - floor(turns))
   let diff_now = abs(db(a1) - db(a2))
-  let low_now = db(a1)
-  if db(a2) lt db(a1)
-    let low_now = db(a2)
-  end
   set phase_text = "$&phase_now"
   set diff_text = "$&diff_now"
-  set low_text = "$&low_now"
   setplot const
   destroy all
   echo "supply: $&henry H phase $phase_text deg gain difference $diff_text dB"
@@ -47,15 +41,11 @@ while step lt length(wiring)
   if $diff_text gt gain_diff_highest
     let gain_diff_highest = $diff_text
   end
-  if $low_text lt lowest_rfout_gain
-    let lowest_rfout_gain = $low_text
-  end
   let step = step + 1
 end
 let phase_lowest_deg = phase_lowest
 let phase_highest_deg = phase_highest
 let gain_diff_worst_db = gain_diff_highest
-let gain_lowest_db = lowest_rfout_gain
-print phase_lowest_deg phase_highest_deg gain_diff_worst_db gain_lowest_db
+print phase_lowest_deg phase_highest_deg gain_diff_worst_db
 .endc
 .end

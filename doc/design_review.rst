@@ -106,12 +106,18 @@ tried with the shortest run that shows it, on the first sizing at one corner.
    * - 1
      - R2 returns to VDD, so any supply inductance adds to the drain load and
        moves the phase of RFOUT2, while every bench used an ideal supply.
-     - ac bench at tt with the supply fed through 0.3 nH: 178.9 deg with an ideal
-       supply, 171.3 deg through 0.3 nH without decoupling, 181.6 deg through
-       0.3 nH with the block's 9.6 pF of cap_cmim decoupling.
-     - Fixed. The block contains VDD to VSS decoupling, every bench feeds VDD
-       through 0.3 nH, and the design note states it as an integration
-       condition. VSS is taken as the common ground of the tile.
+     - ac bench at tt on the first sizing: 178.9 deg with an ideal supply and
+       171.3 deg through 0.3 nH without decoupling. With 9.6 pF of plain
+       cap_cmim decoupling a sweep of the wiring found a parallel resonance
+       near 80 pH that moved the phase to 224 deg.
+     - Fixed. The block contains 9.6 pF of decoupling in series with a 3 Ohm
+       rsil, which damps that resonance. Every bench feeds VDD through 0.3 nH,
+       benches/supply.sp sweeps the wiring from 0 to 0.5 nH, and the project
+       rows phase_difference_wiring_low, phase_difference_wiring_high and
+       gain_difference_wiring hold it. tests/test_supply.py shows the phase
+       spread with the damping shorted and with the decoupling removed. The
+       design note states the wiring as an integration condition. VSS is taken
+       as the common ground of the tile.
    * - 2
      - A self-biased loop can stay at zero current when VDD ramps, and no bench
        ramps the supply.

@@ -47,6 +47,10 @@ STUB = 3.0
 TM1_SPACE = 1.7
 LANDING = 5.0
 FLANK = 2.0
+PLATE_REACH = 4.0
+COLUMN = 2.5
+RAIL = 2.5
+ISLAND = 2.0
 
 
 def snap(value):
@@ -256,18 +260,22 @@ class Balun:
         for plate in self.cout:
             canvas.place(cout, plate.left, plate.bottom)
 
-        # run source left and drain right onto the bottom plates
-        reach = self.x_edge + 2.3
-        self.source_land = box(-reach, -self.drain_y - BUS, -self.x_edge - 0.3, -self.drain_y)
-        self.drain_land = box(self.x_edge + 0.3, self.drain_y, reach, self.drain_y + BUS)
+        # Run source left and drain right onto the bottom plates. Both landings span both buses and reach
+        # well under the plates, so that the two outputs see the same via farm.
+        reach = self.x_edge + 0.6 + PLATE_REACH
+        span = self.drain_y + BUS
+        self.source_land = box(-reach, -span, -self.x_edge - 0.3, span)
+        self.drain_land = box(self.x_edge + 0.3, -span, reach, span)
         self.source_bus = box(-reach, self.source_bus.bottom, self.source_bus.right, self.source_bus.top)
         self.drain_bus = box(self.drain_left, self.drain_y, reach, self.drain_y + BUS)
-        for bus in (self.source_bus, self.drain_bus):
+        for bus, land in ((self.source_bus, self.source_land), (self.drain_bus, self.drain_land)):
             canvas.rect("Metal2", bus)
             canvas.rect("Metal3", bus)
-            canvas.vias(2, bus)
-        for land in (self.source_land, self.drain_land):
-            canvas.stack(3, 5, land)
+            if land.left < 0:
+                canvas.vias(2, box(land.right + 0.3, bus.bottom, bus.right, bus.top))
+            else:
+                canvas.vias(2, box(bus.left, bus.bottom, land.left - 0.3, bus.top))
+            canvas.stack(2, 5, land)
 
     def plan_array(self):
         values = self.values
@@ -315,9 +323,17 @@ class Balun:
         self.r2_strap = strap(indices["r2"][0], indices["r2"][-1], "top")
         self.vss_strap = strap(indices["r1"][0], indices["r1"][-1], "bottom")
         self.vdd_strap = strap(indices["r2"][0], indices["r2"][-1], "bottom")
+
+        # stretch the R1 and R2 heads across their straps for more Via1 cuts
         for index in indices["r1"] + indices["r2"]:
-            canvas.vias(1, heads[(index, "top")], 0.05, 0.055)
-            canvas.vias(1, heads[(index, "bottom")], 0.05, 0.055)
+            for side in ("top", "bottom"):
+                head = heads[(index, side)]
+                if side == "top":
+                    head = box(head.left, head.bottom, head.right, head.bottom + RES_STRAP)
+                else:
+                    head = box(head.left, head.top - RES_STRAP, head.right, head.top)
+                canvas.rect("Metal1", head)
+                canvas.vias(1, head, 0.05, 0.055)
 
         # chain RB in series from a bottom replica end to the dummy beside it
         def other(side):
@@ -418,16 +434,15 @@ class Balun:
         canvas.rect("Metal3", drop)
         canvas.vias(2, box(left, drop.bottom, right, self.source_bus.bottom - 0.3))
 
-        # drop drain under COUT2 and jog on Metal3 to the R2 strap
+        # drop drain under COUT2 on Metal3 to Metal5 and jog to the R2 strap
         land = self.drain_land
-        canvas.rect("Metal2", box(land.left, self.r2_strap.top + 0.5, land.right, land.top))
-        canvas.rect("Metal3", box(land.left, self.r2_strap.bottom, land.right, land.top))
-        canvas.vias(2, box(land.left, self.r2_strap.top + 0.5, land.right, land.bottom - 0.3))
         jog = box(min(land.left, self.r2_strap.left), self.r2_strap.bottom,
                   max(land.right, self.r2_strap.right), self.r2_strap.top)
         if jog.left < drop.right + 0.5:
             fail("the drain jog would cross the source drop")
-        canvas.rect("Metal3", jog)
+        for level in range(3, 6):
+            canvas.rect(METALS[level], box(land.left, jog.bottom, land.right, land.bottom))
+        canvas.stack(3, 5, jog)
         canvas.vias(2, self.r2_strap)
 
         # run the gate from RBIAS to the foot of the gate riser on Metal4
@@ -501,29 +516,35 @@ class Balun:
     def draw_supplies(self, half, top):
         canvas = self.canvas
 
-        # lay the VSS rail on Metal5 and the VDD rail on TopMetal1 above the decoupling
-        base = top - 3.5
-        self.vss_rail = canvas.rect("Metal5", box(-half, base - 0.65, half, base + 1.2))
-        self.vdd_rail = canvas.rect("TopMetal1", box(-half, base - 0.65, half, top))
-        vss_level = box(0, base + 0.1, 1, base + 1.1)
+        # lay the VSS rail on Metal2 to Metal5 and the VDD rail on TopMetal1 above the decoupling
+        bottom = snap(top - 0.4 - ISLAND - 0.7 - RAIL)
+        self.vss_rail = box(-half, bottom, half, bottom + RAIL)
+        canvas.stack(2, 5, self.vss_rail)
+        self.vdd_rail = canvas.rect("TopMetal1", box(-half, bottom, half, top))
 
         # Keep the VDD islands 0.7 um off the VSS rail, since M5.f asks for 0.6 um beside wide Metal5.
-        vdd_level = box(0, base + 1.9, 1, base + 3.1)
+        island = box(0, self.vss_rail.top + 0.7, 1, self.vss_rail.top + 0.7 + ISLAND)
 
-        def drop(low, column, level):
-            area = box(column.left, level.bottom, column.right, level.top)
+        # The rail carries its own via arrays, so a drop into it adds only Via1 and keeps the cuts on one grid.
+        def to_rail(low, column):
+            area = box(column.left, self.vss_rail.bottom + 0.1, column.right, self.vss_rail.top - 0.1)
+            canvas.rect(METALS[low], box(column.left, area.bottom, column.right, column.bottom + 0.1))
+            if low == 1:
+                canvas.vias(1, area)
+
+        def to_island(low, column):
+            area = box(column.left, island.bottom, column.right, island.top)
             canvas.rect(METALS[low], box(column.left, area.bottom, column.right, column.bottom + 0.1))
             canvas.stack(low, 5, area)
-            if level is vdd_level:
-                canvas.vias(5, area, 0.1, 0.1)
+            canvas.vias(5, area, 0.1, 0.1)
 
         # drop the array straps, dummies and RFEED into the band
-        drop(2, self.vss_strap, vss_level)
-        drop(2, self.vdd_strap, vdd_level)
+        to_rail(2, self.vss_strap)
+        to_island(2, self.vdd_strap)
         for leg in self.dummy_legs:
-            drop(1, leg, vss_level)
-        drop(1, self.feed_leg, vdd_level)
-        return base
+            to_rail(1, leg)
+        to_island(1, self.feed_leg)
+        return bottom
 
     def draw_inputs(self):
         values, canvas = self.values, self.canvas
@@ -561,20 +582,22 @@ class Balun:
     def draw_ring(self):
         canvas = self.canvas
         content = self.top.dbbox()
-        inner = box(content.left - MARGIN, content.bottom - MARGIN, content.right + MARGIN, content.top + MARGIN)
+        inner = box(content.left - MARGIN - COLUMN, content.bottom - MARGIN,
+                    content.right + MARGIN + COLUMN, content.top + MARGIN)
         half = max(-inner.left, inner.right)
         inner = box(-half, inner.bottom, half, inner.top)
         self.outer, self.sides = canvas.ring(inner)
         outer, sides = self.outer, self.sides
 
-        # Strap the bottom and both sides of the ring on Metal1 to Metal5 up to the VSS rail. The decap plane
-        # lies between the rail and the VSS pin, and the bare ring would leave some ohms from one to the other.
+        # Strap the bottom and both sides of the ring on Metal1 to Metal5 and join them to the VSS rail. The bare
+        # ring would leave some ohms between the pin on the rail and CS or the far side of the decap plane.
         vss = self.vss_rail
-        canvas.rect("Metal5", box(sides["left"].left, vss.bottom, sides["right"].right, vss.top))
+        for level in range(2, 6):
+            canvas.rect(METALS[level], box(sides["left"].left, vss.bottom, sides["right"].right, vss.top))
         floor = box(outer.left, outer.bottom, outer.right, sides["bottom"].top + RING / 2)
         canvas.stack(1, 5, floor)
-        for column in (box(outer.left, floor.top + 0.2, sides["left"].right + RING / 2, vss.top),
-                       box(sides["right"].left - RING / 2, floor.top + 0.2, outer.right, vss.top)):
+        for column in (box(outer.left, floor.top + 0.2, sides["left"].right + COLUMN, outer.top),
+                       box(sides["right"].left - COLUMN, floor.top + 0.2, outer.right, outer.top)):
             canvas.stack(1, 5, column)
             for level in range(1, 6):
                 canvas.rect(METALS[level], box(column.left, floor.top - 0.1, column.right, column.top))
@@ -583,11 +606,11 @@ class Balun:
         if self.cs is not None:
             low, high = self.cs.bottom, self.cs.top
             canvas.rect("Metal5", box(sides["left"].left, low, self.cs.left, high))
-            canvas.stack(1, 5, box(sides["left"].left, low, sides["left"].right, high))
 
-        # tie the inner ring to the outer one under both outputs
-        canvas.rect("Metal1", box(sides["left"].right - 0.1, -0.5, self.core_ring.left + RING / 2, 0.5))
-        canvas.rect("Metal1", box(self.core_ring.right - RING / 2, -0.5, sides["right"].left + 0.1, 0.5))
+        # tie the inner ring to the outer one under both outputs, as wide as the inner ring's sides allow
+        reach = self.drain_y
+        canvas.rect("Metal1", box(sides["left"].right - 0.1, -reach, self.core_ring.left + RING / 2, reach))
+        canvas.rect("Metal1", box(self.core_ring.right - RING / 2, -reach, sides["right"].left + 0.1, reach))
 
         # bring the ports to the edges
         for plate, edge in ((self.cout[0], outer.left), (self.cout[1], outer.right)):
@@ -600,7 +623,7 @@ class Balun:
         rail = self.vdd_rail
         canvas.rect("TopMetal1", box(outer.left, rail.bottom, outer.right, rail.top))
         canvas.pin(6, "VDD", box(outer.left, rail.bottom, outer.left + STUB, rail.top))
-        canvas.pin(1, "VSS", box(outer.left + STUB, sides["bottom"].bottom, outer.left + 2 * STUB, sides["bottom"].top))
+        canvas.pin(5, "VSS", box(outer.left, vss.bottom, outer.left + STUB, vss.top))
 
     def build(self):
         values = self.values
@@ -626,8 +649,8 @@ class Balun:
 
         print("  placing the supply band, the damping resistor and the decoupling")
         band = snap(min(self.array_bottom - 0.3, self.bias_bottom - 0.3, self.cout[0].bottom + self.cout_inset - TM1_SPACE))
-        base = self.draw_supplies(half, band)
-        plane = self.draw_damping(base - 0.65)
+        rail = self.draw_supplies(half, band)
+        plane = self.draw_damping(rail)
         self.draw_decap(plane - 0.65)
 
         print("  placing CIN and CS")

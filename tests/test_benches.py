@@ -62,12 +62,14 @@ def test_noise_figure(case, worse, typical, run_dir):
     assert figures["nf_worst_db"] == pytest.approx(figures[worse], abs=1e-4)
 
 
-def test_dynamic_range(typical, run_dir):
-    print("noise bench integrated noise and dynamic range")
-    figures = run_case("noise_network.spice", "noise", typical, run_dir)
+@pytest.mark.parametrize("case, resistances", [("noise_network.spice", (12.5085, 28.263)),
+                                               ("noise_network_swapped.spice", (28.263, 12.5085))])
+def test_dynamic_range(case, resistances, typical, run_dir):
+    print(f"noise bench integrated noise and dynamic range on {case}")
+    figures = run_case(case, "noise", typical, run_dir)
     kelvin = typical.temp + 273.15
     bandwidth = 1e12 - 1e6
-    for name, resistance in (("onoise_rfout1_v", 12.5085), ("onoise_rfout2_v", 28.263)):
+    for name, resistance in zip(("onoise_rfout1_v", "onoise_rfout2_v"), resistances):
         expected = math.sqrt(4 * BOLTZMANN * kelvin * resistance * bandwidth)
         assert figures[name] == pytest.approx(expected, rel=0.02)
     noisier = math.sqrt(4 * BOLTZMANN * kelvin * 28.263 * bandwidth)

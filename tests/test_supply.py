@@ -26,6 +26,15 @@ def test_supply_bench_known_shift(typical, run_dir):
     assert figures["gain_diff_worst_db"] == pytest.approx(20 * math.log10(math.hypot(50, reactance) / 50), abs=0.01)
 
 
+def test_supply_bench_known_shift_swapped(typical, run_dir):
+    print("supply bench on the same stage with its outputs swapped")
+    figures = benches.run("supply", (CASES / "supply_sensitive_swapped.spice").read_text(), typical, run_dir)
+    reactance = 2 * math.pi * 5.8e9 * 0.5e-9
+    assert figures["phase_lowest_deg"] == pytest.approx(180.0, abs=0.05)
+    assert figures["phase_highest_deg"] == pytest.approx(180 + math.degrees(math.atan(reactance / 50)), abs=0.05)
+    assert figures["gain_diff_worst_db"] == pytest.approx(20 * math.log10(math.hypot(50, reactance) / 50), abs=0.01)
+
+
 def test_supply_bench_garbled_cell(typical, run_dir):
     with pytest.raises(spice.SimulationError):
         benches.run("supply", (CASES / "garbled_cell.spice").read_text(), typical, run_dir)
