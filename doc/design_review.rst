@@ -51,9 +51,10 @@ First review
        figure at ss_hot and the current limit cannot both be met.
      - high
      - A bias study, and supply current held at every crossing.
-     - Seen in the first sizing (1.23 mA at ss_hot, 2.29 mA at the ff 85 C
-       crossing). Open: ``brief:bias-study``, ``brief:crossings``,
-       ``cscd:spec:nf_worse_output``.
+     - Seen in the committed sizing: 1.28 mA at ss_hot and 2.21 mA at ff_cold
+       after extraction, 2.39 mA at the ff 85 C crossing on the schematic.
+       Open: ``brief:bias-study``, ``brief:crossings``,
+       ``cscd:spec:nf_worse_output``, ``cscd:spec:gain_difference``.
    * - 6
      - pygmid reads .pkl and .mat only and extrapolates outside its grid.
      - medium
@@ -70,8 +71,8 @@ First review
      - At the centred-swing point the load resistors alone set about 10.2 to
        10.5 dB at ss_hot.
      - high
-     - V1 and the loads are free. The first sizing uses R1 near 100 Ohm and R2
-       near 67 Ohm with V1 near 0.16 V.
+     - V1 and the loads are free. The committed sizing uses R1 = 99 Ohm and
+       R2 = 57 Ohm with V1 near 0.15 V.
      - Spec row nf_worse_output in every ``signoff run``. The noise budget
        report is not built: ``brief:size-cscd``.
    * - 9
@@ -93,7 +94,7 @@ Second review
 -------------
 
 The second set of cases was read from the plan and the specification. Each was
-tried with the shortest run that shows it, on the first sizing at one corner.
+tried with the shortest run that shows it, at one corner where that served.
 
 .. list-table::
    :header-rows: 1
@@ -106,10 +107,13 @@ tried with the shortest run that shows it, on the first sizing at one corner.
    * - 1
      - R2 returns to VDD, so any supply inductance adds to the drain load and
        moves the phase of RFOUT2, while every bench used an ideal supply.
-     - ac bench at tt on the first sizing: 178.9 deg with an ideal supply and
-       171.3 deg through 0.3 nH without decoupling. With 9.6 pF of plain
-       cap_cmim decoupling a sweep of the wiring found a parallel resonance
-       near 80 pH that moved the phase to 224 deg.
+     - Probe runs of the ac bench at tt on an earlier trim of the sizing gave
+       178.9 deg with an ideal supply and 171.3 deg through 0.3 nH without
+       decoupling. With 9.6 pF of plain cap_cmim decoupling, a sweep of the
+       wiring found a parallel resonance near 80 pH that moved the phase to
+       224 deg. On the committed sizing tests/test_supply.py prints 162.0 to
+       178.0 deg over 0 to 0.5 nH without decoupling, 158.1 to 230.4 deg with
+       the damping shorted and 176.2 to 181.4 deg as built (schematic, tt).
      - Fixed. The block contains 9.6 pF of decoupling in series with a 3 Ohm
        rsil, which damps that resonance. Every bench feeds VDD through 0.3 nH,
        benches/supply.sp sweeps the wiring from 0 to 0.5 nH, and the project
@@ -123,16 +127,18 @@ tried with the shortest run that shows it, on the first sizing at one corner.
        ramps the supply.
      - benches/startup.sp ramps VDD from a discharged block in 1 us and in 1 ns
        and compares the settled current with the operating point. The
-       resistor-fed replica settles within 0.001 percent at tt, ss_hot, ff_cold
-       and ss at -40 C.
+       resistor-fed replica settles within 0.001 percent at tt, ss_hot and
+       ff_cold after extraction, and at ss, -40 C on the schematic in a probe
+       run of an earlier trim.
      - Handled for the committed bias, which has a single operating state. The
        bench and the project row supply_startup guard later bias candidates.
        ``brief:bias-study`` holds the rule.
    * - 3
      - Mismatch between the replica and M1 can use up the current margin, and
        only gain difference was sampled.
-     - 40 mismatch samples of the op bench: 2.04 to 2.15 mA at ff_cold and 2.22
-       to 2.33 mA at the ff 85 C crossing (sigma 0.022 mA).
+     - 40 mismatch samples of the op bench on the committed sizing: at most
+       2.24 mA at ff_cold after extraction (sign-off), and 2.31 to 2.42 mA at
+       the ff 85 C crossing on the schematic (a probe run, sigma 0.024 mA).
      - Handled for the current: the project row supply_current_mc holds 40
        samples at ff_cold in every ``signoff run``. Mismatch of the noise
        figure at ss_hot is not run, because the nominal figure already misses
