@@ -1,10 +1,10 @@
 Design review of the plan
 =========================
 
-The plan was reviewed once before design work began, and a second set of cases was
-filed afterwards. Each finding is kept here with the case that shows it, its
-severity, the fix, and the test, run or open item that covers it. A finding whose
-part is not built yet names its row in signoff/pending.
+The design review of the plan found ten faults before design work began, and a
+second set of cases was filed afterwards. Each finding is kept here with the case
+that shows it, its severity, the fix, and the test, run or open item that covers
+it. A finding whose part is not built yet names its row in signoff/pending.
 
 First review
 ------------
@@ -33,7 +33,8 @@ First review
      - The hand design's gm/ID is held against ngspice within 25 percent.
      - Not built: ``brief:fault-gmid_without_factor_2``, ``brief:verify``.
    * - 3
-     - The layout could be drawn from a sizing other than the one just verified.
+     - The layout could be drawn from a sizing other than the one the sizer
+       just wrote and checked.
      - medium
      - ``make cscd-gds`` and ``make netlist`` take build/cscd/sizing.yaml when it
        exists, else designs/cscd.yaml, and print the file and its SHA-256.

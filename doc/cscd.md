@@ -54,7 +54,7 @@ layout/cscd.py draws the block in KLayout from the sizing with the kit's SG13_de
 
 ## Sign-off results
 
-Every figure in this section comes from the `make check` run through `.ci/run` on commit b8054ad (sizing sha256 dd432ae2), on 2026-12-24. That run ended in SIGNOFF FAIL only because the gain_difference_wiring row was not yet listed in signoff/pending. DRC and LVS were clean (no violation on the kit's deck, 51 devices and 5 ports matched by Magic and Netgen), and every figure is simulated on sign-off's extracted netlist with wiring resistance and capacitance (381.8 fF and 503 resistors of wiring).
+Every figure in this section comes from the `make check` run through `.ci/run` on commit 6e3808a (sizing sha256 dd432ae2), on 2026-12-24, which ended in SIGNOFF OPEN. DRC and LVS were clean (no violation on the kit's deck, 51 devices and 5 ports matched by Magic and Netgen), and every figure is simulated on sign-off's extracted netlist with wiring resistance and capacitance (381.8 fF and 503 resistors of wiring).
 
 | Row | Limit | tt | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|
@@ -79,7 +79,7 @@ The project adds rows of its own for the integration conditions and the bias.
 | phase_difference_wiring_high (deg) | at most 190 | 179.3 | 180.5 | 180.0 | met |
 | gain_difference_wiring (dB) | at most 1 | 0.73 | 1.15 | 1.74 | missed |
 
-Extraction moves the figures at tt as follows (schematic from `signoff sim ... --schematic` on the same commit).
+Extraction moves the figures at tt as follows. The schematic figures come from `signoff sim signoff/cscd.toml BENCH --corner CORNER --schematic` on the same design files (commit b8054ad, whose sizing and layout are those of 6e3808a).
 
 | Figure at tt | Schematic | Extracted |
 |---|---|---|
