@@ -127,3 +127,21 @@ def test_startup_unsettled_cell(typical, run_dir):
     figures = run_case("slow_supply_cell.spice", "startup", typical, run_dir)
     assert figures["idd_op_ma"] == pytest.approx(1.2, abs=1e-4)
     assert 95 < figures["startup_error_pct"] < 100.5
+
+
+def test_startup_slow_ramp_worse(typical, run_dir):
+    print("startup bench on a cell that the slow ramp leaves further from settled")
+    figures = run_case("rc_supply_cell.spice", "startup", typical, run_dir)
+    window = [3.5 + index * 0.5 / 10000 for index in range(10000)]
+    fast = 100 * sum(math.exp(-time) for time in window) / len(window)
+    slow = 100 * (1 - math.exp(-1)) * sum(math.exp(-(time - 1)) for time in window) / len(window)
+    assert figures["fast_pct"] == pytest.approx(fast, abs=0.02)
+    assert figures["slow_pct"] == pytest.approx(slow, abs=0.02)
+    assert figures["startup_error_pct"] == pytest.approx(slow, abs=0.02)
+
+
+def test_startup_fast_ramp_worse(typical, run_dir):
+    print("startup bench on a cell that rings after the fast ramp")
+    figures = run_case("ringing_supply_cell.spice", "startup", typical, run_dir)
+    assert figures["fast_pct"] > 2 * figures["slow_pct"]
+    assert figures["startup_error_pct"] == pytest.approx(figures["fast_pct"], rel=1e-4)
