@@ -34,6 +34,7 @@ cscd-sizing:
 cscd-gds: cscd-sizing
 	@test -d $(KIT_KLAYOUT) || { echo "cscd-gds: no SG13G2 KLayout folder under PDK_ROOT"; exit 1; }
 	mkdir -p build/gds
+	rm -f build/gds/cscd.gds
 	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r layout/cscd.py -rd sizing=$(CSCD_SIZING) -rd output=build/gds/cscd.gds
 	@test -s build/gds/cscd.gds || { echo "cscd-gds: no GDS written"; exit 1; }
 

@@ -666,7 +666,10 @@ def main():
     path = globals().get("sizing") or os.environ.get("SIZING")
     if not path:
         fail("give the sizing with -rd sizing=FILE")
-    values = design.load(path)
+    try:
+        values = design.load(path)
+    except design.SizingError as error:
+        fail(str(error))
     print(f"cscd layout: sizing {path}")
     print(f"  M1 {values.fingers} x {values.finger_width_um} um, R1 {values.r1_segments}, R2 {values.r2_segments},"
           f" RB {values.rb_series}, MB {values.replica_fingers}, {values.decoupling_units} decoupling units,"

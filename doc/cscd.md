@@ -4,7 +4,7 @@ The block turns the single-ended output of the LNA into the differential drive o
 
 M1 is biased by a replica. MB is a 1/8 copy of M1 (3 of its 24 fingers) with RB = 8 R1 below it, fed from VDD through RFEED, and its gate voltage reaches the gate of M1 through RBIAS. The replica current is set by the drop across RFEED, so the core current follows the supply and the process. The choice of bias is still open (see Open items).
 
-The supply is decoupled inside the block by four cap_cmim units in series with a 3 Ohm rsil resistor. The resistor damps the resonance of the decoupling with the supply wiring, which without it falls at 5.8 GHz for about 70 to 80 pH and moves the phase difference by more than 50 deg.
+The supply is decoupled inside the block by four cap_cmim units in series with a 3 Ohm rsil resistor. The resistor damps the resonance of the decoupling with the supply wiring, which without it falls at 5.8 GHz for about 70 to 80 pH. With the resistor shorted, tests/test_supply.py prints a phase difference of 158.1 to 230.4 deg over 0 to 0.5 nH of wiring at tt on the schematic.
 
 ## Ports
 
