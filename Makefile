@@ -9,7 +9,7 @@ KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 # lay out a fresh sizing from the sizer when there is one
 CSCD_SIZING := $(if $(wildcard build/cscd/sizing.yaml),build/cscd/sizing.yaml,designs/cscd.yaml)
 
-.PHONY: all setup netlist load cscd-sizing cscd-gds views test signoff check pending lock clean
+.PHONY: all setup netlist load cscd-sizing cscd-gds views test signoff check pending crossings lock clean
 
 all: signoff
 
@@ -52,6 +52,10 @@ pending:
 
 check: test views
 	status=0; signoff run signoff/cscd.toml || status=$$?; $(MAKE) -s pending; exit $$status
+
+# benches at the crossings on the extracted netlist, outside CI
+crossings: netlist load cscd-gds
+	$(BIN)/diabalun-sizer crossings signoff/crossings.toml -o doc/crossings.md
 
 # copy the locked specification; never run in CI
 lock:

@@ -145,3 +145,19 @@ def test_startup_fast_ramp_worse(typical, run_dir):
     figures = run_case("ringing_supply_cell.spice", "startup", typical, run_dir)
     assert figures["fast_pct"] > 2 * figures["slow_pct"]
     assert figures["startup_error_pct"] == pytest.approx(figures["fast_pct"], rel=1e-4)
+
+
+def test_startup_held_state_kept(typical, run_dir):
+    print("startup bench on a cell that keeps the held state")
+    figures = run_case("held_supply_cell.spice", "startup", typical, run_dir)
+    assert figures["idd_op_ma"] == pytest.approx(1.2, abs=1e-3)
+    assert figures["slow_pct"] < 0.1 and figures["fast_pct"] < 0.1
+    assert figures["held_start_v"] == pytest.approx(typical.vdd, abs=1e-3)
+    assert figures["held_pct"] == pytest.approx(100.0, abs=0.1)
+    assert figures["startup_error_pct"] == pytest.approx(figures["held_pct"], rel=1e-6)
+
+
+def test_startup_without_held_node_fails(typical, run_dir):
+    print("startup bench on a cell that has no held node")
+    with pytest.raises(spice.SimulationError):
+        run_case("unheld_cell.spice", "startup", typical, run_dir)

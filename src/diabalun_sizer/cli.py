@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import cscd
+from . import crossings, cscd, spice
 
 
 def netlist_command(args):
@@ -17,6 +17,11 @@ def netlist_command(args):
     return 0
 
 
+def crossings_command(args):
+    crossings.run(args.config, args.output, timeout=args.timeout)
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="diabalun-sizer", description="Active balun sizer for SG13G2")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -26,10 +31,16 @@ def main(argv=None):
     netlist.add_argument("-o", "--output", default="cells/cscd.spice")
     netlist.set_defaults(handler=netlist_command)
 
+    crossing = commands.add_parser("crossings", help="run the benches at the crossings and write their table")
+    crossing.add_argument("config", nargs="?", default=crossings.CONFIG)
+    crossing.add_argument("-o", "--output", default=crossings.OUTPUT)
+    crossing.add_argument("--timeout", type=float, default=spice.DEFAULT_TIMEOUT, help="seconds for each run")
+    crossing.set_defaults(handler=crossings_command)
+
     args = parser.parse_args(argv)
     try:
         return args.handler(args)
-    except (cscd.SizingError, OSError) as error:
+    except (cscd.SizingError, crossings.CrossingError, OSError) as error:
         print(f"diabalun-sizer: {error}", file=sys.stderr)
         return 1
 

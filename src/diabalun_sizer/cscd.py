@@ -9,6 +9,7 @@ import yaml
 from . import kit
 
 PORTS = ("RFIN", "RFOUT1", "RFOUT2", "VDD", "VSS")
+SCHEMES = ("resistor_feed", "loop")
 
 
 class SizingError(ValueError):
@@ -22,6 +23,30 @@ class Rect:
 
 
 @dataclass
+class Device:
+    finger_width_um: float
+    length_um: float
+    fingers: int
+
+
+@dataclass
+class Startup:
+    pullup: Rect
+    sense_fingers: int
+    switch: Rect
+
+
+@dataclass
+class Loop:
+    nmos: Device
+    ratio: int
+    pmos: Device
+    output_fingers: int
+    resistor: Rect
+    startup: Startup | None
+
+
+@dataclass
 class Sizing:
     finger_width_um: float
     length_um: float
@@ -30,14 +55,19 @@ class Sizing:
     r1_segments: int
     r2_segments: int
     cs: Rect | None
+    cd: Rect | None
+    source_cap_fingers: int
+    drain_cap_fingers: int
     cin: Rect
     cout: Rect
     decoupling: Rect
     decoupling_units: int
     damping: Rect
+    scheme: str
     replica_fingers: int
-    feed: Rect
     gate: Rect
+    feed: Rect | None
+    loop: Loop | None
     source: str = ""
     digest: str = ""
 
@@ -66,10 +96,39 @@ def _rect(data, key, allow_none=False):
     return rect
 
 
-def _count(value, name):
-    if not isinstance(value, int) or isinstance(value, bool) or value < 1:
-        raise SizingError(f"{name} must be a whole number of at least 1, not {value!r}")
+def _count(value, name, least=1):
+    if not isinstance(value, int) or isinstance(value, bool) or value < least:
+        raise SizingError(f"{name} must be a whole number of at least {least}, not {value!r}")
     return value
+
+
+def _device(data, key):
+    entry = data.get(key)
+    if not isinstance(entry, dict):
+        raise SizingError(f"missing {key}")
+    try:
+        device = Device(float(entry["finger_width_um"]), float(entry["length_um"]),
+                        _count(entry["fingers"], f"{key}.fingers"))
+    except (KeyError, TypeError, ValueError) as error:
+        raise SizingError(f"{key}: needs finger_width_um, length_um and fingers") from error
+    if device.finger_width_um < 0.15 or device.length_um < 0.13:
+        raise SizingError(f"{key}: below the kit's 0.15 um width or 0.13 um length")
+    return device
+
+
+def _loop(bias):
+    data = bias.get("loop")
+    if not isinstance(data, dict):
+        raise SizingError("bias.loop is missing")
+    startup = None
+    if data.get("startup") is not None:
+        entry = data["startup"]
+        startup = Startup(pullup=_rect(entry, "pullup"),
+                          sense_fingers=_count(entry.get("sense_fingers"), "loop.startup.sense_fingers"),
+                          switch=_rect(entry, "switch"))
+    return Loop(nmos=_device(data, "nmos"), ratio=_count(data.get("ratio"), "loop.ratio", least=2),
+                pmos=_device(data, "pmos"), output_fingers=_count(data.get("output_fingers"), "loop.output_fingers"),
+                resistor=_rect(data, "resistor"), startup=startup)
 
 
 def load(path):
@@ -86,6 +145,9 @@ def load(path):
     try:
         m1 = data["m1"]
         bias = data["bias"]
+        scheme = bias.get("scheme", "resistor_feed")
+        if scheme not in SCHEMES:
+            raise SizingError(f"{path}: unknown bias scheme {scheme!r}; known: {', '.join(SCHEMES)}")
         sizing = Sizing(
             finger_width_um=float(m1["finger_width_um"]),
             length_um=float(m1["length_um"]),
@@ -94,14 +156,19 @@ def load(path):
             r1_segments=_count(data["r1_segments"], "r1_segments"),
             r2_segments=_count(data["r2_segments"], "r2_segments"),
             cs=_rect(data, "cs", allow_none=True),
+            cd=_rect(data, "cd", allow_none=True),
+            source_cap_fingers=_count(data.get("source_cap_fingers", 0), "source_cap_fingers", least=0),
+            drain_cap_fingers=_count(data.get("drain_cap_fingers", 0), "drain_cap_fingers", least=0),
             cin=_rect(data, "cin"),
             cout=_rect(data, "cout"),
             decoupling=_rect(data, "decoupling"),
             decoupling_units=_count(data["decoupling"].get("units"), "decoupling.units"),
             damping=_rect(data["decoupling"], "damping"),
+            scheme=scheme,
             replica_fingers=_count(bias["replica_fingers"], "bias.replica_fingers"),
-            feed=_rect(bias, "feed"),
             gate=_rect(bias, "gate"),
+            feed=_rect(bias, "feed") if scheme == "resistor_feed" else None,
+            loop=_loop(bias) if scheme == "loop" else None,
         )
     except (KeyError, TypeError) as error:
         raise SizingError(f"{path}: missing or malformed entry {error}") from error
@@ -136,6 +203,35 @@ def _rppd(name, a, b, rect):
     return f"{name} {a} {b} VSS {kit.RESISTOR} w={_um(rect.width_um)} l={_um(rect.length_um)} b=0"
 
 
+def _fingers(name, count, drain, gate, source, bulk, model, device):
+    size = f"w={_um(device.finger_width_um)} l={_um(device.length_um)} ng=1"
+    return [f"{name}_{index} {drain} {gate} {source} {bulk} {model} {size}" for index in range(1, count + 1)]
+
+
+def _resistor_feed(sizing):
+    return [_rppd("XRFEED", "VDD", "bias", sizing.feed)]
+
+
+def _loop_lines(loop):
+    lines = ["* self-biased loop: the current sets the PTAT drop across RS"]
+    lines += _fingers("XMN1", loop.nmos.fingers, "nx", "nx", "VSS", "VSS", kit.NMOS, loop.nmos)
+    lines += _fingers("XMN2", loop.nmos.fingers * loop.ratio, "ny", "nx", "ns", "VSS", kit.NMOS, loop.nmos)
+    lines.append(_rppd("XRS", "ns", "VSS", loop.resistor))
+    lines += _fingers("XMP1", loop.pmos.fingers, "nx", "ny", "VDD", "VDD", kit.PMOS, loop.pmos)
+    lines += _fingers("XMP2", loop.pmos.fingers, "ny", "ny", "VDD", "VDD", kit.PMOS, loop.pmos)
+    lines += _fingers("XMP3", loop.output_fingers, "bias", "ny", "VDD", "VDD", kit.PMOS, loop.pmos)
+    startup = loop.startup
+    if startup is not None:
+        # The switch pulls the PMOS gates down while the loop is off. Once the
+        # loop runs, the sense device holds its gate near VSS.
+        lines.append("* start-up")
+        pullup, switch = startup.pullup, startup.switch
+        lines.append(f"XMSP nsu VSS VDD VDD {kit.PMOS} w={_um(pullup.width_um)} l={_um(pullup.length_um)} ng=1")
+        lines += _fingers("XMSN", startup.sense_fingers, "nsu", "nx", "VSS", "VSS", kit.NMOS, loop.nmos)
+        lines.append(f"XMST ny nsu nx VSS {kit.NMOS} w={_um(switch.width_um)} l={_um(switch.length_um)} ng=1")
+    return lines
+
+
 def netlist(sizing, command=""):
     """Schematic subcircuit; every device written as its own instance, with no m=."""
     lines = [
@@ -145,11 +241,10 @@ def netlist(sizing, command=""):
         f"* sizing sha256 {sizing.digest}",
         ".subckt cscd " + " ".join(PORTS),
     ]
-    finger = f"w={_um(sizing.finger_width_um)} l={_um(sizing.length_um)} ng=1"
+    m1 = Device(sizing.finger_width_um, sizing.length_um, sizing.fingers)
 
     lines.append("* balun transistor, one instance per finger")
-    for index in range(1, sizing.fingers + 1):
-        lines.append(f"XM1_{index} drain gate source VSS {kit.NMOS} {finger}")
+    lines += _fingers("XM1", sizing.fingers, "drain", "gate", "source", "VSS", kit.NMOS, m1)
 
     lines.append("* source and drain loads")
     for index in range(1, sizing.r1_segments + 1):
@@ -157,9 +252,15 @@ def netlist(sizing, command=""):
     for index in range(1, sizing.r2_segments + 1):
         lines.append(_rppd(f"XR2_{index}", "VDD", "drain", sizing.unit))
 
-    lines.append("* source capacitor and coupling")
+    lines.append("* source and drain capacitors and coupling")
     if sizing.cs is not None:
         lines.append(_mim("XCS", "source", "VSS", sizing.cs))
+    if sizing.cd is not None:
+        lines.append(_mim("XCD", "drain", "VSS", sizing.cd))
+
+    # MOS capacitors of M1's finger track its gate capacitance over process, which the MIM plates do not.
+    lines += _fingers("XMCS", sizing.source_cap_fingers, "source", "VDD", "source", "VSS", kit.NMOS, m1)
+    lines += _fingers("XMCD", sizing.drain_cap_fingers, "VSS", "drain", "VSS", "VSS", kit.NMOS, m1)
     lines.append(_mim("XCIN", "gate", "RFIN", sizing.cin))
     lines.append(_mim("XCOUT1", "RFOUT1", "source", sizing.cout))
     lines.append(_mim("XCOUT2", "RFOUT2", "drain", sizing.cout))
@@ -173,9 +274,11 @@ def netlist(sizing, command=""):
     lines.append(f"XRDAMP decap VSS VSS {kit.LOW_RESISTOR} w={_um(damping.width_um)} l={_um(damping.length_um)} b=0")
 
     lines.append("* replica bias")
-    lines.append(_rppd("XRFEED", "VDD", "bias", sizing.feed))
-    for index in range(1, sizing.replica_fingers + 1):
-        lines.append(f"XMB_{index} bias bias replica VSS {kit.NMOS} {finger}")
+    if sizing.scheme == "loop":
+        lines += _loop_lines(sizing.loop)
+    else:
+        lines += _resistor_feed(sizing)
+    lines += _fingers("XMB", sizing.replica_fingers, "bias", "bias", "replica", "VSS", kit.NMOS, m1)
     series = sizing.rb_series
     nodes = ["replica"] + [f"rb{index}" for index in range(1, series)] + ["VSS"]
     for index in range(series):

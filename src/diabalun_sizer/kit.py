@@ -6,6 +6,7 @@ from pathlib import Path
 KIT = "ihp-sg13g2"
 
 NMOS = "sg13_lv_nmos"
+PMOS = "sg13_lv_pmos"
 RESISTOR = "rppd"
 LOW_RESISTOR = "rsil"
 MIM = "cap_cmim"

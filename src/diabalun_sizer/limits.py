@@ -38,33 +38,35 @@ class Specification:
         raise KeyError(f"no corner {name!r} in the specification")
 
 
+def read_corner(entry):
+    return Corner(
+        name=entry["name"],
+        process=entry["process"],
+        vdd=float(entry["vdd"]),
+        temp=float(entry["temp"]),
+        res=entry.get("res", "typ"),
+        cap=entry.get("cap", "typ"),
+    )
+
+
+def read_row(entry):
+    return Row(
+        name=entry["name"],
+        figure=entry["figure"],
+        min=entry.get("min"),
+        max=entry.get("max"),
+        unit=entry.get("unit", ""),
+        stretch=bool(entry.get("stretch", False)),
+        samples=int(entry.get("samples", 0)),
+    )
+
+
 def load(path):
     path = Path(path)
     with path.open("rb") as handle:
         data = tomllib.load(handle)
     if "corner" not in data or "spec" not in data:
         raise ValueError(f"{path}: no [[corner]] or [[spec]] table")
-    corners = [
-        Corner(
-            name=entry["name"],
-            process=entry["process"],
-            vdd=float(entry["vdd"]),
-            temp=float(entry["temp"]),
-            res=entry.get("res", "typ"),
-            cap=entry.get("cap", "typ"),
-        )
-        for entry in data["corner"]
-    ]
-    rows = [
-        Row(
-            name=entry["name"],
-            figure=entry["figure"],
-            min=entry.get("min"),
-            max=entry.get("max"),
-            unit=entry.get("unit", ""),
-            stretch=bool(entry.get("stretch", False)),
-            samples=int(entry.get("samples", 0)),
-        )
-        for entry in data["spec"]
-    ]
+    corners = [read_corner(entry) for entry in data["corner"]]
+    rows = [read_row(entry) for entry in data["spec"]]
     return Specification(corners=corners, rows=rows)

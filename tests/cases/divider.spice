@@ -6,4 +6,6 @@ rtop VDD drain 600
 rupper drain gate 200
 rlower gate source 200
 rbottom source VSS 200
+* node that the start-up bench holds at the supply
+rhold VDD ny 1meg
 .ends cscd

@@ -10,4 +10,6 @@ rcharge VDD slow 1k
 cslow slow VSS 1n
 rout1 RFOUT1 VSS 1k
 rout2 RFOUT2 VSS 1k
+* node that the start-up bench holds at the supply
+rhold VDD ny 1meg
 .ends cscd

@@ -10,4 +10,6 @@ ltank tank_top tank_mid 10u
 ctank tank_mid VSS 1n
 rout1 RFOUT1 VSS 1k
 rout2 RFOUT2 VSS 1k
+* node that the start-up bench holds at the supply
+rhold VDD ny 1meg
 .ends cscd

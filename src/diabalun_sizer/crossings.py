@@ -1,0 +1,368 @@
+"""Crossing runs on the extracted netlist."""
+
+import itertools
+import os
+import re
+import shlex
+import subprocess
+import threading
+import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor, as_completed
+from dataclasses import dataclass
+from datetime import date
+from pathlib import Path
+
+from . import limits, spice
+
+CONFIG = "signoff/crossings.toml"
+OUTPUT = "doc/crossings.md"
+RUNS = "build/crossings"
+BENCHES = ("op", "ac", "noise", "zin")
+GENERATOR = "src/diabalun_sizer/crossings.py"
+
+# each signoff sim runs one single-threaded ngspice
+PARALLEL = 3
+
+SUMMARY_ITEM = re.compile(r"[A-Za-z_]\w*=[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
+SIZING_LINE = re.compile(r"cscd-sizing: (\S+) sha256 ([0-9a-f]{64})")
+
+_PRINTING = threading.Lock()
+
+
+class CrossingError(RuntimeError):
+    pass
+
+
+def say(text):
+    with _PRINTING:
+        print(f"crossings: {text}", flush=True)
+
+
+@dataclass
+class Plan:
+    corners: list
+    crossings: list
+    rows: list
+    benches: tuple
+    elsewhere: list
+    mismatch: list
+
+
+@dataclass
+class Origin:
+    command: str
+    commit: str
+    dirty: bool
+    sizing: str
+    digest: str
+    day: str
+
+
+def _read(path):
+    try:
+        with Path(path).open("rb") as handle:
+            return tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CrossingError(f"{path}: {error}") from error
+
+
+def tables(path):
+    """Corners, rows and benches of a configuration, those of its included files first."""
+    data = _read(path)
+    found = {"corner": [], "spec": [], "bench": []}
+    includes = data.get("include", [])
+    for name in [includes] if isinstance(includes, str) else includes:
+        for key, entries in tables(name).items():
+            found[key] += entries
+    for key in found:
+        found[key] += data.get(key, [])
+    return found
+
+
+def plan(config=CONFIG, benches=BENCHES):
+    """The configuration's own corners, and every row that these benches measure without samples."""
+    found = tables(config)
+    registered = [entry["name"] for entry in found["bench"]]
+    if missing := [name for name in benches if name not in registered]:
+        need = f"the bench{'es' * (len(missing) > 1)} {_words(missing)}"
+        raise CrossingError(f"{config}: the crossings need {need}, which neither it nor the files it includes "
+                            f"register (they register {_words(registered)})")
+
+    # run the configuration's own corners, not those it includes
+    own = [entry["name"] for entry in _read(config).get("corner", [])]
+    if not own:
+        raise CrossingError(f"{config}: no [[corner]] of its own to run")
+    corners = [entry["name"] for entry in found["corner"] if entry["name"] not in own]
+    crossings = [limits.read_corner(entry) for entry in found["corner"] if entry["name"] in own]
+
+    rows, elsewhere, mismatch = [], [], []
+    for row in map(limits.read_row, found["spec"]):
+        if row.figure.partition(".")[0] not in benches:
+            elsewhere.append(row)
+        elif row.samples:
+            mismatch.append(row)
+        else:
+            rows.append(row)
+    return Plan(corners, crossings, rows, tuple(benches), elsewhere, mismatch)
+
+
+def check_exit(returncode, output, bench, crossing):
+    """signoff sim also exits 1 for a missed row, which is a result here, not a failed run."""
+    head = f"{bench} {crossing}: "
+    summary = next((line[len(head):].strip() for line in output.splitlines() if line.startswith(head)), None)
+    clean = summary is not None and all(SUMMARY_ITEM.fullmatch(item) for item in summary.split(", "))
+    missed = re.search(r"(?m)^row \S+, missed:", output)
+    if clean and (returncode == 0 or returncode == 1 and missed):
+        return
+    lines = output.strip().splitlines()
+    reason = summary if summary is not None and not clean else lines[-1] if lines else "no output"
+    raise CrossingError(f"{bench} at {crossing}: {reason} (signoff sim exited {returncode})")
+
+
+def simulate(config, bench, crossing, runs=RUNS, timeout=spice.DEFAULT_TIMEOUT):
+    out = Path(runs) / crossing / bench
+    command = ["signoff", "sim", str(config), bench, "--corner", crossing,
+               "--samples", "0", "-j", "1", "--out", str(out)]
+    try:
+        result = subprocess.run(command, capture_output=True, text=True, timeout=timeout)
+    except FileNotFoundError as error:
+        raise CrossingError("signoff is not on PATH") from error
+    except subprocess.TimeoutExpired as error:
+        raise CrossingError(f"{bench} at {crossing}: signoff sim timed out after {timeout:g} s") from error
+    check_exit(result.returncode, result.stdout + result.stderr, bench, crossing)
+
+    # Read the figures from the run's own log, because the summary line rounds them to five digits.
+    log = out / "spec" / bench / crossing / "run.log"
+    if not log.is_file():
+        raise CrossingError(f"{bench} at {crossing}: signoff sim left no log at {log}")
+    try:
+        return spice.parse(log.read_text(), source=str(log))
+    except spice.SimulationError as error:
+        raise CrossingError(f"{bench} at {crossing}: {error}") from error
+
+
+def run_all(config, plan, runs=RUNS, timeout=spice.DEFAULT_TIMEOUT, parallel=PARALLEL):
+    """Figures by (crossing, bench); the first failure cancels the runs not yet started."""
+    jobs = [(crossing.name, bench) for crossing in plan.crossings for bench in plan.benches]
+    finished = itertools.count(1)
+
+    def attempt(crossing, bench):
+        start = time.monotonic()
+        say(f"{bench} at {crossing} started")
+        found = simulate(config, bench, crossing, runs, timeout)
+        say(f"{bench} at {crossing} done in {time.monotonic() - start:.0f} s ({next(finished)} of {len(jobs)})")
+        return found
+
+    figures, failures = {}, []
+    with ThreadPoolExecutor(max_workers=parallel) as pool:
+        futures = {pool.submit(attempt, crossing, bench): (crossing, bench) for crossing, bench in jobs}
+        for future in as_completed(futures):
+            crossing, bench = futures[future]
+            if future.cancelled():
+                continue
+            try:
+                figures[crossing, bench] = future.result()
+            except CrossingError as error:
+                failures.append(str(error))
+                say(f"FAIL {error}")
+                for other in futures:
+                    other.cancel()
+    if failures:
+        raise CrossingError("; ".join(failures))
+    return figures
+
+
+def values(plan, figures):
+    """Each row's figure at each crossing, by row name and crossing name."""
+    table = {}
+    for row in plan.rows:
+        bench, _, name = row.figure.partition(".")
+        table[row.name] = {}
+        for crossing in plan.crossings:
+            found = figures[crossing.name, bench]
+            if name not in found:
+                raise CrossingError(f"{bench} at {crossing.name}: no figure {name}, which row {row.name} needs")
+            table[row.name][crossing.name] = found[name]
+    return table
+
+
+def bounded(row):
+    return row.min is not None or row.max is not None
+
+
+def margin(row, value):
+    """Distance inside the nearer limit, negative outside it."""
+    margins = []
+    if row.min is not None:
+        margins.append(value - row.min)
+    if row.max is not None:
+        margins.append(row.max - value)
+    return min(margins, default=0.0)
+
+
+def judge(row, value):
+    """True when met, False when missed, None for a row with no limit."""
+    return margin(row, value) >= 0 if bounded(row) else None
+
+
+def worst(row, by_crossing):
+    """The crossing with the least margin, or None for a row with no limit."""
+    if not bounded(row):
+        return None
+    return min(by_crossing, key=lambda name: margin(row, by_crossing[name]))
+
+
+def origin(command):
+    def output(*words):
+        try:
+            result = subprocess.run(list(words), capture_output=True, text=True, timeout=120)
+        except (OSError, subprocess.TimeoutExpired) as error:
+            raise CrossingError(f"{' '.join(words)}: {error}") from error
+        if result.returncode != 0:
+            raise CrossingError(f"{' '.join(words)} exited {result.returncode}: {result.stderr.strip()}")
+        return result.stdout
+
+    commit = output("git", "rev-parse", "--short", "HEAD").strip()
+    dirty = bool(output("git", "status", "--porcelain").strip())
+    sizing = SIZING_LINE.search(output("make", "-s", "--no-print-directory", "cscd-sizing"))
+    if not sizing:
+        raise CrossingError("make cscd-sizing printed no sizing file and sha256")
+    return Origin(command, commit, dirty, sizing[1], sizing[2], date.today().isoformat())
+
+
+def _words(names):
+    names = list(names)
+    return ", ".join(names[:-1]) + " and " + names[-1] if len(names) > 1 else "".join(names)
+
+
+def _number(value):
+    return f"{value:.4g}"
+
+
+def _limit(row):
+    if row.min is not None and row.max is not None:
+        return f"{row.min:g} to {row.max:g}"
+    if row.min is not None:
+        return f"at least {row.min:g}"
+    if row.max is not None:
+        return f"at most {row.max:g}"
+    return "none"
+
+
+def _cell(row, value):
+    verdict = judge(row, value)
+    return _number(value) if verdict is None else f"{_number(value)} {'met' if verdict else 'missed'}"
+
+
+def missed_at(row, by_crossing):
+    return [name for name, value in by_crossing.items() if judge(row, value) is False]
+
+
+def _status(row, by_crossing):
+    missed = missed_at(row, by_crossing)
+    word = "measured" if not bounded(row) else f"missed at {', '.join(missed)}" if missed else "met"
+    return word + " (stretch)" * row.stretch
+
+
+def render(plan, table, origin, config=CONFIG, runs=RUNS):
+    names = [crossing.name for crossing in plan.crossings]
+
+    # list the crossings
+    lines = [
+        f"<!-- Generated by `diabalun-sizer crossings` ({GENERATOR}); do not edit, run `make crossings`. -->",
+        "# CS/CD balun at the crossings",
+        "",
+        f"The specification holds the balun at {_words(plan.corners)}. The crossings combine the same process, "
+        "supply, temperature and passive corners in the other ways that can set a row's worst case. They are "
+        "run outside CI, and a row that is missed at a crossing must become a row of the specification or an "
+        "item in signoff/pending before the corners count as closed.",
+        "",
+        "| Crossing | Process | VDD (V) | Temperature (C) | Resistors | Capacitors |",
+        "|---|---|---|---|---|---|",
+    ]
+    lines += [f"| {c.name} | {c.process} | {c.vdd:g} | {c.temp:g} | {c.res} | {c.cap} |" for c in plan.crossings]
+
+    # judge every row at every crossing
+    lines += [
+        "",
+        "## Results",
+        "",
+        "Every figure is simulated by sign-off on the extracted netlist, in one nominal run for each bench and "
+        "crossing, without mismatch. The worst crossing of a row is the one with the least margin to its limit.",
+        "",
+        "| Row | Limit | " + " | ".join(names) + " | Worst | Status |",
+        "|---" * (len(names) + 4) + "|",
+    ]
+    for row in plan.rows:
+        by_crossing = table[row.name]
+        label = f"{row.name} ({row.unit})" if row.unit else row.name
+        limit = _limit(row) + " (stretch)" * row.stretch
+        place = worst(row, by_crossing)
+        worst_cell = "" if place is None else f"{_number(by_crossing[place])} at {place}"
+        cells = [_cell(row, by_crossing[name]) for name in names]
+        lines.append("| " + " | ".join([label, limit, *cells, worst_cell, _status(row, by_crossing)]) + " |")
+
+    # name the rows left out and the run
+    left = []
+    if plan.elsewhere:
+        left.append(f"The rows measured by other benches or on the layout "
+                    f"({', '.join(row.name for row in plan.elsewhere)})")
+    if plan.mismatch:
+        left.append(f"the mismatch rows ({', '.join(row.name for row in plan.mismatch)})")
+    if left:
+        lines += ["", " and ".join(left) + " are not run at the crossings."]
+
+    state = "with uncommitted changes" if origin.dirty else "with a clean tree"
+    lines += [
+        "",
+        f"These figures were made by `{origin.command}` on {origin.day}, on commit {origin.commit} {state}, "
+        f"on the layout of the sizing {origin.sizing} (sha256 {origin.digest}).",
+    ]
+
+    # tell how to rerun
+    lines += [
+        "",
+        "## Rerunning the crossings",
+        "",
+        "You rerun every crossing and rewrite this page with",
+        "",
+        "    make crossings",
+        "",
+        "The target builds the schematic, the load and the layout (`make netlist load cscd-gds`) and then runs "
+        f"`diabalun-sizer crossings {config}`. That command runs the {_words(plan.benches)} benches at each "
+        f"crossing, at most {PARALLEL} at a time, as",
+        "",
+        f"    signoff sim {config} BENCH --corner CROSSING --samples 0 -j 1 --out {runs}/CROSSING/BENCH",
+        "",
+        f"and leaves each run's deck and log under {runs}/CROSSING/BENCH/spec. The page is rewritten only when "
+        "every run has finished and printed every figure that a row needs, so an ngspice error, a figure that "
+        "is not a number, a missing bench or a time-out leaves the previous page as it was. You add a crossing "
+        f"as a [[corner]] in {config}.",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def write(path, text):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    partial = path.with_name(path.name + ".partial")
+    partial.write_text(text)
+    os.replace(partial, path)
+
+
+def run(config=CONFIG, output=OUTPUT, runs=RUNS, timeout=spice.DEFAULT_TIMEOUT, benches=BENCHES, command=None):
+    # find the crossings, rows and sizing before any run
+    work = plan(config, benches)
+    made = origin(command or shlex.join(["diabalun-sizer", "crossings", str(config), "-o", str(output)]))
+    say(f"{len(work.crossings)} crossings and {len(work.benches)} benches from {config}, "
+        f"sizing {made.sizing} sha256 {made.digest[:12]}")
+
+    # run, judge and write the page only when every figure is in
+    figures = run_all(config, work, runs, timeout)
+    table = values(work, figures)
+    write(output, render(work, table, made, config, runs))
+
+    missed = [row.name for row in work.rows if not row.stretch and missed_at(row, table[row.name])]
+    say(f"wrote {output}; " + (f"missed {', '.join(missed)}" if missed else "every binding row met"))
+    return table

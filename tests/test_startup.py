@@ -1,0 +1,56 @@
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+from diabalun_sizer import benches, cscd
+from conftest import ROOT
+
+PATCH = ROOT / "tests" / "faults" / "startup_disabled.patch"
+
+# the row supply_startup and the floor below which the loop sits in its zero-current state
+ERROR_PCT = 2.0
+FLOOR_MA = 1.0
+
+
+def settled(figures):
+    return figures["startup_error_pct"] <= ERROR_PCT and figures["idd_op_ma"] >= FLOOR_MA
+
+
+@pytest.fixture(scope="module")
+def committed():
+    return cscd.netlist(cscd.load(ROOT / "designs" / "cscd.yaml"))
+
+
+def patched_netlist(tmp_path):
+    copy = tmp_path / "project"
+    shutil.copytree(ROOT / "src", copy / "src", ignore=shutil.ignore_patterns("__pycache__", "*.egg-info"))
+    shutil.copytree(ROOT / "designs", copy / "designs")
+    applied = subprocess.run(["patch", "-p1", "-i", str(PATCH)], cwd=copy, capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    script = "from diabalun_sizer import cscd; print(cscd.netlist(cscd.load('designs/cscd.yaml')), end='')"
+    result = subprocess.run([sys.executable, "-c", script], cwd=copy, capture_output=True, text=True,
+                            env={"PYTHONPATH": str(copy / "src"), "PATH": "/usr/bin:/bin"})
+    assert result.returncode == 0, result.stderr
+    return result.stdout
+
+
+def test_committed_design_starts(committed, typical, run_dir):
+    print("start-up bench on the committed design at tt")
+    figures = benches.run("startup", committed, typical, run_dir)
+    print(f"error {figures['startup_error_pct']:.3f} %, operating point {figures['idd_op_ma']:.3f} mA")
+    assert settled(figures)
+
+
+def test_patch_removes_only_the_startup(committed, tmp_path):
+    text = patched_netlist(tmp_path)
+    removed = set(committed.splitlines()) - set(text.splitlines())
+    assert removed and all(line.startswith(("XMSP", "XMSN", "XMST", "* start-up")) for line in removed)
+
+
+def test_startup_disabled_fails(tmp_path, typical):
+    print("start-up bench on a copy without the start-up branch")
+    figures = benches.run("startup", patched_netlist(tmp_path), typical, tmp_path / "run")
+    print(f"error {figures['startup_error_pct']:.3f} %, operating point {figures['idd_op_ma']:.3f} mA")
+    assert not settled(figures)
