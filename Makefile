@@ -9,7 +9,7 @@ KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 # lay out a fresh sizing from the sizer when there is one
 CSCD_SIZING := $(if $(wildcard build/cscd/sizing.yaml),build/cscd/sizing.yaml,designs/cscd.yaml)
 
-.PHONY: all setup netlist load cscd-sizing cscd-gds views test signoff check pending crossings lock clean
+.PHONY: all setup netlist load cscd-sizing cscd-gds views test signoff check pending crossings bias-study lock clean
 
 all: signoff
 
@@ -56,6 +56,13 @@ check: test views
 # benches at the crossings on the extracted netlist, outside CI
 crossings: netlist load cscd-gds
 	$(BIN)/diabalun-sizer crossings signoff/crossings.toml -o doc/crossings.md
+
+# bias candidates on the schematic at the corners and crossings, outside CI
+STUDY := $(sort $(wildcard designs/study/*.yaml))
+bias-study: setup
+	$(BIN)/python -m diabalun_sizer.bias_study $(STUDY) -o build/study --samples 40 --budget
+	$(BIN)/python -m diabalun_sizer.bias_study $(STUDY) -o build/study --report > build/study/tables.md
+	@echo "bias-study: tables in build/study/tables.md"
 
 # copy the locked specification; never run in CI
 lock:

@@ -17,7 +17,7 @@ GRID = 0.005
 LIBRARY = "SG13_dev"
 
 LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0),
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
     "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
     "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
     "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
@@ -51,6 +51,11 @@ PLATE_REACH = 4.0
 COLUMN = 2.5
 RAIL = 2.5
 ISLAND = 2.0
+GATE_TAB = 0.9
+PART_GAP = 0.6
+TRACK = 0.5
+TRACK_PITCH = 1.0
+LINE = 2.5
 
 
 def snap(value):
@@ -68,6 +73,16 @@ def fail(message):
 
 def box(x1, y1, x2, y2):
     return db.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
+
+
+def slotted(area, limit=25.0, gap=1.0):
+    """Pieces of a wide sheet, split along x, so that none reaches the 30 um of the kit's slit rules."""
+    if area.width() <= limit or area.height() <= limit:
+        return [area]
+    count = math.ceil((area.width() + gap) / (limit / 2 + gap))
+    piece = (area.width() - (count - 1) * gap) / count
+    return [box(area.left + index * (piece + gap), area.bottom, area.left + index * (piece + gap) + piece, area.top)
+            for index in range(count)]
 
 
 def um(value):
@@ -160,6 +175,26 @@ class Canvas:
         return outer, sides
 
 
+class Part:
+    """One transistor group of the bias loop, drawn as a single multi-finger PCell."""
+
+    def __init__(self, cell, drain, gate, source, diode=False, source_up=False, gate_low=False):
+        self.cell, self.drain, self.gate, self.source = cell, drain, gate, source
+        self.diode, self.source_up, self.gate_low = diode, source_up, gate_low
+        activ = geometry(cell, "Activ")[0]
+        self.width = activ.width() + (0.3 if gate_low else GATE_TAB)
+        self.height = activ.height()
+
+    def place(self, canvas, x, y, low=False):
+        activ = geometry(self.cell, "Activ")[0]
+        dx = snap(x - activ.left)
+        dy = snap(y - (activ.bottom if low else activ.top))
+        canvas.place(self.cell, dx, dy)
+        self.activ = activ.moved(dx, dy)
+        self.centres = [snap(item.center().x + dx) for item in geometry(self.cell, "Metal1")]
+        self.gates = [item.moved(dx, dy) for item in geometry(self.cell, "GatPoly")]
+
+
 class Balun:
     def __init__(self, values):
         self.values = values
@@ -168,6 +203,8 @@ class Balun:
         self.layout.technology_name = "sg13g2"
         self.top = self.layout.create_cell("cscd")
         self.canvas = Canvas(self.layout, self.top)
+        self.rail_drops = []
+        self.island_drops = []
 
     def pcell(self, name, **parameters):
         cell = self.layout.create_cell(name, LIBRARY, parameters)
@@ -177,6 +214,12 @@ class Balun:
 
     def mim(self, rect):
         return self.pcell("cmim", w=um(rect.width_um), l=um(rect.length_um))
+
+    def transistor(self, kind, finger_width, length, fingers):
+        # The kit's PCells leave out the contacts of a finger under 0.3 um that is off the 10 nm grid.
+        if finger_width < 0.3 and abs(finger_width * 100 - round(finger_width * 100)) > 1e-6:
+            fail(f"{kind} finger of {finger_width} um is under 0.3 um and off the 10 nm grid")
+        return self.pcell(kind, w=um(fingers * finger_width), l=um(length), ng=str(fingers))
 
     @staticmethod
     def inset(cell, rect):
@@ -262,7 +305,7 @@ class Balun:
 
         # Run source left and drain right onto the bottom plates. Both landings span both buses and reach
         # well under the plates, so that the two outputs see the same via farm.
-        reach = self.x_edge + 0.6 + PLATE_REACH
+        self.reach = reach = self.x_edge + 0.6 + PLATE_REACH
         span = self.drain_y + BUS
         self.source_land = box(-reach, -span, -self.x_edge - 0.3, span)
         self.drain_land = box(self.x_edge + 0.3, -span, reach, span)
@@ -280,21 +323,19 @@ class Balun:
     def plan_array(self):
         values = self.values
         self.pitch = round(values.unit.width_um + RES_GAP, 2)
-        self.order = (["dummy"] + ["r1"] * values.r1_segments + ["r2"] * values.r2_segments
-                      + ["rb"] * values.rb_series + ["dummy"])
+        self.order = (["dummy"] + ["rb"] * values.rb_series + ["r1"] * values.r1_segments
+                      + ["r2"] * values.r2_segments + ["dummy"])
         self.array_cell = self.pcell("rppd", w=um(values.unit.width_um), l=um(values.unit.length_um), b="0",
                                      NumberOfSegments=len(self.order), SegmentConnection="None",
                                      SegmentSpacing=um(self.pitch))
 
-        # put the gap between R1 and R2 on the axis, under M1
-        self.array_x = snap(RES_GAP / 2 - (1 + values.r1_segments) * self.pitch)
+        # put the gap between R1 and R2 on the axis, under M1, with RB on the far side of R1
+        first = 1 + values.rb_series + values.r1_segments
+        self.array_x = snap(RES_GAP / 2 - first * self.pitch)
+        self.array_left = self.array_x - 0.8
         self.array_right = self.array_x + (len(self.order) - 1) * self.pitch + values.unit.width_um + 0.8
-        self.replica = self.pcell("nmos", w=um(values.replica_fingers * values.finger_width_um),
-                                  l=um(values.length_um), ng=str(values.replica_fingers))
-        self.feed = self.pcell("rppd", w=um(values.feed.width_um), l=um(values.feed.length_um), b="0")
-        self.rbias = self.pcell("rppd", w=um(values.gate.width_um), l=um(values.gate.length_um), b="0")
-        longest = max(values.feed.length_um, values.gate.length_um)
-        self.bias_width = geometry(self.replica, "Activ")[0].width() + longest + 3.6
+        self.split_left = self.array_x + (first - 1) * self.pitch + values.unit.width_um
+        self.split_right = self.array_x + first * self.pitch
 
     def draw_array(self, top):
         values, canvas = self.values, self.canvas
@@ -335,20 +376,28 @@ class Balun:
                 canvas.rect("Metal1", head)
                 canvas.vias(1, head, 0.05, 0.055)
 
-        # chain RB in series from a bottom replica end to the dummy beside it
+        # The bias loop runs below on Metal1 to Metal3, so the bottom straps go down to the band on Metal4. Metal5
+        # would come within 0.1 um of the output plates.
+        for bottom in (self.vss_strap, self.vdd_strap):
+            canvas.stack(2, 4, bottom)
+        self.rail_drops.append((4, self.vss_strap))
+        self.island_drops.append((4, self.vdd_strap))
+
+        # chain RB in series from its bottom end beside R1 to the dummy on the outer side
         def other(side):
             return "bottom" if side == "top" else "top"
 
         rb = indices["rb"]
-        side = "top" if len(rb) % 2 else "bottom"
-        a, b = heads[(rb[-1], side)], heads[(rb[-1] + 1, side)]
-        canvas.rect("Metal1", box(a.left, a.bottom, b.right, a.top))
-        side = other(side)
-        for index in reversed(rb[1:]):
+        side = "top"
+        for index in reversed(rb):
             a, b = heads[(index - 1, side)], heads[(index, side)]
             canvas.rect("Metal1", box(a.left, a.bottom, b.right, a.top))
             side = other(side)
-        self.replica_head = heads[(rb[0], side)]
+        head = heads[(rb[-1], "bottom")]
+        self.replica_landing = box(head.left, head.top - RES_STRAP, head.right, head.top)
+        canvas.rect("Metal1", self.replica_landing)
+        canvas.rect("Metal2", self.replica_landing)
+        canvas.vias(1, self.replica_landing, 0.05, 0.055)
 
         # short each dummy around its outer side
         self.dummy_legs = []
@@ -360,66 +409,186 @@ class Balun:
             self.dummy_legs.append(canvas.rect("Metal1", box(edge, low.bottom, edge + sign * 0.5, high.top)))
         self.array_bottom = min(self.vss_strap.bottom, self.vdd_strap.bottom)
 
-    def draw_bias(self, left, top):
-        values, canvas = self.values, self.canvas
+    def plan_loop(self):
+        values = self.values
+        loop = values.loop
+        nmos, pmos, startup = loop.nmos, loop.pmos, loop.startup
 
-        # place MB with its gate strap at the row top
-        activ = geometry(self.replica, "Activ")[0]
-        dx = snap(left + 0.5 - activ.left)
-        dy = snap(top - 1.05 - activ.top)
-        canvas.place(self.replica, dx, dy)
-        activ = activ.moved(dx, dy)
-        strips = [item.moved(dx, dy) for item in geometry(self.replica, "Metal1")]
-        gates = [item.moved(dx, dy) for item in geometry(self.replica, "GatPoly")]
-        canvas.rect("GatPoly", box(gates[0].left, activ.top + 0.12, gates[-1].right, activ.top + 0.56))
-        canvas.contacts(box(gates[0].left, activ.top + 0.30, gates[-1].right, activ.top + 0.46), 0.07, 0.0)
-        bar_x = snap(activ.right + 0.45)
-        gate_strap = canvas.rect("Metal1", box(strips[0].left, activ.top + 0.25, bar_x + 0.5, activ.top + 0.75))
-        source_strap = canvas.rect("Metal1", box(strips[0].left, activ.bottom - 0.75, strips[-1].right, activ.bottom - 0.25))
+        def group(kind, device, fingers, *nets, **options):
+            return Part(self.transistor(kind, device.finger_width_um, device.length_um, fingers), *nets, **options)
 
-        # tie drains to the gate strap and sources to the replica strap
-        for number, strip in enumerate(strips):
-            if number % 2:
-                canvas.rect("Metal1", box(strip.left, strip.top - 0.1, strip.right, gate_strap.bottom + 0.1))
+        # list the groups left to right, NMOS first and the PMOS in one NWell after them
+        self.rbias = self.pcell("rppd", w=um(values.gate.width_um), l=um(values.gate.length_um), b="0")
+        self.sense = self.pcell("rppd", w=um(loop.resistor.width_um), l=um(loop.resistor.length_um), b="0")
+        replica = self.transistor("nmos", values.finger_width_um, values.length_um, values.replica_fingers)
+        self.mirror = group("nmos", nmos, nmos.fingers * loop.ratio, "ny", "nx", "ns")
+        self.nmos_parts = [Part(replica, "bias", "bias", "replica", diode=True, source_up=True),
+                           group("nmos", nmos, nmos.fingers, "nx", "nx", "VSS", diode=True), self.mirror]
+        self.pmos_parts = []
+        self.track_nets = ["replica", "bias", "nx", "ny"]
+        if startup is not None:
+            switch, pullup = startup.switch, startup.pullup
+            self.nmos_parts += [group("nmos", nmos, startup.sense_fingers, "nsu", "nx", "VSS"),
+                                Part(self.transistor("nmos", switch.width_um, switch.length_um, 1), "ny", "nsu", "nx",
+                                     source_up=True)]
+            self.pmos_parts.append(Part(self.transistor("pmos", pullup.width_um, pullup.length_um, 1), "nsu", "VSS", "VDD",
+                                        gate_low=True))
+            self.track_nets.append("nsu")
+        self.pmos_parts += [group("pmos", pmos, pmos.fingers, "nx", "ny", "VDD"),
+                            group("pmos", pmos, pmos.fingers, "ny", "ny", "VDD", diode=True),
+                            group("pmos", pmos, loop.output_fingers, "bias", "ny", "VDD")]
+
+        # widths of the NMOS side (RBIAS, the NMOS groups, RS under MN2) and of the NWell
+        x = geometry(self.rbias, "Metal1")[0].width() + 0.6 + PART_GAP
+        for part in self.nmos_parts:
+            if part is self.mirror:
+                rs_right = x + self.sense.dbbox().height()
+            x += part.width + PART_GAP
+        self.nmos_width = max(x - PART_GAP, rs_right)
+        self.pmos_width = 0.5 + sum(part.width + PART_GAP for part in self.pmos_parts) - PART_GAP + 1.2 + 0.4
+
+    def draw_loop(self, left, top):
+        """Bias loop row below the array; returns the top of the supply band."""
+        canvas = self.canvas
+        tracks = {}
+        for index, net in enumerate(self.track_nets):
+            ceiling = snap(top - index * TRACK_PITCH)
+            tracks[net] = (ceiling - TRACK, ceiling)
+        spans = {net: [] for net in tracks}
+
+        def stub(net, low, high, start):
+            bottom, ceiling = tracks[net]
+            canvas.rect("Metal2", box(low, min(start, bottom), high, max(start, ceiling)))
+            canvas.vias(2, box(low, bottom, high, ceiling))
+            spans[net] += [low, high]
+
+        parts = self.nmos_parts + self.pmos_parts
+        activ_top = snap(top - (len(tracks) - 1) * TRACK_PITCH - TRACK - 1.25)
+        activ_bottom = snap(activ_top - max(part.height for part in parts if not part.gate_low))
+        strap_bottom, strap_top = activ_bottom - 2.8, activ_bottom - 1.8
+
+        def draw(part):
+            activ = part.activ
+            low, high = part.gates[0].left, part.gates[-1].right
+            if high - low < 0.3:
+                middle = (low + high) / 2
+                low, high = snap(middle - 0.15), snap(middle + 0.15)
+
+            # strap the gates, below for a gate on VSS, else above with a tab at the right end
+            if part.gate_low:
+                canvas.rect("GatPoly", box(low, activ.bottom - 0.56, high, activ.bottom - 0.12))
+                canvas.contacts(box(low, activ.bottom - 0.46, high, activ.bottom - 0.30), 0.07, 0.0)
+                strap = canvas.rect("Metal1", box(ptap.right - 0.3, activ.bottom - 1.1, high, activ.bottom - 0.25))
             else:
-                canvas.rect("Metal1", box(strip.left, source_strap.top - 0.1, strip.right, strip.bottom + 0.1))
+                canvas.rect("GatPoly", box(low, activ.top + 0.12, high, activ.top + 0.56))
+                canvas.contacts(box(low, activ.top + 0.30, high, activ.top + 0.46), 0.07, 0.0)
+                tab = snap(part.centres[-1] + 0.395)
+                strap = canvas.rect("Metal1", box(part.centres[0] - 0.13, activ.top + 0.25, tab + 0.4, activ.top + 0.75))
+                canvas.vias(1, box(tab, strap.bottom, tab + 0.4, strap.top))
+                stub(part.gate, tab, tab + 0.4, strap.bottom)
 
-        # lay RBIAS and RFEED along x, bias ends towards MB
-        def lay(cell, length, width, top_edge):
-            x = snap(bar_x + 1.23 + length)
-            y = snap(top_edge - 0.2 - width)
-            trans = canvas.place(cell, x, y, rotation=1)
-            ends = sorted((item.transformed(trans) for item in geometry(cell, "Metal1")), key=lambda b: b.left)
-            return ends, cell.dbbox().transformed(trans)
+            # take drains up to their tracks, diode drains onto the gate strap, sources down
+            downs = []
+            for number, centre in enumerate(part.centres):
+                metal = canvas.rect("Metal1", box(centre - 0.13, activ.bottom, centre + 0.13, activ.top))
+                # lengthen the strips of a narrow device for M1.d
+                if activ.height() < 0.4:
+                    end = activ.bottom + 0.4 if part.gate_low else activ.top - 0.4
+                    canvas.rect("Metal1", box(metal.left, min(metal.bottom, end), metal.right, max(metal.top, end)))
+                if number % 2 and part.diode:
+                    canvas.rect("Metal1", box(metal.left, activ.top - 0.1, metal.right, strap.bottom + 0.1))
+                    continue
+                canvas.vias(1, metal, 0.035, 0.05)
+                if number % 2 or part.source_up:
+                    stub(part.drain if number % 2 else part.source, centre - 0.145, centre + 0.145, activ.bottom)
+                else:
+                    canvas.rect("Metal2", box(centre - 0.145, strap_bottom, centre + 0.145, activ.top))
+                    downs.append(centre)
+            return downs
 
-        rbias_ends, rbias_box = lay(self.rbias, values.gate.length_um, values.gate.width_um, top - 0.3)
-        feed_ends, feed_box = lay(self.feed, values.feed.length_um, values.feed.width_um, rbias_box.bottom - 1.0)
-        bar = canvas.rect("Metal1", box(bar_x, min(feed_ends[0].bottom, gate_strap.bottom),
-                                        bar_x + 0.5, max(rbias_ends[0].top, gate_strap.top)))
-        for end in (feed_ends[0], rbias_ends[0]):
-            canvas.rect("Metal1", box(bar.left, end.bottom, end.right, end.top))
-
-        # take the replica source to the first RB segment on Metal3
-        route_y = snap(min(source_strap.bottom, feed_box.bottom - 0.3) - 0.5)
-        route = box(source_strap.left, route_y, self.replica_head.left + 1.0, route_y + 0.5)
-        canvas.stack(1, 3, source_strap)
-        canvas.rect("Metal3", box(source_strap.left, route.bottom, source_strap.right, source_strap.top))
-        head = self.replica_head
-        landing = box(head.left, head.bottom - 0.05, head.left + 1.0, head.top + 0.05)
-        canvas.stack(1, 3, landing)
-        canvas.rect("Metal3", box(landing.left, min(landing.bottom, route.bottom), landing.right,
-                                  max(landing.top, route.top)))
-        canvas.rect("Metal3", route)
-
-        # lift the gate end of RBIAS to Metal4
-        far = rbias_ends[-1]
-        self.rbias_foot = box(far.left, far.bottom - 0.25, far.left + 1.0, far.top + 0.25)
-        canvas.rect("Metal1", box(far.left, far.bottom, self.rbias_foot.right, far.top))
+        # stand RBIAS at the left end, bias end up to its track, gate end down to a foot on Metal4
+        ends = sorted(geometry(self.rbias, "Metal1"), key=lambda item: item.bottom)
+        x = snap(left + LINE + 0.6)
+        dx, dy = snap(x + 0.3 - ends[0].left), snap(activ_top + 0.75 - ends[-1].top)
+        canvas.place(self.rbias, dx, dy)
+        foot, head = ends[0].moved(dx, dy), ends[-1].moved(dx, dy)
+        canvas.vias(1, head)
+        stub("bias", head.left, head.right, head.bottom)
+        self.rbias_foot = box(foot.left - 0.3, foot.bottom - 0.7, foot.right + 0.3, foot.top)
+        canvas.rect("Metal1", self.rbias_foot)
         canvas.stack(1, 4, self.rbias_foot)
 
-        feed_vdd = feed_ends[-1]
-        self.feed_leg = canvas.rect("Metal1", box(feed_vdd.left, feed_vdd.bottom, feed_vdd.left + 1.0, feed_vdd.top))
-        self.bias_bottom = min(route.bottom, feed_box.bottom)
+        # place the NMOS groups
+        x = self.rbias_foot.right + PART_GAP
+        downs = {}
+        for part in self.nmos_parts:
+            part.place(canvas, x, activ_top)
+            x = part.activ.left + part.width + PART_GAP
+        rs_left = self.mirror.activ.left
+        rs_box = self.sense.dbbox().transformed(db.DTrans(1, False, 0, 0))
+        nmos_end = max(x - PART_GAP, rs_left + rs_box.width())
+        if nmos_end > self.split_left - 0.5 + 1e-6:
+            fail("the loop's NMOS groups reach under R2's VDD strap")
+        nwell_left = snap(max(nmos_end + 1.0, self.split_right))
+        ptap = box(self.nmos_parts[0].activ.left - 0.2, activ_bottom - 1.1, nwell_left - 0.5, activ_bottom - 0.5)
+        for part in self.nmos_parts:
+            downs[part] = draw(part)
+
+        # place the PMOS groups in one NWell
+        x = nwell_left + 0.5
+        for part in self.pmos_parts:
+            part.place(canvas, x, activ_bottom if part.gate_low else activ_top, low=part.gate_low)
+            x = part.activ.left + part.width + PART_GAP
+            downs[part] = draw(part)
+        # Tap the NWell below, above and at the right end of the PMOS groups, since LU.a holds every P+ area
+        # within 20 um of a tap and the fingers can be that long.
+        taps = [part for part in self.pmos_parts if not part.gate_low]
+        right = x - PART_GAP + 1.2
+        ntap = box(taps[0].activ.left, activ_bottom - 1.45, right, activ_bottom - 0.45)
+        ntaps = [ntap, box(taps[0].activ.left, activ_top + 1.0, right, activ_top + 2.0),
+                 box(right - 1.0, ntap.top + 0.3, right, activ_top + 0.7)]
+        nwell = box(nwell_left, ntap.bottom - 0.4, right + 0.4, activ_top + 2.4)
+        canvas.rect("NWell", nwell)
+        canvas.rect("Activ", box(right - 1.0, ntap.bottom, right, activ_top + 2.0))
+        canvas.rect("Metal1", box(right - 1.0, ntap.bottom, right, activ_top + 2.0))
+
+        # tie the substrate under the NMOS groups and the NWell around the PMOS groups
+        for tap in [ptap] + ntaps:
+            canvas.rect("Activ", tap)
+            canvas.rect("Metal1", tap)
+            canvas.contacts(tap, 0.1, 0.2)
+        canvas.rect("pSD", ptap.enlarged(0.1, 0.1))
+        for part, centres in downs.items():
+            tap = ptap if part.source == "VSS" else ntap if part in taps else None
+            for centre in centres if tap is not None else ():
+                canvas.vias(1, box(centre - 0.145, tap.bottom, centre + 0.145, tap.top))
+
+        # strap the sources: VSS to the rail, VDD to an island, ns over RS
+        vdd = [centre for part in self.pmos_parts for centre in downs[part]]
+        supply = canvas.rect("Metal2", box(min(vdd) - 0.145, strap_bottom, max(vdd) + 0.145, strap_top))
+        self.island_drops.append((2, supply))
+        for part in self.nmos_parts:
+            if downs[part] and part.source == "VSS":
+                strip = canvas.rect("Metal2", box(downs[part][0] - 0.145, strap_bottom, downs[part][-1] + 0.145, strap_top))
+                self.rail_drops.append((2, strip))
+
+        # lay RS along x under MN2, ns end to MN2's sources and the other end down to the rail
+        trans = canvas.place(self.sense, rs_left - rs_box.left, strap_bottom - 0.3 - rs_box.top, rotation=1)
+        ends = sorted((item.transformed(trans) for item in geometry(self.sense, "Metal1")), key=lambda item: item.left)
+        riser = canvas.rect("Metal1", box(ends[0].left - 0.2, ends[0].bottom, ends[0].right, strap_top))
+        canvas.vias(1, box(riser.left, strap_bottom, riser.right, strap_top))
+        centres = downs[self.mirror]
+        canvas.rect("Metal2", box(min(riser.left, centres[0] - 0.145), strap_bottom, centres[-1] + 0.145, strap_top))
+        column = canvas.rect("Metal1", box(ends[-1].left, ends[-1].bottom, ends[-1].right + 0.2, ends[-1].top))
+        self.rail_drops.append((1, column))
+
+        # take the replica track up to RB's free end and lay the tracks
+        landing = self.replica_landing
+        stub("replica", landing.center().x - 0.5, landing.center().x + 0.5, landing.bottom + 0.1)
+        for net, (bottom, ceiling) in tracks.items():
+            canvas.rect("Metal3", box(min(spans[net]), bottom, max(spans[net]), ceiling))
+        lowest = min(self.sense.dbbox().transformed(trans).bottom, self.rbias_foot.bottom, nwell.bottom)
+        return snap(lowest - 0.4)
 
     def connect_array(self):
         canvas = self.canvas
@@ -451,6 +620,99 @@ class Balun:
         canvas.rect("Metal4", box(start.left, start.bottom, start.left + 0.6, level + 0.3))
         canvas.rect("Metal4", box(min(start.left, foot.left), level - 0.3, max(start.left + 0.6, foot.left + 0.6), level + 0.3))
         canvas.rect("Metal4", box(foot.left, level - 0.3, foot.left + 0.6, foot.top))
+
+    def draw_mos_cap(self, sign, half):
+        """MOS capacitor under one output plate; sign -1 is the source side, +1 the drain side."""
+        canvas = self.canvas
+        cell = self.caps[sign]
+        activ = geometry(cell, "Activ")[0]
+        near = self.reach + 1.0
+        dx = snap(-near - activ.right if sign < 0 else near - activ.left)
+        dy = snap(self.drain_y + 0.3 + STRAP + 0.25 - activ.bottom)
+        canvas.place(cell, dx, dy)
+        activ = activ.moved(dx, dy)
+        centres = [snap(item.center().x + dx) for item in geometry(cell, "Metal1")]
+        gates = [item.moved(dx, dy) for item in geometry(cell, "GatPoly")]
+        outer = abs(activ.left if sign < 0 else activ.right) + 0.5
+        if half - outer < LINE:
+            fail("the MOS capacitor does not fit beside its output land")
+
+        # The source side bar is the VDD line's end at the block edge. The drain side bar stays beside its
+        # capacitor, so that the drain carries no more metal than it needs.
+        low, high = (half - LINE, half) if sign < 0 else (outer, outer + SIDE)
+        side = box(sign * low, activ.bottom - 0.25 - STRAP, sign * high, activ.top + 0.25 + STRAP)
+
+        # join the gates at both ends and frame them on Metal1 from the outer side bar
+        inner = centres[-1] + 0.43 if sign < 0 else centres[0] - 0.43
+        for edge, direction in ((activ.top, 1), (activ.bottom, -1)):
+            canvas.rect("GatPoly", box(gates[0].left, edge + direction * 0.12, gates[-1].right, edge + direction * 0.56))
+            canvas.contacts(box(gates[0].left, edge + direction * 0.30, gates[-1].right, edge + direction * 0.46), 0.07, 0.0)
+            canvas.rect("Metal1", box(side.left if sign < 0 else side.right, edge + direction * 0.25, inner,
+                                      edge + direction * (0.25 + STRAP)))
+        canvas.rect("Metal1", side)
+        for centre in centres:
+            metal = canvas.rect("Metal1", box(centre - 0.13, activ.bottom, centre + 0.13, activ.top))
+            canvas.vias(1, metal, 0.035, 0.05)
+        sheet = box(centres[0] - 0.145, activ.bottom, centres[-1] + 0.145, activ.top)
+        return side, sheet
+
+    def draw_mos_caps(self, half, band):
+        canvas = self.canvas
+
+        # stack the source capacitor into COUT1's bottom plate and feed its gate from a VDD line at the left edge
+        if -1 in self.caps:
+            side, sheet = self.draw_mos_cap(-1, half)
+            canvas.stack(2, 5, sheet)
+            canvas.stack(1, 4, side)
+            line = box(side.left, band, side.left + LINE, side.top)
+            for level in (3, 4):
+                canvas.rect(METALS[level], line)
+                self.island_drops.append((level, line))
+
+        # gate the drain capacitor from COUT2's bottom plate and drop its sources onto the ring tie
+        if 1 in self.caps:
+            side, sheet = self.draw_mos_cap(1, half)
+            canvas.stack(1, 5, side)
+            plate = self.cout[1].right + 0.6
+            if side.left > plate - 1.0:
+                canvas.rect("Metal5", box(plate - 1.0, side.bottom, side.left + 0.1, side.top))
+            tie = box(sheet.left, self.drain_y - 0.8, sheet.right, self.drain_y)
+            canvas.rect("Metal2", box(sheet.left, tie.bottom, sheet.right, sheet.top))
+            canvas.vias(1, tie)
+
+    def draw_supplies(self, half, top):
+        canvas = self.canvas
+
+        # lay the VSS rail on Metal2 to Metal5 and the VDD rail on TopMetal1 above the decoupling
+        bottom = snap(top - 0.4 - ISLAND - 0.7 - RAIL)
+        self.vss_rail = box(-half, bottom, half, bottom + RAIL)
+        canvas.stack(2, 5, self.vss_rail)
+        self.vdd_rail = canvas.rect("TopMetal1", box(-half, bottom, half, top))
+
+        # The rail carries its own via arrays, so a drop into it adds only Via1 and keeps the cuts on one grid.
+        for low, column in self.rail_drops:
+            area = box(column.left, self.vss_rail.bottom + 0.1, column.right, self.vss_rail.top - 0.1)
+            for piece in slotted(box(column.left, area.bottom, column.right, column.bottom + 0.1)):
+                canvas.rect(METALS[low], piece)
+            if low == 1:
+                canvas.vias(1, area)
+
+        # Keep the VDD islands 0.7 um off the VSS rail, since M5.f asks for 0.6 um beside wide Metal5. Drops
+        # that overlap share one island, so that no two via arrays overlap.
+        island_bottom = self.vss_rail.top + 0.7
+        groups = []
+        for low, column in sorted(self.island_drops, key=lambda item: item[1].left):
+            for piece in slotted(box(column.left, island_bottom, column.right, column.bottom + 0.1)):
+                canvas.rect(METALS[low], piece)
+            if groups and column.left < groups[-1][2] + 1.0:
+                groups[-1] = [min(low, groups[-1][0]), groups[-1][1], max(column.right, groups[-1][2])]
+            else:
+                groups.append([low, column.left, column.right])
+        for low, left, right in groups:
+            area = box(left, island_bottom, right, island_bottom + ISLAND)
+            canvas.stack(low, 5, area)
+            canvas.vias(5, area, 0.1, 0.1)
+        return bottom
 
     def plan_decap(self, width, height):
         values = self.values
@@ -513,39 +775,6 @@ class Balun:
         # bridge the top plates over the damping resistor to the VDD rail
         canvas.rect("TopMetal1", box(self.decap_box.left, top, self.decap_box.right, self.vdd_rail.bottom + 0.65))
 
-    def draw_supplies(self, half, top):
-        canvas = self.canvas
-
-        # lay the VSS rail on Metal2 to Metal5 and the VDD rail on TopMetal1 above the decoupling
-        bottom = snap(top - 0.4 - ISLAND - 0.7 - RAIL)
-        self.vss_rail = box(-half, bottom, half, bottom + RAIL)
-        canvas.stack(2, 5, self.vss_rail)
-        self.vdd_rail = canvas.rect("TopMetal1", box(-half, bottom, half, top))
-
-        # Keep the VDD islands 0.7 um off the VSS rail, since M5.f asks for 0.6 um beside wide Metal5.
-        island = box(0, self.vss_rail.top + 0.7, 1, self.vss_rail.top + 0.7 + ISLAND)
-
-        # The rail carries its own via arrays, so a drop into it adds only Via1 and keeps the cuts on one grid.
-        def to_rail(low, column):
-            area = box(column.left, self.vss_rail.bottom + 0.1, column.right, self.vss_rail.top - 0.1)
-            canvas.rect(METALS[low], box(column.left, area.bottom, column.right, column.bottom + 0.1))
-            if low == 1:
-                canvas.vias(1, area)
-
-        def to_island(low, column):
-            area = box(column.left, island.bottom, column.right, island.top)
-            canvas.rect(METALS[low], box(column.left, area.bottom, column.right, column.bottom + 0.1))
-            canvas.stack(low, 5, area)
-            canvas.vias(5, area, 0.1, 0.1)
-
-        # drop the array straps, dummies and RFEED into the band
-        to_rail(2, self.vss_strap)
-        to_island(2, self.vdd_strap)
-        for leg in self.dummy_legs:
-            to_rail(1, leg)
-        to_island(1, self.feed_leg)
-        return bottom
-
     def draw_inputs(self):
         values, canvas = self.values, self.canvas
         cout_top = self.cout[0].top
@@ -558,22 +787,30 @@ class Balun:
         canvas.place(cin_cell, self.cin.left, self.cin.bottom)
         canvas.rect("TopMetal1", box(self.gate_pad.left, self.gate_pad.bottom, self.gate_pad.right, bottom + 1.2))
 
-        # place CS over COUT1 and tie its top plate to the source plate, mirrored by a drain tie on COUT2
-        self.cs = None
-        if values.cs is None:
+        # place CS over COUT1 and CD over COUT2 as mirror images, each tied to its output's bottom plate
+        self.cs = self.cd = None
+        if values.cs is None and values.cd is None:
             return
-        width, length = values.cs.width_um, values.cs.length_um
-        left = min(self.cout[0].left, self.cin.left - 1.7 - width)
         link = snap(max(plate_top + TM1_SPACE, cout_top + 0.6))
         bottom = snap(link + 2.7)
-        self.cs = box(left, bottom, left + width, bottom + length)
-        canvas.place(self.mim(values.cs), self.cs.left, self.cs.bottom)
-        low = max(self.cs.left, self.cout[0].left) + 0.4
-        high = min(self.cs.right, self.cout[0].right) - 0.4
+        low, high = 0.0, math.inf
+        for rect, sign in ((values.cs, -1), (values.cd, 1)):
+            if rect is None:
+                continue
+            width, length = rect.width_um, rect.length_um
+            outer = max(self.cout[1].right, self.cin.right + 1.7 + width)
+            cap = box(sign * outer, bottom, sign * (outer - width), bottom + length)
+            canvas.place(self.mim(rect), cap.left, cap.bottom)
+            if sign < 0:
+                self.cs = cap
+            else:
+                self.cd = cap
+            low = max(low, outer - width + 0.4, self.cout[1].left + 0.4)
+            high = min(high, outer - 0.4, self.cout[1].right - 0.4)
         if high - low < 2.0:
-            fail("CS does not overlap COUT1 enough for its source tie")
+            fail("CS and CD do not overlap their outputs enough for the plate ties")
         centre, reach = (low + high) / 2, min(1.5, (high - low) / 2)
-        for sign in (1, -1):
+        for sign in (-1, 1):
             low, high = sorted((snap(sign * (centre - reach)), snap(sign * (centre + reach))))
             canvas.rect("Metal5", box(low, cout_top + 0.5, high, link + 1.8))
             canvas.rect("TopMetal1", box(low, link, high, bottom + 1.2))
@@ -596,16 +833,25 @@ class Balun:
             canvas.rect(METALS[level], box(sides["left"].left, vss.bottom, sides["right"].right, vss.top))
         floor = box(outer.left, outer.bottom, outer.right, sides["bottom"].top + RING / 2)
         canvas.stack(1, 5, floor)
-        for column in (box(outer.left, floor.top + 0.2, sides["left"].right + COLUMN, outer.top),
-                       box(sides["right"].left - COLUMN, floor.top + 0.2, outer.right, outer.top)):
+        columns = (box(outer.left, floor.top + 0.2, sides["left"].right + COLUMN, outer.top),
+                   box(sides["right"].left - COLUMN, floor.top + 0.2, outer.right, outer.top))
+        for column in columns:
             canvas.stack(1, 5, column)
             for level in range(1, 6):
                 canvas.rect(METALS[level], box(column.left, floor.top - 0.1, column.right, column.top))
 
-        # tie CS to the left side of the ring
+        # tie the dummies sideways to the ring columns
+        for leg, column in zip(self.dummy_legs, columns):
+            if leg.left < 0:
+                canvas.rect("Metal1", box(column.right - 0.1, leg.bottom, leg.left + 0.1, leg.top))
+            else:
+                canvas.rect("Metal1", box(leg.right - 0.1, leg.bottom, column.left + 0.1, leg.top))
+
+        # tie CS to the left side of the ring and CD to the right side
         if self.cs is not None:
-            low, high = self.cs.bottom, self.cs.top
-            canvas.rect("Metal5", box(sides["left"].left, low, self.cs.left, high))
+            canvas.rect("Metal5", box(sides["left"].left, self.cs.bottom, self.cs.left, self.cs.top))
+        if self.cd is not None:
+            canvas.rect("Metal5", box(self.cd.right, self.cd.bottom, sides["right"].right, self.cd.top))
 
         # tie the inner ring to the outer one under both outputs, as wide as the inner ring's sides allow
         reach = self.drain_y
@@ -631,29 +877,37 @@ class Balun:
         self.draw_core()
         self.draw_outputs()
         self.plan_array()
+        self.plan_loop()
 
         # size the rows to the widest of them
         cout_half = self.cout[1].right + 0.6
-        row = max(self.bias_width + 1.6 + 0.8 - self.array_x, self.array_right)
-        height = values.cin.length_um + values.cout.length_um + 20.0
+        row = max(-self.array_left, self.array_right, LINE + 0.6 + self.nmos_width + 0.5 - self.split_left,
+                  self.split_right + self.pmos_width)
+        self.caps = {}
+        for fingers, sign in ((values.source_cap_fingers, -1), (values.drain_cap_fingers, 1)):
+            if fingers:
+                self.caps[sign] = cell = self.transistor("nmos", values.finger_width_um, values.length_um, fingers)
+                row = max(row, self.reach + 1.0 + geometry(cell, "Activ")[0].width() + 0.5 + LINE)
+        height = values.cin.length_um + values.cout.length_um + 45.0
         grid = self.plan_decap(max(2 * cout_half, 2 * row), height)
         half = snap(max(cout_half, values.cin.width_um / 2 + 0.6, row, grid / 2))
         top = snap(min(self.source_bus.bottom, self.source_land.bottom) - 0.5)
 
-        print("  placing the resistor array and the replica bias")
+        print("  placing the resistor array and the bias loop")
         self.draw_array(top)
-
-        # MB goes at the left edge of the contents, so that the outer ring is within the 20 um of LU.b.
-        self.draw_bias(-half, top)
+        band = self.draw_loop(-half, self.array_bottom - 0.6)
+        band = snap(min(band, self.cout[0].bottom + self.cout_inset - TM1_SPACE))
         self.connect_array()
 
+        print("  placing the MOS capacitors")
+        self.draw_mos_caps(half, band)
+
         print("  placing the supply band, the damping resistor and the decoupling")
-        band = snap(min(self.array_bottom - 0.3, self.bias_bottom - 0.3, self.cout[0].bottom + self.cout_inset - TM1_SPACE))
         rail = self.draw_supplies(half, band)
         plane = self.draw_damping(rail)
         self.draw_decap(plane - 0.65)
 
-        print("  placing CIN and CS")
+        print("  placing CIN, CS and CD")
         self.draw_inputs()
 
         print("  drawing the guard ring and the ports")
@@ -670,10 +924,14 @@ def main():
         values = design.load(path)
     except design.SizingError as error:
         fail(str(error))
+    if values.scheme != "loop":
+        fail(f"{path}: bias scheme {values.scheme} is no longer drawn; only the loop scheme has a layout")
     print(f"cscd layout: sizing {path}")
     print(f"  M1 {values.fingers} x {values.finger_width_um} um, R1 {values.r1_segments}, R2 {values.r2_segments},"
           f" RB {values.rb_series}, MB {values.replica_fingers}, {values.decoupling_units} decoupling units,"
           f" RDAMP {values.damping.width_um} x {values.damping.length_um} um")
+    print(f"  MOS capacitors {values.source_cap_fingers} on source, {values.drain_cap_fingers} on drain,"
+          f" loop ratio {values.loop.ratio}, {values.loop.output_fingers} output fingers")
     balun = Balun(values)
     balun.build()
     output = Path(globals().get("output") or "build/gds/cscd.gds")

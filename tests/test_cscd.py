@@ -91,10 +91,10 @@ def test_ratio_not_multiple_fails(tmp_path):
 
 def test_gate_feed_just_under_limit_fails(tmp_path):
     data = yaml.safe_load(DESIGN.read_text())
-    data["bias"]["gate"] = {"width_um": 0.5, "length_um": 9.4}
-    with pytest.raises(cscd.SizingError, match="5 kOhm"):
+    data["bias"]["gate"] = {"width_um": 0.5, "length_um": 3.45}
+    with pytest.raises(cscd.SizingError, match="2 kOhm"):
         cscd.load(write(tmp_path, data))
-    data["bias"]["gate"] = {"width_um": 0.5, "length_um": 9.5}
+    data["bias"]["gate"] = {"width_um": 0.5, "length_um": 3.5}
     cscd.load(write(tmp_path, data))
 
 
@@ -125,3 +125,68 @@ def test_command_line_fails_on_bad_sizing(tmp_path):
                              str(tmp_path / "x.spice")], capture_output=True, text=True)
     assert result.returncode == 1
     assert "not a cscd sizing" in result.stderr
+
+
+LOOP = ROOT / "designs" / "study" / "ptat_loop.yaml"
+
+
+@pytest.fixture
+def loop_sizing():
+    return cscd.load(LOOP)
+
+
+def test_loop_netlist(loop_sizing):
+    text = cscd.netlist(loop_sizing)
+    loop = loop_sizing.loop
+    assert len(instances(text, "XMN1_")) == loop.nmos.fingers
+    assert len(instances(text, "XMN2_")) == loop.nmos.fingers * loop.ratio
+    assert len(instances(text, "XMP3_")) == loop.output_fingers
+    assert all(line.split()[3:5] == ["VDD", "VDD"] for line in instances(text, "XMP"))
+    assert instances(text, "XMST ny nsu nx VSS")
+    assert not instances(text, "XRFEED")
+    assert not re.search(r"\sm=", text)
+
+
+def test_mos_capacitors(loop_sizing):
+    text = cscd.netlist(loop_sizing)
+    source = instances(text, "XMCS_")
+    assert len(source) == loop_sizing.source_cap_fingers
+    assert all(line.split()[1:5] == ["source", "VDD", "source", "VSS"] for line in source)
+    assert len(instances(text, "XMCD_")) == loop_sizing.drain_cap_fingers
+
+
+def test_unknown_scheme_fails(tmp_path):
+    data = yaml.safe_load(LOOP.read_text())
+    data["bias"]["scheme"] = "bandgap"
+    with pytest.raises(cscd.SizingError, match="resistor_feed, loop"):
+        cscd.load(write(tmp_path, data))
+
+
+def test_loop_without_its_entry_fails(tmp_path):
+    data = yaml.safe_load(LOOP.read_text())
+    del data["bias"]["loop"]
+    with pytest.raises(cscd.SizingError, match="bias.loop"):
+        cscd.load(write(tmp_path, data))
+
+
+def test_loop_ratio_just_under_limit_fails(tmp_path):
+    data = yaml.safe_load(LOOP.read_text())
+    data["bias"]["loop"]["ratio"] = 1
+    with pytest.raises(cscd.SizingError, match="ratio"):
+        cscd.load(write(tmp_path, data))
+    data["bias"]["loop"]["ratio"] = 2
+    cscd.load(write(tmp_path, data))
+
+
+def test_loop_device_below_kit_length_fails(tmp_path):
+    data = yaml.safe_load(LOOP.read_text())
+    data["bias"]["loop"]["pmos"]["length_um"] = 0.12
+    with pytest.raises(cscd.SizingError, match="0.13 um"):
+        cscd.load(write(tmp_path, data))
+
+
+def test_negative_capacitor_fingers_fail(tmp_path):
+    data = yaml.safe_load(LOOP.read_text())
+    data["source_cap_fingers"] = -1
+    with pytest.raises(cscd.SizingError, match="source_cap_fingers"):
+        cscd.load(write(tmp_path, data))

@@ -45,12 +45,16 @@ def test_committed_design_starts(committed, typical, run_dir):
 
 def test_patch_removes_only_the_startup(committed, tmp_path):
     text = patched_netlist(tmp_path)
-    removed = set(committed.splitlines()) - set(text.splitlines())
+    def devices(netlist):
+        return {line for line in netlist.splitlines() if not line.startswith("* Generated")}
+    removed = devices(committed) - devices(text)
     assert removed and all(line.startswith(("XMSP", "XMSN", "XMST", "* start-up")) for line in removed)
+    assert devices(text) <= devices(committed)
 
 
-def test_startup_disabled_fails(tmp_path, typical):
-    print("start-up bench on a copy without the start-up branch")
-    figures = benches.run("startup", patched_netlist(tmp_path), typical, tmp_path / "run")
+@pytest.mark.parametrize("name", ["tt", "ff_cold"])
+def test_startup_disabled_fails(tmp_path, specification, name):
+    print(f"start-up bench at {name} on a copy without the start-up branch")
+    figures = benches.run("startup", patched_netlist(tmp_path), specification.corner(name), tmp_path / "run")
     print(f"error {figures['startup_error_pct']:.3f} %, operating point {figures['idd_op_ma']:.3f} mA")
     assert not settled(figures)

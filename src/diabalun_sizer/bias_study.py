@@ -98,8 +98,162 @@ def spread(sizing_path, corner_name, kind, figure, samples, work, workers=4):
              for seed in range(1, samples + 1)]
     with ProcessPoolExecutor(workers) as pool:
         values = [figures[figure] for figures in pool.map(_run, tasks)]
-    return {"corner": corner_name, "figure": figure, "samples": samples, "least": min(values),
-            "greatest": max(values), "mean": sum(values) / len(values)}
+    return {"corner": corner_name, "figure": figure, **summarise(values)}
+
+
+def summarise(values):
+    if not values:
+        raise StudyError("no samples to summarise")
+    return {"samples": len(values), "least": min(values), "greatest": max(values), "mean": sum(values) / len(values)}
+
+
+def peak_condition(figures):
+    """The condition of the highest supply current."""
+    if not figures:
+        raise StudyError("no conditions in the record")
+    return max(figures, key=lambda name: figures[name]["idd_ma"])
+
+
+def equivalent_ohm(nf_db):
+    """Equivalent input noise resistance at 290 K of a noise figure with a 50 Ohm source."""
+    return (10 ** (nf_db / 10) - 1) * 50
+
+
+UNIT_DECK = """* one resistor at the corner
+XUNIT a 0 0 {model} w={width}u l={length}u b=0
+vunit a 0 1
+.control
+op
+let unit_ohm = -1 / i(vunit)
+print unit_ohm
+.endc
+.end
+"""
+
+
+def resistance(model, rect, corner, folder):
+    """Value of one kit resistor at a corner, from an operating point."""
+    deck = spice.header(corner) + UNIT_DECK.format(model=model, width=f"{rect.width_um:g}", length=f"{rect.length_um:g}")
+    return spice.run(deck, Path(folder))["unit_ohm"]
+
+
+def _replace(text, prefix, line):
+    kept = [entry for entry in text.splitlines() if not entry.startswith(prefix)]
+    if len(kept) == len(text.splitlines()):
+        raise StudyError(f"no {prefix} in the netlist")
+    return "\n".join(kept).replace(".ends cscd", line + "\n.ends cscd") + "\n"
+
+
+def budget(sizing_path, corner_name, work):
+    """Noise of the drain output by contributor, each silenced in turn.
+
+    A resistor is replaced by a noiseless one of its value at the corner, the gate feed and what drives it
+    by a noiseless resistor from a source at the bias voltage, and the load by its noiseless shunt
+    equivalent at f0. M1, the MOS
+    capacitors and everything not listed form the remainder.
+    """
+    sizing = cscd.load(sizing_path)
+    corner = next(corner for corner in conditions() if corner.name == corner_name)
+    work = Path(work)
+    cells = cscd.netlist(sizing)
+    unit = resistance(cscd.kit.RESISTOR, sizing.unit, corner, work / "unit")
+    damping = resistance(cscd.kit.LOW_RESISTOR, sizing.damping, corner, work / "damping")
+    feed = resistance(cscd.kit.RESISTOR, sizing.gate, corner, work / "gate_feed")
+    operating = _run(("bias", probe_netlist(cells), corner, str(work / "op"), 1, False, bias_deck(sizing.scheme)))
+    variants = {
+        "total": cells,
+        "R1": _replace(cells, "XR1_", f"rquiet1 source VSS {unit / sizing.r1_segments:.6g} noisy=0"),
+        "R2": _replace(cells, "XR2_", f"rquiet2 VDD drain {unit / sizing.r2_segments:.6g} noisy=0"),
+        "bias network": _replace(cells, "XRBIAS", f"rquietb quiet gate {feed:.6g} noisy=0\n"
+                                                  f"vquietb quiet VSS {operating['v_bias']:.6g}"),
+        "supply decoupling": _replace(cells, "XRDAMP", f"rquietd decap VSS {damping:.6g} noisy=0"),
+    }
+    load = Path(__file__).resolve().parents[2] / "loads" / "mixer_rf_pair.yaml"
+    import yaml
+    shunt = yaml.safe_load(load.read_text())["equivalent"]
+    quiet_load = (f"rquietl1 rfout1 0 {shunt['shunt_r_ohm']:g} noisy=0\ncquietl1 rfout1 0 {shunt['shunt_c_ff']:g}f\n"
+                  f"rquietl2 rfout2 0 {shunt['shunt_r_ohm']:g} noisy=0\ncquietl2 rfout2 0 {shunt['shunt_c_ff']:g}f")
+    deck = benches.deck_path("noise").read_text()
+    if "xload rfout1 rfout2 mixer_rf_pair" not in deck:
+        raise StudyError("the noise bench has no load line")
+    folder = work / "quiet_load"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "mixer_rf_pair.sp").write_text((benches.BENCH_DIR / "mixer_rf_pair.sp").read_text())
+    (folder / "noise.sp").write_text(deck.replace("xload rfout1 rfout2 mixer_rf_pair", quiet_load))
+    figures = {}
+    for name, text in variants.items():
+        figures[name] = benches.run("noise", text, corner, work / name.replace(" ", "_"))["nf_rfout2_db"]
+    figures["load"] = spice.run(spice.compose(folder / "noise.sp", cells, corner), folder / "run")["nf_rfout2_db"]
+
+    # each part's share is the drop in equivalent noise resistance when it is silenced
+    total = equivalent_ohm(figures["total"])
+    parts = {name: total - equivalent_ohm(value) for name, value in figures.items() if name != "total"}
+    parts["M1, MOS capacitors and the rest"] = total - sum(parts.values())
+    return {"corner": corner_name, "nf_db": figures["total"], "total_ohm": total, "parts_ohm": parts}
+
+
+FIGURE_ROWS = [
+    ("M1 current (mA)", "im1_ma", "{:.3f}"), ("supply current (mA)", "idd_ma", "{:.3f}"),
+    ("bias network current (mA)", "ibias_ma", "{:.3f}"),
+    ("noise figure RFOUT1 (dB)", "nf_rfout1_db", "{:.2f}"), ("noise figure RFOUT2 (dB)", "nf_rfout2_db", "{:.2f}"),
+    ("gain RFOUT1 (dB)", "gain_rfout1_db", "{:.2f}"), ("gain RFOUT2 (dB)", "gain_rfout2_db", "{:.2f}"),
+    ("phase difference (deg)", "phase_diff_deg", "{:.1f}"), ("source voltage (V)", "v_source", "{:.3f}"),
+    ("gate voltage (V)", "v_gate", "{:.3f}"),
+]
+
+
+def report(records):
+    """Markdown tables of the study records, one set for each candidate."""
+    lines = []
+    for record in records:
+        figures = record.get("figures")
+        if not isinstance(figures, dict) or "ss_hot" not in figures:
+            raise StudyError(f"{record.get('sizing', 'a record')}: no figures at ss_hot")
+        missing = sorted({key for _, key, _ in FIGURE_ROWS} - set.intersection(*(set(f) for f in figures.values())))
+        if missing:
+            raise StudyError(f"{record.get('sizing', 'a record')}: figures missing: {', '.join(missing)}")
+        names = list(figures)
+        lines += [f"#### {Path(record['sizing']).stem}", "",
+                  "| Figure | " + " | ".join(names) + " |", "|---|" + "---|" * len(names)]
+        for title, key, form in FIGURE_ROWS:
+            lines.append(f"| {title} | " + " | ".join(form.format(figures[name][key]) for name in names) + " |")
+        lines.append("| gain RFOUT1 less RFOUT2 (dB) | " + " | ".join(
+            f"{figures[name]['gain_rfout1_db'] - figures[name]['gain_rfout2_db']:+.2f}" for name in names) + " |")
+        peak = peak_condition(figures)
+        lines += ["", f"Peak supply current {figures[peak]['idd_ma']:.3f} mA at {peak}, "
+                  f"{figures[peak]['idd_ma'] / figures['ss_hot']['idd_ma']:.2f} times its value at ss_hot.", ""]
+        supplies = {corner.name: corner.vdd for corner in conditions()}
+        unknown = sorted(set(names) - set(supplies))
+        if unknown:
+            raise StudyError(f"{record.get('sizing', 'a record')}: unknown conditions: {', '.join(unknown)}")
+        low = [name for name in names if abs(supplies[name] - 1.08) < 1e-9]
+        devices = sorted({key[:-len("_margin_v")] for name in names for key in figures[name] if key.endswith("_margin_v")})
+        needed = {"feed_drop_v"} | {device + suffix for device in devices for suffix in ("_drop_v", "_vdsat_v", "_margin_v")}
+        for name in low:
+            missing = sorted(needed - set(figures[name]))
+            if missing:
+                raise StudyError(f"{record.get('sizing', 'a record')}: figures missing at {name}: {', '.join(missing)}")
+        lines += ["| Device at 1.08 V | " + " | ".join(low) + " |", "|---|" + "---|" * len(low)]
+        for device in devices:
+            lines.append(f"| {device} drop / saturation / margin (V) | " + " | ".join(
+                f"{figures[name][device + '_drop_v']:.3f} / {figures[name][device + '_vdsat_v']:.3f} / "
+                f"{figures[name][device + '_margin_v']:.3f}" for name in low) + " |")
+        lines.append("| drop from VDD to the bias node (V) | " + " | ".join(
+            f"{figures[name]['feed_drop_v']:.3f}" for name in low) + " |")
+        for key, title in (("idd_spread", "supply current (mA)"), ("nf_spread", "worse noise figure (dB)")):
+            if key in record:
+                item = record[key]
+                lines.append(f"\n{item['samples']} mismatch samples at {item['corner']}, {title}: least "
+                             f"{item['least']:.3f}, mean {item['mean']:.3f}, greatest {item['greatest']:.3f}.")
+        if "budget" in record:
+            item = record["budget"]
+            lines += ["", f"Noise of RFOUT2 at {item['corner']} by contributor ({item['nf_db']:.2f} dB, "
+                      f"{item['total_ohm']:.0f} Ohm of equivalent noise resistance at 290 K):", "",
+                      "| Contributor | Ohm | Share |", "|---|---|---|"]
+            for name, value in sorted(item["parts_ohm"].items(), key=lambda entry: -entry[1]):
+                lines.append(f"| {name} | {value:.1f} | {100 * value / item['total_ohm']:.0f} % |")
+        lines.append("")
+    return "\n".join(lines) + "\n"
 
 
 def main(argv=None):
@@ -107,22 +261,35 @@ def main(argv=None):
 
     parser = argparse.ArgumentParser(prog="python -m diabalun_sizer.bias_study")
     parser.add_argument("sizings", nargs="+")
+    parser.add_argument("--report", action="store_true", help="print the tables of records already written")
     parser.add_argument("-o", "--output", default="build/study")
-    parser.add_argument("--workers", type=int, default=4)
+    parser.add_argument("--workers", type=int, default=4, help="parallel ngspice runs, one thread each")
     parser.add_argument("--samples", type=int, default=0, help="mismatch samples for the spreads")
     parser.add_argument("--peak", default="", help="condition of the supply current spread")
+    parser.add_argument("--budget", action="store_true", help="noise budget by contributor at ss_hot")
     args = parser.parse_args(argv)
     output = Path(args.output)
+    if args.report:
+        records = []
+        for path in args.sizings:
+            record_path = output / f"{Path(path).stem}.json"
+            if not record_path.is_file():
+                raise StudyError(f"{record_path}: no record; run the study first")
+            records.append(json.loads(record_path.read_text()))
+        print(report(records), end="")
+        return 0
     for path in args.sizings:
         name = Path(path).stem
         print(f"bias study: {name}", flush=True)
         record = {"sizing": path, "figures": characterise(path, output / name, args.workers)}
         if args.samples:
-            peak = args.peak or max(record["figures"], key=lambda key: record["figures"][key]["idd_ma"])
+            peak = args.peak or peak_condition(record["figures"])
             record["idd_spread"] = spread(path, peak, "bias", "idd_ma", args.samples, output / name / "mc",
                                           args.workers)
             record["nf_spread"] = spread(path, "ss_hot", "noise", "nf_worst_db", args.samples,
                                          output / name / "mc", args.workers)
+        if args.budget:
+            record["budget"] = budget(path, "ss_hot", output / name / "budget")
         (output / f"{name}.json").write_text(json.dumps(record, indent=1))
         print(f"bias study: wrote {output / f'{name}.json'}", flush=True)
     return 0

@@ -187,8 +187,8 @@ def check(sizing):
         raise SizingError("M1 fingers must be a multiple of the replica's")
     if sizing.ratio % sizing.r1_segments:
         raise SizingError("the mirror ratio must be a multiple of the R1 segment count")
-    if sizing.gate.length_um / sizing.gate.width_um < 19:
-        raise SizingError("the gate feed resistor must be at least about 5 kOhm (19 squares)")
+    if sizing.gate.length_um / sizing.gate.width_um < 7:
+        raise SizingError("the gate feed resistor must be at least about 2 kOhm (7 squares)")
 
 
 def _um(value):
