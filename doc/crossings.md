@@ -17,18 +17,18 @@ Every figure is simulated by sign-off on the extracted netlist, in one nominal r
 
 | Row | Limit | ss_cold | ff_hot_low | ff_hot | ss_hot_bcs | ff_cold_wcs | Worst | Status |
 |---|---|---|---|---|---|---|---|---|
-| gain_difference (dB) | at most 1 | 0.9006 met | 0.714 met | 0.8731 met | 0.5425 met | 0.548 met | 0.9006 at ss_cold | met |
-| phase_difference (deg) | 170 to 190 | 179.8 met | 184.3 met | 179.8 met | 185.1 met | 173.5 met | 173.5 at ff_cold_wcs | met |
-| gain_rfout1 (dB) | at least -9 | -8.191 met | -7.727 met | -6.875 met | -8.137 met | -6.809 met | -8.191 at ss_cold | met |
-| gain_rfout2 (dB) | at least -9 | -7.291 met | -8.441 met | -7.748 met | -8.679 met | -6.261 met | -8.679 at ss_hot_bcs | met |
-| nf_worse_output (dB) | at most 10 | 9.251 met | 11.34 missed | 10.85 missed | 11.52 missed | 8.565 met | 11.52 at ss_hot_bcs | missed at ff_hot_low, ff_hot, ss_hot_bcs |
-| supply_current (mA) | at most 2.5 | 1.137 met | 1.794 met | 2.396 met | 1.513 met | 1.861 met | 2.396 at ff_hot | met |
-| dynamic_range (dB) | none (stretch) | 66.08 | 64.22 | 65.77 | 64.27 | 67.55 |  | measured (stretch) |
-| input_resistance (Ohm) | at least -25 | -7.097 met | 0.7556 met | -1.951 met | 1.265 met | -11.2 met | -11.2 at ff_cold_wcs | met |
+| gain_difference (dB) | at most 1 | 0.5691 met | 0.956 met | 0.8412 met | 0.6781 met | 0.3959 met | 0.956 at ff_hot_low | met |
+| phase_difference (deg) | 170 to 190 | 190.1 missed | 180.9 met | 178 met | 180 met | 187.2 met | 190.1 at ss_cold | missed at ss_cold |
+| gain_rfout1 (dB) | at least -9 | -9.187 missed | -7.646 met | -7.312 met | -7.86 met | -8.546 met | -9.187 at ss_cold | missed at ss_cold |
+| gain_rfout2 (dB) | at least -9 | -8.618 met | -8.602 met | -8.153 met | -8.538 met | -8.15 met | -8.618 at ss_cold | met |
+| nf_worse_output (dB) | at most 10 | 8.491 met | 10.08 missed | 9.817 met | 10.03 missed | 8.25 met | 10.08 at ff_hot_low | missed at ff_hot_low, ss_hot_bcs |
+| supply_current (mA) | at most 2.5 | 1.07 met | 2.195 met | 2.42 met | 2.004 met | 1.328 met | 2.42 at ff_hot | met |
+| dynamic_range (dB) | none (stretch) | 68.78 | 66.67 | 68.31 | 66.69 | 70.4 |  | measured (stretch) |
+| input_resistance (Ohm) | at least -25 | -13.45 met | -9.585 met | -11.79 met | -10.11 met | -15.27 met | -15.27 at ff_cold_wcs | met |
 
-The rows measured by other benches or on the layout (input_p1db, area, supply_startup, phase_difference_wiring_low, phase_difference_wiring_high, gain_difference_wiring) and the mismatch rows (gain_difference_mc, supply_current_mc) are not run at the crossings.
+The rows measured by other benches or on the layout (input_p1db, area, supply_startup, supply_startup_state, phase_difference_wiring_low, phase_difference_wiring_high, gain_difference_wiring) and the mismatch rows (gain_difference_mc, supply_current_mc) are not run at the crossings.
 
-These figures were made by `diabalun-sizer crossings signoff/crossings.toml -o doc/crossings.md` on 2026-12-24, on commit c230f79 with uncommitted changes, on the layout of the sizing designs/cscd.yaml (sha256 dd432ae227f0e2866e4ff7472cfd9b7c14321e0cf033e253369ef58ac9617a7c).
+These figures were made by `diabalun-sizer crossings signoff/crossings.toml -o doc/crossings.md` on 2026-12-24, on commit 1a847c9 with a clean tree, on the layout of the sizing designs/cscd.yaml (sha256 0e63bee69dd7bc26aaec42d80a7033264294e255be3afcfb30b8423fa7f19ef3).
 
 ## Rerunning the crossings
 
