@@ -17,18 +17,18 @@ Every figure is simulated by sign-off on the extracted netlist, in one nominal r
 
 | Row | Limit | ss_cold | ff_hot_low | ff_hot | ss_hot_bcs | ff_cold_wcs | Worst | Status |
 |---|---|---|---|---|---|---|---|---|
-| gain_difference (dB) | at most 1 | 0.5691 met | 0.956 met | 0.8412 met | 0.6781 met | 0.3959 met | 0.956 at ff_hot_low | met |
-| phase_difference (deg) | 170 to 190 | 190.1 missed | 180.9 met | 178 met | 180 met | 187.2 met | 190.1 at ss_cold | missed at ss_cold |
-| gain_rfout1 (dB) | at least -9 | -9.187 missed | -7.646 met | -7.312 met | -7.86 met | -8.546 met | -9.187 at ss_cold | missed at ss_cold |
-| gain_rfout2 (dB) | at least -9 | -8.618 met | -8.602 met | -8.153 met | -8.538 met | -8.15 met | -8.618 at ss_cold | met |
-| nf_worse_output (dB) | at most 10 | 8.491 met | 10.08 missed | 9.817 met | 10.03 missed | 8.25 met | 10.08 at ff_hot_low | missed at ff_hot_low, ss_hot_bcs |
-| supply_current (mA) | at most 2.5 | 1.07 met | 2.195 met | 2.42 met | 2.004 met | 1.328 met | 2.42 at ff_hot | met |
+| gain_difference (dB) | at most 1 | 0.5775 met | 0.9441 met | 0.8306 met | 0.6671 met | 0.4036 met | 0.9441 at ff_hot_low | met |
+| phase_difference (deg) | 170 to 190 | 190.3 missed | 181 met | 178.1 met | 180.1 met | 187.3 met | 190.3 at ss_cold | missed at ss_cold |
+| gain_rfout1 (dB) | at least -9 | -9.224 missed | -7.676 met | -7.34 met | -7.892 met | -8.578 met | -9.224 at ss_cold | missed at ss_cold |
+| gain_rfout2 (dB) | at least -9 | -8.647 met | -8.62 met | -8.171 met | -8.559 met | -8.174 met | -8.647 at ss_cold | met |
+| nf_worse_output (dB) | at most 10 | 8.511 met | 10.09 missed | 9.83 met | 10.05 missed | 8.267 met | 10.09 at ff_hot_low | missed at ff_hot_low, ss_hot_bcs |
+| supply_current (mA) | at most 2.5 | 1.06 met | 2.174 met | 2.397 met | 1.986 met | 1.315 met | 2.397 at ff_hot | met |
 | dynamic_range (dB) | none (stretch) | 68.78 | 66.67 | 68.31 | 66.69 | 70.4 |  | measured (stretch) |
-| input_resistance (Ohm) | at least -25 | -13.45 met | -9.585 met | -11.79 met | -10.11 met | -15.27 met | -15.27 at ff_cold_wcs | met |
+| input_resistance (Ohm) | at least -25 | -13.34 met | -9.549 met | -11.75 met | -10.08 met | -15.18 met | -15.18 at ff_cold_wcs | met |
 
 The rows measured by other benches or on the layout (input_p1db, area, supply_startup, supply_startup_state, phase_difference_wiring_low, phase_difference_wiring_high, gain_difference_wiring) and the mismatch rows (gain_difference_mc, supply_current_mc) are not run at the crossings.
 
-These figures were made by `diabalun-sizer crossings signoff/crossings.toml -o doc/crossings.md` on 2026-12-24, on commit 1a847c9 with a clean tree, on the layout of the sizing designs/cscd.yaml (sha256 0e63bee69dd7bc26aaec42d80a7033264294e255be3afcfb30b8423fa7f19ef3).
+These figures were made by `diabalun-sizer crossings signoff/crossings.toml -o doc/crossings.md` on 2026-12-24, on commit 71c46e0 with a clean tree, on the layout of the sizing designs/cscd.yaml (sha256 06a137b472cc34cf3b36fc6d053aef332bff9afc03a09579c4e9afd2b0be71f8).
 
 ## Rerunning the crossings
 
