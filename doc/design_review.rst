@@ -52,10 +52,14 @@ First review
        figure at ss_hot and the current limit cannot both be met.
      - high
      - A bias study, and supply current held at every crossing.
-     - Seen in the committed sizing: 1.28 mA at ss_hot and 2.21 mA at ff_cold
-       after extraction, 2.39 mA at the ff 85 C crossing on the schematic.
-       Open: ``brief:bias-study``, ``brief:crossings``,
-       ``cscd:spec:nf_worse_output``, ``cscd:spec:gain_difference``.
+     - The bias study (doc/bias_study.md) and ``make crossings``
+       (doc/crossings.md). The PTAT loop draws 1.62 mA at ss_hot and at most
+       2.40 mA at the crossings, 2.48 mA over 40 mismatch samples, and the
+       noise-figure and gain-difference rows are met at the three corners in
+       every ``signoff run``. Open at the crossings:
+       ``cscd-crossings:spec:nf_worse_output``,
+       ``cscd-crossings:spec:phase_difference``,
+       ``cscd-crossings:spec:gain_rfout1``.
    * - 6
      - pygmid reads .pkl and .mat only and extrapolates outside its grid.
      - medium
@@ -72,10 +76,12 @@ First review
      - At the centred-swing point the load resistors alone set about 10.2 to
        10.5 dB at ss_hot.
      - high
-     - V1 and the loads are free. The committed sizing uses R1 = 99 Ohm and
-       R2 = 57 Ohm with V1 near 0.15 V.
-     - Spec row nf_worse_output in every ``signoff run``. The noise budget
-       report is not built: ``brief:size-cscd``.
+     - V1 and the loads are free. The committed sizing uses R1 = 152 Ohm and
+       R2 = 51 Ohm with V1 near 0.24 V at tt, with most of the source
+       capacitance as MOS capacitance.
+     - Spec row nf_worse_output in every ``signoff run``. The ss_hot noise
+       budget by contributor of each bias candidate is in the bias study. The
+       sizer's report is not built: ``brief:size-cscd``.
    * - 9
      - A schematic written with ng understates the per-finger gate capacitance
        and misplaces the phase by several degrees.
@@ -91,10 +97,10 @@ First review
      - Stretch row gain_difference_mc in every ``signoff run``. The sizer is not
        built: ``brief:size-cscd``.
 
-Second review
--------------
+Later cases
+-----------
 
-The second set of cases was read from the plan and the specification. Each was
+A second set of cases was read from the plan and the specification. Each was
 tried with the shortest run that shows it, at one corner where that served.
 
 .. list-table::
@@ -126,14 +132,17 @@ tried with the shortest run that shows it, at one corner where that served.
    * - 2
      - A self-biased loop can stay at zero current when VDD ramps, and no bench
        ramps the supply.
-     - benches/startup.sp ramps VDD from a discharged block in 1 us and in 1 ns
-       and compares the settled current with the operating point. The
-       resistor-fed replica settles within 0.001 percent at tt, ss_hot and
-       ff_cold after extraction, and at ss, -40 C on the schematic in a probe
-       run of an earlier trim.
-     - Handled for the committed bias, which has a single operating state. The
-       bench and the project row supply_startup guard later bias candidates.
-       ``brief:bias-study`` holds the rule.
+     - benches/startup.sp ramps VDD from a discharged block in 1 us and in 1 ns,
+       and releases a third copy from the zero-current state, with the loop's
+       PMOS gate node held at the supply by the initial operating point. The
+       PTAT loop settles within 0.0002 percent at tt, ss_hot and ff_cold after
+       extraction. With the start-up branch removed the held copy stays off.
+     - Fixed. The rows supply_startup (at most 2 percent) and
+       supply_startup_state (an operating point of at least 1 mA, so that the
+       zero-current state never counts as settled) run in every
+       ``signoff run``. tests/test_startup.py applies
+       tests/faults/startup_disabled.patch to a copy and shows the bench fail
+       at tt and ff_cold.
    * - 3
      - Mismatch between the replica and M1 can use up the current margin, and
        only gain difference was sampled.
@@ -141,9 +150,10 @@ tried with the shortest run that shows it, at one corner where that served.
        2.24 mA at ff_cold after extraction (sign-off), and 2.31 to 2.42 mA at
        the ff 85 C crossing on the schematic (a probe run, sigma 0.024 mA).
      - Handled for the current: the project row supply_current_mc holds 40
-       samples at ff_cold in every ``signoff run``. Mismatch of the noise
-       figure at ss_hot is not run, because the nominal figure already misses
-       (``cscd:spec:nf_worse_output``). Open: ``brief:mc-verify``.
+       samples at tt, where the PTAT loop draws the most of the three corners
+       (1.72 mA at most). The bias study runs 40 samples of the supply current
+       at the peak crossing (2.48 mA at most) and of the noise figure at
+       ss_hot (9.33 dB at most, schematic). Open: ``brief:mc-verify``.
    * - 4
      - A second extraction is accepted however far its capacitance is from
        sign-off's.
@@ -151,3 +161,43 @@ tried with the shortest run that shows it, at one corner where that served.
      - Not built: ``brief:extraction-kpex`` carries the rule that every binding
        row passes on both extractions with a limit on each RF net's capacitance
        difference.
+
+Second review of the plan
+-------------------------
+
+The plan was reviewed a second time before the table, sizer and bias work.
+Findings 11 and 12 of that review are covered here. Findings 13, 14 and 15
+belong to the table and optimiser work and are not built yet
+(``brief:lut``, ``brief:size-cscd``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 24 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - Extraction moves the gain difference by about 1 dB, so a sizing judged on
+       the schematic with a 0.5 dB wiring margin misses after extraction.
+     - high
+     - Sizing decisions are judged on sign-off's extracted netlist, and the
+       shift of each row at each corner is measured and stated.
+     - The trim of the PTAT-loop sizing on the extracted netlist and the shift
+       table in doc/bias_study.md (on this layout the gain difference moves
+       by +0.10, -0.16 and +0.03 dB at tt, ss_hot and ff_cold, the noise
+       figure by +0.33 to +0.42 dB and the phase by +2.7 to +3.3 deg).
+   * - 12
+     - The current window is a full ratio of the peak current to the ss_hot
+       current, and a current set by one rppd resistor already moves by 1.22
+       over the resistor corners.
+     - high
+     - Each candidate's peak-to-ss_hot ratio is computed first, and the core is
+       re-sized so that the noise figure needs less current at ss_hot.
+     - The ratio table of the bias study: 1.86 for the resistor-fed replica,
+       1.55 for the constant-gm loop and 1.48 for the PTAT loop, with 9.68 dB
+       at ss_hot after extraction in every ``signoff run`` and the crossing
+       currents in doc/crossings.md.
+
