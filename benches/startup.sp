@@ -2,10 +2,12 @@ CS/CD balun start-up from a discharged supply and from the zero-current state
 
 * Two copies of the block start from 0 V with every node discharged, one with a
 * 1 us supply ramp and one with a 1 ns ramp. A third copy starts with its supply
-* up and the bias loop's PMOS gate node ny held at the supply, which is the
-* zero-current state that only the start-up branch leaves. Each output is loaded
-* by the mixer RF-pair equivalent shunt at 5.8 GHz, because the load's own ideal
-* sources do not start from zero.
+* up in the loop's zero-current state, with the PMOS gates ny at the supply and
+* the start-up node nsu, nx, ns, bias and gate at 0 V, and it is measured
+* 0.8 to 1 us after release. Leakage alone can start the loop some microseconds
+* later, so the early window is what tells a working start-up branch. Each output
+* is loaded by the mixer RF-pair equivalent shunt at 5.8 GHz, because the load's
+* own ideal sources do not start from zero.
 vslow supply_slow 0 pwl(0 0 1u {vdd})
 vfast supply_fast 0 pwl(0 0 1n {vdd})
 vheld supply_held 0 {vdd}
@@ -15,6 +17,11 @@ xfast rfin_fast out1_fast out2_fast supply_fast 0 cscd
 xheld rfin_held out1_held out2_held supply_held 0 cscd
 xsteady rfin_steady out1_steady out2_steady supply_steady 0 cscd
 .ic v(xheld.ny)={vdd}
+.ic v(xheld.nsu)=0
+.ic v(xheld.nx)=0
+.ic v(xheld.ns)=0
+.ic v(xheld.bias)=0
+.ic v(xheld.gate)=0
 
 * source and load of each copy
 rslow rfin_slow 0 50
@@ -48,7 +55,7 @@ set supply_text = "$&v(supply_steady)"
 tran 1n 4u 0 1n
 meas tran idd_slow_a avg i(vslow) from=3.5u to=4u
 meas tran idd_fast_a avg i(vfast) from=3.5u to=4u
-meas tran idd_held_a avg i(vheld) from=3.5u to=4u
+meas tran idd_held_a avg i(vheld) from=0.8u to=1u
 let slow_pct = 100 * abs(-idd_slow_a * 1000 - $idd_op_text) / $idd_op_text
 let fast_pct = 100 * abs(-idd_fast_a * 1000 - $idd_op_text) / $idd_op_text
 let held_pct = 100 * abs(-idd_held_a * 1000 - $idd_op_text) / $idd_op_text

@@ -133,16 +133,18 @@ tried with the shortest run that shows it, at one corner where that served.
      - A self-biased loop can stay at zero current when VDD ramps, and no bench
        ramps the supply.
      - benches/startup.sp ramps VDD from a discharged block in 1 us and in 1 ns,
-       and releases a third copy from the zero-current state, with the loop's
-       PMOS gate node held at the supply by the initial operating point. The
+       and releases a third copy from the zero-current state (PMOS gates at
+       the supply, nsu, nx, ns, bias and gate at 0 V), measured 0.8 to 1 us
+       after release. The
        PTAT loop settles within 0.0002 percent at tt, ss_hot and ff_cold after
        extraction. With the start-up branch removed the held copy stays off.
      - Fixed. The rows supply_startup (at most 2 percent) and
        supply_startup_state (an operating point of at least 1 mA, so that the
        zero-current state never counts as settled) run in every
        ``signoff run``. tests/test_startup.py applies
-       tests/faults/startup_disabled.patch to a copy and shows the bench fail
-       at tt and ff_cold.
+       tests/faults/startup_disabled.patch (tt, ff_cold) and
+       tests/faults/startup_switch_removed.patch (ss_hot) to copies and shows
+       the bench fail.
    * - 3
      - Mismatch between the replica and M1 can use up the current margin, and
        only gain difference was sampled.
@@ -200,4 +202,68 @@ belong to the table and optimiser work and are not built yet
        1.55 for the constant-gm loop and 1.48 for the PTAT loop, with 9.68 dB
        at ss_hot after extraction in every ``signoff run`` and the crossing
        currents in doc/crossings.md.
+
+Review of the chosen bias
+-------------------------
+
+Before the PTAT loop was frozen, it was reviewed once by a reviewer who had
+only the requirements, the plan and the bias study, and who ran its own cases
+on sign-off's extracted netlist with the mixer load and 0.3 nH of supply wiring.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The supply current at ff, 1.32 V, 85 C, bcs under mismatch is met only
+       narrowly: 2.449 mA at most over seeds 1 to 40 (mean 2.392 mA, sigma
+       0.031 mA) on the extracted netlist, 2.488 mA over 200 further seeds,
+       and one schematic seed reached 2.501 mA. No row held mismatch there.
+     - medium
+     - Not fixed in the sizing: a 3 percent lower current (RS of 20.4 um) was
+       tried and left 0.05 dB of margin on gain_difference_wiring, so RS stays
+       at 19.8 um. The supply dependence of the loop's PMOS mirror is the
+       cause and stays open.
+     - The row supply_current_mc_peak in signoff/crossings.toml, run by
+       ``signoff sim signoff/crossings.toml op --corner ff_hot --samples 40``
+       (2.449 mA at most, outside CI).
+   * - R2
+     - The start-up bench hardly exercised the start-up branch. With MST
+       removed it still passed at ss_hot, because only ny was held, MST
+       conducted in the initial operating point and leakage started the loop
+       within the 3.5 to 4 us window.
+     - medium
+     - The held copy starts from the whole zero-current state (ny at the
+       supply, nsu, nx, ns, bias and gate at 0 V) and is measured 0.8 to 1 us
+       after release.
+     - tests/test_startup.py with tests/faults/startup_switch_removed.patch.
+       On the extracted netlist the design settles within 0.001 percent at
+       all eight conditions, and without MST it misses by 99.97 percent or
+       more at tt, ss_hot, ff_cold and four crossings.
+   * - R3
+     - MP3 keeps 64.9 mV of saturation margin at ss_hot_bcs, 53.9 mV for the
+       least of 40 samples and 30.6 mV at 1.05 V. The current falls 5.6
+       percent from 1.08 to 1.00 V with no cliff.
+     - low
+     - None needed for the specification. The headroom stays in the study.
+     - The headroom table of doc/bias_study.md.
+   * - R4
+     - The gate feed resistor (3.0 kOhm at tt) is below the plan's 5 kOhm.
+     - low
+     - Kept, because it damps the input's negative resistance near 2.3 GHz
+       for 0.05 dB of noise figure. The plan's value is left to its owner.
+     - The row input_resistance (-13.1 Ohm at worst) in every
+       ``signoff run``.
+
+The reviewer found one operating point at every condition (loop broken at
+MP1's gate, DC loop gain 0.31 to 0.35, AC loop gain at most 0.45), recovery
+within 0.93 us from supply dips and kicks, and an input resistance of
+-15.2 Ohm at worst over the crossings and supply wiring up to 2 nH. Not
+checked by the review: mismatch in the transients, ramps longer than 1 ms and
+source impedances other than 50 Ohm.
 

@@ -7,7 +7,8 @@ import pytest
 from diabalun_sizer import benches, cscd
 from conftest import ROOT
 
-PATCH = ROOT / "tests" / "faults" / "startup_disabled.patch"
+FAULTS = ROOT / "tests" / "faults"
+PATCHES = {"startup_disabled": ("XMSP", "XMSN", "XMST", "* start-up"), "startup_switch_removed": ("XMST",)}
 
 # the row supply_startup and the floor below which the loop sits in its zero-current state
 ERROR_PCT = 2.0
@@ -23,11 +24,12 @@ def committed():
     return cscd.netlist(cscd.load(ROOT / "designs" / "cscd.yaml"))
 
 
-def patched_netlist(tmp_path):
+def patched_netlist(tmp_path, fault):
     copy = tmp_path / "project"
     shutil.copytree(ROOT / "src", copy / "src", ignore=shutil.ignore_patterns("__pycache__", "*.egg-info"))
     shutil.copytree(ROOT / "designs", copy / "designs")
-    applied = subprocess.run(["patch", "-p1", "-i", str(PATCH)], cwd=copy, capture_output=True, text=True)
+    applied = subprocess.run(["patch", "-p1", "-i", str(FAULTS / f"{fault}.patch")], cwd=copy, capture_output=True,
+                             text=True)
     assert applied.returncode == 0, applied.stdout + applied.stderr
     script = "from diabalun_sizer import cscd; print(cscd.netlist(cscd.load('designs/cscd.yaml')), end='')"
     result = subprocess.run([sys.executable, "-c", script], cwd=copy, capture_output=True, text=True,
@@ -43,18 +45,20 @@ def test_committed_design_starts(committed, typical, run_dir):
     assert settled(figures)
 
 
-def test_patch_removes_only_the_startup(committed, tmp_path):
-    text = patched_netlist(tmp_path)
+@pytest.mark.parametrize("fault", sorted(PATCHES))
+def test_patch_removes_only_the_startup(committed, tmp_path, fault):
+    text = patched_netlist(tmp_path, fault)
     def devices(netlist):
         return {line for line in netlist.splitlines() if not line.startswith("* Generated")}
     removed = devices(committed) - devices(text)
-    assert removed and all(line.startswith(("XMSP", "XMSN", "XMST", "* start-up")) for line in removed)
+    assert removed and all(line.startswith(PATCHES[fault]) for line in removed)
     assert devices(text) <= devices(committed)
 
 
-@pytest.mark.parametrize("name", ["tt", "ff_cold"])
-def test_startup_disabled_fails(tmp_path, specification, name):
-    print(f"start-up bench at {name} on a copy without the start-up branch")
-    figures = benches.run("startup", patched_netlist(tmp_path), specification.corner(name), tmp_path / "run")
+@pytest.mark.parametrize("fault, name", [("startup_disabled", "tt"), ("startup_disabled", "ff_cold"),
+                                         ("startup_switch_removed", "ss_hot")])
+def test_startup_fault_fails(tmp_path, specification, fault, name):
+    print(f"start-up bench at {name} on a copy with {fault}")
+    figures = benches.run("startup", patched_netlist(tmp_path, fault), specification.corner(name), tmp_path / "run")
     print(f"error {figures['startup_error_pct']:.3f} %, operating point {figures['idd_op_ma']:.3f} mA")
     assert not settled(figures)

@@ -86,7 +86,7 @@ The project adds rows of its own for the integration conditions, the bias and th
 | gain_difference_wiring (dB) | at most 1 | 0.56 | 0.91 | 0.93 | met |
 | input_resistance (Ohm) | at least -25 | -12.5 | -13.1 | -12.2 | met |
 
-The start-up bench ramps the supply from a discharged block in 1 us and in 1 ns, and releases a third copy from the zero-current state, with the loop's PMOS gate node held at the supply by the initial operating point. Without the start-up branch that third copy stays off at tt and ff_cold (tests/test_startup.py applies tests/faults/startup_disabled.patch to a copy of the project and shows it).
+The start-up bench ramps the supply from a discharged block in 1 us and in 1 ns, and releases a third copy from the zero-current state (PMOS gates at the supply, the start-up node and the loop's NMOS nodes at 0 V), measured 0.8 to 1 us after release. Without the start-up branch, or without its switch MST alone, that copy is still off then (tests/test_startup.py applies tests/faults/startup_disabled.patch and tests/faults/startup_switch_removed.patch to copies of the project and shows the bench fail).
 
 The schematic-to-extracted shift of each row at each corner is tabled in doc/bias_study.md. At tt the phase rises by 3.0 deg, each gain falls by 0.3 to 0.45 dB and the noise figure rises by 0.39 dB, mostly through wiring resistance.
 
