@@ -223,3 +223,10 @@ def test_resistance_unknown_model_fails(typical, run_dir):
     print("resistance of a model the kit does not have")
     with pytest.raises(spice.SimulationError):
         bias_study.resistance("nokit", cscd.Rect(2.0, 5.06), typical, run_dir)
+
+
+def test_unknown_condition_fails():
+    print("condition lookup with a name that is no corner or crossing")
+    assert bias_study.condition("ss_hot").temp == 85
+    with pytest.raises(bias_study.StudyError, match="no condition 'nokit_corner'"):
+        bias_study.condition("nokit_corner")

@@ -6,6 +6,8 @@ import tomllib
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
+import yaml
+
 from . import benches, cscd, limits, spice
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -38,6 +40,13 @@ def conditions():
     return corners + [limits.read_corner(entry) for entry in extra]
 
 
+def condition(name):
+    for corner in conditions():
+        if corner.name == name:
+            return corner
+    raise StudyError(f"no condition {name!r}; known: {', '.join(corner.name for corner in conditions())}")
+
+
 def probe_netlist(text):
     """The schematic with a 0 V source in series with M1's drain."""
     probed, count = re.subn(r"^(XM1_\d+) drain ", r"\1 drain_m1 ", text, flags=re.M)
@@ -58,15 +67,21 @@ def bias_deck(scheme):
     return text.replace(".endc", "\n".join(lines) + "\n.endc")
 
 
+def _write_deck(folder, name, text):
+    """A changed bench deck with the load it includes beside it."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "mixer_rf_pair.sp").write_text((benches.BENCH_DIR / "mixer_rf_pair.sp").read_text())
+    path = folder / name
+    path.write_text(text)
+    return path
+
+
 def _run(task):
     kind, cells, corner, folder, seed, mismatch, deck = task
     if kind == "bias":
-        path = Path(folder) / "bias.sp"
-        path.parent.mkdir(parents=True, exist_ok=True)
-        (path.parent / "mixer_rf_pair.sp").write_text((benches.BENCH_DIR / "mixer_rf_pair.sp").read_text())
-        path.write_text(deck)
-        text = spice.compose(path, cells, corner, seed=seed, mismatch=mismatch)
-        return spice.run(text, Path(folder) / "run")
+        path = _write_deck(folder, "bias.sp", deck)
+        return spice.run(spice.compose(path, cells, corner, seed=seed, mismatch=mismatch), Path(folder) / "run")
     return benches.run(kind, cells, corner, folder, seed=seed, mismatch=mismatch)
 
 
@@ -92,7 +107,7 @@ def spread(sizing_path, corner_name, kind, figure, samples, work, workers=4):
     """One figure over mismatch samples with fixed seeds 1 to samples."""
     sizing = cscd.load(sizing_path)
     cells = probe_netlist(cscd.netlist(sizing))
-    corner = next(corner for corner in conditions() if corner.name == corner_name)
+    corner = condition(corner_name)
     deck = bias_deck(sizing.scheme)
     tasks = [(kind, cells, corner, str(Path(work) / f"{corner_name}_{kind}_{seed}"), seed, True, deck)
              for seed in range(1, samples + 1)]
@@ -149,11 +164,10 @@ def budget(sizing_path, corner_name, work):
 
     A resistor is replaced by a noiseless one of its value at the corner, the gate feed and what drives it
     by a noiseless resistor from a source at the bias voltage, and the load by its noiseless shunt
-    equivalent at f0. M1, the MOS
-    capacitors and everything not listed form the remainder.
+    equivalent at f0. M1, the MOS capacitors and everything not listed form the remainder.
     """
     sizing = cscd.load(sizing_path)
-    corner = next(corner for corner in conditions() if corner.name == corner_name)
+    corner = condition(corner_name)
     work = Path(work)
     cells = cscd.netlist(sizing)
     unit = resistance(cscd.kit.RESISTOR, sizing.unit, corner, work / "unit")
@@ -168,22 +182,18 @@ def budget(sizing_path, corner_name, work):
                                                   f"vquietb quiet VSS {operating['v_bias']:.6g}"),
         "supply decoupling": _replace(cells, "XRDAMP", f"rquietd decap VSS {damping:.6g} noisy=0"),
     }
-    load = Path(__file__).resolve().parents[2] / "loads" / "mixer_rf_pair.yaml"
-    import yaml
-    shunt = yaml.safe_load(load.read_text())["equivalent"]
+    shunt = yaml.safe_load((ROOT / "loads" / "mixer_rf_pair.yaml").read_text())["equivalent"]
     quiet_load = (f"rquietl1 rfout1 0 {shunt['shunt_r_ohm']:g} noisy=0\ncquietl1 rfout1 0 {shunt['shunt_c_ff']:g}f\n"
                   f"rquietl2 rfout2 0 {shunt['shunt_r_ohm']:g} noisy=0\ncquietl2 rfout2 0 {shunt['shunt_c_ff']:g}f")
     deck = benches.deck_path("noise").read_text()
     if "xload rfout1 rfout2 mixer_rf_pair" not in deck:
         raise StudyError("the noise bench has no load line")
     folder = work / "quiet_load"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "mixer_rf_pair.sp").write_text((benches.BENCH_DIR / "mixer_rf_pair.sp").read_text())
-    (folder / "noise.sp").write_text(deck.replace("xload rfout1 rfout2 mixer_rf_pair", quiet_load))
+    quiet_deck = _write_deck(folder, "noise.sp", deck.replace("xload rfout1 rfout2 mixer_rf_pair", quiet_load))
     figures = {}
     for name, text in variants.items():
         figures[name] = benches.run("noise", text, corner, work / name.replace(" ", "_"))["nf_rfout2_db"]
-    figures["load"] = spice.run(spice.compose(folder / "noise.sp", cells, corner), folder / "run")["nf_rfout2_db"]
+    figures["load"] = spice.run(spice.compose(quiet_deck, cells, corner), folder / "run")["nf_rfout2_db"]
 
     # each part's share is the drop in equivalent noise resistance when it is silenced
     total = equivalent_ohm(figures["total"])

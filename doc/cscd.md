@@ -59,7 +59,7 @@ layout/cscd.py draws the block in KLayout from the sizing with the kit's SG13_de
 
 ## Sign-off results
 
-Every figure in this section comes from the `make check` run on commit 71c46e0 (sizing sha256 06a137b4), on 2026-12-24, which ended in SIGNOFF PASS. DRC and LVS were clean (no violation on the kit's deck, and Magic and Netgen matched the layout to the schematic uniquely), and every figure is simulated on sign-off's extracted netlist with wiring resistance and capacitance (660.1 fF of wiring).
+Every figure in this section comes from the `make check` run on commit 71c46e0 (sizing sha256 06a137b4), on 2026-12-24, which ended in SIGNOFF PASS. The `.ci/run` of a clean clone on commit a10a44e, whose start-up bench releases the whole zero-current state, ended in SIGNOFF PASS with the same figures to within 1e-8. DRC and LVS were clean (no violation on the kit's deck, and Magic and Netgen matched the layout to the schematic uniquely), and every figure is simulated on sign-off's extracted netlist with wiring resistance and capacitance (660.1 fF of wiring).
 
 | Row | Limit | tt | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|
