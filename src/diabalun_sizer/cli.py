@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import crossings, cscd, spice
+from . import crossings, cscd, kit, lut, spice
 
 
 def netlist_command(args):
@@ -19,6 +19,11 @@ def netlist_command(args):
 
 def crossings_command(args):
     crossings.run(args.config, args.output, timeout=args.timeout)
+    return 0
+
+
+def lut_command(args):
+    lut.run(args)
     return 0
 
 
@@ -37,10 +42,22 @@ def main(argv=None):
     crossing.add_argument("--timeout", type=float, default=spice.DEFAULT_TIMEOUT, help="seconds for each run")
     crossing.set_defaults(handler=crossings_command)
 
+    table = commands.add_parser("lut", help="build gm/ID tables of a device at process corners")
+    table.add_argument("device")
+    table.add_argument("--corners", default="mos_tt", help="comma-separated sections of cornerMOSlv.lib")
+    table.add_argument("--temp", type=float, default=27.0, help="temperature in C")
+    table.add_argument("--grid", choices=sorted(lut.GRIDS), default="default")
+    table.add_argument("--widths", help="comma-separated finger widths in um, in place of the grid's")
+    table.add_argument("--output", default="build/lut")
+    table.add_argument("--jobs", type=int, help="corners run at once, one thread each")
+    table.add_argument("--kit", default=kit.KIT)
+    table.set_defaults(handler=lut_command)
+
     args = parser.parse_args(argv)
     try:
         return args.handler(args)
-    except (cscd.SizingError, crossings.CrossingError, OSError) as error:
+    except (cscd.SizingError, crossings.CrossingError, lut.LutError, kit.KitError, spice.SimulationError,
+            OSError) as error:
         print(f"diabalun-sizer: {error}", file=sys.stderr)
         return 1
 

@@ -50,6 +50,33 @@ def klayout_dir():
     return pdk_root() / KIT / "libs.tech" / "klayout"
 
 
+def mos_library():
+    path = model_dir() / "cornerMOSlv.lib"
+    if not path.is_file():
+        raise KitError(f"missing {path}")
+    return path
+
+
+def mos_sections():
+    """Process sections of the thin-oxide corner library, without mismatch and statistical ones."""
+    path = mos_library()
+    names = []
+    for line in path.read_text(errors="replace").splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".lib":
+            names.append(words[1])
+    nominal = [name for name in names if not name.endswith(("_mismatch", "_stat"))]
+    if not nominal:
+        raise KitError(f"{path}: no process sections found")
+    return nominal
+
+
+def check_kit(name):
+    if name != KIT:
+        raise KitError(f"kit {name!r} is not supported; this tool runs on {KIT} only")
+    pdk_root()
+
+
 def model_lines(process, res="typ", cap="typ", mismatch=False):
     """Library lines for one corner; mismatch sections carry the local variation."""
     if process not in MOS_SECTION:
