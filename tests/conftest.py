@@ -22,3 +22,13 @@ def typical(specification):
 def run_dir(tmp_path):
     return tmp_path / "run"
 
+
+
+@pytest.fixture(scope="session")
+def tt_tables(tmp_path_factory):
+    """Default-grid tables of sg13_lv_nmos at mos_tt, every finger width"""
+    from diabalun_sizer import lut
+
+    folder = tmp_path_factory.mktemp("lut")
+    lut.build("sg13_lv_nmos", ["mos_tt"], lut.GRIDS["default"], output=folder, command="tests/conftest.py")
+    return folder
