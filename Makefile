@@ -9,7 +9,7 @@ KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 # lay out a fresh sizing from the sizer when there is one
 CSCD_SIZING := $(if $(wildcard build/cscd/sizing.yaml),build/cscd/sizing.yaml,designs/cscd.yaml)
 
-.PHONY: all setup netlist load cscd-sizing cscd-gds views test signoff check pending crossings bias-study lock clean
+.PHONY: all setup netlist load cscd-sizing cscd-gds views lut lut-short lut-plots test signoff check pending crossings bias-study lock clean
 
 all: signoff
 
@@ -40,6 +40,17 @@ cscd-gds: cscd-sizing
 
 views: netlist load cscd-gds
 
+# gm/ID tables of the NMOS at three corners, every finger width
+lut: setup
+	$(BIN)/diabalun-sizer lut sg13_lv_nmos --corners mos_tt,mos_ss,mos_ff
+
+# coarse table at mos_tt with 6 um fingers for the sizer's CI runs
+lut-short: setup
+	$(BIN)/diabalun-sizer lut sg13_lv_nmos --corners mos_tt --grid short --output build/lut/short
+
+lut-plots: lut
+	$(BIN)/python doc/lut/plot_lut.py build/lut
+
 test: setup
 	$(BIN)/python -m pytest -q tests
 
@@ -50,7 +61,7 @@ pending:
 	@echo "== signoff/pending"
 	@grep -v '^#' signoff/pending
 
-check: test views
+check: test views lut-short
 	status=0; signoff run signoff/cscd.toml || status=$$?; $(MAKE) -s pending; exit $$status
 
 # benches at the crossings on the extracted netlist, outside CI

@@ -1,0 +1,1 @@
+xbroken 1 2 no_such_subcircuit

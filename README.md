@@ -37,6 +37,9 @@ Only a last sign-off line of `SIGNOFF PASS` means the block is signed off. `SIGN
 | Command | Does |
 |---|---|
 | `diabalun-sizer netlist designs/cscd.yaml` | writes cells/cscd.spice from a sizing |
+| `diabalun-sizer lut sg13_lv_nmos --corners mos_tt,mos_ss,mos_ff` | writes the gm/ID tables of the NMOS for each corner and finger width into build/lut/ (doc/lut.md) |
+| `make lut-short` | writes the coarse mos_tt table with 6 um fingers into build/lut/short/ |
+| `make lut-plots` | builds the tables and draws the plots of doc/lut.md |
 | `make netlist load cscd-gds` | builds the schematic, load and layout views into build/ |
 | `make test` | runs the unit and bench tests |
 | `make pending` | prints the open items |
