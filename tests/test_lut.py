@@ -390,3 +390,10 @@ def test_table_names():
     assert lut.table_name(DEVICE, "mos_tt", 6.0) == "sg13_lv_nmos_mos_tt_w6.pkl"
     assert lut.table_name(DEVICE, "mos_ff", 0.5) == "sg13_lv_nmos_mos_ff_w0p5.pkl"
     assert lut.table_name(DEVICE, "mos_ss", 10) == "sg13_lv_nmos_mos_ss_w10.pkl"
+
+
+def test_info_records_the_command(tmp_path):
+    assert cli.main(["lut", DEVICE, "--corners", "mos_tt", "--grid", "short", "--output", str(tmp_path)]) == 0
+    table = lut.Table.load(tmp_path / lut.table_name(DEVICE, "mos_tt", 6.0))
+    assert "'diabalun-sizer lut sg13_lv_nmos --corners mos_tt --grid short --temp 27'" in table.info
+    assert table.grid == "short" and table.device == DEVICE

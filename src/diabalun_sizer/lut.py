@@ -5,7 +5,6 @@ import math
 import os
 import pickle
 import shutil
-import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -256,7 +255,8 @@ def build(device, corners, grid, temp=27.0, output="build/lut", kit_name=kit.KIT
     command = command or f"diabalun-sizer lut {device} --corners {','.join(corners)}"
     log(f"lut: {device} at {', '.join(corners)}, {grid.name} grid, {temp:g} C, "
         f"finger widths {', '.join(f'{w:g}' for w in grid.widths)} um")
-    log(f"lut: {len(corners)} ngspice processes, {grid.runs() * len(corners)} ngspice runs in all")
+    processes = "1 ngspice process" if len(corners) == 1 else f"{len(corners)} ngspice processes"
+    log(f"lut: {processes}, {grid.runs() * len(corners)} ngspice runs in all")
 
     def one(corner):
         return corner, sweep_corner(device, corner, grid, temp, runs / corner, log)
@@ -334,6 +334,8 @@ class Table:
         self.temp = float(data["TEMP"])
         self.corner = str(data["CORNER"])
         self.info = str(data["INFO"])
+        self.device = str(data.get("DEVICE", ""))
+        self.grid = str(data.get("GRID", ""))
         if self.width <= 0 or self.fingers < 1 or self.temp <= 0:
             raise LutError(f"{source}: W, NFING or TEMP out of range")
 
@@ -469,6 +471,7 @@ def run(argv_args, log=print):
             raise LutError("finger widths must be positive")
         grid = Grid(grid.name, grid.lengths, grid.vgs_step, grid.vds_step, grid.vsb, widths, grid.vmax)
     corners = [corner for corner in argv_args.corners.split(",") if corner]
-    command = "diabalun-sizer lut " + " ".join(sys.argv[2:]) if len(sys.argv) > 2 else None
+    command = (f"diabalun-sizer lut {argv_args.device} --corners {','.join(corners)} --grid {grid.name} "
+               f"--temp {argv_args.temp:g}" + (f" --widths {argv_args.widths}" if argv_args.widths else ""))
     return build(argv_args.device, corners, grid, temp=argv_args.temp, output=argv_args.output,
                  kit_name=argv_args.kit, jobs=argv_args.jobs, command=command, log=log)
