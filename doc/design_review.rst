@@ -168,9 +168,8 @@ Second review of the plan
 -------------------------
 
 The plan was reviewed a second time before the table, sizer and bias work.
-Findings 11 and 12 of that review are covered here. Findings 13, 14 and 15
-belong to the table and optimiser work and are not built yet
-(``brief:lut``, ``brief:size-cscd``).
+Findings 11 to 14 of that review are covered here. Finding 15 belongs to the
+optimiser work and is not built yet (``brief:size-cscd``).
 
 .. list-table::
    :header-rows: 1
@@ -202,6 +201,30 @@ belong to the table and optimiser work and are not built yet
        1.55 for the constant-gm loop and 1.48 for the PTAT loop, with 9.68 dB
        at ss_hot after extraction in every ``signoff run`` and the crossing
        currents in doc/crossings.md.
+   * - 13
+     - The tables ignore finger width, although current per um of one finger
+       at L = 0.13 um is 26 to 27 percent lower at 2 um than at 6 um.
+     - high
+     - One table per finger width (1, 2, 4, 6 and 10 um) from the same model
+       load, and a look-up that raises for a width without a table.
+     - tests/test_lut.py (the 2 um against 6 um current density, the missing
+       width) and tests/test_lut_checks.py, which holds each width's table
+       against four-finger devices between grid points. ID and GM agree within
+       1.2 percent. CGG is 21 to 31 percent high against an ng = 4 instance,
+       because the kit divides the fringe capacitance by ng, and that case is a
+       listed miss. The sizer netlists single-finger instances, which the
+       tables match within 0.1 percent.
+   * - 14
+     - In weak inversion a 25 mV central difference overstates gm by several
+       percent, and a linear interpolation of ID midway between 25 mV points
+       is 6 percent high.
+     - medium
+     - Finite differences over a 1 mV sweep run by the test, and ID, GM, GMB,
+       GDS and STH interpolated on their logarithms.
+     - tests/test_lut_checks.py: GM, GMB and GDS against 1 mV differences at
+       gm/ID near 28, 15 and 7 per volt agree within 0.01 percent, and at
+       gm/ID 27.9 the logarithmic ID is 0.05 percent from an operating point
+       where the linear one is 6.1 percent high.
 
 Review of the chosen bias
 -------------------------

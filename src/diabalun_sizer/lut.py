@@ -369,6 +369,11 @@ class Table:
         block = self.data[key][tuple(slice(index, index + 2) for index, _ in cell)]
         logarithmic = not linear and key in LOGARITHMIC and np.all(block > 0)
         if logarithmic:
+            # currents and conductances follow 1/L more closely than L
+            index = cell[0][0]
+            short, long = self.axes[0][index], self.axes[0][index + 1]
+            cell[0] = (index, min(max((1 / short - 1 / l) / (1 / short - 1 / long), 0.0), 1.0))
+        if logarithmic:
             block = np.log(block)
         for _, fraction in cell:
             block = block[0] * (1 - fraction) + block[1] * fraction

@@ -87,7 +87,7 @@ pygmid interpolates in its own way, so its figures differ slightly from those of
 
 ## Interpolation and limits
 
-`lut.Table` interpolates linearly between the grid points of all four axes. ID, GM, GMB, GDS and STH are interpolated on their logarithms wherever the surrounding points are positive, because they change exponentially with VGS in weak inversion. On the mos_tt table of 6 um fingers above, linear interpolation of ID midway between two 25 mV points at L = 0.13 um and VDS = 0.6 V is 6.1 percent higher than logarithmic interpolation, where gm/ID is about 28 1/V. Pass `linear=True` to `at` if you need plain linear values.
+`lut.Table` interpolates linearly between the grid points of all four axes. ID, GM, GMB, GDS and STH are interpolated on their logarithms wherever the surrounding points are positive, because they change exponentially with VGS in weak inversion, and along L they are interpolated in 1/L. Between grid lengths this matters: at L = 0.16 um in moderate inversion, ID interpolated in L was 2.3 to 2.8 percent low against an operating point, and in 1/L it is 1.0 to 1.2 percent low (tests/test_lut_checks.py, 2026-12-24). Capacitances and VT are interpolated linearly in L. On the mos_tt table of 6 um fingers above, linear interpolation of ID midway between two 25 mV points at L = 0.13 um and VDS = 0.6 V is 6.1 percent higher than logarithmic interpolation, where gm/ID is about 28 1/V. Pass `linear=True` to `at` if you need plain linear values.
 
 A look-up never extrapolates. It raises `LutError` when:
 
@@ -101,7 +101,7 @@ A look-up never extrapolates. It raises `LutError` when:
 
 ## Finger width
 
-Current density and threshold voltage depend on the finger width, so each finger width has a table of its own, and a width is never scaled from another table. On the mos_tt tables of the build above, at L = 0.13 um, VGS = 0.5 V and VDS = 0.7 V, ID/W of a 2 um finger is 6.87 uA/um against 9.26 uA/um for a 6 um finger, which is 26 percent lower, and VT is 0.450 V against 0.430 V. The difference remains at equal gm/ID (5.62 against 6.12 uA/um at 15 1/V). Build the width you lay out with `--widths` if the grid does not hold it. The tables hold one finger (NFING = 1), and you scale the currents, conductances and capacitances by the finger count of your device.
+Current density and threshold voltage depend on the finger width, so each finger width has a table of its own, and a width is never scaled from another table. On the mos_tt tables of the build above, at L = 0.13 um, VGS = 0.5 V and VDS = 0.7 V, ID/W of a 2 um finger is 6.87 uA/um against 9.26 uA/um for a 6 um finger, which is 26 percent lower, and VT is 0.450 V against 0.430 V. The difference remains at equal gm/ID (5.62 against 6.12 uA/um at 15 1/V). Build the width you lay out with `--widths` if the grid does not hold it. The tables hold one finger (NFING = 1). Scale them by the finger count for a device that is netlisted as repeated single-finger instances, which is how the sizer writes M1. Do not scale the capacitances for an instance with ng above 1. The kit divides the outer fringe capacitance by ng (cfrw = 2e-16/ng in sg13g2_moslv_parm.lib), so four table fingers give a CGG 21 to 31 percent above that of one ng = 4 instance at the biases of tests/test_lut_checks.py, while ID and GM agree within 1.2 percent. That test is kept as a listed miss.
 
 ## Plots
 
