@@ -9,7 +9,7 @@ KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 # lay out a fresh sizing from the sizer when there is one
 CSCD_SIZING := $(if $(wildcard build/cscd/sizing.yaml),build/cscd/sizing.yaml,designs/cscd.yaml)
 
-.PHONY: all setup netlist load cscd-sizing cscd-gds views lut lut-short lut-plots test signoff check pending crossings bias-study lock clean
+.PHONY: all setup netlist load cscd-sizing cscd-gds views lut lut-short lut-plots size-check prediction-check test signoff check pending crossings bias-study lock clean
 
 all: signoff
 
@@ -51,6 +51,19 @@ lut-short: setup
 lut-plots: lut
 	$(BIN)/python doc/lut/plot_lut.py build/lut
 
+# The sizer runs from this tree's src, so that a fault planted in a copy is the code that runs.
+SIZER := PYTHONPATH=src $(BIN)/python -m diabalun_sizer.cli
+
+# short-form size and the predictions of the committed sizing, never into build/cscd
+size-check: lut-short
+	rm -rf build/size-check
+	$(SIZER) size cscd --vdd 1.2 --f0 5.8e9 --idd-max 2.5m --load loads/mixer_rf_pair.yaml --lut build/lut/short -o build/size-check
+	$(SIZER) predict designs/cscd.yaml --lut build/lut/short -o build/size-check/committed
+
+prediction-check: size-check
+	$(SIZER) check build/size-check --pending signoff/pending --name size-check
+	$(SIZER) check build/size-check/committed --pending signoff/pending --name committed
+
 test: setup
 	$(BIN)/python -m pytest -q tests
 
@@ -61,7 +74,7 @@ pending:
 	@echo "== signoff/pending"
 	@grep -v '^#' signoff/pending
 
-check: test views lut-short
+check: test views prediction-check
 	status=0; signoff run signoff/cscd.toml || status=$$?; $(MAKE) -s pending; exit $$status
 
 # benches at the crossings on the extracted netlist, outside CI

@@ -4,7 +4,18 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import crossings, cscd, kit, lut, spice
+from . import check, crossings, cscd, kit, lut, size, spice
+
+
+def _si(text):
+    """A number with an optional SI suffix (2.5m, 5.8G)."""
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "M": 1e6, "G": 1e9}
+    try:
+        if text and text[-1] in scale:
+            return float(text[:-1]) * scale[text[-1]]
+        return float(text)
+    except ValueError as error:
+        raise argparse.ArgumentTypeError(f"not a number: {text!r}") from error
 
 
 def netlist_command(args):
@@ -24,6 +35,29 @@ def crossings_command(args):
 
 def lut_command(args):
     lut.run(args)
+    return 0
+
+
+def check_command(args):
+    command = f"diabalun-sizer check {args.build_dir}" + (f" --runs {args.runs}" if args.runs else "")
+    if (args.pending is None) != (args.name is None):
+        raise check.CheckError("--pending and --name go together")
+    return check.run(args.build_dir, runs=args.runs, command=command, pending=args.pending, name=args.name)
+
+
+def size_command(args):
+    if args.block != "cscd":
+        raise size.SizeError(f"no sizer for {args.block!r}; blocks: cscd")
+    command = (f"diabalun-sizer size cscd --vdd {args.vdd:g} --f0 {args.f0:g} --idd-max {args.idd_max:g} "
+               f"--load {args.load} --lut {args.lut} --vov {args.vov:g} -o {args.output}")
+    size.size_cscd(args.vdd, args.f0, args.idd_max, args.load, tables=args.lut, output=args.output,
+                   vov=args.vov, budget=not args.no_budget, command=command)
+    return 0
+
+
+def predict_command(args):
+    command = f"diabalun-sizer predict {args.sizing} --lut {args.lut} -o {args.output}"
+    size.predict_only(args.sizing, args.load, tables=args.lut, output=args.output, command=command)
     return 0
 
 
@@ -53,11 +87,37 @@ def main(argv=None):
     table.add_argument("--kit", default=kit.KIT)
     table.set_defaults(handler=lut_command)
 
+    prediction = commands.add_parser("check", help="simulate a sizing's predictions and hold them to their windows")
+    prediction.add_argument("build_dir")
+    prediction.add_argument("--runs", help="folder of the ngspice runs, BUILD_DIR/check_runs by default")
+    prediction.add_argument("--pending", help="pending list whose prediction-check:NAME:ROW rows stay open")
+    prediction.add_argument("--name", help="NAME of this build in the pending list")
+    prediction.set_defaults(handler=check_command)
+
+    sizer = commands.add_parser("size", help="size a block from the specification and the tables")
+    sizer.add_argument("block", help="cscd")
+    sizer.add_argument("--vdd", type=float, default=1.2)
+    sizer.add_argument("--f0", type=_si, default=5.8e9)
+    sizer.add_argument("--idd-max", type=_si, default=2.5e-3, help="supply current limit, e.g. 2.5m")
+    sizer.add_argument("--load", default="loads/mixer_rf_pair.yaml")
+    sizer.add_argument("--lut", default="build/lut", help="folder of the tables")
+    sizer.add_argument("--vov", type=float, default=size.CHECKED_VOV, help="overdrive of the hand stage in V")
+    sizer.add_argument("--no-budget", action="store_true", help="leave out the ss_hot noise budget")
+    sizer.add_argument("-o", "--output", default="build/cscd")
+    sizer.set_defaults(handler=size_command)
+
+    forecast = commands.add_parser("predict", help="write the predictions and netlist of an existing sizing")
+    forecast.add_argument("sizing")
+    forecast.add_argument("--load", default="loads/mixer_rf_pair.yaml")
+    forecast.add_argument("--lut", default="build/lut", help="folder of the tables")
+    forecast.add_argument("-o", "--output", default="build/predict")
+    forecast.set_defaults(handler=predict_command)
+
     args = parser.parse_args(argv)
     try:
         return args.handler(args)
-    except (cscd.SizingError, crossings.CrossingError, lut.LutError, kit.KitError, spice.SimulationError,
-            OSError) as error:
+    except (cscd.SizingError, crossings.CrossingError, lut.LutError, kit.KitError, spice.SimulationError, size.SizeError,
+            check.CheckError, OSError) as error:
         print(f"diabalun-sizer: {error}", file=sys.stderr)
         return 1
 

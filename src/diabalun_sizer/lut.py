@@ -14,14 +14,14 @@ import numpy as np
 from . import kit, spice
 
 DEVICES = (kit.NMOS,)
-QUANTITIES = ("ID", "GM", "GMB", "GDS", "CGG", "CGS", "CGD", "VT", "STH")
+QUANTITIES = ("ID", "GM", "GMB", "GDS", "CGG", "CGS", "CGD", "CJS", "CJD", "VT", "STH")
 AXES = ("L", "VGS", "VDS", "VSB")
 DERIVED = ("GM_ID", "ID_W", "FT", "GM_GDS", "GMB_GM", "GAMMA")
 BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
 
 # operating-point values of the PSP instance saved for each device
-SAVED = ("ids", "gm", "gmb", "gds", "cgg", "cgs", "cgd", "cgsol", "cgdol", "vth", "sid")
+SAVED = ("ids", "gm", "gmb", "gds", "cgg", "cgs", "cgd", "cgsol", "cgdol", "cjs", "cjd", "vth", "sid")
 
 # quantities that are positive over the whole table and change exponentially with VGS
 LOGARITHMIC = {"ID", "GM", "GMB", "GDS", "STH"}
@@ -65,7 +65,7 @@ def _steps(stop, step):
 GRIDS = {
     "default": Grid("default", (0.13, 0.15, 0.18, 0.25, 0.35, 0.5, 0.7, 1.0, 2.0), 0.025, 0.025,
                     (0.0, 0.1, 0.2, 0.3, 0.4), (1.0, 2.0, 4.0, 6.0, 10.0)),
-    "short": Grid("short", (0.13, 0.18, 0.25, 0.5, 1.0), 0.05, 0.05, (0.0, 0.1, 0.2, 0.3, 0.4), (6.0,)),
+    "short": Grid("short", (0.13, 0.18, 0.25, 0.5, 1.0), 0.05, 0.05, (0.0, 0.1, 0.2, 0.3, 0.4), (6.0, 10.0)),
 }
 
 
@@ -190,6 +190,8 @@ def collect(run_dir, device, grid):
                 table["CGG"][i, :, :, k] = value("cgg") + value("cgsol") + value("cgdol")
                 table["CGS"][i, :, :, k] = value("cgs") + value("cgsol")
                 table["CGD"][i, :, :, k] = value("cgd") + value("cgdol")
+                table["CJS"][i, :, :, k] = value("cjs")
+                table["CJD"][i, :, :, k] = value("cjd")
                 table["VT"][i, :, :, k] = value("vth")
                 table["STH"][i, :, :, k] = value("sid")
     for table in arrays.values():
@@ -214,7 +216,7 @@ def table_data(arrays, device, corner, grid, width, temp, command):
         "GRID": grid.name,
         "INFO": (f"{device}, one finger of {width:g} um, section {corner} of cornerMOSlv.lib of {kit.KIT}, "
                  f"{temp:g} C; written by '{command}'. ID, GM, GMB and GDS in A and S, capacitances in F "
-                 f"with overlap, STH in A^2/Hz, L and W in um, TEMP in K."),
+                 f"(gate ones with overlap, CJS and CJD the source and drain junctions), STH in A^2/Hz, L and W in um, TEMP in K."),
     })
     return data
 
@@ -425,6 +427,22 @@ class Table:
             else:
                 high = middle
         return float(0.5 * (low + high))
+
+    def vgs_for_current(self, current, l, vds, vsb=0.0):
+        """VGS at which one finger carries the given drain current."""
+        grid = self.axes[1]
+        low, high = float(grid[0]), float(grid[-1])
+        least, most = self.at("ID", l, low, vds, vsb), self.at("ID", l, high, vds, vsb)
+        if not least <= current <= most:
+            raise LutError(f"{self.source}: {current:g} A is outside the {least:g} to {most:g} A that one finger "
+                           f"carries at L = {l:g} um, VDS = {vds:g} V, VSB = {vsb:g} V")
+        for _ in range(60):
+            middle = 0.5 * (low + high)
+            if self.at("ID", l, middle, vds, vsb) < current:
+                low = middle
+            else:
+                high = middle
+        return 0.5 * (low + high)
 
     def by_gmid(self, key, gmid, l, vds, vsb=0.0):
         return self.at(key, l, self.vgs_for_gmid(gmid, l, vds, vsb), vds, vsb)

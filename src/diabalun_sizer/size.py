@@ -1,0 +1,554 @@
+"""CS/CD balun sizer"""
+
+import copy
+import hashlib
+import math
+import os
+import shutil
+from dataclasses import dataclass
+from pathlib import Path
+
+import yaml
+
+from . import bias_study, cscd, kit, limits, lut, spice
+
+ROOT = Path(__file__).resolve().parents[2]
+LIMITS = ROOT / "signoff" / "cscd.limits.toml"
+START = ROOT / "designs" / "cscd.yaml"
+
+# current kept back for wiring, as the optimiser keeps it
+CURRENT_MARGIN = 0.1e-3
+# the hand-stage check tells 2/Vov from 1/Vov only from here up
+CHECKED_VOV = 0.2
+MIM_DECK = """* one MIM capacitor at the corner
+XCAP a 0 {model} w={width}u l={length}u
+vcap a 0 dc 0 ac 1
+.control
+ac lin 1 {frequency} {frequency}
+let cap_f = imag(-i(vcap)) / (2 * pi * {frequency})
+print cap_f
+.endc
+.end
+"""
+
+
+class SizeError(ValueError):
+    pass
+
+
+# hand stage
+
+@dataclass
+class Hand:
+    vdd: float
+    vov: float
+    vt: float
+    ids: float
+    v1: float
+    v2: float
+    vin: float
+    r1: float
+    r2: float
+    gmid: float
+
+
+def hand(vdd, vov, vt, ids, v1=None):
+    """Equal-load headroom design of the CS/CD balun paper at any supply, square law."""
+    if not ids > 0:
+        raise SizeError(f"the drain current must be positive, not {ids:g} A")
+    if not vov > 0:
+        raise SizeError(f"the overdrive must be positive, not {vov:g} V")
+    if v1 is None:
+        v1 = (vdd - vov) / 4
+    v2 = vdd - v1
+    if not v1 > 0:
+        raise SizeError(f"V1 = {v1:.3f} V leaves no drop across R1 at VDD = {vdd:g} V")
+    if v2 - v1 < vov:
+        raise SizeError(f"V2 - V1 = {v2 - v1:.3f} V is below Vov = {vov:.3f} V, so M1 leaves saturation")
+    vin = v1 + vt + vov
+    if vin > vdd:
+        raise SizeError(f"VDD = {vdd:g} V is below Vt + Vov plus the source swing "
+                        f"({vt:.3f} + {vov:.3f} + {v1:.3f} = {vin:.3f} V)")
+    return Hand(vdd=vdd, vov=vov, vt=vt, ids=ids, v1=v1, v2=v2, vin=vin, r1=v1 / ids, r2=(vdd - v2) / ids,
+                gmid=2 / vov)
+
+
+def threshold(table, length, vov, vds, vsb):
+    """VT at the hand bias, iterated because VT moves with VGS."""
+    vgs = 0.5
+    for _ in range(6):
+        vt = table.at("VT", length, vgs, vds, vsb)
+        vgs = vt + vov
+    return vt
+
+
+# passives at a corner
+
+def resistor_line(model, corner, width, folder):
+    """Resistance of a kit resistor as a + b l (Ohm, Ohm per um) at one width."""
+    short = bias_study.resistance(model, cscd.Rect(width, 2.0), corner, Path(folder) / "short")
+    long = bias_study.resistance(model, cscd.Rect(width, 20.0), corner, Path(folder) / "long")
+    slope = (long - short) / 18.0
+    return short - 2.0 * slope, slope
+
+
+def mim_capacitance(rect, corner, folder, frequency):
+    deck = spice.header(corner) + MIM_DECK.format(model=kit.MIM, width=f"{rect.width_um:g}",
+                                                  length=f"{rect.length_um:g}", frequency=f"{frequency:g}")
+    return spice.run(deck, Path(folder))["cap_f"]
+
+
+def square_for(capacitance, corner, folder, frequency):
+    """Side of a square MIM of the given capacitance."""
+    low, high = 1.0, 200.0
+    if mim_capacitance(cscd.Rect(high, high), corner, Path(folder) / "largest", frequency) < capacitance:
+        raise SizeError(f"{capacitance * 1e12:.2f} pF needs a MIM above 200 um square")
+    for step in range(12):
+        middle = 0.5 * (low + high)
+        value = mim_capacitance(cscd.Rect(middle, middle), corner, Path(folder) / f"step{step}", frequency)
+        if value < capacitance:
+            low = middle
+        else:
+            high = middle
+    return math.ceil(high * 10) / 10
+
+
+# bias loop
+
+def loop_current(table, loop, rs, vds=0.6):
+    """Current of the self-biased loop for a given RS, from the NMOS tables."""
+    length = loop.nmos.length_um
+    fingers = loop.nmos.fingers
+
+    def mismatch(current):
+        vgs1 = 0.6
+        for _ in range(8):
+            vgs1 = table.vgs_for_current(current / fingers, length, min(vgs1, 1.2))
+        vsb = current * rs
+        vgs2 = table.vgs_for_current(current / (fingers * loop.ratio), length, vds, vsb)
+        return vgs1 - vgs2 - current * rs
+
+    low, high = 1e-7, min(1e-3, 0.4 / rs)
+    if mismatch(low) < 0 or mismatch(high) > 0:
+        raise SizeError(f"the loop has no operating point with RS = {rs:.0f} Ohm inside the tables")
+    for _ in range(60):
+        middle = math.sqrt(low * high)
+        if mismatch(middle) > 0:
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high)
+
+
+def loop_resistance(table, loop, current, vds=0.6):
+    """RS that sets the loop current."""
+    length = loop.nmos.length_um
+    fingers = loop.nmos.fingers
+    vgs1 = 0.6
+    for _ in range(8):
+        vgs1 = table.vgs_for_current(current / fingers, length, min(vgs1, 1.2))
+    rs = 0.0
+    for _ in range(20):
+        vgs2 = table.vgs_for_current(current / (fingers * loop.ratio), length, vds, current * rs)
+        rs = (vgs1 - vgs2) / current
+    if rs <= 0:
+        raise SizeError("the loop NMOS pair gives no PTAT drop at this current")
+    return rs
+
+
+# table stage
+
+@dataclass
+class Design:
+    hand: Hand
+    gmid: float
+    vgs: float
+    vin: float
+    fingers: int
+    ids: float
+    r1: float
+    r2: float
+    loop_current: float
+    rs: float
+    sizing: dict
+
+
+def start_sizing(path=START):
+    data = yaml.safe_load(Path(path).read_text())
+    if not isinstance(data, dict) or data.get("bias", {}).get("scheme") != "loop":
+        raise SizeError(f"{path}: the sizer sizes the loop bias scheme and finds none here")
+    return data
+
+
+def supply_share(sizing):
+    """Supply current per ampere in M1, bias network included."""
+    loop = sizing["bias"]["loop"]
+    replica = sizing["bias"]["replica_fingers"] / sizing["m1"]["fingers"]
+    return 1 + replica + 2 * replica * loop["pmos"]["fingers"] / loop["output_fingers"]
+
+
+def table_stage(hand_design, library, corner, f0, vdd, length, finger_width, start, folder, log=print):
+    """Square law replaced by the tables at the hand operating point."""
+    table = library.table(finger_width)
+    vds = hand_design.v2 - hand_design.v1
+    vsb = hand_design.v1
+    gmid = hand_design.gmid
+    vgs = table.vgs_for_gmid(gmid, length, vds, vsb)
+    per_finger = table.at("ID", length, vgs, vds, vsb)
+    ft = table.at("FT", length, vgs, vds, vsb)
+    if f0 > ft / 3:
+        raise SizeError(f"f0 = {f0 / 1e9:.2f} GHz is above a third of fT ({ft / 1e9:.1f} GHz) at this bias, "
+                        f"where the tables' quasi-static capacitances no longer describe M1")
+    log(f"size: table stage: gm/ID {gmid:.2f} /V at VDS {vds:.3f} V, VSB {vsb:.3f} V gives VGS {vgs:.3f} V, "
+        f"{per_finger * 1e6:.1f} uA per {finger_width:g} um finger, fT {ft / 1e9:.1f} GHz")
+
+    # fingers in steps of the R1 segment count, so that RB = N R1 is whole units
+    sizing = copy.deepcopy(start)
+    segments = sizing["r1_segments"]
+    fingers = max(segments, segments * round(hand_design.ids / per_finger / segments))
+    ids = fingers * per_finger
+    r1 = hand_design.v1 / ids
+    r2 = (vdd - hand_design.v2) / ids
+
+    # equal loads from one unit length
+    unit_width = sizing["resistor_unit"]["width_um"]
+    offset, slope = resistor_line(kit.RESISTOR, corner, unit_width, Path(folder) / "rppd_unit")
+    unit_length = (r1 * segments - offset) / slope
+    if unit_length < 0.5:
+        raise SizeError(f"R1 = {r1:.1f} Ohm needs a unit shorter than 0.5 um; use fewer R1 segments")
+    sizing["m1"] = {"finger_width_um": finger_width, "length_um": length, "fingers": fingers}
+    sizing["resistor_unit"]["length_um"] = round(unit_length, 2)
+    sizing["r2_segments"] = segments
+
+    # table stage leaves phase balance to the optimiser
+    for key in ("cs", "cd"):
+        sizing.pop(key, None)
+    sizing["source_cap_fingers"] = 0
+    sizing["drain_cap_fingers"] = 0
+
+    # coupling: input at a fifth of the source resistance, outputs at twenty times the load
+    load = yaml.safe_load((ROOT / "loads" / "mixer_rf_pair.yaml").read_text())["equivalent"]
+    cin = 1 / (2 * math.pi * f0 * 10.0)
+    cout = 20 * load["shunt_c_ff"] * 1e-15
+    side_in = square_for(cin, corner, Path(folder) / "cin", f0)
+    side_out = square_for(cout, corner, Path(folder) / "cout", f0)
+    sizing["cin"] = {"width_um": side_in, "length_um": side_in}
+    sizing["cout"] = {"width_um": side_out, "length_um": side_out}
+
+    # loop current for the replica, RS from the loop tables
+    loop = cscd._loop(sizing["bias"])
+    replica_current = ids * sizing["bias"]["replica_fingers"] / fingers
+    current = replica_current * loop.pmos.fingers / loop.output_fingers
+    loop_table = library.table(loop.nmos.finger_width_um)
+    rs = loop_resistance(loop_table, loop, current)
+    rs_width = loop.resistor.width_um
+    offset, slope = resistor_line(kit.RESISTOR, corner, rs_width, Path(folder) / "rppd_rs")
+    rs_length = (rs - offset) / slope
+    if rs_length < 0.5:
+        raise SizeError(f"RS = {rs:.0f} Ohm is too small for the loop resistor")
+    sizing["bias"]["loop"]["resistor"]["length_um"] = round(rs_length, 2)
+    log(f"size: table stage: {fingers} fingers, {ids * 1e3:.3f} mA, R1 = R2 = {r1:.1f} Ohm "
+        f"({segments} units of {unit_width:g} x {unit_length:.2f} um), loop {current * 1e6:.2f} uA, "
+        f"RS = {rs:.0f} Ohm ({rs_width:g} x {rs_length:.2f} um)")
+    return Design(hand=hand_design, gmid=gmid, vgs=vgs, vin=hand_design.v1 + vgs, fingers=fingers, ids=ids,
+                  r1=r1, r2=r2, loop_current=current, rs=rs, sizing=sizing)
+
+
+# outputs
+
+def sizing_text(sizing, command):
+    header = (f"# CS/CD balun sizing\n# Generated by `{command}`.\n"
+              f"# Table stage of the sizer: the hand design's gm/ID read from the tables, no phase balance yet.\n")
+    return header + yaml.safe_dump(sizing, sort_keys=False)
+
+
+def write_outputs(output, files):
+    """Write every file into a staging folder, then move them in together."""
+    output = Path(output)
+    output.mkdir(parents=True, exist_ok=True)
+    staging = output / f".staging-{os.getpid()}"
+    if staging.exists():
+        shutil.rmtree(staging)
+    staging.mkdir()
+    try:
+        for name, text in files.items():
+            (staging / name).write_text(text)
+        for name in files:
+            os.replace(staging / name, output / name)
+    finally:
+        shutil.rmtree(staging, ignore_errors=True)
+    return [output / name for name in files]
+
+
+def digest(text):
+    return hashlib.sha256(text.encode()).hexdigest()
+
+
+def tt_corner():
+    return limits.load(LIMITS).corner("tt")
+
+
+# predictions for a sizing
+
+@dataclass
+class Prediction:
+    ids: float
+    loop_current: float
+    v1: float
+    v2: float
+    vin: float
+    gm: float
+    gmb: float
+    small: object
+    gains: tuple
+    noise: dict
+
+
+def predict_sizing(sizing, library, corner, f0, folder, load_path):
+    """Operating point and small-signal figures of a sizing from the tables and kit passives."""
+    from . import predict
+
+    folder = Path(folder)
+    vdd = corner.vdd
+    unit = bias_study.resistance(kit.RESISTOR, sizing.unit, corner, folder / "unit")
+    feed = bias_study.resistance(kit.RESISTOR, sizing.gate, corner, folder / "gate_feed")
+    loop = sizing.loop
+    if loop is None:
+        raise SizeError("predictions need the loop bias scheme")
+    rs = bias_study.resistance(kit.RESISTOR, loop.resistor, corner, folder / "rs")
+    current = loop_current(library.table(loop.nmos.finger_width_um), loop, rs)
+    ids = current * loop.output_fingers / loop.pmos.fingers * sizing.ratio
+
+    # M1 bias with ideal mirrors and RB = N R1
+    table = library.table(sizing.finger_width_um)
+    length = sizing.length_um
+    r1, r2 = unit / sizing.r1_segments, unit / sizing.r2_segments
+    v1, v2 = ids * r1, vdd - ids * r2
+    vds, vsb = v2 - v1, v1
+    vgs = table.vgs_for_current(ids / sizing.fingers, length, vds, vsb)
+
+    def device(key):
+        return sizing.fingers * table.at(key, length, vgs, vds, vsb)
+
+    # MOS capacitors are fingers of M1 with source and drain tied
+    source_cap = [vdd - v1, 0.0, v1]
+    cs = sizing.source_cap_fingers * sum(table.at(key, length, *source_cap) for key in ("CGG", "CJS", "CJD"))
+    cd = sizing.drain_cap_fingers * table.at("CGG", length, v2, 0.0, 0.0)
+    if sizing.cs is not None:
+        cs += mim_capacitance(sizing.cs, corner, folder / "cs", f0)
+    if sizing.cd is not None:
+        cd += mim_capacitance(sizing.cd, corner, folder / "cd", f0)
+    load = read_load(load_path)
+    small = predict.SmallSignal(
+        gm=device("GM"), gmb=device("GMB"), gds=device("GDS"), cgs=device("CGS"), cgd=device("CGD"),
+        csb=device("CJS"), cdb=device("CJD"), r1=r1, r2=r2, cs=cs, cd=cd,
+        cin=mim_capacitance(sizing.cin, corner, folder / "cin", f0),
+        cout=mim_capacitance(sizing.cout, corner, folder / "cout", f0),
+        r_gate=feed, load_r=load["shunt_r_ohm"], load_c=load["shunt_c_ff"] * 1e-15,
+        temp_k=corner.temp + lut.KELVIN, gamma=table.at("GAMMA", length, vgs, vds, vsb),
+        load_bias_r=load["gate_resistor_ohm"])
+    return Prediction(ids=ids, loop_current=current, v1=v1, v2=v2, vin=v1 + vgs, gm=small.gm, gmb=small.gmb,
+                      small=small, gains=predict.gains(small, f0), noise=predict.integrated_noise(small))
+
+
+def read_load(path):
+    path = Path(path)
+    if not path.is_file():
+        raise SizeError(f"{path}: load description is missing")
+    try:
+        data = yaml.safe_load(path.read_text())
+        equivalent = data["equivalent"]
+        load = {key: float(equivalent[key]) for key in ("frequency_hz", "shunt_r_ohm", "shunt_c_ff")}
+        load["gate_resistor_ohm"] = float(data["gate_resistor_ohm"])
+    except (yaml.YAMLError, KeyError, TypeError, ValueError) as error:
+        raise SizeError(f"{path}: not a load description with an equivalent shunt R and C ({error})") from error
+    if load["shunt_r_ohm"] <= 0 or load["shunt_c_ff"] < 0 or load["gate_resistor_ohm"] < load["shunt_r_ohm"]:
+        raise SizeError(f"{path}: the load's shunt R must be positive, its C not negative and its "
+                        f"gate resistor no smaller than the shunt R")
+    return load
+
+
+# the size command
+
+def size_cscd(vdd, f0, idd_max, load_path, tables="build/lut", output="build/cscd", vov=CHECKED_VOV,
+              length=0.13, finger_width=6.0, budget=True, command="diabalun-sizer size cscd", log=print):
+    corner = tt_corner()
+    corner = limits.Corner(name=corner.name, process=corner.process, vdd=vdd, temp=corner.temp,
+                           res=corner.res, cap=corner.cap)
+    if not f0 > 0:
+        raise SizeError(f"f0 must be positive, not {f0:g} Hz")
+    read_load(load_path)
+    output = Path(output)
+    work = output / "runs"
+    library = lut.Library(tables, kit.NMOS, kit.MOS_SECTION[corner.process])
+    table = library.table(finger_width)
+    start = start_sizing()
+
+    # hand stage
+    ids = (idd_max - CURRENT_MARGIN) / supply_share(start)
+    if ids <= 0:
+        raise SizeError(f"--idd-max {idd_max * 1e3:g} mA leaves no current for M1 after the "
+                        f"{CURRENT_MARGIN * 1e3:g} mA margin and the bias network")
+    centred_v1 = (vdd - vov) / 4
+    try:
+        vt = threshold(table, length, vov, vdd - 2 * centred_v1, centred_v1)
+    except lut.LutError as error:
+        raise SizeError(f"VDD = {vdd:g} V puts the hand operating point outside the tables: {error}") from error
+    hand_design = hand(vdd, vov, vt, ids)
+    log(f"size: hand stage: V1 {hand_design.v1:.3f} V, V2 {hand_design.v2:.3f} V, VIN {hand_design.vin:.3f} V, "
+        f"Vt {vt:.3f} V, gm/ID {hand_design.gmid:.2f} /V, R1 = R2 = {hand_design.r1:.1f} Ohm at "
+        f"{ids * 1e3:.3f} mA")
+
+    # table stage
+    try:
+        design = table_stage(hand_design, library, corner, f0, vdd, length, finger_width, start, work, log)
+    except lut.LutError as error:
+        raise SizeError(f"the table stage left the tables: {error}") from error
+    text = sizing_text(design.sizing, command)
+    check_file = work / "sizing.yaml"
+    check_file.parent.mkdir(parents=True, exist_ok=True)
+    check_file.write_text(text)
+    try:
+        sizing = cscd.load(check_file)
+    except cscd.SizingError as error:
+        raise SizeError(f"the table stage wrote a sizing that does not load: {error}") from error
+
+    # predictions on what is written
+    log("size: predictions from the tables and the kit's passives at tt")
+    prediction = predict_sizing(sizing, library, corner, f0, work / "predict", load_path)
+    netlist = cscd.netlist(sizing, command=command).replace(str(check_file), str(output / "sizing.yaml"))
+    hand_device = {"vov_v": vov, "gmid_per_v": hand_design.gmid, "vgs_v": vt + vov,
+                   "vds_v": hand_design.v2 - hand_design.v1, "vsb_v": hand_design.v1,
+                   "length_um": length, "finger_width_um": finger_width}
+    budget_figures = None
+    if budget:
+        log("size: noise budget at ss_hot by contributor")
+        budget_figures = bias_study.budget(check_file, "ss_hot", work / "budget")
+    files = {
+        "sizing.yaml": text,
+        "cscd.spice": netlist,
+        "predictions.yaml": predictions_text(sizing, prediction, hand_device, corner, f0, output),
+        "report.md": report_text(hand_design, design, prediction, hand_device, budget_figures, corner, f0, command),
+    }
+    written = write_outputs(output, files)
+    for path in written:
+        log(f"size: wrote {path}")
+    return written
+
+
+def _degrees(value):
+    return math.degrees(math.atan2(value.imag, value.real))
+
+
+def _db(value):
+    return 20 * math.log10(abs(value))
+
+
+def predictions_text(sizing, prediction, hand_device, corner, f0, output):
+    a1, a2 = prediction.gains
+    noise1, noise2 = prediction.noise["per_node"]
+    data = {
+        "source": str(Path(output) / "sizing.yaml"),
+        "corner": corner.name,
+        "vdd_v": corner.vdd,
+        "f0_hz": f0,
+        "m1": {"fingers": sizing.fingers, "finger_width_um": sizing.finger_width_um, "length_um": sizing.length_um},
+        "figures": {
+            "gm_s": prediction.gm, "v_source_v": prediction.v1, "v_drain_v": prediction.v2,
+            "v_gate_v": prediction.vin,
+            "gain_rfout1_db": _db(a1), "phase_rfout1_deg": _degrees(a1),
+            "gain_rfout2_db": _db(a2), "phase_rfout2_deg": _degrees(a2),
+            "onoise_rfout1_v": noise1, "onoise_rfout2_v": noise2,
+        },
+        "hand": hand_device,
+    }
+    return ("# Predictions of the sizer at tt, generated by diabalun-sizer size cscd\n"
+            + yaml.safe_dump(_plain(data), sort_keys=False))
+
+
+def _plain(value):
+    if isinstance(value, dict):
+        return {key: _plain(item) for key, item in value.items()}
+    if isinstance(value, (int, str)):
+        return value
+    return float(f"{float(value):.6g}")
+
+
+def report_text(hand_design, design, prediction, hand_device, budget_figures, corner, f0, command):
+    a1, a2 = prediction.gains
+    paper1, paper2 = prediction.noise["paper"]
+    node1, node2 = prediction.noise["per_node"]
+    lines = [
+        "# CS/CD balun sizing report", "",
+        f"Generated by `{command}` at {corner.vdd:g} V and f0 = {f0 / 1e9:g} GHz. "
+        "The predictions are read from the tables and the kit's passives at tt; "
+        "`diabalun-sizer check` holds them against ngspice.", "",
+        "## Hand stage", "",
+        "| Figure | Value |", "|---|---|",
+        f"| Vov (V) | {hand_design.vov:.3f} |", f"| Vt at the hand bias (V) | {hand_design.vt:.3f} |",
+        f"| V1 (V) | {hand_design.v1:.3f} |", f"| V2 (V) | {hand_design.v2:.3f} |",
+        f"| VIN (V) | {hand_design.vin:.3f} |", f"| IDS (mA) | {hand_design.ids * 1e3:.3f} |",
+        f"| R1 = R2 (Ohm) | {hand_design.r1:.1f} |", f"| gm/ID = 2/Vov (1/V) | {hand_design.gmid:.2f} |", "",
+        "## Table stage", "",
+        "| Figure | Value |", "|---|---|",
+        f"| gm/ID (1/V) | {design.gmid:.2f} |", f"| VGS (V) | {design.vgs:.3f} |",
+        f"| fingers | {design.fingers} |", f"| IDS (mA) | {design.ids * 1e3:.3f} |",
+        f"| R1, R2 (Ohm) | {design.r1:.1f}, {design.r2:.1f} |",
+        f"| loop current (uA) | {design.loop_current * 1e6:.2f} |", f"| RS (Ohm) | {design.rs:.0f} |", "",
+        "## Predictions of the written sizing at tt", "",
+        "| Figure | Value |", "|---|---|",
+        f"| M1 current (mA) | {prediction.ids * 1e3:.3f} |",
+        f"| gm (mS) | {prediction.gm * 1e3:.2f} |", f"| gmb (mS) | {prediction.gmb * 1e3:.2f} |",
+        f"| V1 (V) | {prediction.v1:.3f} |", f"| V2 (V) | {prediction.v2:.3f} |",
+        f"| VIN (V) | {prediction.vin:.3f} |",
+        f"| gain RFOUT1 (dB), phase (deg) | {_db(a1):.2f}, {_degrees(a1):.1f} |",
+        f"| gain RFOUT2 (dB), phase (deg) | {_db(a2):.2f}, {_degrees(a2):.1f} |",
+        f"| output noise RFOUT1, per node (uV rms) | {node1 * 1e6:.1f} |",
+        f"| output noise RFOUT1, paper's kT/C (uV rms) | {paper1 * 1e6:.1f} |",
+        f"| output noise RFOUT2, per node (uV rms) | {node2 * 1e6:.1f} |",
+        f"| output noise RFOUT2, paper's kT/C (uV rms) | {paper2 * 1e6:.1f} |", "",
+        "The paper's kT/C bracket leaves out the degeneration by R1, so the check uses the per-node form.", "",
+        f"The hand device for the gm/ID check is one {hand_device['finger_width_um']:g} um finger at "
+        f"VGS {hand_device['vgs_v']:.3f} V, VDS {hand_device['vds_v']:.3f} V and VSB {hand_device['vsb_v']:.3f} V. "
+        f"The check runs at a Vov of at least {CHECKED_VOV:g} V, because below about 0.175 V its 25 percent window "
+        "no longer tells 2/Vov from 1/Vov.", "",
+    ]
+    if budget_figures is None:
+        lines += ["## Noise budget at ss_hot", "", "Not run (--no-budget).", ""]
+    else:
+        total = budget_figures["total_ohm"]
+        lines += ["## Noise budget at ss_hot", "",
+                  f"RFOUT2 noise figure {budget_figures['nf_db']:.2f} dB, {total:.1f} Ohm of equivalent input "
+                  "noise resistance. Each part's share is the drop when it alone is made noiseless.", "",
+                  "| Contributor | Ohm | Share (percent) |", "|---|---|---|"]
+        for name, value in budget_figures["parts_ohm"].items():
+            lines.append(f"| {name} | {value:.1f} | {100 * value / total:.0f} |")
+        lines.append("")
+    return "\n".join(lines)
+
+
+def predict_only(sizing_path, load_path, tables="build/lut", output="build/predict", vov=CHECKED_VOV,
+                 command="diabalun-sizer predict", log=print):
+    """Predictions and netlist of an existing sizing, for the check."""
+    corner = tt_corner()
+    f0 = read_load(load_path)["frequency_hz"]
+    sizing = cscd.load(sizing_path)
+    output = Path(output)
+    library = lut.Library(tables, kit.NMOS, kit.MOS_SECTION[corner.process])
+    table = library.table(sizing.finger_width_um)
+    log(f"predict: {sizing_path} at tt from the tables in {tables}")
+    prediction = predict_sizing(sizing, library, corner, f0, output / "runs", load_path)
+
+    # the hand device of the check sits at this sizing's own source and drain voltages
+    vds, vsb = prediction.v2 - prediction.v1, prediction.v1
+    vt = threshold(table, sizing.length_um, vov, vds, vsb)
+    hand_device = {"vov_v": vov, "gmid_per_v": hand(corner.vdd, vov, vt, prediction.ids, v1=vsb).gmid,
+                   "vgs_v": vt + vov, "vds_v": vds, "vsb_v": vsb,
+                   "length_um": sizing.length_um, "finger_width_um": sizing.finger_width_um}
+    files = {"cscd.spice": cscd.netlist(sizing, command=command),
+             "predictions.yaml": predictions_text(sizing, prediction, hand_device, corner, f0, output)}
+    files["predictions.yaml"] = files["predictions.yaml"].replace(str(output / "sizing.yaml"), str(sizing_path))
+    written = write_outputs(output, files)
+    for path in written:
+        log(f"predict: wrote {path}")
+    return written
