@@ -1,8 +1,12 @@
 """size cscd: hand and table stages"""
 
-import pytest
+import re
 
-from diabalun_sizer import cli, size
+import pytest
+import yaml
+
+from conftest import ROOT
+from diabalun_sizer import cli, cscd, kit, lut, size
 
 
 def test_paper_case_at_one_volt():
@@ -47,3 +51,107 @@ def test_current_must_be_positive(current):
 def test_overdrive_must_be_positive():
     with pytest.raises(size.SizeError, match="overdrive must be positive"):
         size.hand(1.2, 0.0, 0.4, 1e-3)
+
+
+# the command on the short tables
+
+LOAD = ROOT / "loads" / "mixer_rf_pair.yaml"
+
+
+@pytest.fixture(scope="module")
+def short_tables(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("short")
+    print("size: building the short tables at mos_tt")
+    lut.build(kit.NMOS, ["mos_tt"], lut.GRIDS["short"], output=folder, command="tests/test_size.py")
+    return folder
+
+
+def size_cli(tables, output, *extra, load=LOAD):
+    return cli.main(["size", "cscd", "--vdd", "1.2", "--f0", "5.8G", "--idd-max", "2.5m", "--load", str(load),
+                     "--lut", str(tables), "-o", str(output), "--no-budget", *extra])
+
+
+@pytest.fixture(scope="module")
+def sized(short_tables, tmp_path_factory):
+    output = tmp_path_factory.mktemp("size") / "cscd"
+    assert size_cli(short_tables, output) == 0
+    return output
+
+
+def test_outputs_written(sized):
+    assert sorted(path.name for path in sized.iterdir()) == ["cscd.spice", "predictions.yaml", "report.md",
+                                                             "sizing.yaml"]
+    sizing = cscd.load(sized / "sizing.yaml")
+    text = (sized / "cscd.spice").read_text()
+    assert text.count("XM1_") == sizing.fingers and " m=" not in text
+    report = (sized / "report.md").read_text()
+    for heading in ("## Hand stage", "## Table stage", "## Predictions of the written sizing at tt"):
+        assert heading in report
+
+
+def test_table_stage_follows_the_tables(sized, short_tables):
+    sizing = cscd.load(sized / "sizing.yaml")
+    predictions = yaml.safe_load((sized / "predictions.yaml").read_text())
+    table = lut.Library(short_tables, kit.NMOS, "mos_tt").table(6.0)
+    hand = predictions["hand"]
+    vgs = table.vgs_for_gmid(hand["gmid_per_v"], 0.13, hand["vds_v"], hand["vsb_v"])
+    per_finger = table.at("ID", 0.13, vgs, hand["vds_v"], hand["vsb_v"])
+    budget = (2.5e-3 - size.CURRENT_MARGIN) / size.supply_share(size.start_sizing())
+    print(f"size: {sizing.fingers} fingers of {per_finger * 1e6:.1f} uA against {budget * 1e3:.3f} mA for M1")
+    assert sizing.fingers * per_finger <= budget < (sizing.fingers + sizing.r1_segments) * per_finger
+    assert sizing.fingers % sizing.r1_segments == 0
+    assert sizing.r1_segments == sizing.r2_segments
+    assert predictions["figures"]["v_source_v"] == pytest.approx(hand["vsb_v"], abs=0.03)
+
+
+def test_nothing_written_on_failure(short_tables, tmp_path, capsys):
+    output = tmp_path / "cscd"
+    assert size_cli(short_tables, output, "--idd-max", "0.1m") == 1
+    assert "no current for M1" in capsys.readouterr().err
+    assert not output.exists()
+
+
+@pytest.mark.parametrize("extra, message", [
+    (["--idd-max", "0.09m"], "leaves no current for M1"),
+    (["--idd-max", "0.2m"], "no design meets the current limit"),
+    (["--vdd", "2.5"], "outside the tables"),
+    (["--vdd", "0.6"], "below Vt \\+ Vov plus the source swing"),
+    (["--f0", "20G"], "above a third of fT"),
+    (["--f0", "0"], "f0 must be positive"),
+])
+def test_bad_requests(short_tables, tmp_path, capsys, extra, message):
+    output = tmp_path / "cscd"
+    assert size_cli(short_tables, output, *extra) == 1
+    assert re.search(message, capsys.readouterr().err)
+    assert not output.exists()
+
+
+def test_missing_table(tmp_path, capsys):
+    assert size_cli(tmp_path / "empty", tmp_path / "cscd") == 1
+    err = capsys.readouterr().err
+    assert "no table for a finger width of 6 um" in err and "make lut" in err
+    assert not (tmp_path / "cscd").exists()
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "load description is missing"),
+    ("equivalent: [1, 2\n", "not a load description"),
+    ("name: x\n", "not a load description"),
+    ("gate_resistor_ohm: 5000\nequivalent: {frequency_hz: 5.8e+9, shunt_r_ohm: -1.0, shunt_c_ff: 32.5}\n",
+     "shunt R must be positive"),
+])
+def test_bad_load(short_tables, tmp_path, capsys, text, message):
+    load = tmp_path / "load.yaml"
+    if text is not None:
+        load.write_text(text)
+    assert size_cli(short_tables, tmp_path / "cscd", load=load) == 1
+    assert message in capsys.readouterr().err
+    assert not (tmp_path / "cscd").exists()
+
+
+def test_earlier_outputs_kept_on_failure(short_tables, tmp_path):
+    output = tmp_path / "cscd"
+    output.mkdir()
+    (output / "sizing.yaml").write_text("earlier\n")
+    assert size_cli(short_tables, output, "--f0", "20G") == 1
+    assert (output / "sizing.yaml").read_text() == "earlier\n"

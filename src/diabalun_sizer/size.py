@@ -205,7 +205,11 @@ def table_stage(hand_design, library, corner, f0, vdd, length, finger_width, sta
     # fingers in steps of the R1 segment count, so that RB = N R1 is whole units
     sizing = copy.deepcopy(start)
     segments = sizing["r1_segments"]
-    fingers = max(segments, segments * round(hand_design.ids / per_finger / segments))
+    fingers = segments * math.floor(hand_design.ids / per_finger / segments)
+    if fingers == 0:
+        raise SizeError(f"no design meets the current limit: {hand_design.ids * 1e3:.3f} mA for M1 is below the "
+                        f"{segments * per_finger * 1e3:.3f} mA of the fewest fingers ({segments}) at gm/ID "
+                        f"{gmid:.2f} /V")
     ids = fingers * per_finger
     r1 = hand_design.v1 / ids
     r2 = (vdd - hand_design.v2) / ids
@@ -379,9 +383,13 @@ def size_cscd(vdd, f0, idd_max, load_path, tables="build/lut", output="build/csc
         raise SizeError(f"f0 must be positive, not {f0:g} Hz")
     read_load(load_path)
     output = Path(output)
-    work = output / "runs"
+    # keep the runs beside the output, so that a failed size leaves nothing in it
+    work = output.parent / f"{output.name}_runs"
     library = lut.Library(tables, kit.NMOS, kit.MOS_SECTION[corner.process])
-    table = library.table(finger_width)
+    try:
+        table = library.table(finger_width)
+    except lut.LutError as error:
+        raise SizeError(f"{error}; build the tables with 'make lut' or 'make lut-short'") from error
     start = start_sizing()
 
     # hand stage
@@ -537,7 +545,7 @@ def predict_only(sizing_path, load_path, tables="build/lut", output="build/predi
     library = lut.Library(tables, kit.NMOS, kit.MOS_SECTION[corner.process])
     table = library.table(sizing.finger_width_um)
     log(f"predict: {sizing_path} at tt from the tables in {tables}")
-    prediction = predict_sizing(sizing, library, corner, f0, output / "runs", load_path)
+    prediction = predict_sizing(sizing, library, corner, f0, output.parent / f"{output.name}_runs", load_path)
 
     # the hand device of the check sits at this sizing's own source and drain voltages
     vds, vsb = prediction.v2 - prediction.v1, prediction.v1
