@@ -56,7 +56,7 @@ SIZER := PYTHONPATH=src $(BIN)/python -m diabalun_sizer.cli
 
 # short-form size and the predictions of the committed sizing, never into build/cscd
 size-check: lut-short
-	rm -rf build/size-check
+	rm -rf build/size-check build/size-check_runs
 	$(SIZER) size cscd --vdd 1.2 --f0 5.8e9 --idd-max 2.5m --load loads/mixer_rf_pair.yaml --lut build/lut/short -o build/size-check
 	$(SIZER) predict designs/cscd.yaml --lut build/lut/short -o build/size-check/committed
 

@@ -25,13 +25,22 @@ First review
      - high
      - Per-node brackets with degeneration and the bias-resistor terms, with the
        paper's figure printed beside them.
-     - Not built: ``brief:prediction-check``.
+     - The per-node form in src/diabalun_sizer/predict.py, held against an
+       ngspice noise run of the same ideal small-signal circuit in
+       tests/test_predict.py (1.3 and 5.6 percent below it at RFOUT1 and
+       RFOUT2), and the prediction check, where it is 22 and 13 percent below
+       the committed design's simulated noise and the paper's bracket is
+       printed beside it (doc/size.md).
    * - 2
      - Dropping the 2 from gm/ID = 2/Vov cannot fail a check that compares the
        table design with its own tables.
      - high
      - The hand design's gm/ID is held against ngspice within 25 percent.
-     - Not built: ``brief:fault-gmid_without_factor_2``, ``brief:verify``.
+     - The hand row of the prediction check (``make prediction-check`` in
+       CI), and the planted fault gmid_without_factor_2, which every
+       ``signoff run`` shows failing it (18 percent off with 2/Vov, 41
+       percent with 1/Vov on the short-form design). The corners and
+       samples of ``brief:verify`` are not built.
    * - 3
      - The layout could be drawn from a sizing other than the one the sizer
        just wrote and checked.

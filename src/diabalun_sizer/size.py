@@ -98,19 +98,21 @@ def mim_capacitance(rect, corner, folder, frequency):
     return spice.run(deck, Path(folder))["cap_f"]
 
 
-def square_for(capacitance, corner, folder, frequency):
-    """Side of a square MIM of the given capacitance."""
-    low, high = 1.0, 200.0
-    if mim_capacitance(cscd.Rect(high, high), corner, Path(folder) / "largest", frequency) < capacitance:
+def mim_line(corner, folder, frequency):
+    """Square MIM capacitance as a s^2 + b s (F per um^2, F per um) from two sizes."""
+    small = mim_capacitance(cscd.Rect(10.0, 10.0), corner, Path(folder) / "small", frequency)
+    large = mim_capacitance(cscd.Rect(50.0, 50.0), corner, Path(folder) / "large", frequency)
+    area = (large / 50.0 - small / 10.0) / 40.0
+    return area, small / 10.0 - 10.0 * area
+
+
+def square_for(capacitance, line):
+    """Side of a square MIM of the given capacitance, rounded up to 0.1 um."""
+    area, edge = line
+    side = (-edge + math.sqrt(edge * edge + 4 * area * capacitance)) / (2 * area)
+    if side > 200.0:
         raise SizeError(f"{capacitance * 1e12:.2f} pF needs a MIM above 200 um square")
-    for step in range(12):
-        middle = 0.5 * (low + high)
-        value = mim_capacitance(cscd.Rect(middle, middle), corner, Path(folder) / f"step{step}", frequency)
-        if value < capacitance:
-            low = middle
-        else:
-            high = middle
-    return math.ceil(high * 10) / 10
+    return math.ceil(side * 10) / 10
 
 
 # bias loop
@@ -234,8 +236,9 @@ def table_stage(hand_design, library, corner, f0, vdd, length, finger_width, sta
     load = yaml.safe_load((ROOT / "loads" / "mixer_rf_pair.yaml").read_text())["equivalent"]
     cin = 1 / (2 * math.pi * f0 * 10.0)
     cout = 20 * load["shunt_c_ff"] * 1e-15
-    side_in = square_for(cin, corner, Path(folder) / "cin", f0)
-    side_out = square_for(cout, corner, Path(folder) / "cout", f0)
+    line = mim_line(corner, Path(folder) / "mim", f0)
+    side_in = square_for(cin, line)
+    side_out = square_for(cout, line)
     sizing["cin"] = {"width_um": side_in, "length_um": side_in}
     sizing["cout"] = {"width_um": side_out, "length_um": side_out}
 
@@ -385,6 +388,8 @@ def size_cscd(vdd, f0, idd_max, load_path, tables="build/lut", output="build/csc
     output = Path(output)
     # keep the runs beside the output, so that a failed size leaves nothing in it
     work = output.parent / f"{output.name}_runs"
+    if work.exists():
+        shutil.rmtree(work)
     library = lut.Library(tables, kit.NMOS, kit.MOS_SECTION[corner.process])
     try:
         table = library.table(finger_width)
@@ -441,6 +446,7 @@ def size_cscd(vdd, f0, idd_max, load_path, tables="build/lut", output="build/csc
     written = write_outputs(output, files)
     for path in written:
         log(f"size: wrote {path}")
+    log(f"size: {len(list(work.rglob('run.sp')))} ngspice runs in {work}")
     return written
 
 

@@ -40,6 +40,9 @@ Only a last sign-off line of `SIGNOFF PASS` means the block is signed off. `SIGN
 | `diabalun-sizer lut sg13_lv_nmos --corners mos_tt,mos_ss,mos_ff` | writes the gm/ID tables of the NMOS for each corner and finger width into build/lut/ (doc/lut.md) |
 | `make lut-short` | writes the coarse mos_tt table with 6 um fingers into build/lut/short/ |
 | `make lut-plots` | builds the tables and draws the plots of doc/lut.md |
+| `diabalun-sizer size cscd --vdd 1.2 --f0 5.8e9 --idd-max 2.5m --load loads/mixer_rf_pair.yaml` | sizes the CS/CD balun from the tables into build/cscd/ (doc/size.md) |
+| `diabalun-sizer check build/cscd` | simulates the sizer's predictions at tt and holds them to their windows |
+| `make prediction-check` | sizes a short form into build/size-check/ and checks it and the predictions of designs/cscd.yaml |
 | `make netlist load cscd-gds` | builds the schematic, load and layout views into build/ |
 | `make test` | runs the unit and bench tests |
 | `make pending` | prints the open items |

@@ -26,11 +26,11 @@ The corners are the process sections of cornerMOSlv.lib in the installed kit, le
 | Grid | L (um) | VGS and VDS | VSB | Finger widths (um) | Device biases per corner |
 |---|---|---|---|---|---|
 | default | 0.13, 0.15, 0.18, 0.25, 0.35, 0.5, 0.7, 1.0, 2.0 | 0 to 1.2 V in 25 mV steps | 0 to 0.4 V in 0.1 V steps | 1, 2, 4, 6, 10 | 540,225 |
-| short | 0.13, 0.18, 0.25, 0.5, 1.0 | 0 to 1.2 V in 50 mV steps | 0 to 0.4 V in 0.1 V steps | 6 | 15,625 |
+| short | 0.13, 0.18, 0.25, 0.5, 1.0 | 0 to 1.2 V in 50 mV steps | 0 to 0.4 V in 0.1 V steps | 6, 10 | 31,250 |
 
 One table is written per corner and finger width, named `<device>_<corner>_w<width>.pkl` (for example build/lut/sg13_lv_nmos_mos_tt_w6.pkl). A decimal point in the width is written as `p`, so a 0.5 um finger gives `w0p5`. A table of the default grid is about 7.8 MB. The deck and log of each corner are kept in `runs/<corner>/` under the output folder, and the raw files are deleted once they have been read.
 
-Each table is a pickled dictionary in the layout of the pygmid starter kit. The arrays have the shape (L, VGS, VDS, VSB), which is (9, 49, 49, 5) on the default grid.
+Each table is a pickled dictionary in the layout of the pygmid starter kit. The arrays have the shape (L, VGS, VDS, VSB), which is (9, 49, 49, 5) on the default grid. CJS and CJD are not part of the starter-kit layout, and pygmid ignores them.
 
 | Key | Contents | Unit |
 |---|---|---|
@@ -41,6 +41,7 @@ Each table is a pickled dictionary in the layout of the pygmid starter kit. The 
 | CGG | gate capacitance, PSP cgg plus both overlaps (cgsol, cgdol) | F |
 | CGS | cgs plus cgsol | F |
 | CGD | cgd plus cgdol | F |
+| CJS, CJD | source and drain junction capacitance (PSP cjs, cjd) | F |
 | VT | threshold voltage (PSP vth) | V |
 | STH | drain current noise density (PSP sid) | A^2/Hz |
 | W | finger width | um |
@@ -139,4 +140,4 @@ An op costs 6813 times the time per bias of the table build. The largest ID diff
 
     .venv/bin/diabalun-sizer lut sg13_lv_nmos --corners mos_tt --grid short --output build/lut/short
 
-This is one ngspice process with five dc sweeps (one per VSB) of five devices, and it writes build/lut/short/sg13_lv_nmos_mos_tt_w6.pkl (1.1 MB). It took 0.5 s wall (commit 908a4bf, 2026-12-24). Only 6 um fingers are in it, so `Library.table` raises `LutError` for any other width. It is read through the same API as the default tables and is meant for the sizer's CI runs. The figures in this guide come from the default grid.
+This is one ngspice process with five dc sweeps (one per VSB) of ten devices. It writes build/lut/short/sg13_lv_nmos_mos_tt_w6.pkl for M1 and sg13_lv_nmos_mos_tt_w10.pkl for the NMOS of the bias loop (1.4 MB each), and took 0.9 s wall on 2026-12-24 (commit 20ef4e8 with the 10 um width added). `Library.table` raises `LutError` for any other width. It is read through the same API as the default tables and is meant for the sizer's CI runs (doc/size.md). The figures in this guide come from the default grid.
