@@ -64,7 +64,7 @@ The hand row simulates one finger at VGS = Vt + Vov and the hand stage's VDS and
 
 ## Results at 1.2 V
 
-The figures below were printed by `diabalun-sizer size cscd --vdd 1.2 --f0 5.8e9 --idd-max 2.5m --load loads/mixer_rf_pair.yaml` on the default tables of mos_tt and `diabalun-sizer check build/cscd`, both run on 2026-12-24 at commit 20ef4e8.
+The figures below were printed by `diabalun-sizer size cscd --vdd 1.2 --f0 5.8e9 --idd-max 2.5m --load loads/mixer_rf_pair.yaml` on the default tables of mos_tt and `diabalun-sizer check build/cscd`, both run on 2026-12-24 at commit da6d965.
 
 | Stage | Figure | Value |
 |---|---|---|
