@@ -54,15 +54,19 @@ lut-plots: lut
 # The sizer runs from this tree's src, so that a fault planted in a copy is the code that runs.
 SIZER := PYTHONPATH=src $(BIN)/python -m diabalun_sizer.cli
 
-# short-form size and the predictions of the committed sizing, never into build/cscd
+# short-form size, never into build/cscd
 size-check: lut-short
 	rm -rf build/size-check build/size-check_runs
 	$(SIZER) size cscd --vdd 1.2 --f0 5.8e9 --idd-max 2.5m --load loads/mixer_rf_pair.yaml --lut build/lut/short -o build/size-check
-	$(SIZER) predict designs/cscd.yaml --lut build/lut/short -o build/size-check/committed
 
-prediction-check: size-check
+# The committed sizing is checked first, so that a fault in the hand stage meets
+# the check even where it stops the short-form size.
+prediction-check: lut-short
+	rm -rf build/size-check-committed build/size-check-committed_runs
+	$(SIZER) predict designs/cscd.yaml --lut build/lut/short -o build/size-check-committed
+	$(SIZER) check build/size-check-committed --pending signoff/pending --name committed
+	$(MAKE) -s size-check
 	$(SIZER) check build/size-check --pending signoff/pending --name size-check
-	$(SIZER) check build/size-check/committed --pending signoff/pending --name committed
 
 test: setup
 	$(BIN)/python -m pytest -q tests

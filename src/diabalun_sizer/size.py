@@ -551,7 +551,10 @@ def predict_only(sizing_path, load_path, tables="build/lut", output="build/predi
     library = lut.Library(tables, kit.NMOS, kit.MOS_SECTION[corner.process])
     table = library.table(sizing.finger_width_um)
     log(f"predict: {sizing_path} at tt from the tables in {tables}")
-    prediction = predict_sizing(sizing, library, corner, f0, output.parent / f"{output.name}_runs", load_path)
+    work = output.parent / f"{output.name}_runs"
+    if work.exists():
+        shutil.rmtree(work)
+    prediction = predict_sizing(sizing, library, corner, f0, work, load_path)
 
     # the hand device of the check sits at this sizing's own source and drain voltages
     vds, vsb = prediction.v2 - prediction.v1, prediction.v1
