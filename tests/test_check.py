@@ -1,3 +1,5 @@
+"""Prediction check"""
+
 import copy
 import hashlib
 import math
