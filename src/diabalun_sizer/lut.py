@@ -485,16 +485,16 @@ class Library:
         return self.tables[width]
 
 
-def run(argv_args, log=print):
+def run(options, log=print):
     """Entry point of the lut subcommand."""
-    grid = GRIDS[argv_args.grid]
-    if argv_args.widths:
-        widths = tuple(float(value) for value in argv_args.widths.split(","))
+    grid = GRIDS[options.grid]
+    if options.widths:
+        widths = tuple(float(value) for value in options.widths.split(","))
         if any(width <= 0 for width in widths):
             raise LutError("finger widths must be positive")
         grid = Grid(grid.name, grid.lengths, grid.vgs_step, grid.vds_step, grid.vsb, widths, grid.vmax)
-    corners = [corner for corner in argv_args.corners.split(",") if corner]
-    command = (f"diabalun-sizer lut {argv_args.device} --corners {','.join(corners)} --grid {grid.name} "
-               f"--temp {argv_args.temp:g}" + (f" --widths {argv_args.widths}" if argv_args.widths else ""))
-    return build(argv_args.device, corners, grid, temp=argv_args.temp, output=argv_args.output,
-                 kit_name=argv_args.kit, jobs=argv_args.jobs, command=command, log=log)
+    corners = [corner for corner in options.corners.split(",") if corner]
+    command = (f"diabalun-sizer lut {options.device} --corners {','.join(corners)} --grid {grid.name} "
+               f"--temp {options.temp:g}" + (f" --widths {options.widths}" if options.widths else ""))
+    return build(options.device, corners, grid, temp=options.temp, output=options.output,
+                 kit_name=options.kit, jobs=options.jobs, command=command, log=log)

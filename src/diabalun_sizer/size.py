@@ -1,7 +1,6 @@
 """CS/CD balun sizer"""
 
 import copy
-import hashlib
 import math
 import os
 import shutil
@@ -52,6 +51,11 @@ class Hand:
     gmid: float
 
 
+def centred_v1(vdd, vov):
+    """Source voltage at the middle of its swing with equal loads."""
+    return (vdd - vov) / 4
+
+
 def hand(vdd, vov, vt, ids, v1=None):
     """Equal-load headroom design of the CS/CD balun paper at any supply, square law."""
     if not ids > 0:
@@ -59,7 +63,7 @@ def hand(vdd, vov, vt, ids, v1=None):
     if not vov > 0:
         raise SizeError(f"the overdrive must be positive, not {vov:g} V")
     if v1 is None:
-        v1 = (vdd - vov) / 4
+        v1 = centred_v1(vdd, vov)
     v2 = vdd - v1
     if not v1 > 0:
         raise SizeError(f"V1 = {v1:.3f} V leaves no drop across R1 at VDD = {vdd:g} V")
@@ -117,15 +121,21 @@ def square_for(capacitance, line):
 
 # bias loop
 
+def diode_vgs(table, loop, current):
+    """VGS of the diode-connected loop NMOS, whose VDS equals its VGS."""
+    vgs = 0.6
+    for _ in range(8):
+        vgs = table.vgs_for_current(current / loop.nmos.fingers, loop.nmos.length_um, min(vgs, 1.2))
+    return vgs
+
+
 def loop_current(table, loop, rs, vds=0.6):
     """Current of the self-biased loop for a given RS, from the NMOS tables."""
     length = loop.nmos.length_um
     fingers = loop.nmos.fingers
 
     def mismatch(current):
-        vgs1 = 0.6
-        for _ in range(8):
-            vgs1 = table.vgs_for_current(current / fingers, length, min(vgs1, 1.2))
+        vgs1 = diode_vgs(table, loop, current)
         vsb = current * rs
         vgs2 = table.vgs_for_current(current / (fingers * loop.ratio), length, vds, vsb)
         return vgs1 - vgs2 - current * rs
@@ -146,9 +156,7 @@ def loop_resistance(table, loop, current, vds=0.6):
     """RS that sets the loop current."""
     length = loop.nmos.length_um
     fingers = loop.nmos.fingers
-    vgs1 = 0.6
-    for _ in range(8):
-        vgs1 = table.vgs_for_current(current / fingers, length, min(vgs1, 1.2))
+    vgs1 = diode_vgs(table, loop, current)
     rs = 0.0
     for _ in range(20):
         vgs2 = table.vgs_for_current(current / (fingers * loop.ratio), length, vds, current * rs)
@@ -287,10 +295,6 @@ def write_outputs(output, files):
     return [output / name for name in files]
 
 
-def digest(text):
-    return hashlib.sha256(text.encode()).hexdigest()
-
-
 def tt_corner():
     return limits.load(LIMITS).corner("tt")
 
@@ -402,9 +406,9 @@ def size_cscd(vdd, f0, idd_max, load_path, tables="build/lut", output="build/csc
     if ids <= 0:
         raise SizeError(f"--idd-max {idd_max * 1e3:g} mA leaves no current for M1 after the "
                         f"{CURRENT_MARGIN * 1e3:g} mA margin and the bias network")
-    centred_v1 = (vdd - vov) / 4
+    v1 = centred_v1(vdd, vov)
     try:
-        vt = threshold(table, length, vov, vdd - 2 * centred_v1, centred_v1)
+        vt = threshold(table, length, vov, vdd - 2 * v1, v1)
     except lut.LutError as error:
         raise SizeError(f"VDD = {vdd:g} V puts the hand operating point outside the tables: {error}") from error
     hand_design = hand(vdd, vov, vt, ids)
@@ -429,7 +433,8 @@ def size_cscd(vdd, f0, idd_max, load_path, tables="build/lut", output="build/csc
     # predictions on what is written
     log("size: predictions from the tables and the kit's passives at tt")
     prediction = predict_sizing(sizing, library, corner, f0, work / "predict", load_path)
-    netlist = cscd.netlist(sizing, command=command).replace(str(check_file), str(output / "sizing.yaml"))
+    sizing.source = str(output / "sizing.yaml")
+    netlist = cscd.netlist(sizing, command=command)
     hand_device = {"vov_v": vov, "gmid_per_v": hand_design.gmid, "vgs_v": vt + vov,
                    "vds_v": hand_design.v2 - hand_design.v1, "vsb_v": hand_design.v1,
                    "length_um": length, "finger_width_um": finger_width}
@@ -440,7 +445,7 @@ def size_cscd(vdd, f0, idd_max, load_path, tables="build/lut", output="build/csc
     files = {
         "sizing.yaml": text,
         "cscd.spice": netlist,
-        "predictions.yaml": predictions_text(sizing, prediction, hand_device, corner, f0, output),
+        "predictions.yaml": predictions_text(sizing, prediction, hand_device, corner, f0),
         "report.md": report_text(hand_design, design, prediction, hand_device, budget_figures, corner, f0, command),
     }
     written = write_outputs(output, files)
@@ -458,11 +463,11 @@ def _db(value):
     return 20 * math.log10(abs(value))
 
 
-def predictions_text(sizing, prediction, hand_device, corner, f0, output):
+def predictions_text(sizing, prediction, hand_device, corner, f0):
     a1, a2 = prediction.gains
     noise1, noise2 = prediction.noise["per_node"]
     data = {
-        "source": str(Path(output) / "sizing.yaml"),
+        "source": sizing.source,
         "corner": corner.name,
         "vdd_v": corner.vdd,
         "f0_hz": f0,
@@ -563,8 +568,7 @@ def predict_only(sizing_path, load_path, tables="build/lut", output="build/predi
                    "vgs_v": vt + vov, "vds_v": vds, "vsb_v": vsb,
                    "length_um": sizing.length_um, "finger_width_um": sizing.finger_width_um}
     files = {"cscd.spice": cscd.netlist(sizing, command=command),
-             "predictions.yaml": predictions_text(sizing, prediction, hand_device, corner, f0, output)}
-    files["predictions.yaml"] = files["predictions.yaml"].replace(str(output / "sizing.yaml"), str(sizing_path))
+             "predictions.yaml": predictions_text(sizing, prediction, hand_device, corner, f0)}
     written = write_outputs(output, files)
     for path in written:
         log(f"predict: wrote {path}")
