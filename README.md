@@ -38,7 +38,7 @@ Only a last sign-off line of `SIGNOFF PASS` means the block is signed off. `SIGN
 |---|---|
 | `diabalun-sizer netlist designs/cscd.yaml` | writes cells/cscd.spice from a sizing |
 | `diabalun-sizer lut sg13_lv_nmos --corners mos_tt,mos_ss,mos_ff` | writes the gm/ID tables of the NMOS for each corner and finger width into build/lut/ (doc/lut.md) |
-| `make lut-short` | writes the coarse mos_tt table with 6 um fingers into build/lut/short/ |
+| `make lut-short` | writes the coarse mos_tt tables with 6 um and 10 um fingers into build/lut/short/ |
 | `make lut-plots` | builds the tables and draws the plots of doc/lut.md |
 | `diabalun-sizer size cscd --vdd 1.2 --f0 5.8e9 --idd-max 2.5m --load loads/mixer_rf_pair.yaml` | sizes the CS/CD balun from the tables into build/cscd/ (doc/size.md) |
 | `diabalun-sizer check build/cscd` | simulates the sizer's predictions at tt and holds them to their windows |
