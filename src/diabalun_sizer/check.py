@@ -455,12 +455,20 @@ def render(rows, predictions, netlist, digest, command):
     return "\n".join(lines) + "\n"
 
 
+def held_key(name, row):
+    """The pending-list key that holds row ROW of build NAME open."""
+    return f"brief:prediction-check/{name}/{row}"
+
+
 def open_rows(pending, name):
-    """Rows of this build that the pending list holds open, keyed prediction-check:NAME:ROW."""
+    """Rows of this build that the pending list holds open, keyed brief:prediction-check/NAME/ROW.
+
+    The locked pending list admits only brief rows and cscd rows that name one of sign-off's own checks,
+    so a row of this check, which sign-off does not run, is held under brief."""
     path = Path(pending)
     if not path.is_file():
         raise CheckError(f"{path}: pending list is missing")
-    prefix = f"prediction-check:{name}:"
+    prefix = held_key(name, "")
     return {line.split()[0][len(prefix):] for line in path.read_text().splitlines()
             if line.strip() and not line.startswith("#") and line.split()[0].startswith(prefix)}
 
@@ -503,7 +511,7 @@ def run(build_dir, runs=None, command=None, log=say, pending=None, name=None):
             print(missed_line(row), flush=True)
         for key in stale:
             reason = "passes, so its pending row must go" if key in names else "is no row of the check"
-            print(f"pending: prediction-check:{name}:{key} {reason}", flush=True)
+            print(f"pending: {held_key(name, key)} {reason}", flush=True)
         return 1
     print("prediction check: OPEN" if held else "prediction check: PASS", flush=True)
     return 0

@@ -90,7 +90,7 @@ def main(argv=None):
     prediction = commands.add_parser("check", help="simulate a sizing's predictions and hold them to their windows")
     prediction.add_argument("build_dir")
     prediction.add_argument("--runs", help="folder of the ngspice runs, BUILD_DIR/check_runs by default")
-    prediction.add_argument("--pending", help="pending list whose prediction-check:NAME:ROW rows stay open")
+    prediction.add_argument("--pending", help="pending list whose brief:prediction-check/NAME/ROW rows stay open")
     prediction.add_argument("--name", help="NAME of this build in the pending list")
     prediction.set_defaults(handler=check_command)
 
