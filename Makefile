@@ -8,8 +8,9 @@ KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 # lay out a fresh sizing from the sizer when there is one
 CSCD_SIZING := $(if $(wildcard build/cscd/sizing.yaml),build/cscd/sizing.yaml,designs/cscd.yaml)
+CSCD_GDS := build/gds/cscd.gds
 
-.PHONY: all setup netlist load cscd-sizing cscd-gds views lut lut-short lut-plots size-check prediction-check test signoff check pending crossings bias-study lock clean
+.PHONY: all setup netlist load cscd-sizing cscd-gds views lut lut-short lut-plots size-check size-cscd adopt-cscd prediction-check test signoff check pending crossings bias-study lock clean
 
 all: signoff
 
@@ -33,10 +34,10 @@ cscd-sizing:
 
 cscd-gds: cscd-sizing
 	@test -d $(KIT_KLAYOUT) || { echo "cscd-gds: no SG13G2 KLayout folder under PDK_ROOT"; exit 1; }
-	mkdir -p build/gds
-	rm -f build/gds/cscd.gds
-	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r layout/cscd.py -rd sizing=$(CSCD_SIZING) -rd output=build/gds/cscd.gds
-	@test -s build/gds/cscd.gds || { echo "cscd-gds: no GDS written"; exit 1; }
+	mkdir -p $(dir $(CSCD_GDS))
+	rm -f $(CSCD_GDS)
+	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r layout/cscd.py -rd sizing=$(CSCD_SIZING) -rd output=$(CSCD_GDS)
+	@test -s $(CSCD_GDS) || { echo "cscd-gds: no GDS written"; exit 1; }
 
 views: netlist load cscd-gds
 
@@ -57,7 +58,23 @@ SIZER := PYTHONPATH=src $(BIN)/python -m diabalun_sizer.cli
 # short-form size, never into build/cscd
 size-check: lut-short
 	rm -rf build/size-check build/size-check_runs
-	$(SIZER) size cscd --vdd 1.2 --f0 5.8e9 --idd-max 2.5m --load loads/mixer_rf_pair.yaml --lut build/lut/short -o build/size-check
+	$(SIZER) size cscd --vdd 1.2 --f0 5.8e9 --idd-max 2.5m --load loads/mixer_rf_pair.yaml --lut build/lut/short \
+		--candidates 60 --seed 1 --finals 1 --no-p1db -o build/size-check
+
+# full size into build/cscd, outside CI
+size-cscd: lut
+	rm -rf build/cscd build/cscd_runs
+	$(SIZER) size cscd --vdd 1.2 --f0 5.8e9 --idd-max 2.5m --load loads/mixer_rf_pair.yaml --lut build/lut -o build/cscd
+
+# copy a new sizing over the committed one and regenerate the committed views
+adopt-cscd: setup
+	@test -f build/cscd/sizing.yaml || { echo "adopt-cscd: no build/cscd/sizing.yaml; run make size-cscd first"; exit 1; }
+	cp build/cscd/sizing.yaml designs/cscd.yaml
+	$(BIN)/diabalun-sizer netlist designs/cscd.yaml -o cells/cscd.spice
+	rm -rf build/cscd-adopted build/cells build/gds
+	mv build/cscd build/cscd-adopted
+	$(MAKE) -s views
+	@echo "adopt-cscd: designs/cscd.yaml sha256 $$(sha256sum designs/cscd.yaml | cut -d' ' -f1); run make signoff"
 
 # The committed sizing is checked first, so that a fault in the hand stage meets
 # the check even where it stops the short-form size.

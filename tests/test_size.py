@@ -68,7 +68,7 @@ def short_tables(tmp_path_factory):
 
 def size_cli(tables, output, *extra, load=LOAD):
     return cli.main(["size", "cscd", "--vdd", "1.2", "--f0", "5.8G", "--idd-max", "2.5m", "--load", str(load),
-                     "--lut", str(tables), "-o", str(output), "--no-budget", *extra])
+                     "--lut", str(tables), "-o", str(output), "--no-budget", "--candidates", "0", *extra])
 
 
 @pytest.fixture(scope="module")

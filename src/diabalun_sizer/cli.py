@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import check, crossings, cscd, kit, lut, size, spice
+from . import check, crossings, cscd, kit, lut, optimize, size, spice
 
 
 def _si(text):
@@ -16,6 +16,9 @@ def _si(text):
         return float(text)
     except ValueError as error:
         raise argparse.ArgumentTypeError(f"not a number: {text!r}") from error
+
+
+DEFAULT_CANDIDATES = 150
 
 
 def netlist_command(args):
@@ -49,9 +52,15 @@ def size_command(args):
     if args.block != "cscd":
         raise size.SizeError(f"no sizer for {args.block!r}; blocks: cscd")
     command = (f"diabalun-sizer size cscd --vdd {args.vdd:g} --f0 {args.f0:g} --idd-max {args.idd_max:g} "
-               f"--load {args.load} --lut {args.lut} --vov {args.vov:g} -o {args.output}")
+               f"--load {args.load} --lut {args.lut} --vov {args.vov:g} --candidates {args.candidates} "
+               f"--seed {args.seed} --finals {args.finals}" + (" --no-p1db" if args.no_p1db else "")
+               + f" -o {args.output}")
+    if args.candidates < 0 or args.finals < 0 or args.workers < 1 or args.samples < 0:
+        raise size.SizeError("--candidates, --finals and --samples must not be negative, and --workers at least 1")
+    search = size.Search(candidates=args.candidates, seed=args.seed, workers=args.workers, finals=args.finals,
+                         p1db=not args.no_p1db, samples=args.samples, reference=args.reference)
     size.size_cscd(args.vdd, args.f0, args.idd_max, args.load, tables=args.lut, output=args.output,
-                   vov=args.vov, budget=not args.no_budget, command=command)
+                   vov=args.vov, budget=not args.no_budget, command=command, search=search)
     return 0
 
 
@@ -103,6 +112,16 @@ def main(argv=None):
     sizer.add_argument("--lut", default="build/lut", help="folder of the tables")
     sizer.add_argument("--vov", type=float, default=size.CHECKED_VOV, help="overdrive of the hand stage in V")
     sizer.add_argument("--no-budget", action="store_true", help="leave out the ss_hot noise budget")
+    sizer.add_argument("--candidates", type=int, default=DEFAULT_CANDIDATES,
+                       help="the optimiser's budget, a count of candidates; 0 stops at the table stage")
+    sizer.add_argument("--seed", type=int, default=1, help="seed of the optimiser's sampler")
+    sizer.add_argument("--workers", type=int, default=2, help="candidates run at once, one ngspice thread each")
+    sizer.add_argument("--finals", type=int, default=3, help="best candidates laid out, extracted and ranked")
+    sizer.add_argument("--samples", type=int, default=optimize.MISMATCH_SAMPLES,
+                       help="ac mismatch samples at tt for each final")
+    sizer.add_argument("--no-p1db", action="store_true", help="leave the p1db bench out of the finals")
+    sizer.add_argument("--reference", default="designs/cscd.yaml",
+                       help="sizing whose layout gives the schematic-to-extracted shifts")
     sizer.add_argument("-o", "--output", default="build/cscd")
     sizer.set_defaults(handler=size_command)
 
@@ -117,7 +136,7 @@ def main(argv=None):
     try:
         return args.handler(args)
     except (cscd.SizingError, crossings.CrossingError, lut.LutError, kit.KitError, spice.SimulationError, size.SizeError,
-            check.CheckError, OSError) as error:
+            check.CheckError, optimize.OptimiseError, OSError) as error:
         print(f"diabalun-sizer: {error}", file=sys.stderr)
         return 1
 
