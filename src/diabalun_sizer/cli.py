@@ -18,7 +18,7 @@ def _si(text):
         raise argparse.ArgumentTypeError(f"not a number: {text!r}") from error
 
 
-DEFAULT_CANDIDATES = 150
+DEFAULT_CANDIDATES = 300
 
 
 def netlist_command(args):
@@ -53,12 +53,14 @@ def size_command(args):
         raise size.SizeError(f"no sizer for {args.block!r}; blocks: cscd")
     command = (f"diabalun-sizer size cscd --vdd {args.vdd:g} --f0 {args.f0:g} --idd-max {args.idd_max:g} "
                f"--load {args.load} --lut {args.lut} --vov {args.vov:g} --candidates {args.candidates} "
-               f"--seed {args.seed} --finals {args.finals}" + (" --no-p1db" if args.no_p1db else "")
+               f"--seed {args.seed} --sampler {args.sampler} --finals {args.finals}"
+               + (" --no-p1db" if args.no_p1db else "")
                + f" -o {args.output}")
     if args.candidates < 0 or args.finals < 0 or args.workers < 1 or args.samples < 0:
         raise size.SizeError("--candidates, --finals and --samples must not be negative, and --workers at least 1")
     search = size.Search(candidates=args.candidates, seed=args.seed, workers=args.workers, finals=args.finals,
-                         p1db=not args.no_p1db, samples=args.samples, reference=args.reference)
+                         p1db=not args.no_p1db, samples=args.samples, reference=args.reference,
+                         sampler=args.sampler)
     size.size_cscd(args.vdd, args.f0, args.idd_max, args.load, tables=args.lut, output=args.output,
                    vov=args.vov, budget=not args.no_budget, command=command, search=search)
     return 0
@@ -115,6 +117,8 @@ def main(argv=None):
     sizer.add_argument("--candidates", type=int, default=DEFAULT_CANDIDATES,
                        help="the optimiser's budget, a count of candidates; 0 stops at the table stage")
     sizer.add_argument("--seed", type=int, default=1, help="seed of the optimiser's sampler")
+    sizer.add_argument("--sampler", choices=("tpe", "random"), default="tpe",
+                       help="optuna's TPE sampler, or random search for comparison")
     sizer.add_argument("--workers", type=int, default=2, help="candidates run at once, one ngspice thread each")
     sizer.add_argument("--finals", type=int, default=3, help="best candidates laid out, extracted and ranked")
     sizer.add_argument("--samples", type=int, default=optimize.MISMATCH_SAMPLES,

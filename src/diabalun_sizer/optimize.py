@@ -36,7 +36,16 @@ PENALTY = 10.0
 
 MISMATCH_SAMPLES = 40
 LEAST_MIM_UM = 4.0
-LOOP_RESISTOR_UM = (1.0, 80.0)
+# Layout script limits, found by laying out and checking sizings across the space: fingers wider than
+# 6 um break M1.f at the ring tie, an output capacitor narrower than 3 fingers plus 7 um lets the MOS
+# capacitors reach the input plates, and a loop resistor past 21.5 um meets the damping resistor.
+WIDEST_FINGER_UM = 6.0
+LOOP_RESISTOR_UM = (1.0, 21.5)
+
+
+def least_cout_um(finger_width):
+    return max(3 * finger_width + 7.0, 14.0)
+
 
 # drain capacitor trim for the gain balance at tt
 TRIM_MIM_UM = 40.0
@@ -223,11 +232,11 @@ class Space:
     lengths: tuple = (0.13, 0.15, 0.18)
     fingers: tuple = (8, 48)
     r1_segments: tuple = (2, 4, 8)
-    r2_segments: tuple = (1, 24)
+    r2_per_r1: tuple = (0.5, 4.0)
     unit_length_um: tuple = (1.0, 12.0)
     cs_side_um: tuple = (0.0, 20.0)
-    source_cap_fingers: tuple = (0, 48)
-    drain_cap_fingers: tuple = (0, 8)
+    source_cap_per_finger: tuple = (0.0, 1.5)
+    drain_cap_per_finger: tuple = (0.0, 0.25)
     cin_side_um: tuple = (20.0, 60.0)
     cout_side_um: tuple = (10.0, 40.0)
     m1_current_ma: tuple = (1.0, 1.8)
@@ -241,11 +250,11 @@ def suggest(trial, space):
         "length_um": trial.suggest_categorical("length_um", list(space.lengths)),
         "fingers": trial.suggest_int("fingers", *space.fingers),
         "r1_segments": trial.suggest_categorical("r1_segments", list(space.r1_segments)),
-        "r2_segments": trial.suggest_int("r2_segments", *space.r2_segments),
+        "r2_per_r1": trial.suggest_float("r2_per_r1", *space.r2_per_r1, step=0.01),
         "unit_length_um": trial.suggest_float("unit_length_um", *space.unit_length_um, step=0.01),
         "cs_side_um": trial.suggest_float("cs_side_um", *space.cs_side_um, step=0.1),
-        "source_cap_fingers": trial.suggest_int("source_cap_fingers", *space.source_cap_fingers),
-        "drain_cap_fingers": trial.suggest_int("drain_cap_fingers", *space.drain_cap_fingers),
+        "source_cap_per_finger": trial.suggest_float("source_cap_per_finger", *space.source_cap_per_finger, step=0.01),
+        "drain_cap_per_finger": trial.suggest_float("drain_cap_per_finger", *space.drain_cap_per_finger, step=0.01),
         "cin_side_um": trial.suggest_float("cin_side_um", *space.cin_side_um, step=0.1),
         "cout_side_um": trial.suggest_float("cout_side_um", *space.cout_side_um, step=0.1),
         "m1_current_ma": trial.suggest_float("m1_current_ma", *space.m1_current_ma, step=0.01),
@@ -272,16 +281,16 @@ def apply(base, knobs, bias):
                     "fingers": int(fingers)}
     sizing["resistor_unit"]["length_um"] = round(float(knobs["unit_length_um"]), 2)
     sizing["r1_segments"] = int(segments)
-    sizing["r2_segments"] = int(knobs["r2_segments"])
+    sizing["r2_segments"] = max(1, round(segments * knobs["r2_per_r1"]))
     if knobs["cs_side_um"] >= LEAST_MIM_UM:
         sizing["cs"] = _square(round(knobs["cs_side_um"], 2))
     else:
         sizing.pop("cs", None)
     sizing.pop("cd", None)
-    sizing["source_cap_fingers"] = int(knobs["source_cap_fingers"])
-    sizing["drain_cap_fingers"] = int(knobs["drain_cap_fingers"])
+    sizing["source_cap_fingers"] = round(fingers * knobs["source_cap_per_finger"])
+    sizing["drain_cap_fingers"] = round(fingers * knobs["drain_cap_per_finger"])
     sizing["cin"] = _square(round(knobs["cin_side_um"], 2))
-    sizing["cout"] = _square(round(knobs["cout_side_um"], 2))
+    sizing["cout"] = _square(round(max(knobs["cout_side_um"], least_cout_um(knobs["finger_width_um"])), 2))
     loop = sizing["bias"]["loop"]
     loop["output_fingers"] = int(knobs["output_fingers"])
     current = knobs["m1_current_ma"] * 1e-3 * sizing["bias"]["replica_fingers"] / fingers
@@ -308,16 +317,17 @@ def knobs_of(sizing, space, current_ma):
         return min(choices, key=lambda choice: abs(choice - value))
 
     loop = sizing["bias"]["loop"]
+    fingers = clip(sizing["m1"]["fingers"], space.fingers)
     return {
         "finger_width_um": nearest(sizing["m1"]["finger_width_um"], space.finger_widths),
         "length_um": nearest(sizing["m1"]["length_um"], space.lengths),
-        "fingers": clip(sizing["m1"]["fingers"], space.fingers),
+        "fingers": fingers,
         "r1_segments": nearest(sizing["r1_segments"], space.r1_segments),
-        "r2_segments": clip(sizing["r2_segments"], space.r2_segments),
+        "r2_per_r1": clip(round(sizing["r2_segments"] / sizing["r1_segments"], 2), space.r2_per_r1),
         "unit_length_um": clip(round(sizing["resistor_unit"]["length_um"], 2), space.unit_length_um),
         "cs_side_um": side("cs", space.cs_side_um),
-        "source_cap_fingers": clip(sizing["source_cap_fingers"], space.source_cap_fingers),
-        "drain_cap_fingers": clip(sizing["drain_cap_fingers"], space.drain_cap_fingers),
+        "source_cap_per_finger": clip(round(sizing["source_cap_fingers"] / fingers, 2), space.source_cap_per_finger),
+        "drain_cap_per_finger": clip(round(sizing["drain_cap_fingers"] / fingers, 2), space.drain_cap_per_finger),
         "cin_side_um": clip(round(sizing["cin"]["width_um"], 1), space.cin_side_um),
         "cout_side_um": clip(round(sizing["cout"]["width_um"], 1), space.cout_side_um),
         "m1_current_ma": clip(round(current_ma, 2), space.m1_current_ma),
@@ -472,7 +482,7 @@ def evaluate(number, knobs, sizing, setting, folder):
         return result
     result.figures = correct(result.raw, setting.shifts)
     result.margins = margins(result.figures, setting.rows, setting.locked)
-    result.broken = violations(result.figures, setting.supply_limit_ma) + phase_violations(result.raw)
+    result.broken = violations(result.figures, setting.supply_limit_ma)
     return result
 
 
@@ -590,6 +600,11 @@ def lay_out(sizing_path, folder):
         raise OptimiseError(f"layout of {sizing_path}: the script printed no block size")
     config = folder / "extract.toml"
     config.write_text(EXTRACT_CONFIG.format(layout=gds.parent / "{cell}.gds", schematic=schematic.parent / "{cell}.spice"))
+    printed = _command(["signoff", "run", str(config), "--only", "drc,lvs", "-j", "1", "--out", str(folder / "signoff")],
+                       f"DRC and LVS of {sizing_path}")
+    for check_name in ("drc", "lvs"):
+        if not re.search(rf"(?m)^PASS\s+{check_name}\b", printed):
+            raise OptimiseError(f"{check_name.upper()} of {sizing_path} did not pass; see {folder / 'signoff'}")
     _command(["signoff", "extract", str(config), "cscd", "--to", str(folder / "extracted")],
              f"extraction of {sizing_path}")
     extracted = folder / "extracted" / "cscd.spice"
@@ -612,6 +627,7 @@ class Final:
     margins: list = field(default_factory=list)
     locked_margins: list = field(default_factory=list)
     broken: list = field(default_factory=list)
+    ideal: list = field(default_factory=list)
     failed: str = ""
 
     @property
@@ -679,7 +695,8 @@ def characterise(name, sizing_path, setting, folder, workers=2, p1db=True, sampl
     final.margins = margins(final.extracted, [_everywhere(row) for row in setting.rows], setting.locked, every)
     final.margins += p1db_margins(final.p1db)
     final.locked_margins = [item for item in final.margins if item.condition in setting.locked]
-    final.broken = violations(final.extracted, setting.supply_limit_ma) + phase_violations(final.schematic)
+    final.broken = violations(final.extracted, setting.supply_limit_ma)
+    final.ideal = [reason for reason, _ in phase_violations(final.schematic)]
     worst = final.worst
     log(f"{name}: after extraction least margin {worst.margin:+.2f} ({worst.row} at {worst.condition})"
         + (f"; breaks {'; '.join(reason for reason, _ in final.broken)}" if final.broken else ""))
@@ -806,8 +823,8 @@ def report_lines(outcome):
         f"{outcome.workers} at a time, starting from the table stage. Each ran op, ac and noise at the locked corners "
         "and op at the crossings on the schematic, moved by the shifts below. A margin is the slack to a binding row "
         "less the wiring allowance (0.5 dB, 3 deg, 0.1 mA), counted in wiring allowances, and the score is the least "
-        f"of them. The hard constraints are the gain difference at tt (at most {BALANCE_AT_TT_DB:g} dB), the supply "
-        f"current at every condition and each output's phase at tt within {check.PHASE_WINDOW_DEG:g} deg of its ideal.",
+        f"of them. The hard constraints are the gain difference at tt (at most {BALANCE_AT_TT_DB:g} dB) and the supply "
+        f"current at every condition. The drain MIM of each candidate is trimmed first for equal gains at tt.",
         "",
         "| Candidates | Count |", "|---|---|",
         f"| evaluated | {len(results)} |", f"| feasible | {len(feasible)} |",
@@ -825,15 +842,18 @@ def report_lines(outcome):
     for condition, shift in outcome.reference.shifts.items():
         lines.append(f"| {condition} | " + " | ".join(
             f"{shift[name]:+.3f}" if name in shift else "" for name in BASE_FIGURES) + " |")
+    stretch = {row.name: row for row in limits.load(LIMITS).rows if row.stretch}
     lines += ["", "### Finals after extraction", "",
               "Every bench at every condition on sign-off's extraction of each layout. The least margin covers the "
-              "crossings too; the locked column covers tt, ss_hot and ff_cold only.", "",
+              "crossings too; the locked column covers tt, ss_hot and ff_cold only. The stretch rows are "
+              f"{stretch['area'].max:g} um2 of area and {stretch['gain_difference_mc'].max:g} dB of gain difference "
+              "for every mismatch sample at tt.", "",
               "| Layout | Candidate | Area (um2) | Least margin | Locked corners | Input P1dB worst (dBm) | "
-              "Gain difference over mismatch at tt (dB) | Broken |",
-              "|---|---|---|---|---|---|---|---|"]
+              "Gain difference over mismatch at tt (dB) | Broken | Outside the ideal-phase window |",
+              "|---|---|---|---|---|---|---|---|---|"]
     for final in [outcome.reference] + outcome.finals:
         if final.failed:
-            lines.append(f"| {final.name} | {final.number or ''} | | failed: {final.failed.splitlines()[0]} | | | | |")
+            lines.append(f"| {final.name} | {final.number or ''} | | failed: {final.failed.splitlines()[0]} | | | | | |")
             continue
         p1db_text = f"{min(final.p1db.values()):.2f}" if final.p1db else "not run"
         mismatch = spread(final.mismatch)
@@ -842,7 +862,7 @@ def report_lines(outcome):
         broken = "; ".join(reason for reason, _ in final.broken) or "none"
         lines.append(f"| {final.name} | {final.number or 'committed'} | {final.area_um2:.0f} | "
                      f"{_margin_text(final.worst)} | {_margin_text(final.locked_worst)} | {p1db_text} | "
-                     f"{mismatch_text} | {broken} |")
+                     f"{mismatch_text} | {broken} | {'; '.join(final.ideal) or 'none'} |")
     lines += ["", f"Chosen: {outcome.chosen_name}.", ""]
     return lines
 

@@ -207,6 +207,7 @@ class Search:
     p1db: bool = True
     samples: int = optimize.MISMATCH_SAMPLES
     reference: str = str(START)
+    sampler: str = "tpe"
 
 
 def start_sizing(path=START):
@@ -454,15 +455,17 @@ def size_cscd(vdd, f0, idd_max, load_path, tables="build/lut", output="build/csc
     # optimiser stage
     chosen, stage, outcome = design.sizing, TABLE_STAGE, None
     if search is not None and search.candidates:
-        widths = tuple(width for width in library.widths() if width >= LEAST_FINGER_UM)
+        widths = tuple(width for width in library.widths() if LEAST_FINGER_UM <= width <= optimize.WIDEST_FINGER_UM)
         if not widths:
-            raise SizeError(f"no table of a finger width of at least {LEAST_FINGER_UM:g} um in {tables}")
+            raise SizeError(f"no table of a finger width from {LEAST_FINGER_UM:g} to {optimize.WIDEST_FINGER_UM:g} um "
+                            f"in {tables}")
         space = optimize.Space(finger_widths=widths)
         bias = loop_bias(library, corner, design.sizing, work / "loop_resistor")
         try:
             outcome = optimize.optimise(design.sizing, space, search.candidates, search.seed, work / "optimiser",
                                         bias, design.ids * 1e3, workers=search.workers, finals=search.finals, p1db=search.p1db,
                                         samples=search.samples, reference=search.reference,
+                                        sampler=search.sampler,
                                         log=lambda text: log(f"size: {text}"))
         except optimize.OptimiseError as error:
             raise SizeError(f"optimiser stage: {error}") from error

@@ -1,0 +1,340 @@
+"""Optimiser stage of the sizer."""
+
+import re
+import subprocess
+import threading
+
+import pytest
+import yaml
+
+from diabalun_sizer import benches, bias_study, optimize, spice
+
+ROOT = optimize.ROOT
+COMMITTED = ROOT / "designs" / "cscd.yaml"
+SPACE = optimize.Space(finger_widths=(2.0, 4.0, 6.0, 10.0))
+LOCKED = ["tt", "ss_hot", "ff_cold"]
+
+
+def flat_bias(current):
+    return 10.0
+
+
+def good_figures(**changes):
+    values = {"idd_ma": 1.6, "gain_rfout1_db": -8.0, "gain_rfout2_db": -8.05, "phase_rfout1_deg": -10.0,
+              "phase_rfout2_deg": 170.0, "nf_rfout1_db": 6.0, "nf_rfout2_db": 8.0}
+    values.update(changes)
+    return optimize.derive(values)
+
+
+def figures_at(conditions, **changes):
+    return {name: good_figures(**changes) for name in conditions}
+
+
+# margins and the least of them
+
+def margin(row, value, slack):
+    return optimize.Margin(row, "tt", value, 0.0, "max", slack, 0.5)
+
+
+def test_least_picks_the_smallest_in_both_orders():
+    small, large = margin("nf_worse_output", 9.8, 0.2), margin("gain_rfout1", -8.0, 1.0)
+    assert optimize.least([small, large]) is small
+    assert optimize.least([large, small]) is small
+
+
+def test_least_of_nothing_fails():
+    with pytest.raises(optimize.OptimiseError, match="no margins"):
+        optimize.least([])
+
+
+def test_margin_counts_wiring_allowances():
+    assert margin("nf_worse_output", 9.0, 1.0).margin == pytest.approx(1.0)
+    assert margin("nf_worse_output", 9.5, 0.5).margin == pytest.approx(0.0)
+    assert margin("nf_worse_output", 9.51, 0.49).margin < 0
+
+
+def test_rows_come_from_the_locked_limits():
+    rows = {row.name: row for row in optimize.spec_rows()}
+    assert set(rows) == {"gain_difference", "phase_difference", "gain_rfout1", "gain_rfout2", "nf_worse_output",
+                         "supply_current"}
+    assert rows["supply_current"].where == "all" and rows["nf_worse_output"].where == "locked"
+
+
+def test_noise_figure_just_past_its_wiring_margin():
+    rows = [row for row in optimize.spec_rows() if row.name == "nf_worse_output"]
+    inside = optimize.margins(figures_at(LOCKED, nf_rfout2_db=9.49), rows, LOCKED)
+    outside = optimize.margins(figures_at(LOCKED, nf_rfout2_db=9.51), rows, LOCKED)
+    assert optimize.least(inside).margin > 0 > optimize.least(outside).margin
+
+
+def test_phase_difference_has_both_bounds():
+    rows = [row for row in optimize.spec_rows() if row.name == "phase_difference"]
+    low = optimize.least(optimize.margins(figures_at(LOCKED, phase_rfout2_deg=-177.0 + 360), rows, LOCKED))
+    high = optimize.least(optimize.margins(figures_at(LOCKED, phase_rfout2_deg=160.0), rows, LOCKED))
+    assert low.sense == "min" and low.margin < 0
+    assert high.sense == "max" and high.margin < 0
+
+
+def test_worst_condition_is_found_in_either_order():
+    rows = [row for row in optimize.spec_rows() if row.name == "gain_rfout1"]
+    for order in (LOCKED, LOCKED[::-1]):
+        figures = {name: good_figures(gain_rfout1_db=-8.9 if name == "ss_hot" else -8.0) for name in order}
+        assert optimize.least(optimize.margins(figures, rows, LOCKED)).condition == "ss_hot"
+
+
+def test_missing_figure_stops_the_count():
+    rows = optimize.spec_rows()
+    figures = figures_at(LOCKED)
+    del figures["ss_hot"]["nf_worst_db"]
+    with pytest.raises(optimize.OptimiseError, match="no nf_worst_db at ss_hot"):
+        optimize.margins(figures, rows, LOCKED)
+
+
+# hard constraints
+
+def test_gain_difference_at_tt_just_past_the_constraint():
+    assert optimize.violations(figures_at(LOCKED, gain_rfout2_db=-8.149), 2.5) == []
+    broken = optimize.violations(figures_at(LOCKED, gain_rfout2_db=-8.151), 2.5)
+    assert len(broken) == 1 and "gain difference 0.151 dB at tt" in broken[0][0]
+
+
+def test_supply_current_just_past_the_limit_at_a_crossing():
+    figures = figures_at(LOCKED + ["ff_hot"])
+    figures["ff_hot"]["idd_ma"] = 2.501
+    broken = optimize.violations(figures, 2.5)
+    assert len(broken) == 1 and "ff_hot" in broken[0][0]
+    figures["ff_hot"]["idd_ma"] = 2.499
+    assert optimize.violations(figures, 2.5) == []
+
+
+def test_constraint_without_its_figure_fails():
+    figures = figures_at(LOCKED)
+    del figures["ff_cold"]["idd_ma"]
+    with pytest.raises(optimize.OptimiseError, match="no supply current at ff_cold"):
+        optimize.violations(figures, 2.5)
+
+
+def test_ideal_phase_window_wraps():
+    assert optimize.phase_violations({"tt": good_figures(phase_rfout1_deg=29.9, phase_rfout2_deg=-150.1)}) == []
+    broken = optimize.phase_violations({"tt": good_figures(phase_rfout1_deg=-30.1, phase_rfout2_deg=-149.9)})
+    assert [text.split()[0] for text, _ in broken] == ["RFOUT1", "RFOUT2"]
+
+
+def result_with(number, score_margin, broken=()):
+    result = optimize.Result(number=number, knobs={}, sizing={"number": number})
+    result.margins = [optimize.Margin("gain_rfout1", "tt", 0.0, 0.0, "min", 0.5 * (1 + score_margin), 0.5)]
+    result.broken = list(broken)
+    return result
+
+
+def test_broken_candidate_is_never_feasible():
+    broken = result_with(1, 3.0, [("supply current 2.6 mA at ff_hot (at most 2.5)", 1.0)])
+    kept = result_with(2, -2.0)
+    assert not broken.feasible and kept.feasible
+    assert broken.score < kept.score
+    assert optimize.ranked([broken, kept]) == [kept]
+    assert optimize.best_first([broken, kept]) == [kept, broken]
+    assert optimize.first_feasible([broken, kept]) == 2
+
+
+def test_best_first_in_both_orders():
+    low, high = result_with(1, -1.0), result_with(2, 0.5)
+    assert optimize.best_first([low, high]) == [high, low]
+    assert optimize.best_first([high, low]) == [high, low]
+
+
+# shifts
+
+def test_shifts_move_base_figures_and_rows_follow():
+    schematic = {"tt": good_figures(), "ff_hot": {"idd_ma": 2.0}}
+    extracted = {"tt": good_figures(gain_rfout1_db=-8.3, phase_rfout2_deg=165.0, nf_rfout2_db=8.4),
+                 "ff_hot": {"idd_ma": 1.99}}
+    shifts = optimize.measure_shifts(schematic, extracted)
+    assert shifts["tt"]["gain_rfout1_db"] == pytest.approx(-0.3)
+    assert shifts["ff_hot"] == {"idd_ma": pytest.approx(-0.01)}
+    corrected = optimize.correct({"tt": good_figures(gain_rfout2_db=-8.2)}, shifts)["tt"]
+    assert corrected["gain_diff_db"] == pytest.approx(abs(-8.3 - -8.2))
+    assert corrected["phase_diff_deg"] == pytest.approx((-10.0 - 165.0) % 360)
+    assert corrected["nf_worst_db"] == pytest.approx(8.4)
+
+
+# search space
+
+def test_knobs_give_the_committed_sizing_back():
+    committed = yaml.safe_load(COMMITTED.read_text())
+    knobs = optimize.knobs_of(committed, SPACE, 1.61)
+    applied = optimize.apply(committed, knobs, lambda current: committed["bias"]["loop"]["resistor"]["length_um"])
+    expected = dict(committed)
+    expected.pop("cd")
+    assert applied == optimize.ordered(expected)
+
+
+def test_fingers_stay_a_multiple_of_the_source_segments():
+    committed = yaml.safe_load(COMMITTED.read_text())
+    knobs = optimize.knobs_of(committed, SPACE, 1.61)
+    for segments in SPACE.r1_segments:
+        knobs.update(r1_segments=segments, fingers=13)
+        sizing = optimize.apply(committed, knobs, flat_bias)
+        assert sizing["m1"]["fingers"] % segments == 0
+
+
+# search with a stand-in evaluator
+
+class Counting:
+    def __init__(self, fail=(), broken=()):
+        self.calls = []
+        self.fail = set(fail)
+        self.broken = set(broken)
+        self.lock = threading.Lock()
+
+    def __call__(self, number, knobs, sizing, setting, folder):
+        with self.lock:
+            self.calls.append(number)
+        result = optimize.Result(number=number, knobs=knobs, sizing=sizing)
+        if number in self.fail:
+            result.failed = f"run.log: ngspice exited 1 in candidate {number}"
+            return result
+        result.margins = [optimize.Margin("gain_rfout1", "tt", 0.0, 0.0, "min", knobs["m1_current_ma"], 0.5)]
+        if number in self.broken:
+            result.broken = [("supply current 2.6 mA at ff_hot (at most 2.5)", 1.0)]
+        return result
+
+
+@pytest.fixture
+def base():
+    return yaml.safe_load(COMMITTED.read_text())
+
+
+@pytest.mark.parametrize("budget, workers", [(1, 2), (7, 2), (7, 3), (10, 1)])
+def test_budget_of_n_evaluates_exactly_n(base, tmp_path, budget, workers):
+    evaluator = Counting()
+    results = optimize.search(base, SPACE, budget, 1, None, tmp_path, flat_bias, workers=workers,
+                              evaluator=evaluator, log=lambda text: None)
+    assert len(results) == budget and sorted(evaluator.calls) == list(range(1, budget + 1))
+    assert [result.number for result in results] == list(range(1, budget + 1))
+
+
+def test_zero_budget_fails(base, tmp_path):
+    with pytest.raises(optimize.OptimiseError, match="at least one candidate"):
+        optimize.search(base, SPACE, 0, 1, None, tmp_path, flat_bias, evaluator=Counting())
+
+
+def test_failed_run_is_counted_and_reported(base, tmp_path):
+    evaluator = Counting(fail={3})
+    lines = []
+    results = optimize.search(base, SPACE, 5, 1, None, tmp_path, flat_bias, workers=2, evaluator=evaluator,
+                              log=lines.append)
+    failed = results[2]
+    assert len(results) == 5 and failed.failed and failed.score is None and not failed.feasible
+    assert any(line.startswith("tpe 3/5: failed (run.log: ngspice exited 1") for line in lines)
+    assert failed not in optimize.best_first(results)
+    table = optimize.candidates_csv(results).splitlines()
+    assert table[3].startswith("3,failed,,") and "ngspice exited 1" in table[3]
+
+
+def test_same_seed_repeats_the_search(base, tmp_path):
+    first = optimize.search(base, SPACE, 6, 5, None, tmp_path / "a", flat_bias, evaluator=Counting(),
+                            log=lambda text: None)
+    second = optimize.search(base, SPACE, 6, 5, None, tmp_path / "b", flat_bias, evaluator=Counting(),
+                             log=lambda text: None)
+    assert [result.knobs for result in first] == [result.knobs for result in second]
+
+
+def test_start_is_the_first_candidate(base, tmp_path):
+    start = {"sizing": base, "current_ma": 1.61}
+    results = optimize.search(base, SPACE, 2, 1, None, tmp_path, flat_bias, evaluator=Counting(), start=start,
+                              log=lambda text: None)
+    assert results[0].knobs == optimize.knobs_of(base, SPACE, 1.61)
+
+
+def test_random_and_unknown_samplers(base, tmp_path):
+    results = optimize.search(base, SPACE, 3, 1, None, tmp_path, flat_bias, sampler="random", evaluator=Counting(),
+                              log=lambda text: None)
+    assert len(results) == 3
+    with pytest.raises(optimize.OptimiseError, match="unknown sampler"):
+        optimize.search(base, SPACE, 3, 1, None, tmp_path, flat_bias, sampler="grid", evaluator=Counting())
+
+
+# the real evaluator, with ngspice stood in for
+
+def test_ngspice_failure_fails_the_candidate(base, tmp_path, monkeypatch):
+    def broken_run(*args, **kwargs):
+        raise spice.SimulationError("run.sp: ngspice exited 1; see run.log")
+
+    monkeypatch.setattr(benches, "run", broken_run)
+    setting = optimize.setting({})
+    knobs = optimize.knobs_of(base, SPACE, 1.61)
+    result = optimize.evaluate(1, knobs, optimize.apply(base, knobs, flat_bias), setting, tmp_path)
+    assert result.failed == "run.sp: ngspice exited 1; see run.log" and result.score is None
+
+
+def test_garbled_sizing_fails_the_candidate(base, tmp_path, monkeypatch):
+    monkeypatch.setattr(benches, "run", lambda *args, **kwargs: good_figures())
+    setting = optimize.setting({})
+    knobs = optimize.knobs_of(base, SPACE, 1.61)
+    sizing = optimize.apply(base, knobs, flat_bias)
+    sizing["m1"]["fingers"] = 13
+    result = optimize.evaluate(1, knobs, sizing, setting, tmp_path)
+    assert "multiple" in result.failed and not result.feasible
+
+
+def test_trim_balances_the_gains(base, tmp_path, monkeypatch):
+    # a stand-in whose RFOUT2 gain falls by 1 dB per pF of drain capacitance
+    def run(kind, cells, corner, folder, seed=1, mismatch=False):
+        side = float(re.search(r"XCD drain VSS cap_cmim w=([\d.]+)u", cells).group(1)) if "XCD " in cells else 0.0
+        return good_figures(gain_rfout2_db=-7.5 - side * side * 1.5e-3)
+
+    monkeypatch.setattr(benches, "run", run)
+    setting = optimize.setting({})
+    trimmed = optimize.trim(optimize.apply(base, optimize.knobs_of(base, SPACE, 1.61), flat_bias), setting, tmp_path)
+    side = trimmed["cd"]["width_um"]
+    assert abs(-7.5 - side * side * 1.5e-3 - -8.0) < 0.05
+    assert list(trimmed).index("cd") == list(trimmed).index("cs") + 1
+
+
+def test_no_trim_when_drain_is_already_lower(base, tmp_path, monkeypatch):
+    monkeypatch.setattr(benches, "run", lambda *args, **kwargs: good_figures(gain_rfout2_db=-8.5))
+    trimmed = optimize.trim(optimize.apply(base, optimize.knobs_of(base, SPACE, 1.61), flat_bias),
+                            optimize.setting({}), tmp_path)
+    assert "cd" not in trimmed
+
+
+# a second simulation of the extracted figures
+
+SIM_CONFIG = """include = "signoff/cscd.limits.toml"
+
+[library]
+cells = ["cscd"]
+layout = "{folder}/gds/{{cell}}.gds"
+schematic = "{folder}/cells/{{cell}}.spice"
+
+[[cell]]
+name = "cscd"
+ports = "RFIN RFOUT1 RFOUT2 VDD VSS"
+parasitics = "rc"
+
+[[bench]]
+name = "ac"
+deck = "benches/ac.sp"
+"""
+
+
+def test_extracted_gain_agrees_with_signoff_sim(tmp_path):
+    """The optimiser's own extraction and ac run against signoff sim on the same layout at tt."""
+    print("optimize: laying out and extracting the committed sizing")
+    folder = tmp_path / "layout"
+    extracted, area = optimize.lay_out(COMMITTED, folder)
+    corner = bias_study.condition("tt")
+    own = benches.run("ac", extracted, corner, tmp_path / "ac")
+    config = tmp_path / "sim.toml"
+    config.write_text(SIM_CONFIG.format(folder=folder.resolve()))
+    printed = subprocess.run(["signoff", "sim", str(config), "ac", "--corner", "tt", "--samples", "0", "-j", "1",
+                              "--out", str(tmp_path / "signoff")], cwd=ROOT, capture_output=True, text=True)
+    line = next((line for line in printed.stdout.splitlines() if line.startswith("ac tt: ")), None)
+    assert line is not None, printed.stdout + printed.stderr
+    theirs = dict(item.split("=") for item in line[len("ac tt: "):].split(", "))
+    print(f"optimize: own {own['gain_rfout1_db']:.3f} / {own['gain_rfout2_db']:.3f} dB, signoff sim "
+          f"{theirs['gain_rfout1_db']} / {theirs['gain_rfout2_db']} dB, area {area:.0f} um2")
+    for name in ("gain_rfout1_db", "gain_rfout2_db"):
+        assert own[name] == pytest.approx(float(theirs[name]), abs=0.02)
+    assert own["phase_diff_deg"] == pytest.approx(float(theirs["phase_diff_deg"]), abs=0.2)
