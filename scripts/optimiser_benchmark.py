@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 
 def size(sampler, candidates, seed, tables, output):
     command = [sys.executable, "-m", "diabalun_sizer.cli", "size", "cscd", "--lut", tables, "--candidates",
-               str(candidates), "--seed", str(seed), "--sampler", sampler, "--finals", "0", "--no-budget",
+               str(candidates), "--seed", str(seed), "--sampler", sampler, "--finals", "0", "--no-p1db", "--no-budget",
                "-o", str(output)]
     print(f"benchmark: {' '.join(command[2:])}", flush=True)
     subprocess.run(command, cwd=ROOT, check=True, env={**os.environ, "PYTHONPATH": str(ROOT / "src")})

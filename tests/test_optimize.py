@@ -338,3 +338,39 @@ def test_extracted_gain_agrees_with_signoff_sim(tmp_path):
     for name in ("gain_rfout1_db", "gain_rfout2_db"):
         assert own[name] == pytest.approx(float(theirs[name]), abs=0.02)
     assert own["phase_diff_deg"] == pytest.approx(float(theirs["phase_diff_deg"]), abs=0.2)
+
+
+# finals and the report
+
+def test_final_whose_layout_fails_is_reported(base, tmp_path, monkeypatch):
+    def refused(sizing_path, folder):
+        raise optimize.OptimiseError("DRC of sizing.yaml did not pass; see signoff")
+
+    monkeypatch.setattr(optimize, "lay_out", refused)
+    setting = optimize.setting({})
+    final = optimize.characterise("final 1", COMMITTED, setting, tmp_path, log=lambda text: None)
+    assert final.failed.startswith("DRC of sizing.yaml") and final.score is None
+    assert optimize.best_first([final]) == []
+
+    reference = optimize.Final(name="reference", sizing_path=str(COMMITTED), area_um2=18979.0,
+                               extracted=figures_at(LOCKED), schematic=figures_at(LOCKED))
+    reference.margins = optimize.margins(reference.extracted, setting.rows, LOCKED)
+    results = [result_with(1, 0.2)]
+    results[0].knobs = {"fingers": 16}
+    outcome = optimize.Outcome(budget=1, seed=1, sampler="tpe", workers=2, reference_path=str(COMMITTED),
+                               results=results, reference=reference, finals=[final], chosen={},
+                               chosen_name="candidate 1 (schematic only, no final ran)", p1db=False, samples=0)
+    text = "\n".join(optimize.report_lines(outcome))
+    assert "| final 1 |  | | failed: DRC of sizing.yaml did not pass" in text
+    assert "| evaluated | 1 |" in text and "| first feasible | 1 |" in text
+
+
+def test_mismatch_spread():
+    spread = optimize.spread([0.1, 0.3, 0.2])
+    assert spread["greatest"] == pytest.approx(0.3) and spread["sigma"] == pytest.approx(0.1)
+    assert optimize.spread([]) is None
+
+
+def test_p1db_margin_just_past_the_row():
+    found = optimize.p1db_margins({"tt": -14.49, "ss_hot": -14.51})
+    assert [item.margin > 0 for item in found] == [True, False]

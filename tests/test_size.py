@@ -155,3 +155,11 @@ def test_earlier_outputs_kept_on_failure(short_tables, tmp_path):
     (output / "sizing.yaml").write_text("earlier\n")
     assert size_cli(short_tables, output, "--f0", "20G") == 1
     assert (output / "sizing.yaml").read_text() == "earlier\n"
+
+
+def test_negative_budget_is_refused(short_tables, tmp_path, capsys):
+    output = tmp_path / "cscd"
+    assert cli.main(["size", "cscd", "--lut", str(short_tables), "-o", str(output), "--no-budget",
+                     "--candidates", "-1"]) == 1
+    assert "must not be negative" in capsys.readouterr().err
+    assert not output.exists()

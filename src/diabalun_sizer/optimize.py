@@ -36,6 +36,7 @@ PENALTY = 10.0
 
 MISMATCH_SAMPLES = 40
 LEAST_MIM_UM = 4.0
+
 # Layout script limits, found by laying out and checking sizings across the space: fingers wider than
 # 6 um break M1.f at the ring tie, an output capacitor narrower than 3 fingers plus 7 um lets the MOS
 # capacitors reach the input plates, and a loop resistor past 21.5 um meets the damping resistor.
@@ -52,7 +53,6 @@ TRIM_MIM_UM = 40.0
 TRIM_STEPS = 4
 TRIM_TOLERANCE_DB = 0.03
 AREA_LINE = re.compile(r"block ([\d.]+) x ([\d.]+) um, (\d+) um2")
-GENERATOR = "src/diabalun_sizer/optimize.py"
 
 _PRINTING = threading.Lock()
 
@@ -237,7 +237,7 @@ class Space:
     cs_side_um: tuple = (0.0, 20.0)
     source_cap_per_finger: tuple = (0.0, 1.5)
     drain_cap_per_finger: tuple = (0.0, 0.25)
-    cin_side_um: tuple = (20.0, 60.0)
+    cin_side_um: tuple = (20.0, 45.0)
     cout_side_um: tuple = (10.0, 40.0)
     m1_current_ma: tuple = (1.0, 1.8)
     output_fingers: tuple = (2, 12)
@@ -358,6 +358,7 @@ class Result:
     margins: list = field(default_factory=list)
     broken: list = field(default_factory=list)
     failed: str = ""
+    final_sizing: dict | None = None
 
     @property
     def feasible(self):
@@ -629,6 +630,7 @@ class Final:
     broken: list = field(default_factory=list)
     ideal: list = field(default_factory=list)
     failed: str = ""
+    before_trim: object = None
 
     @property
     def worst(self):
@@ -727,8 +729,6 @@ def spread(values):
     return {"samples": len(values), "greatest": max(values), "mean": mean, "sigma": sigma}
 
 
-
-
 def distinct(results):
     """The first of each set of candidates with the same sizing."""
     seen, kept = set(), []
@@ -784,17 +784,31 @@ def optimise(base, space, budget, seed, folder, bias, start_current_ma, workers=
     done = []
     for index, result in enumerate(picks, 1):
         path = folder / f"final_{index}"
-        load_sizing(result.sizing, path, f"Candidate {result.number} of the optimiser, final {index}.")
+        load_sizing(result.sizing, path / "first", f"Candidate {result.number} of the optimiser, final {index}.")
         log(f"optimiser: final {index} is candidate {result.number} ({describe(result)})")
-        final = characterise(f"final {index}", path / "sizing.yaml", chosen_setting, path / "runs", workers, p1db,
-                             samples, log)
+        first = characterise(f"final {index} as searched", path / "first" / "sizing.yaml", chosen_setting,
+                             path / "first" / "runs", workers, False, 0, log)
+        final = first
+        if not first.failed:
+            # trim CD again with this layout's own shifts, then lay out and run the trimmed sizing
+            try:
+                trimmed = trim(result.sizing, setting(first.shifts), path / "trim")
+            except spice.SimulationError as error:
+                first.failed = f"trim on its own shifts: {error}"
+            else:
+                result.final_sizing = trimmed
+                load_sizing(trimmed, path, f"Candidate {result.number} of the optimiser, final {index}, "
+                                           "CD trimmed on its own layout's shifts.")
+                final = characterise(f"final {index}", path / "sizing.yaml", chosen_setting, path / "runs", workers,
+                                     p1db, samples, log)
+                final.before_trim = first
         final.number = result.number
         done.append(final)
     order = best_first(done)
     feasible = [final for final in order if not final.broken]
     if feasible or order:
         best = (feasible or order)[0]
-        chosen = next(result.sizing for result in picks if result.number == best.number)
+        chosen = next(result.final_sizing or result.sizing for result in picks if result.number == best.number)
         name = f"{best.name}, candidate {best.number}"
     elif ran:
         chosen, name = ran[0].sizing, f"candidate {ran[0].number} (schematic only, no final ran)"
@@ -845,13 +859,18 @@ def report_lines(outcome):
     stretch = {row.name: row for row in limits.load(LIMITS).rows if row.stretch}
     lines += ["", "### Finals after extraction", "",
               "Every bench at every condition on sign-off's extraction of each layout. The least margin covers the "
-              "crossings too; the locked column covers tt, ss_hot and ff_cold only. The stretch rows are "
+              "crossings too; the locked column covers tt, ss_hot and ff_cold only. Each final is laid out as searched, "
+              "its drain MIM is trimmed again with the shifts of that layout, and the trimmed sizing is laid out and "
+              "ranked. The stretch rows are "
               f"{stretch['area'].max:g} um2 of area and {stretch['gain_difference_mc'].max:g} dB of gain difference "
               "for every mismatch sample at tt.", "",
               "| Layout | Candidate | Area (um2) | Least margin | Locked corners | Input P1dB worst (dBm) | "
               "Gain difference over mismatch at tt (dB) | Broken | Outside the ideal-phase window |",
               "|---|---|---|---|---|---|---|---|---|"]
-    for final in [outcome.reference] + outcome.finals:
+    shown = [outcome.reference]
+    for final in outcome.finals:
+        shown += [final.before_trim, final] if final.before_trim is not None else [final]
+    for final in shown:
         if final.failed:
             lines.append(f"| {final.name} | {final.number or ''} | | failed: {final.failed.splitlines()[0]} | | | | | |")
             continue
@@ -863,8 +882,20 @@ def report_lines(outcome):
         lines.append(f"| {final.name} | {final.number or 'committed'} | {final.area_um2:.0f} | "
                      f"{_margin_text(final.worst)} | {_margin_text(final.locked_worst)} | {p1db_text} | "
                      f"{mismatch_text} | {broken} | {'; '.join(final.ideal) or 'none'} |")
+    lines += ["", "### Shifts re-measured on each final", "",
+              "Extracted less schematic at the locked corners, on each final's own layout.", "",
+              "| Layout | Condition | " + " | ".join(BASE_FIGURES) + " |", "|---|---|" + "---|" * len(BASE_FIGURES)]
+    for final in outcome.finals:
+        for condition, shift in final.shifts.items():
+            if condition in outcome.reference.shifts and condition in locked_names():
+                lines.append(f"| {final.name} | {condition} | " + " | ".join(
+                    f"{shift[name]:+.3f}" if name in shift else "" for name in BASE_FIGURES) + " |")
     lines += ["", f"Chosen: {outcome.chosen_name}.", ""]
     return lines
+
+
+def locked_names():
+    return [corner.name for corner in limits.load(LIMITS).corners]
 
 
 def candidates_csv(results):

@@ -1,0 +1,72 @@
+"""Layout script limits that bound the optimiser's space."""
+
+import copy
+
+import pytest
+import yaml
+
+from diabalun_sizer import optimize
+
+COMMITTED = optimize.ROOT / "designs" / "cscd.yaml"
+
+
+def variant(tmp_path, change):
+    sizing = copy.deepcopy(yaml.safe_load(COMMITTED.read_text()))
+    change(sizing)
+    return optimize.load_sizing(sizing, tmp_path, "Layout limit case of tests/test_layout_limits.py.").source
+
+
+def set_cout(side):
+    def change(sizing):
+        sizing["cout"] = {"width_um": side, "length_um": side}
+    return change
+
+
+def set_loop_resistor(length):
+    def change(sizing):
+        sizing["bias"]["loop"]["resistor"]["length_um"] = length
+    return change
+
+
+def set_finger_width(width):
+    def change(sizing):
+        sizing["m1"]["finger_width_um"] = width
+        sizing["cout"] = {"width_um": optimize.least_cout_um(width), "length_um": optimize.least_cout_um(width)}
+    return change
+
+
+def test_limits_of_the_space_are_clean(tmp_path):
+    """6 um fingers, the least output MIM and the longest loop resistor together."""
+    def change(sizing):
+        set_cout(optimize.least_cout_um(optimize.WIDEST_FINGER_UM))(sizing)
+        set_loop_resistor(optimize.LOOP_RESISTOR_UM[1])(sizing)
+
+    path = variant(tmp_path, change)
+    print(f"layout limits: laying out {path}")
+    extracted, area = optimize.lay_out(path, tmp_path / "layout")
+    print(f"layout limits: DRC and LVS clean, {area:.0f} um2")
+    assert ".subckt cscd" in extracted
+
+
+# Listed misses: the layout script's own faults just past each limit. They stay failing until the
+# script is mended, and the optimiser keeps inside the limits meanwhile.
+
+@pytest.mark.xfail(reason="layout script: the ring tie is wider than 10 um and breaks M1.f above 7.3 um fingers",
+                   strict=False)
+def test_wider_finger_is_clean(tmp_path):
+    path = variant(tmp_path, set_finger_width(8.0))
+    optimize.lay_out(path, tmp_path / "layout")
+
+
+@pytest.mark.xfail(reason="layout script: the drain MOS capacitor reaches the input MIM's plate (M5.b)",
+                   strict=False)
+def test_narrower_output_mim_is_clean(tmp_path):
+    path = variant(tmp_path, set_cout(optimize.least_cout_um(optimize.WIDEST_FINGER_UM) - 1.0))
+    optimize.lay_out(path, tmp_path / "layout")
+
+
+@pytest.mark.xfail(reason="layout script: the loop resistor's drop to VSS meets the damping resistor (M1.b)",
+                   strict=False)
+def test_longer_loop_resistor_is_clean(tmp_path):
+    path = variant(tmp_path, set_loop_resistor(optimize.LOOP_RESISTOR_UM[1] + 0.5))
+    optimize.lay_out(path, tmp_path / "layout")

@@ -41,8 +41,11 @@ Only a last sign-off line of `SIGNOFF PASS` means the block is signed off. `SIGN
 | `make lut-short` | writes the coarse mos_tt tables with 6 um and 10 um fingers into build/lut/short/ |
 | `make lut-plots` | builds the tables and draws the plots of doc/lut.md |
 | `diabalun-sizer size cscd --vdd 1.2 --f0 5.8e9 --idd-max 2.5m --load loads/mixer_rf_pair.yaml` | sizes the CS/CD balun from the tables into build/cscd/ (doc/size.md) |
+| `make size-cscd` | runs the sizer on the full tables with the optimiser's default budget of 300 candidates into build/cscd/ (about an hour on two cores; not run in CI) |
+| `make adopt-cscd` | copies build/cscd/sizing.yaml over designs/cscd.yaml, writes cells/cscd.spice from it and rebuilds the views |
 | `diabalun-sizer check build/cscd` | simulates the sizer's predictions at tt and holds them to their windows |
-| `make prediction-check` | sizes a short form into build/size-check/ and checks it and the predictions of designs/cscd.yaml |
+| `make prediction-check` | sizes a short form (60 candidates, one final) into build/size-check/ and checks it and the predictions of designs/cscd.yaml |
+| `.venv/bin/python scripts/optimiser_benchmark.py` | runs the optimiser and random search with the same count and seed and prints their table (not run in CI) |
 | `make netlist load cscd-gds` | builds the schematic, load and layout views into build/ |
 | `make test` | runs the unit and bench tests |
 | `make pending` | prints the open items |

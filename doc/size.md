@@ -1,6 +1,6 @@
 # Sizing the CS/CD balun
 
-`diabalun-sizer size cscd` sizes the common-source/drain balun from the supply, the carrier frequency, the supply-current limit and the load, using the gm/ID tables of `diabalun-sizer lut` (doc/lut.md). It runs in stages. The hand stage applies the equal-load headroom equations of "Design of Common-Source/Drain Active Balun Using 90nm CMOS Technology" (Eq. 1 to 18) at any VDD. The table stage replaces the square law by the tables at the hand operating point and writes a complete sizing. The optimiser over the ngspice loop, which balances gain and phase and closes the corners, is not built yet, so the sizing written today is a starting point and not a design that meets the specification.
+`diabalun-sizer size cscd` sizes the common-source/drain balun from the supply, the carrier frequency, the supply-current limit and the load, using the gm/ID tables of `diabalun-sizer lut` (doc/lut.md). It runs in three stages. The hand stage applies the equal-load headroom equations of "Design of Common-Source/Drain Active Balun Using 90nm CMOS Technology" (Eq. 1 to 18) at any VDD. The table stage replaces the square law by the tables at the hand operating point and writes a complete sizing. The optimiser stage then searches width, current, loads and capacitors over the ngspice loop at the corners and crossings, lays out the best few candidates and ranks them on sign-off's extracted netlist.
 
 ## Running the sizer
 
@@ -17,6 +17,14 @@ Build the tables first (`make lut`), then run
 | `--lut` | build/lut | folder of the tables |
 | `--vov` | 0.2 | overdrive of the hand stage in V |
 | `--no-budget` | off | leaves out the ss_hot noise budget, which takes six noise runs |
+| `--candidates` | 300 | the optimiser's budget, a count of candidates; 0 stops after the table stage |
+| `--seed` | 1 | seed of the optimiser's sampler |
+| `--sampler` | tpe | optuna's TPE sampler, or `random` for random search |
+| `--workers` | 2 | candidates run at once, each ngspice run on one thread in its own folder |
+| `--finals` | 3 | best candidates that are laid out, extracted and ranked |
+| `--samples` | 40 | ac mismatch samples at tt for each final |
+| `--no-p1db` | off | leaves the p1db bench out of the finals |
+| `--reference` | designs/cscd.yaml | sizing whose layout gives the schematic-to-extracted shifts |
 | `-o` | build/cscd | output folder |
 
 The sizer prints each stage as it runs. The output folder receives these files together, only after every stage has succeeded, so a failed run leaves an earlier result untouched. The sizer's own ngspice runs (resistor and capacitor values, the noise budget) go into a folder beside it (build/cscd_runs).
@@ -26,7 +34,8 @@ The sizer prints each stage as it runs. The output folder receives these files t
 | sizing.yaml | the sizing in the schema of designs/cscd.yaml |
 | cscd.spice | the schematic netlist, with M1 and every MOS device written one instance per finger |
 | predictions.yaml | the figures that the prediction check holds against ngspice |
-| report.md | both stages, the predictions at tt and the ss_hot noise budget |
+| report.md | every stage, the predictions at tt, the ss_hot noise budget, the shifts and the finals after extraction |
+| candidates.csv | every candidate of the optimiser with its knobs, state, score and least row, failed ones included |
 
 Note that `make cscd-gds` and `make netlist` lay out build/cscd/sizing.yaml whenever it exists. Delete build/cscd before you sign off the committed design.
 
@@ -41,6 +50,38 @@ Vt is read from the table at the hand operating point (VDS = V2 - V1, VSB = V1).
 The table stage looks up the VGS at which gm/ID equals 2/Vov at the hand operating point in the table of the chosen finger width (6 um), and the current of one finger there. The finger count is the largest multiple of the R1 segment count whose current stays within the hand stage's current, because the replica resistor RB must be a whole number of R1 units. R1 and R2 are equal and are built from four rppd units each, with the unit length taken from the kit's resistance at tt. The coupling capacitors are sized for 10 Ohm at f0 on the input and for twenty times the load capacitance on each output. The bias scheme of designs/cscd.yaml is kept, and the PTAT loop resistor RS is sized from the 10 um NMOS table so that the loop supplies the replica current. The source and drain capacitors are left out, because the phase balance belongs to the optimiser.
 
 The stage stops with a message when f0 is above a third of the fT of M1 at its bias, where the tables' quasi-static capacitances no longer describe the device, when the operating point falls outside the tables, and when the current limit does not cover the fewest fingers.
+
+## Optimiser stage
+
+The stage starts from the table stage's sizing and keeps its bias scheme (the PTAT loop with the replica) and every part that it does not vary. It varies these knobs:
+
+| Knob | Range |
+|---|---|
+| M1 finger width | the tables' widths from 2 to 6 um |
+| M1 length | 0.13, 0.15 or 0.18 um |
+| M1 fingers | 8 to 48, rounded to a multiple of the R1 segments |
+| R1 segments | 2, 4 or 8 |
+| R2 segments per R1 segment | 0.5 to 4 |
+| rppd unit length (R1 and R2) | 1 to 12 um |
+| source MIM CS | none below 4 um, up to 20 um square |
+| source and drain MOS capacitors per M1 finger | 0 to 1.5 and 0 to 0.25 |
+| input and output coupling MIMs | 20 to 45 um and 10 to 40 um square |
+| M1 current at tt | 1.0 to 1.8 mA, set through the loop resistor RS from the 10 um table |
+| loop output fingers | 2 to 12 |
+
+The drain MIM CD is not a knob. Each candidate is first trimmed by a regula falsi search on the area of CD (at most 40 um square, up to six ac runs at tt) until the two outputs' corrected gains at tt agree within 0.03 dB. CD can only lower RFOUT2, so a candidate whose RFOUT2 is already the lower output keeps no CD.
+
+Three limits of the layout script bound the space, because outside them the script writes a GDS that fails DRC or LVS. Fingers wider than 6 um break the Metal1 width rule at the ring tie, an output MIM narrower than three finger widths plus 7 um lets the MOS capacitors reach the input plates, and a loop resistor longer than 21.5 um runs into the damping resistor. The output MIM is raised to its least size and RS is clipped to 21.5 um. Every final is still run through sign-off's DRC and LVS.
+
+Each candidate then runs the op, ac and noise benches at tt, ss_hot and ff_cold and the op bench at the five crossings of signoff/crossings.toml, on the schematic. Before the search, the reference sizing is laid out, extracted with `signoff extract` and run on both netlists at every condition, and the difference of each base figure (supply current, each output's gain and phase, each output's noise figure) is added to every candidate's schematic figures. The gain difference, the phase difference and the worse noise figure are worked out again from the moved figures, because a shift of the gain difference itself would be wrong where the two gains cross.
+
+A margin is the slack to a binding row of the specification less the wiring allowance (0.5 dB on gains, gain difference and noise figure, 3 deg on phase, 0.1 mA on current), divided by that allowance. The score of a candidate is its least margin over every row and condition. Two targets are hard constraints: the gain difference at tt must be at most 0.15 dB, and the supply current at most 2.5 mA at every corner and crossing. A candidate that breaks one is never feasible, and its score is lowered by 10, and by 10 more for each wiring allowance of excess, so that the sampler learns from it. A candidate whose ngspice run fails is counted against the budget, reported in the log and in candidates.csv with the error, and told to optuna as failed; it is never given a score.
+
+The search uses optuna's TPE sampler with a fixed seed. The budget is exactly the number of candidates. They are asked for in batches of `--workers`, run in parallel, and told back in order, so the same seed repeats the run. The table stage's sizing is the first candidate.
+
+The best three candidates, those that break no hard constraint first, are then laid out with `make cscd-gds`, checked with `signoff run --only drc,lvs`, extracted with `signoff extract`, and run on both netlists at all eight conditions. The shifts are measured again on each final's own layout, the p1db bench runs at the three locked corners on the extracted netlist, and 40 ac mismatch samples at tt (seeds 1 to 40) give the spread of the gain difference for the 0.3 dB stretch row. The finals are ranked on their extracted figures over the locked corners and the crossings, and the first is written as sizing.yaml. The ideal-phase window of the prediction check is reported for each final, but it is not a constraint of the search.
+
+To adopt a result, run `make size-cscd` (the full tables and the default budget), read build/cscd/report.md, and run `make adopt-cscd`. It copies build/cscd/sizing.yaml over designs/cscd.yaml, writes cells/cscd.spice from it, moves build/cscd to build/cscd-adopted so that the views are built from designs/, and builds the views again. Then run `make signoff`.
 
 ## Predictions and the prediction check
 
