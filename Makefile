@@ -45,7 +45,7 @@ views: netlist load cscd-gds
 lut: setup
 	$(BIN)/diabalun-sizer lut sg13_lv_nmos --corners mos_tt,mos_ss,mos_ff
 
-# coarse tables at mos_tt, 6 um fingers for M1 and 10 um for the bias loop, for the sizer's CI runs
+# coarse tables at mos_tt, 2 and 6 um fingers for M1 and 10 um for the bias loop, for the sizer's CI runs
 lut-short: setup
 	$(BIN)/diabalun-sizer lut sg13_lv_nmos --corners mos_tt --grid short --output build/lut/short
 

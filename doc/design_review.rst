@@ -177,8 +177,7 @@ Second review of the plan
 -------------------------
 
 The plan was reviewed a second time before the table, sizer and bias work.
-Findings 11 to 14 of that review are covered here. Finding 15 belongs to the
-optimiser work and is not built yet (``brief:size-cscd``).
+Findings 11 to 15 of that review are covered here.
 
 .. list-table::
    :header-rows: 1
@@ -199,6 +198,20 @@ optimiser work and is not built yet (``brief:size-cscd``).
        table in doc/bias_study.md (on this layout the gain difference moves
        by +0.10, -0.16 and +0.03 dB at tt, ss_hot and ff_cold, the noise
        figure by +0.33 to +0.42 dB and the phase by +2.7 to +3.3 deg).
+       The optimiser stage of ``size cscd`` measures the shift of each base
+       figure at every corner and crossing on the layout of designs/cscd.yaml
+       and adds it to every candidate, then lays out, checks and extracts the
+       best three, trims each drain MIM again with the shifts of its own
+       layout, and ranks the trimmed layouts on their extracted figures
+       (doc/size.md, ``make size-cscd`` on commit 330427e). Re-measuring
+       matters. RFOUT1 less RFOUT2 moved by +0.13 dB at tt on the layout of
+       the sizing committed before, and by +0.44 dB on the finals of an
+       earlier run (commit 69de2d1), whose 36 or 37 fingers of 2 um lose more
+       gain on the drain wiring. All three of those finals missed the 0.15 dB
+       constraint after extraction (0.31 to 0.32 dB), and the second trim was
+       added for that reason. On the run at commit 330427e the finals came to
+       0.08 to 0.13 dB at tt as searched and to 0.006 to 0.019 dB after the
+       second trim.
    * - 12
      - The current window is a full ratio of the peak current to the ss_hot
        current, and a current set by one rppd resistor already moves by 1.22
@@ -234,6 +247,19 @@ optimiser work and is not built yet (``brief:size-cscd``).
        gm/ID near 28, 15 and 7 per volt agree within 0.01 percent, and at
        gm/ID 27.9 the logarithmic ID is 0.05 percent from an operating point
        where the linear one is 6.1 percent high.
+   * - 15
+     - A 0.15 dB nominal gain difference with a mismatch sigma of 0.07 dB
+       leaves a 48 percent chance that one of 40 samples passes 0.3 dB.
+     - medium
+     - Every final of the optimiser runs 40 ac mismatch samples at tt on its
+       extracted netlist, and the greatest gain difference and the sigma are
+       reported beside its nominal figures.
+     - ``make size-cscd`` on commit 330427e: 40 samples at tt on each
+       final's extracted netlist (seeds 1 to 40) gave a greatest gain
+       difference of 0.056, 0.047 and 0.031 dB for finals 1 to 3, with a
+       sigma of 0.009 to 0.012 dB, against the 0.3 dB stretch row. Final 3
+       is the adopted sizing, and the stretch row gain_difference_mc is run
+       in every ``signoff run``.
 
 Review of the chosen bias
 -------------------------

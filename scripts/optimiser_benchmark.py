@@ -39,7 +39,7 @@ def summary(path):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--candidates", type=int, default=100)
+    parser.add_argument("--candidates", type=int, default=60)
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--lut", default="build/lut")
     parser.add_argument("-o", "--output", default="build/benchmark")

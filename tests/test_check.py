@@ -383,9 +383,10 @@ def test_finger_count_disagrees(build, fingers):
 
 
 def test_finger_width_disagrees(build):
-    print("check: predictions with 5 um fingers against a netlist of 6 um")
+    width = cscd.load(ROOT / "designs" / "cscd.yaml").finger_width_um
+    print(f"check: predictions with 5 um fingers against a netlist of {width:g} um")
     edited(build, put(5.0, "m1", "finger_width_um"))
-    refused(build, "XM1_1 has w=6u, but predictions.yaml has m1.finger_width_um = 5")
+    refused(build, f"XM1_1 has w={width:g}u, but predictions.yaml has m1.finger_width_um = 5")
 
 
 def test_cli_reports_check_error(build, capsys):
@@ -397,7 +398,7 @@ def test_cli_reports_check_error(build, capsys):
 
 def test_ngspice_error_fails(build):
     print("check: netlist whose M1 names no model of the kit")
-    (build / "cscd.spice").write_text(committed_netlist().replace("sg13_lv_nmos w=6u", "sg13_lv_nmoz w=6u"))
+    (build / "cscd.spice").write_text(committed_netlist().replace("sg13_lv_nmos w=", "sg13_lv_nmoz w="))
     with pytest.raises(check.CheckError, match="bench: "):
         check.run(build, command="tests/test_check.py")
     assert not (build / "check.md").exists()
@@ -405,8 +406,8 @@ def test_ngspice_error_fails(build):
 
 # committed design
 
-@pytest.mark.xfail(strict=False, reason="listed miss: at tt the committed design's RFOUT1 phase is -31.5 deg "
-                   "and RFOUT2's 148.5 deg, each 1.5 deg outside its 30 deg ideal-phase window")
+@pytest.mark.xfail(strict=False, reason="listed miss: at tt the committed design's RFOUT1 phase is -33.7 deg "
+                   "and RFOUT2's 145.0 deg, 3.7 and 5.0 deg outside their 30 deg ideal-phase windows")
 def test_committed_design_passes(build, capsys):
     print("check: committed design against its own rounded simulation")
     code = check.run(build, command="tests/test_check.py")

@@ -374,3 +374,11 @@ def test_mismatch_spread():
 def test_p1db_margin_just_past_the_row():
     found = optimize.p1db_margins({"tt": -14.49, "ss_hot": -14.51})
     assert [item.margin > 0 for item in found] == [True, False]
+
+
+def test_mos_capacitor_never_has_one_finger(base):
+    assert [optimize.cap_fingers(count) for count in (0.4, 0.6, 1.4, 1.6, 2.4)] == [0, 2, 2, 2, 2]
+    knobs = optimize.knobs_of(base, SPACE, 1.61)
+    knobs.update(fingers=12, r1_segments=4, source_cap_per_finger=0.08, drain_cap_per_finger=0.04)
+    sizing = optimize.apply(base, knobs, flat_bias)
+    assert sizing["source_cap_fingers"] == 2 and sizing["drain_cap_fingers"] == 0

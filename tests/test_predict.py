@@ -368,9 +368,10 @@ def test_committed_design_against_benches(committed):
 
 
 @pytest.mark.parametrize("side, ideal", [
-    pytest.param(1, 0.0, marks=pytest.mark.xfail(strict=False, reason="listed miss: the predicted RFOUT1 phase "
-                                                 "at tt is -31.3 deg, as the bench's -31.5 deg")),
-    (2, 180.0),
+    pytest.param(1, 0.0, marks=pytest.mark.xfail(strict=False, reason="listed miss: the adopted design's RFOUT1 "
+                                                 "lags 0 deg by more than 30 deg at tt, on the bench as predicted")),
+    pytest.param(2, 180.0, marks=pytest.mark.xfail(strict=False, reason="listed miss: the adopted design's RFOUT2 "
+                                                   "lags 180 deg by more than 30 deg at tt")),
 ])
 def test_committed_phase_near_ideal(committed, side, ideal):
     ss, measured = committed

@@ -39,13 +39,20 @@ LEAST_MIM_UM = 4.0
 
 # Layout script limits, found by laying out and checking sizings across the space: fingers wider than
 # 6 um break M1.f at the ring tie, an output capacitor narrower than 3 fingers plus 7 um lets the MOS
-# capacitors reach the input plates, and a loop resistor past 21.5 um meets the damping resistor.
+# capacitors reach the input plates, a loop resistor past 21.5 um meets the damping resistor, and a
+# one-finger MOS capacitor has no room for its gate contacts.
 WIDEST_FINGER_UM = 6.0
 LOOP_RESISTOR_UM = (1.0, 21.5)
 
 
 def least_cout_um(finger_width):
     return max(3 * finger_width + 7.0, 14.0)
+
+
+def cap_fingers(count):
+    """A MOS capacitor of none or at least two fingers, because one gate leaves no room for its contacts."""
+    count = round(count)
+    return 2 if count == 1 else count
 
 
 # drain capacitor trim for the gain balance at tt
@@ -287,8 +294,8 @@ def apply(base, knobs, bias):
     else:
         sizing.pop("cs", None)
     sizing.pop("cd", None)
-    sizing["source_cap_fingers"] = round(fingers * knobs["source_cap_per_finger"])
-    sizing["drain_cap_fingers"] = round(fingers * knobs["drain_cap_per_finger"])
+    sizing["source_cap_fingers"] = cap_fingers(fingers * knobs["source_cap_per_finger"])
+    sizing["drain_cap_fingers"] = cap_fingers(fingers * knobs["drain_cap_per_finger"])
     sizing["cin"] = _square(round(knobs["cin_side_um"], 2))
     sizing["cout"] = _square(round(max(knobs["cout_side_um"], least_cout_um(knobs["finger_width_um"])), 2))
     loop = sizing["bias"]["loop"]
@@ -788,6 +795,7 @@ def optimise(base, space, budget, seed, folder, bias, start_current_ma, workers=
         log(f"optimiser: final {index} is candidate {result.number} ({describe(result)})")
         first = characterise(f"final {index} as searched", path / "first" / "sizing.yaml", chosen_setting,
                              path / "first" / "runs", workers, False, 0, log)
+        first.number = result.number
         final = first
         if not first.failed:
             # trim CD again with this layout's own shifts, then lay out and run the trimmed sizing

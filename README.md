@@ -38,7 +38,7 @@ Only a last sign-off line of `SIGNOFF PASS` means the block is signed off. `SIGN
 |---|---|
 | `diabalun-sizer netlist designs/cscd.yaml` | writes cells/cscd.spice from a sizing |
 | `diabalun-sizer lut sg13_lv_nmos --corners mos_tt,mos_ss,mos_ff` | writes the gm/ID tables of the NMOS for each corner and finger width into build/lut/ (doc/lut.md) |
-| `make lut-short` | writes the coarse mos_tt tables with 6 um and 10 um fingers into build/lut/short/ |
+| `make lut-short` | writes the coarse mos_tt tables with 2, 6 and 10 um fingers into build/lut/short/ |
 | `make lut-plots` | builds the tables and draws the plots of doc/lut.md |
 | `diabalun-sizer size cscd --vdd 1.2 --f0 5.8e9 --idd-max 2.5m --load loads/mixer_rf_pair.yaml` | sizes the CS/CD balun from the tables into build/cscd/ (doc/size.md) |
 | `make size-cscd` | runs the sizer on the full tables with the optimiser's default budget of 300 candidates into build/cscd/ (about an hour on two cores; not run in CI) |

@@ -17,18 +17,18 @@ Every figure is simulated by sign-off on the extracted netlist, in one nominal r
 
 | Row | Limit | ss_cold | ff_hot_low | ff_hot | ss_hot_bcs | ff_cold_wcs | Worst | Status |
 |---|---|---|---|---|---|---|---|---|
-| gain_difference (dB) | at most 1 | 0.5775 met | 0.9441 met | 0.8306 met | 0.6671 met | 0.4036 met | 0.9441 at ff_hot_low | met |
-| phase_difference (deg) | 170 to 190 | 190.3 missed | 181 met | 178.1 met | 180.1 met | 187.3 met | 190.3 at ss_cold | missed at ss_cold |
-| gain_rfout1 (dB) | at least -9 | -9.224 missed | -7.676 met | -7.34 met | -7.892 met | -8.578 met | -9.224 at ss_cold | missed at ss_cold |
-| gain_rfout2 (dB) | at least -9 | -8.647 met | -8.62 met | -8.171 met | -8.559 met | -8.174 met | -8.647 at ss_cold | met |
-| nf_worse_output (dB) | at most 10 | 8.511 met | 10.09 missed | 9.83 met | 10.05 missed | 8.267 met | 10.09 at ff_hot_low | missed at ff_hot_low, ss_hot_bcs |
-| supply_current (mA) | at most 2.5 | 1.06 met | 2.174 met | 2.397 met | 1.986 met | 1.315 met | 2.397 at ff_hot | met |
-| dynamic_range (dB) | none (stretch) | 68.78 | 66.67 | 68.31 | 66.69 | 70.4 |  | measured (stretch) |
-| input_resistance (Ohm) | at least -25 | -13.34 met | -9.549 met | -11.75 met | -10.08 met | -15.18 met | -15.18 at ff_cold_wcs | met |
+| gain_difference (dB) | at most 1 | 0.2367 met | 0.3608 met | 0.2934 met | 0.1723 met | 0.1712 met | 0.3608 at ff_hot_low | met |
+| phase_difference (deg) | 170 to 190 | 188.1 met | 182.3 met | 180.7 met | 182.8 met | 186.5 met | 188.1 at ss_cold | met |
+| gain_rfout1 (dB) | at least -9 | -9.023 missed | -7.515 met | -7.075 met | -7.998 met | -8.358 met | -9.023 at ss_cold | missed at ss_cold |
+| gain_rfout2 (dB) | at least -9 | -8.786 met | -7.876 met | -7.369 met | -8.17 met | -8.187 met | -8.786 at ss_cold | met |
+| nf_worse_output (dB) | at most 10 | 7.994 met | 9.57 met | 9.25 met | 9.833 met | 7.644 met | 9.833 at ss_hot_bcs | met |
+| supply_current (mA) | at most 2.5 | 1.066 met | 2.086 met | 2.394 met | 1.778 met | 1.322 met | 2.394 at ff_hot | met |
+| dynamic_range (dB) | none (stretch) | 68.1 | 66.01 | 67.6 | 66.05 | 69.73 |  | measured (stretch) |
+| input_resistance (Ohm) | at least -25 | 2.007 met | 2.036 met | 2.027 met | 1.972 met | 2.049 met | 1.972 at ss_hot_bcs | met |
 
-The rows measured by other benches or on the layout (input_p1db, area, supply_startup, supply_startup_state, phase_difference_wiring_low, phase_difference_wiring_high, gain_difference_wiring) and the mismatch rows (gain_difference_mc, supply_current_mc) are not run at the crossings.
+The rows measured by other benches or on the layout (input_p1db, area, supply_startup, supply_startup_state, phase_difference_wiring_low, phase_difference_wiring_high, gain_difference_wiring) and the mismatch rows (gain_difference_mc, supply_current_mc, supply_current_mc_peak) are not run at the crossings.
 
-These figures were made by `diabalun-sizer crossings signoff/crossings.toml -o doc/crossings.md` on 2026-12-24, on commit 71c46e0 with a clean tree, on the layout of the sizing designs/cscd.yaml (sha256 06a137b472cc34cf3b36fc6d053aef332bff9afc03a09579c4e9afd2b0be71f8).
+These figures were made by `diabalun-sizer crossings signoff/crossings.toml -o doc/crossings.md` on 2026-12-24, on commit 330427e with uncommitted changes, on the layout of the sizing designs/cscd.yaml (sha256 795e1ae44c1dc5b42b4a1aeb4330f3ab1e751dbea2623e2d9767250b6577a2d1).
 
 ## Rerunning the crossings
 

@@ -140,4 +140,4 @@ An op costs 6813 times the time per bias of the table build. The largest ID diff
 
     .venv/bin/diabalun-sizer lut sg13_lv_nmos --corners mos_tt --grid short --output build/lut/short
 
-This is one ngspice process with five dc sweeps (one per VSB) of ten devices. It writes build/lut/short/sg13_lv_nmos_mos_tt_w6.pkl for M1 and sg13_lv_nmos_mos_tt_w10.pkl for the NMOS of the bias loop (1.4 MB each), and took 0.9 s wall on 2026-12-24 (commit 20ef4e8 with the 10 um width added). `Library.table` raises `LutError` for any other width. It is read through the same API as the default tables and is meant for the sizer's CI runs (doc/size.md). The figures in this guide come from the default grid.
+This is one ngspice process with five dc sweeps (one per VSB) of fifteen devices. It writes build/lut/short/sg13_lv_nmos_mos_tt_w2.pkl and sg13_lv_nmos_mos_tt_w6.pkl for M1 (2 um is the finger width of designs/cscd.yaml, and 6 um the widest that the layout script draws cleanly) and sg13_lv_nmos_mos_tt_w10.pkl for the NMOS of the bias loop (1.4 MB each). With the 2 um width added it took 1.3 s wall on 2026-12-24 (commit 330427e with the change uncommitted), against 0.9 s with two widths. `Library.table` raises `LutError` for any other width. It is read through the same API as the default tables and is meant for the sizer's CI runs (doc/size.md). The figures in this guide come from the default grid.

@@ -101,7 +101,7 @@ The predictions are made for the sizing as written. The loop current follows fro
 
 The hand row simulates one finger at VGS = Vt + Vov and the hand stage's VDS and VSB. It runs only at a Vov of at least 0.2 V, because below about 0.175 V a correct 2/Vov already misses the window and no longer differs from 1/Vov by enough. The planted fault gmid_without_factor_2 (tests/faults/) drops the 2 from 2/Vov, and every `signoff run` shows the check catching it. A row can be held open only by a `brief:prediction-check/NAME/ROW` entry in signoff/pending (the locked pending list admits only brief rows and rows of sign-off's own checks), and the check fails if such a row passes or names no row.
 
-`make prediction-check`, which CI runs, writes the predictions of designs/cscd.yaml on the short tables into build/size-check-committed/ and checks them, then sizes a short form into build/size-check/ and checks that. The committed sizing goes first, because a fault in the hand stage can stop the short-form size before its check (with gm/ID = 1/Vov no multiple of four fingers fits the current limit). It runs one table sweep process, 21 ngspice runs of the sizer (2 for the MIM capacitance, 4 for the resistor lengths, 5 for the passives of the predictions and 10 for the noise budget), 7 for the predictions of designs/cscd.yaml and 5 check runs for each build, and the sizer prints its count.
+`make prediction-check`, which CI runs, writes the predictions of designs/cscd.yaml on the short tables into build/size-check-committed/ and checks them, then sizes a short form into build/size-check/ and checks that. The committed sizing goes first, because a fault in the hand stage can stop the short-form size before its check (with gm/ID = 1/Vov no multiple of four fingers fits the current limit). The short form runs the optimiser stage with 60 candidates, seed 1 and one final without the p1db bench, on the short tables, where 6 um is the only finger width inside the layout limits. It takes about a quarter of an hour on two cores, and the sizer prints its count of ngspice runs.
 
 ## Results at 1.2 V
 
@@ -129,6 +129,21 @@ The figures below were printed by `diabalun-sizer size cscd --vdd 1.2 --f0 5.8e9
 | integrated noise RFOUT2 | 255 uV | 290 uV | -12 percent |
 | hand gm/ID | 10.0 per volt | 8.49 per volt | +18 percent |
 
-Every prediction is inside its window. The RFOUT2 phase is 46.5 deg from 180 deg, which fails the ideal-phase row, because the table stage sets no source capacitance. This row is held open in signoff/pending until the optimiser balances the phase. The same run put the RFOUT2 noise figure at ss_hot at 11.45 dB, with R2 giving 53 percent and R1 29 percent of the equivalent input noise resistance, so the table-stage design does not meet the 10 dB row either.
+Every prediction is inside its window. The RFOUT2 phase is 46.5 deg from 180 deg, which fails the ideal-phase row, because the table stage sets no source capacitance. The same run put the RFOUT2 noise figure at ss_hot at 11.45 dB, with R2 giving 53 percent and R1 29 percent of the equivalent input noise resistance, so the table-stage design does not meet the 10 dB row either. Both were run with `--candidates 0`, which stops after the table stage.
 
-The check of the committed sizing (designs/cscd.yaml, `make prediction-check`) passes every prediction row. Both of its outputs lag their ideal phases by 31.5 deg at tt, so both ideal-phase rows miss by 1.5 deg. The phase difference of 179.95 deg meets the specification, and these two rows are held open in signoff/pending.
+### Optimiser stage
+
+`make size-cscd` on commit 330427e (2026-12-24, 6189 ngspice runs) ran the 300 candidates of the default budget with seed 1 from that table-stage design. 241 were feasible, 59 broke a hard constraint and none failed to run. The first feasible one was candidate 5, and the best schematic score, with the shifts of the sizing committed before added, was -0.10 (candidate 171). The three finals after extraction compare with that committed sizing (32 fingers of 6 um) as follows.
+
+| Layout | Candidate | Area (um2) | Least margin, corners and crossings | Least margin, locked corners | Input P1dB worst (dBm) | Gain difference over 40 samples at tt (dB) |
+|---|---|---|---|---|---|---|
+| sizing committed before | | 18,979 | -1.45 (gain_rfout1 at ss_cold) | -0.51 (gain_difference at ff_cold) | -9.31 | |
+| final 1 | 171 | 19,048 | -1.09 (gain_rfout1 at ss_cold) | -0.19 (gain_rfout1 at ss_hot) | -7.85 | greatest 0.056, sigma 0.012 |
+| final 2 | 236 | 19,189 | -1.20 (gain_rfout1 at ss_cold) | -0.19 (gain_rfout1 at ss_hot) | -7.73 | greatest 0.047, sigma 0.012 |
+| final 3 | 296 | 18,689 | -1.05 (gain_rfout1 at ss_cold) | -0.16 (gain_rfout1 at ss_hot) | -7.95 | greatest 0.031, sigma 0.009 |
+
+Every final has a larger least margin after extraction than the sizing committed before, both over the locked corners and with the crossings, so with its default budget the optimiser meets that sizing and improves on it. Final 3 has 32 fingers of 2 um with R1 = 178 Ohm and R2 = 102 Ohm, and it was adopted with `make adopt-cscd` as designs/cscd.yaml (doc/cscd.md). No final meets every row with its wiring allowance kept: the least margin is RFOUT1's gain at the cold slow crossing, which is still inside its -9 dB row (doc/crossings.md). Each final keeps both outputs 33 to 35 deg behind their ideal phases on the schematic at tt, outside the 30 deg windows of the prediction check.
+
+An earlier run at commit 69de2d1 had no second trim of CD. Its finals, with 36 or 37 fingers of 2 um, lost 0.44 dB more on RFOUT2 than on RFOUT1 through extraction at tt, against 0.13 dB on the committed layout, and all three missed the 0.15 dB constraint after extraction. The second trim on each final's own shifts was added for that reason.
+
+The check of the committed sizing (designs/cscd.yaml, `make prediction-check`) passes every prediction row. Its outputs lag their ideal phases by 33.7 and 35.0 deg at tt, so both ideal-phase rows miss. The phase difference of 181.3 deg on the schematic and 182.1 to 186.7 deg after extraction meets the specification, and these two rows are held open in signoff/pending.
