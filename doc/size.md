@@ -146,4 +146,15 @@ Every final has a larger least margin after extraction than the sizing committed
 
 An earlier run at commit 69de2d1 had no second trim of CD. Its finals, with 36 or 37 fingers of 2 um, lost 0.44 dB more on RFOUT2 than on RFOUT1 through extraction at tt, against 0.13 dB on the committed layout, and all three missed the 0.15 dB constraint after extraction. The second trim on each final's own shifts was added for that reason.
 
+### Optimiser against random search
+
+`scripts/optimiser_benchmark.py` runs the sizer twice with the same count and seed, once with the TPE sampler and once with random search, each without finals and with the shifts of the layout of designs/cscd.yaml. It was run with 60 candidates and seed 1 on 2026-12-24 at commit 9e14dd4, after the adoption, so its shifts are those of the adopted layout.
+
+| Search | Candidates | Feasible | Failed | First feasible | Best margin | Least row of the best |
+|---|---|---|---|---|---|---|
+| TPE | 60 | 31 | 0 | 5 | -2.37 (candidate 52) | phase_difference at ss_hot |
+| random | 60 | 14 | 0 | 5 | -2.69 (candidate 49) | nf_worse_output at ss_hot |
+
+TPE draws its first 20 candidates at random from the same seed, so both searches reach their first feasible candidate at the same count. After that TPE finds more than twice as many feasible candidates and a better best margin, but at 60 candidates the lead is 0.32 wiring allowances. The full run of 300 candidates reached -0.10. Random search was not run to 300 candidates, so this table does not show how the lead grows with the budget.
+
 The check of the committed sizing (designs/cscd.yaml, `make prediction-check`) passes every prediction row. Its outputs lag their ideal phases by 33.7 and 35.0 deg at tt, so both ideal-phase rows miss. The phase difference of 181.3 deg on the schematic and 182.1 to 186.7 deg after extraction meets the specification, and these two rows are held open in signoff/pending.
