@@ -53,7 +53,8 @@ def size_command(args):
         raise size.SizeError(f"no sizer for {args.block!r}; blocks: cscd")
     command = (f"diabalun-sizer size cscd --vdd {args.vdd:g} --f0 {args.f0:g} --idd-max {args.idd_max:g} "
                f"--load {args.load} --lut {args.lut} --vov {args.vov:g} --candidates {args.candidates} "
-               f"--seed {args.seed} --sampler {args.sampler} --finals {args.finals}"
+               f"--seed {args.seed} --sampler {args.sampler} --workers {args.workers} --finals {args.finals} "
+               f"--samples {args.samples} --reference {args.reference}"
                + (" --no-p1db" if args.no_p1db else "")
                + f" -o {args.output}")
     if args.candidates < 0 or args.finals < 0 or args.workers < 1 or args.samples < 0:

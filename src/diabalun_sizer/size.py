@@ -22,6 +22,7 @@ CHECKED_VOV = 0.2
 
 # narrowest finger the optimiser may choose
 LEAST_FINGER_UM = 2.0
+
 MIM_DECK = """* one MIM capacitor at the corner
 XCAP a 0 {model} w={width}u l={length}u
 vcap a 0 dc 0 ac 1
@@ -463,8 +464,8 @@ def size_cscd(vdd, f0, idd_max, load_path, tables="build/lut", output="build/csc
         bias = loop_bias(library, corner, design.sizing, work / "loop_resistor")
         try:
             outcome = optimize.optimise(design.sizing, space, search.candidates, search.seed, work / "optimiser",
-                                        bias, design.ids * 1e3, workers=search.workers, finals=search.finals, p1db=search.p1db,
-                                        samples=search.samples, reference=search.reference,
+                                        bias, design.ids * 1e3, workers=search.workers, finals=search.finals,
+                                        p1db=search.p1db, samples=search.samples, reference=search.reference,
                                         sampler=search.sampler,
                                         log=lambda text: log(f"size: {text}"))
         except optimize.OptimiseError as error:
