@@ -4,13 +4,14 @@ SHELL := /bin/bash
 PYTHON ?= python3
 VENV := .venv
 BIN := $(VENV)/bin
+WORKERS ?= $(shell nproc)
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 # lay out a fresh sizing from the sizer when there is one
 CSCD_SIZING := $(if $(wildcard build/cscd/sizing.yaml),build/cscd/sizing.yaml,designs/cscd.yaml)
 CSCD_GDS := build/gds/cscd.gds
 
-.PHONY: all setup netlist load cscd-sizing cscd-gds views lut lut-short lut-plots size-check size-cscd adopt-cscd prediction-check test signoff check pending crossings bias-study lock clean
+.PHONY: all setup netlist load cscd-sizing cscd-gds views lut lut-short lut-plots size-check size-cscd adopt-cscd prediction-check prediction-check-committed test signoff check pending crossings bias-study lock clean
 
 all: signoff
 
@@ -59,12 +60,15 @@ SIZER := PYTHONPATH=src $(BIN)/python -m diabalun_sizer.cli
 size-check: lut-short
 	rm -rf build/size-check build/size-check_runs
 	$(SIZER) size cscd --vdd 1.2 --f0 5.8e9 --idd-max 2.5m --load loads/mixer_rf_pair.yaml --lut build/lut/short \
-		--candidates 60 --seed 1 --finals 1 --no-p1db -o build/size-check
+		--candidates 60 --seed 1 --finals 1 --no-p1db --workers $(WORKERS) -o build/size-check
 
-# full size into build/cscd, outside CI
+# Full size into build/cscd, outside CI. Its shifts become the record whose spread the next run charges,
+# whether or not its sizing is adopted.
 size-cscd: lut
 	rm -rf build/cscd build/cscd_runs
-	$(SIZER) size cscd --vdd 1.2 --f0 5.8e9 --idd-max 2.5m --load loads/mixer_rf_pair.yaml --lut build/lut -o build/cscd
+	$(SIZER) size cscd --vdd 1.2 --f0 5.8e9 --idd-max 2.5m --load loads/mixer_rf_pair.yaml --lut build/lut \
+		--workers $(WORKERS) -o build/cscd
+	cp build/cscd/shifts.yaml designs/cscd_shifts.yaml
 
 # copy a new sizing over the committed one and regenerate the committed views
 adopt-cscd: setup
@@ -76,12 +80,15 @@ adopt-cscd: setup
 	$(MAKE) -s views
 	@echo "adopt-cscd: designs/cscd.yaml sha256 $$(sha256sum designs/cscd.yaml | cut -d' ' -f1); run make signoff"
 
-# The committed sizing is checked first, so that a fault in the hand stage meets
-# the check even where it stops the short-form size.
-prediction-check: lut-short
+# predictions of the committed sizing only
+prediction-check-committed: lut-short
 	rm -rf build/size-check-committed build/size-check-committed_runs
 	$(SIZER) predict designs/cscd.yaml --lut build/lut/short -o build/size-check-committed
 	$(SIZER) check build/size-check-committed --pending signoff/pending --name committed
+
+# The committed sizing is checked first, so that a fault in the hand stage meets
+# the check even where it stops the short-form size.
+prediction-check: prediction-check-committed
 	$(MAKE) -s size-check
 	$(SIZER) check build/size-check --pending signoff/pending --name size-check
 

@@ -511,7 +511,7 @@ def pending_file(tmp_path, *rows):
 
 def test_held_row_stays_open(stubbed, tmp_path, capsys):
     build = stubbed(gain_rfout1_db=case_predictions()["figures"]["gain_rfout1_db"] - 4)
-    pending = pending_file(tmp_path, "brief:prediction-check/case/gain_rfout1_db")
+    pending = pending_file(tmp_path, "own:prediction-check/case/gain_rfout1_db")
     assert check.run(build, pending=pending, name="case") == 0
     out = capsys.readouterr().out
     assert "open: gain_rfout1_db" in out and "prediction check: OPEN" in out
@@ -519,21 +519,21 @@ def test_held_row_stays_open(stubbed, tmp_path, capsys):
 
 def test_held_row_of_another_build_does_not_hold(stubbed, tmp_path, capsys):
     build = stubbed(gain_rfout1_db=case_predictions()["figures"]["gain_rfout1_db"] - 4)
-    pending = pending_file(tmp_path, "brief:prediction-check/other/gain_rfout1_db")
+    pending = pending_file(tmp_path, "own:prediction-check/other/gain_rfout1_db")
     assert check.run(build, pending=pending, name="case") == 1
     assert "missed: gain_rfout1_db" in capsys.readouterr().out
 
 
 def test_held_row_that_passes_fails(stubbed, tmp_path, capsys):
     build = stubbed()
-    pending = pending_file(tmp_path, "brief:prediction-check/case/gain_rfout1_db")
+    pending = pending_file(tmp_path, "own:prediction-check/case/gain_rfout1_db")
     assert check.run(build, pending=pending, name="case") == 1
     assert "gain_rfout1_db passes, so its pending row must go" in capsys.readouterr().out
 
 
 def test_held_row_that_is_no_row_fails(stubbed, tmp_path, capsys):
     build = stubbed()
-    pending = pending_file(tmp_path, "brief:prediction-check/case/gain_rfout3_db")
+    pending = pending_file(tmp_path, "own:prediction-check/case/gain_rfout3_db")
     assert check.run(build, pending=pending, name="case") == 1
     assert "gain_rfout3_db is no row of the check" in capsys.readouterr().out
 

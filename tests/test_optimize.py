@@ -32,8 +32,8 @@ def figures_at(conditions, **changes):
 
 # margins and the least of them
 
-def margin(row, value, slack):
-    return optimize.Margin(row, "tt", value, 0.0, "max", slack, 0.5)
+def margin(row, value, slack, allowance=0.0, mismatch=0.0):
+    return optimize.Margin(row, "tt", value, 0.0, "max", slack, 0.5, allowance, mismatch)
 
 
 def test_least_picks_the_smallest_in_both_orders():
@@ -47,30 +47,51 @@ def test_least_of_nothing_fails():
         optimize.least([])
 
 
-def test_margin_counts_wiring_allowances():
-    assert margin("nf_worse_output", 9.0, 1.0).margin == pytest.approx(1.0)
-    assert margin("nf_worse_output", 9.5, 0.5).margin == pytest.approx(0.0)
-    assert margin("nf_worse_output", 9.51, 0.49).margin < 0
+def test_margin_counts_scale_steps_after_its_allowances():
+    assert margin("nf_worse_output", 9.0, 1.0).margin == pytest.approx(2.0)
+    assert margin("nf_worse_output", 9.0, 1.0, allowance=0.2, mismatch=0.3).margin == pytest.approx(1.0)
+    assert margin("nf_worse_output", 9.5, 0.5, mismatch=0.5).margin == pytest.approx(0.0)
+    assert margin("nf_worse_output", 9.51, 0.49, mismatch=0.5).margin < 0
+
+
+def test_margin_of_a_made_up_candidate_by_hand():
+    """RFOUT1 at -8.6 dB at ss_cold, spread 0.05 dB, sigma 0.1 dB: (0.4 - 0.05 - 0.3) / 0.5 = 0.1 steps."""
+    rows = [row for row in optimize.spec_rows() if row.name == "gain_rfout1"]
+    figures = figures_at(LOCKED, gain_rfout1_db=-8.0)
+    figures["ss_cold"] = good_figures(gain_rfout1_db=-8.6)
+    sigmas = {"gain_rfout1": optimize.Sigma("gain_rfout1", "ss_cold", 0.1, "ss_cold", 40)}
+    found = optimize.margins(figures, rows, {"gain_rfout1": 0.05}, sigmas)
+    worst = optimize.least(found)
+    assert worst.condition == "ss_cold" and worst.margin == pytest.approx(0.1)
+    assert optimize.least(optimize.margins(figures, rows)).margin == pytest.approx(0.8)
 
 
 def test_rows_come_from_the_locked_limits():
     rows = {row.name: row for row in optimize.spec_rows()}
     assert set(rows) == {"gain_difference", "phase_difference", "gain_rfout1", "gain_rfout2", "nf_worse_output",
                          "supply_current"}
-    assert rows["supply_current"].where == "all" and rows["nf_worse_output"].where == "locked"
+    assert rows["supply_current"].scale == 0.1 and rows["phase_difference"].scale == 3.0
 
 
-def test_noise_figure_just_past_its_wiring_margin():
+def test_noise_figure_just_past_its_row():
     rows = [row for row in optimize.spec_rows() if row.name == "nf_worse_output"]
-    inside = optimize.margins(figures_at(LOCKED, nf_rfout2_db=9.49), rows, LOCKED)
-    outside = optimize.margins(figures_at(LOCKED, nf_rfout2_db=9.51), rows, LOCKED)
+    inside = optimize.margins(figures_at(LOCKED, nf_rfout2_db=9.99), rows)
+    outside = optimize.margins(figures_at(LOCKED, nf_rfout2_db=10.01), rows)
+    assert optimize.least(inside).margin > 0 > optimize.least(outside).margin
+
+
+def test_noise_figure_just_past_its_mismatch_allowance():
+    rows = [row for row in optimize.spec_rows() if row.name == "nf_worse_output"]
+    sigmas = {"nf_worse_output": optimize.Sigma("nf_worse_output", "ss_hot", 0.02, "ss_hot", 40)}
+    inside = optimize.margins(figures_at(LOCKED, nf_rfout2_db=9.93), rows, sigmas=sigmas)
+    outside = optimize.margins(figures_at(LOCKED, nf_rfout2_db=9.95), rows, sigmas=sigmas)
     assert optimize.least(inside).margin > 0 > optimize.least(outside).margin
 
 
 def test_phase_difference_has_both_bounds():
     rows = [row for row in optimize.spec_rows() if row.name == "phase_difference"]
-    low = optimize.least(optimize.margins(figures_at(LOCKED, phase_rfout2_deg=-177.0 + 360), rows, LOCKED))
-    high = optimize.least(optimize.margins(figures_at(LOCKED, phase_rfout2_deg=160.0), rows, LOCKED))
+    low = optimize.least(optimize.margins(figures_at(LOCKED, phase_rfout2_deg=-177.0 + 360), rows))
+    high = optimize.least(optimize.margins(figures_at(LOCKED, phase_rfout2_deg=159.0), rows))
     assert low.sense == "min" and low.margin < 0
     assert high.sense == "max" and high.margin < 0
 
@@ -79,7 +100,7 @@ def test_worst_condition_is_found_in_either_order():
     rows = [row for row in optimize.spec_rows() if row.name == "gain_rfout1"]
     for order in (LOCKED, LOCKED[::-1]):
         figures = {name: good_figures(gain_rfout1_db=-8.9 if name == "ss_hot" else -8.0) for name in order}
-        assert optimize.least(optimize.margins(figures, rows, LOCKED)).condition == "ss_hot"
+        assert optimize.least(optimize.margins(figures, rows)).condition == "ss_hot"
 
 
 def test_missing_figure_stops_the_count():
@@ -87,7 +108,7 @@ def test_missing_figure_stops_the_count():
     figures = figures_at(LOCKED)
     del figures["ss_hot"]["nf_worst_db"]
     with pytest.raises(optimize.OptimiseError, match="no nf_worst_db at ss_hot"):
-        optimize.margins(figures, rows, LOCKED)
+        optimize.margins(figures, rows)
 
 
 # hard constraints
@@ -107,6 +128,15 @@ def test_supply_current_just_past_the_limit_at_a_crossing():
     assert optimize.violations(figures, 2.5) == []
 
 
+def test_supply_current_just_past_its_allowance():
+    figures = figures_at(LOCKED + ["ff_hot"])
+    figures["ff_hot"]["idd_ma"] = 2.389
+    assert optimize.violations(figures, 2.5, supply_allowance_ma=0.11) == []
+    figures["ff_hot"]["idd_ma"] = 2.391
+    broken = optimize.violations(figures, 2.5, supply_allowance_ma=0.11)
+    assert len(broken) == 1 and "0.110 mA of allowance at ff_hot" in broken[0][0]
+
+
 def test_constraint_without_its_figure_fails():
     figures = figures_at(LOCKED)
     del figures["ff_cold"]["idd_ma"]
@@ -122,7 +152,7 @@ def test_ideal_phase_window_wraps():
 
 def result_with(number, score_margin, broken=()):
     result = optimize.Result(number=number, knobs={}, sizing={"number": number})
-    result.margins = [optimize.Margin("gain_rfout1", "tt", 0.0, 0.0, "min", 0.5 * (1 + score_margin), 0.5)]
+    result.margins = [optimize.Margin("gain_rfout1", "tt", 0.0, 0.0, "min", 0.5 * score_margin, 0.5)]
     result.broken = list(broken)
     return result
 
@@ -229,7 +259,7 @@ def test_failed_run_is_counted_and_reported(base, tmp_path):
     assert any(line.startswith("tpe 3/5: failed (run.log: ngspice exited 1") for line in lines)
     assert failed not in optimize.best_first(results)
     table = optimize.candidates_csv(results).splitlines()
-    assert table[3].startswith("3,failed,,") and "ngspice exited 1" in table[3]
+    assert table[3].startswith("3,tpe,failed,,") and "ngspice exited 1" in table[3]
 
 
 def test_same_seed_repeats_the_search(base, tmp_path):
@@ -238,6 +268,13 @@ def test_same_seed_repeats_the_search(base, tmp_path):
     second = optimize.search(base, SPACE, 6, 5, None, tmp_path / "b", flat_bias, evaluator=Counting(),
                              log=lambda text: None)
     assert [result.knobs for result in first] == [result.knobs for result in second]
+
+
+def test_batch_size_and_not_the_workers_sets_the_search(base, tmp_path):
+    runs = [optimize.search(base, SPACE, 40, 1, None, tmp_path / str(workers), flat_bias, workers=workers,
+                            evaluator=Plateau(), log=lambda text: None, batch=8) for workers in (1, 3, 8)]
+    assert [result.knobs for result in runs[0]] == [result.knobs for result in runs[1]]
+    assert [result.knobs for result in runs[0]] == [result.knobs for result in runs[2]]
 
 
 def test_start_is_the_first_candidate(base, tmp_path):
@@ -354,10 +391,10 @@ def test_final_whose_layout_fails_is_reported(base, tmp_path, monkeypatch):
 
     reference = optimize.Final(name="reference", sizing_path=str(COMMITTED), area_um2=18979.0,
                                extracted=figures_at(LOCKED), schematic=figures_at(LOCKED))
-    reference.margins = optimize.margins(reference.extracted, setting.rows, LOCKED)
+    reference.margins = optimize.margins(reference.extracted, setting.rows)
     results = [result_with(1, 0.2)]
     results[0].knobs = {"fingers": 16}
-    outcome = optimize.Outcome(budget=1, seed=1, sampler="tpe", workers=2, reference_path=str(COMMITTED),
+    outcome = optimize.Outcome(budget=1, seed=1, sampler="tpe", workers=2, batch=8, reference_path=str(COMMITTED),
                                results=results, reference=reference, finals=[final], chosen={},
                                chosen_name="candidate 1 (schematic only, no final ran)", p1db=False, samples=0)
     text = "\n".join(optimize.report_lines(outcome))
@@ -365,14 +402,15 @@ def test_final_whose_layout_fails_is_reported(base, tmp_path, monkeypatch):
     assert "| evaluated | 1 |" in text and "| first feasible | 1 |" in text
 
 
-def test_mismatch_spread():
-    spread = optimize.spread([0.1, 0.3, 0.2])
-    assert spread["greatest"] == pytest.approx(0.3) and spread["sigma"] == pytest.approx(0.1)
-    assert optimize.spread([]) is None
+def test_mismatch_statistics():
+    stats = optimize.sample_stats([0.1, 0.3, 0.2])
+    assert stats["greatest"] == pytest.approx(0.3) and stats["sigma"] == pytest.approx(0.1)
+    assert stats["least"] == pytest.approx(0.1)
+    assert optimize.sample_stats([]) is None
 
 
 def test_p1db_margin_just_past_the_row():
-    found = optimize.p1db_margins({"tt": -14.49, "ss_hot": -14.51})
+    found = optimize.p1db_margins({"tt": -14.99, "ss_hot": -15.01})
     assert [item.margin > 0 for item in found] == [True, False]
 
 
@@ -382,3 +420,257 @@ def test_mos_capacitor_never_has_one_finger(base):
     knobs.update(fingers=12, r1_segments=4, source_cap_per_finger=0.08, drain_cap_per_finger=0.04)
     sizing = optimize.apply(base, knobs, flat_bias)
     assert sizing["source_cap_fingers"] == 2 and sizing["drain_cap_fingers"] == 0
+
+
+# mismatch allowance
+
+def sampled(values_by_condition):
+    return {("ac", name): [{"gain_rfout1_db": value} for value in values]
+            for name, values in values_by_condition.items()}
+
+
+def test_mismatch_allowance_takes_the_largest_sigma_in_both_orders():
+    rows = [row for row in optimize.spec_rows() if row.name == "gain_rfout1"]
+    wide, narrow = [-9.2, -8.8, -9.0], [-9.01, -8.99, -9.0]
+    for order in (["ss_cold", "tt"], ["tt", "ss_cold"]):
+        values = {"ss_cold": wide, "tt": narrow}
+        table = optimize.sigma_table(sampled({name: values[name] for name in order}), rows, {"gain_rfout1": "tt"})
+        assert table["gain_rfout1"].condition == "ss_cold"
+        assert table["gain_rfout1"].sigma == pytest.approx(0.2)
+        assert table["gain_rfout1"].worst == "tt"
+    assert optimize.largest_sigma([("tt", 0.1), ("ss_cold", 0.3)]) == ("ss_cold", 0.3)
+    assert optimize.largest_sigma([("ss_cold", 0.3), ("tt", 0.1)]) == ("ss_cold", 0.3)
+
+
+def test_mismatch_allowance_needs_its_samples():
+    rows = [row for row in optimize.spec_rows() if row.name == "gain_rfout1"]
+    with pytest.raises(optimize.OptimiseError, match="at least two samples"):
+        optimize.sigma_table(sampled({"tt": [-9.0]}), rows, {"gain_rfout1": "tt"})
+    garbled = {("ac", "tt"): [{"gain_rfout1_db": -9.0}, {"gain_rfout2_db": -9.0}]}
+    with pytest.raises(optimize.OptimiseError, match="sample 2 at tt printed no gain_rfout1_db"):
+        optimize.sigma_table(garbled, rows, {"gain_rfout1": "tt"})
+    with pytest.raises(optimize.OptimiseError, match="no sampled condition"):
+        optimize.sigma_table({("op", "tt"): [{"idd_ma": 1.0}, {"idd_ma": 1.1}]}, rows, {"gain_rfout1": "tt"})
+
+
+def test_sample_plan_runs_each_bench_where_its_rows_are_worst():
+    rows = optimize.spec_rows()
+    figures = figures_at(["tt", "ss_hot", "ff_cold", "ss_cold", "ff_hot"])
+    figures["ss_cold"] = good_figures(gain_rfout1_db=-8.9)
+    figures["ff_hot"] = good_figures(idd_ma=2.4)
+    worst = optimize.worst_conditions(figures, rows)
+    assert worst["gain_rfout1"] == "ss_cold" and worst["supply_current"] == "ff_hot"
+    plan = optimize.sample_plan(rows, worst)
+    assert ("ac", "ss_cold") in plan and ("op", "ff_hot") in plan and len(plan) == len(set(plan))
+
+
+# shift spread between layouts
+
+def record_file(tmp_path, text):
+    path = tmp_path / "shifts.yaml"
+    path.write_text(text)
+    return path
+
+
+RECORD = """run: made up
+shifts:
+  reference:
+    tt: {gain_rfout1_db: -0.10, gain_rfout2_db: -0.20, phase_rfout1_deg: 1.0, phase_rfout2_deg: 2.0, idd_ma: 0.0}
+  final 1:
+    tt: {gain_rfout1_db: -0.15, gain_rfout2_db: -0.30, phase_rfout1_deg: 1.5, phase_rfout2_deg: 2.0, idd_ma: -0.02}
+  final 2:
+    tt: {gain_rfout1_db: -0.30, gain_rfout2_db: -0.25, phase_rfout1_deg: 1.0, phase_rfout2_deg: 0.5, idd_ma: 0.01}
+"""
+
+
+def test_shift_spread_by_hand(tmp_path):
+    rows = optimize.spec_rows()
+    spread, where = optimize.shift_spread(optimize.read_record(record_file(tmp_path, RECORD)), rows)
+    # final 1: gain difference moves by (-0.05) - (-0.10) = +0.05; final 2: (-0.20) - (-0.05) = -0.15
+    assert spread["gain_difference"] == pytest.approx(0.15) and where["gain_difference"] == "final 2 at tt"
+    assert spread["gain_rfout1"] == pytest.approx(0.20) and spread["gain_rfout2"] == pytest.approx(0.10)
+    assert spread["phase_difference"] == pytest.approx(1.5) and spread["supply_current"] == pytest.approx(0.02)
+    assert spread["nf_worse_output"] == 0.0 and where["nf_worse_output"] == ""
+
+
+def test_shift_spread_takes_the_largest_in_both_orders(tmp_path):
+    swapped = RECORD.replace("final 1:", "final 0:").replace("final 2:", "final 1:").replace("final 0:", "final 2:")
+    for text in (RECORD, swapped):
+        spread, _ = optimize.shift_spread(optimize.read_record(record_file(tmp_path, text)), optimize.spec_rows())
+        assert spread["gain_difference"] == pytest.approx(0.15)
+
+
+def test_missing_or_garbled_record_fails(tmp_path):
+    with pytest.raises(optimize.OptimiseError, match="no record of the last run's shifts"):
+        optimize.read_record(tmp_path / "absent.yaml")
+    with pytest.raises(optimize.OptimiseError, match="not a record of shifts"):
+        optimize.read_record(record_file(tmp_path, RECORD.replace("idd_ma: 0.01", "idd_ma: many")))
+    with pytest.raises(optimize.OptimiseError, match="not a record of shifts"):
+        optimize.read_record(record_file(tmp_path, "shifts: [1, 2]\n"))
+    with pytest.raises(optimize.OptimiseError, match="holds no final"):
+        optimize.read_record(record_file(tmp_path, RECORD.split("  final 1:")[0]))
+
+
+def test_record_round_trip(tmp_path):
+    reference = optimize.Final(name="reference", sizing_path="designs/cscd.yaml", shifts={"tt": {"idd_ma": 0.01}})
+    final = optimize.Final(name="final 1", sizing_path="x", shifts={"tt": {"idd_ma": -0.02}})
+    final.before_trim = optimize.Final(name="final 1 as searched", sizing_path="y", shifts={"tt": {"idd_ma": 0.0}})
+    text = optimize.record_text(reference, [final], "diabalun-sizer size cscd", "designs/cscd.yaml")
+    assert text.startswith("# Schematic-to-extracted shifts") and "Generated by `diabalun-sizer size cscd`" in text
+    record = optimize.read_record(record_file(tmp_path, text))
+    assert set(record["finals"]) == {"final 1", "final 1 as searched"}
+
+
+# every condition for every candidate
+
+def test_candidate_failing_at_one_of_eight_conditions_is_failed(base, tmp_path, monkeypatch):
+    def run(kind, cells, corner, folder, seed=1, mismatch=False):
+        if kind == "noise" and corner.name == "ff_cold_wcs":
+            raise spice.SimulationError("run.sp: ngspice exited 1; see run.log")
+        return good_figures()
+
+    monkeypatch.setattr(benches, "run", run)
+    setting = optimize.setting({})
+    assert len(setting.conditions) == 8
+    knobs = optimize.knobs_of(base, SPACE, 1.61)
+    result = optimize.evaluate(1, knobs, optimize.apply(base, knobs, flat_bias), setting, tmp_path)
+    assert result.failed.startswith("noise at ff_cold_wcs: run.sp: ngspice exited 1")
+    assert result.score is None and not result.feasible and result.margins == []
+    assert optimize.describe(result).startswith("failed (noise at ff_cold_wcs")
+
+
+def test_candidate_runs_every_bench_at_every_condition(base, tmp_path, monkeypatch):
+    seen = []
+
+    def run(kind, cells, corner, folder, seed=1, mismatch=False):
+        seen.append((kind, corner.name))
+        return good_figures()
+
+    monkeypatch.setattr(benches, "run", run)
+    setting = optimize.setting({})
+    knobs = optimize.knobs_of(base, SPACE, 1.61)
+    result = optimize.evaluate(1, knobs, optimize.apply(base, knobs, flat_bias), setting, tmp_path)
+    conditions = {corner.name for corner in setting.conditions}
+    for kind in ("op", "ac", "noise"):
+        assert {name for bench, name in seen if bench == kind} == conditions
+    assert {item.condition for item in result.margins} == conditions
+
+
+# finals' own samples and the R2 run
+
+def test_sample_margins_take_the_worst_sample_in_both_orders():
+    rows = [row for row in optimize.spec_rows() if row.name in ("gain_rfout1", "supply_current")]
+    low, high = good_figures(gain_rfout1_db=-9.01), good_figures(gain_rfout1_db=-8.7)
+    for runs in ([low, high], [high, low]):
+        found = optimize.sample_margins({("ac", "ss_cold"): runs}, rows)
+        assert len(found) == 1 and found[0].value == pytest.approx(-9.01) and found[0].margin < 0
+        assert found[0].condition == "ss_cold, 2 samples"
+    peak = [{"idd_ma": 2.49}, {"idd_ma": 2.501}]
+    for runs in (peak, peak[::-1]):
+        found = optimize.sample_margins({("op", "ff_hot"): runs}, rows)
+        assert found[0].value == pytest.approx(2.501)
+
+
+def test_sample_violation_just_past_the_supply_limit():
+    assert optimize.sample_violations({("op", "ff_hot"): [{"idd_ma": 2.499}, {"idd_ma": 2.3}]}, 2.5) == []
+    broken = optimize.sample_violations({("op", "ff_hot"): [{"idd_ma": 2.3}, {"idd_ma": 2.501}]}, 2.5)
+    assert len(broken) == 1 and "in 1 of 2 samples at ff_hot" in broken[0][0]
+
+
+def test_r2_variant_is_near_forty_percent(base):
+    variant, ratio = optimize.r2_variant(base)
+    assert base["r2_segments"] == 7 and variant["r2_segments"] == 5 and ratio == pytest.approx(1.4)
+    assert [optimize.r2_variant({"r2_segments": units})[1] for units in (2, 3, 5, 10)] == \
+        [pytest.approx(2.0), pytest.approx(1.5), pytest.approx(1.25), pytest.approx(10 / 7)]
+    with pytest.raises(optimize.OptimiseError, match="one unit|1 unit"):
+        optimize.r2_variant({"r2_segments": 1})
+
+
+def test_final_whose_r2_run_fails_is_reported(base, tmp_path, monkeypatch):
+    def refused(sizing_path, folder):
+        raise optimize.OptimiseError("LVS of sizing.yaml did not pass; see signoff")
+
+    monkeypatch.setattr(optimize, "lay_out", refused)
+    setting = optimize.setting({})
+    final = optimize.Final(name="final 1", sizing_path=str(COMMITTED), number=7, area_um2=18689.0,
+                           extracted=figures_at(LOCKED), schematic=figures_at(LOCKED))
+    optimize.r2_run(final, base, setting, tmp_path, log=lambda text: None)
+    assert final.r2_failed.startswith("LVS of sizing.yaml") and final.r2 == {}
+    assert any(reason.startswith("R2 run failed: LVS of sizing.yaml") for reason, _ in final.broken)
+    assert optimize._r2_text(final).startswith("failed: LVS of sizing.yaml")
+
+
+def test_r2_run_that_stays_inside_the_row_breaks_the_final(base, tmp_path, monkeypatch):
+    monkeypatch.setattr(optimize, "lay_out", lambda sizing_path, folder: ("* extracted", 18689.0))
+    differences = {"tt": 0.71, "ss_hot": 0.74, "ff_cold": 0.69}
+    monkeypatch.setattr(benches, "run", lambda kind, cells, corner, folder, **kwargs:
+                        {"gain_diff_db": differences[corner.name]})
+    setting = optimize.setting({})
+    final = optimize.Final(name="final 1", sizing_path=str(COMMITTED))
+    optimize.r2_run(final, base, setting, tmp_path, log=lambda text: None)
+    assert final.r2["units"] == (7, 5) and final.r2["gain_diff_db"]["ss_hot"] == pytest.approx(0.74)
+    assert len(final.broken) == 1 and "so the fault would pass" in final.broken[0][0]
+    differences["ss_hot"] = 1.01
+    caught = optimize.Final(name="final 2", sizing_path=str(COMMITTED))
+    optimize.r2_run(caught, base, setting, tmp_path / "again", log=lambda text: None)
+    assert caught.broken == []
+
+
+def test_workers_are_shared_among_finals():
+    assert optimize.share(8, 3) == [3, 3, 2]
+    assert optimize.share(2, 3) == [1, 1, 1]
+    assert sum(optimize.share(8, 1)) == 8
+
+
+# local stage
+
+class Plateau(Counting):
+    """Scores that stop improving after the first few candidates."""
+
+    def __call__(self, number, knobs, sizing, setting, folder):
+        result = super().__call__(number, knobs, sizing, setting, folder)
+        result.margins = [optimize.Margin("gain_rfout1", "tt", 0.0, 0.0, "min",
+                                          min(number, 5) * 0.1 - abs(knobs["m1_current_ma"] - 1.4), 0.5)]
+        return result
+
+
+def test_stall_just_past_its_window():
+    def results(scores):
+        found = []
+        for number, score in enumerate(scores, 1):
+            result = result_with(number, score)
+            found.append(result)
+        return found
+
+    budget = 100  # window 20, checked from candidate 50
+    assert not optimize.stalled(results([0.0] * 49), budget)
+    assert optimize.stalled(results([0.0] * 50), budget)
+    assert not optimize.stalled(results([0.0] * 49 + [0.02]), budget)
+    assert optimize.stalled(results([0.0] * 49 + [0.005]), budget)
+    assert not optimize.stalled([result_with(number, -1.0, [("supply current", 1.0)]) for number in range(1, 51)],
+                                budget)
+
+
+def test_stalled_search_hands_the_rest_to_cmaes(base, tmp_path):
+    lines = []
+    results = optimize.search(base, SPACE, 40, 1, None, tmp_path, flat_bias, workers=4, evaluator=Plateau(),
+                              log=lines.append)
+    stages = [result.stage for result in results]
+    assert len(results) == 40 and stages[0] == "tpe" and stages[-1] == "cmaes"
+    start = optimize.local_start(results)
+    assert start is not None and set(stages[start - 1:]) == {"cmaes"}
+    assert any(line.startswith("tpe stalled after") for line in lines)
+    best = max((result for result in results[:start - 1] if result.feasible), key=lambda result: result.score)
+    for result in results[start - 1:]:
+        assert all(result.knobs[name] == best.knobs[name] for name in optimize.FIXED_IN_LOCAL)
+    again = optimize.search(base, SPACE, 40, 1, None, tmp_path / "again", flat_bias, workers=4, evaluator=Plateau(),
+                            log=lambda text: None)
+    assert [result.knobs for result in again] == [result.knobs for result in results]
+    plot = optimize.plot_progress(results, tmp_path / "best_score.png")
+    assert plot.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+def test_no_local_stage_keeps_tpe(base, tmp_path):
+    results = optimize.search(base, SPACE, 40, 1, None, tmp_path, flat_bias, workers=4, evaluator=Plateau(),
+                              log=lambda text: None, local=False)
+    assert {result.stage for result in results} == {"tpe"}

@@ -457,14 +457,14 @@ def render(rows, predictions, netlist, digest, command):
 
 def held_key(name, row):
     """The pending-list key that holds row ROW of build NAME open."""
-    return f"brief:prediction-check/{name}/{row}"
+    return f"own:prediction-check/{name}/{row}"
 
 
 def open_rows(pending, name):
-    """Rows of this build that the pending list holds open, keyed brief:prediction-check/NAME/ROW.
+    """Rows of this build that the pending list holds open, keyed own:prediction-check/NAME/ROW.
 
-    The locked pending list admits only brief rows and cscd rows that name one of sign-off's own checks,
-    so a row of this check, which sign-off does not run, is held under brief."""
+    The prediction check is one of the project's own checks, built and run by make, so a row of it that
+    misses is held under own rather than brief."""
     path = Path(pending)
     if not path.is_file():
         raise CheckError(f"{path}: pending list is missing")

@@ -53,15 +53,20 @@ def size_command(args):
         raise size.SizeError(f"no sizer for {args.block!r}; blocks: cscd")
     command = (f"diabalun-sizer size cscd --vdd {args.vdd:g} --f0 {args.f0:g} --idd-max {args.idd_max:g} "
                f"--load {args.load} --lut {args.lut} --vov {args.vov:g} --candidates {args.candidates} "
-               f"--seed {args.seed} --sampler {args.sampler} --workers {args.workers} --finals {args.finals} "
-               f"--samples {args.samples} --reference {args.reference}"
-               + (" --no-p1db" if args.no_p1db else "")
+               f"--seed {args.seed} --sampler {args.sampler} --batch {args.batch} --workers {args.workers} "
+               f"--finals {args.finals} "
+               f"--samples {args.samples} --reference {args.reference} --spread {args.spread}"
+               + (" --no-p1db" if args.no_p1db else "") + (" --no-local" if args.no_local else "")
                + f" -o {args.output}")
-    if args.candidates < 0 or args.finals < 0 or args.workers < 1 or args.samples < 0:
-        raise size.SizeError("--candidates, --finals and --samples must not be negative, and --workers at least 1")
+    if args.candidates < 0 or args.finals < 0 or args.workers < 1 or args.samples < 0 or args.batch < 1:
+        raise size.SizeError("--candidates, --finals and --samples must not be negative, and --workers and --batch "
+                             "at least 1")
+    if args.candidates and args.samples < 2:
+        raise size.SizeError("the optimiser takes each row's mismatch sigma from --samples, which must be at least 2")
     search = size.Search(candidates=args.candidates, seed=args.seed, workers=args.workers, finals=args.finals,
                          p1db=not args.no_p1db, samples=args.samples, reference=args.reference,
-                         sampler=args.sampler)
+                         sampler=args.sampler, spread=None if args.spread == "none" else args.spread,
+                         local=not args.no_local, batch=args.batch)
     size.size_cscd(args.vdd, args.f0, args.idd_max, args.load, tables=args.lut, output=args.output,
                    vov=args.vov, budget=not args.no_budget, command=command, search=search)
     return 0
@@ -102,7 +107,7 @@ def main(argv=None):
     prediction = commands.add_parser("check", help="simulate a sizing's predictions and hold them to their windows")
     prediction.add_argument("build_dir")
     prediction.add_argument("--runs", help="folder of the ngspice runs, BUILD_DIR/check_runs by default")
-    prediction.add_argument("--pending", help="pending list whose brief:prediction-check/NAME/ROW rows stay open")
+    prediction.add_argument("--pending", help="pending list whose own:prediction-check/NAME/ROW rows stay open")
     prediction.add_argument("--name", help="NAME of this build in the pending list")
     prediction.set_defaults(handler=check_command)
 
@@ -120,10 +125,16 @@ def main(argv=None):
     sizer.add_argument("--seed", type=int, default=1, help="seed of the optimiser's sampler")
     sizer.add_argument("--sampler", choices=("tpe", "random"), default="tpe",
                        help="optuna's TPE sampler, or random search for comparison")
-    sizer.add_argument("--workers", type=int, default=2, help="candidates run at once, one ngspice thread each")
+    sizer.add_argument("--workers", type=int, default=2, help="ngspice runs at once, one thread each")
+    sizer.add_argument("--batch", type=int, default=optimize.BATCH,
+                       help="candidates asked of the sampler at once; the search depends on it, not on --workers")
     sizer.add_argument("--finals", type=int, default=3, help="best candidates laid out, extracted and ranked")
     sizer.add_argument("--samples", type=int, default=optimize.MISMATCH_SAMPLES,
-                       help="ac mismatch samples at tt for each final")
+                       help="mismatch samples of each bench and condition, for the reference's sigmas and each final")
+    sizer.add_argument("--spread", default="designs/cscd_shifts.yaml",
+                       help="the last run's shifts, whose spread between layouts is charged on the schematic stage; "
+                            "none charges no spread")
+    sizer.add_argument("--no-local", action="store_true", help="no CMA-ES stage when the TPE search stalls")
     sizer.add_argument("--no-p1db", action="store_true", help="leave the p1db bench out of the finals")
     sizer.add_argument("--reference", default="designs/cscd.yaml",
                        help="sizing whose layout gives the schematic-to-extracted shifts")

@@ -3,8 +3,10 @@
 import copy
 import math
 import re
+import statistics
 import subprocess
 import threading
+import warnings
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -16,26 +18,44 @@ from . import benches, bias_study, check, cscd, limits, spice
 ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "cscd.limits.toml"
 
-# wiring allowance kept on every row, by the row's unit
-WIRING = {"dB": 0.5, "deg": 3.0, "mA": 0.1}
+# Margins of rows in different units are compared in these steps. They are the first sizer's wiring
+# allowances, kept as a common scale only: nothing is charged by them.
+SCALE = {"dB": 0.5, "deg": 3.0, "mA": 0.1}
+
+# mismatch allowance, in sigmas of each row's figure
+SIGMAS = 3.0
 
 # hard constraints
 BALANCE_AT_TT_DB = 0.15
 BALANCE_CORNER = "tt"
 
-# candidate benches
+# candidate benches, each at every condition
 BENCHES = ("op", "ac", "noise")
-SCHEMATIC_BENCHES = {"op": "all", "ac": "locked", "noise": "locked"}
 
 # figures that shift with extraction, from which the rows' figures follow
 BASE_FIGURES = ("idd_ma", "gain_rfout1_db", "gain_rfout2_db", "phase_rfout1_deg", "phase_rfout2_deg",
                 "nf_rfout1_db", "nf_rfout2_db")
 
-# score taken off a candidate that breaks a hard constraint, and again for each wiring allowance of excess
+# score taken off a candidate that breaks a hard constraint, and again for each scale step of excess
 PENALTY = 10.0
 
 MISMATCH_SAMPLES = 40
 LEAST_MIM_UM = 4.0
+
+# mismatch samples of each final: the ac bench where the balance and RFOUT1 are set, op at the peak current
+FINAL_SAMPLES = (("ac", "tt"), ("ac", "ss_cold"), ("op", "ff_hot"))
+
+# the planted fault r2_plus_40pct, which every final must let the gain-difference row catch
+R2_FACTOR = 1.4
+
+# candidates asked of the sampler at once, whatever the count of workers
+BATCH = 8
+
+# local stage after a stalled TPE search
+STALL_SHARE = 5
+IMPROVEMENT = 0.01
+LOCAL_SIGMA = 0.1
+FIXED_IN_LOCAL = ("finger_width_um", "length_um", "r1_segments")
 
 # Layout script limits, found by laying out and checking sizings across the space: fingers wider than
 # 6 um break M1.f at the ring tie, an output capacitor narrower than 3 fingers plus 7 um lets the MOS
@@ -82,7 +102,6 @@ class Row:
     min: float | None
     max: float | None
     unit: str
-    where: str
 
     @property
     def bench(self):
@@ -91,6 +110,10 @@ class Row:
     @property
     def key(self):
         return self.figure.partition(".")[2]
+
+    @property
+    def scale(self):
+        return SCALE[self.unit]
 
 
 @dataclass
@@ -101,12 +124,14 @@ class Margin:
     bound: float
     sense: str
     slack: float
-    wiring: float
+    scale: float
+    allowance: float = 0.0
+    mismatch: float = 0.0
 
     @property
     def margin(self):
-        """Slack left after the wiring allowance, in wiring allowances."""
-        return (self.slack - self.wiring) / self.wiring
+        """Slack left after the shift spread and the mismatch allowance, in scale steps of the row's unit."""
+        return (self.slack - self.allowance - self.mismatch) / self.scale
 
 
 def spec_rows(path=LIMITS, benches_run=BENCHES):
@@ -116,9 +141,9 @@ def spec_rows(path=LIMITS, benches_run=BENCHES):
         bench = row.figure.partition(".")[0]
         if row.stretch or row.samples or bench not in benches_run:
             continue
-        if row.unit not in WIRING:
-            raise OptimiseError(f"{path}: row {row.name} has unit {row.unit!r}, which has no wiring allowance")
-        rows.append(Row(row.name, row.figure, row.min, row.max, row.unit, SCHEMATIC_BENCHES.get(bench, "locked")))
+        if row.unit not in SCALE:
+            raise OptimiseError(f"{path}: row {row.name} has unit {row.unit!r}, which has no scale step")
+        rows.append(Row(row.name, row.figure, row.min, row.max, row.unit))
     return rows
 
 
@@ -127,21 +152,33 @@ def wrap(value, centre):
     return centre + (value - centre + 180.0) % 360.0 - 180.0
 
 
-def margins(figures, rows, locked, every=None):
-    """Every bound of every row at its conditions; a figure that is missing stops the count."""
-    every = list(figures) if every is None else every
+def bounds(row, value):
+    """Slack to each bound of a row: (sense, bound, slack)."""
+    found = []
+    if row.min is not None:
+        found.append(("min", row.min, value - row.min))
+    if row.max is not None:
+        found.append(("max", row.max, row.max - value))
+    return found
+
+
+def margins(figures, rows, spread=None, sigmas=None, conditions=None):
+    """Every bound of every row at every condition, less the row's spread and mismatch allowance.
+
+    A figure that is missing stops the count."""
+    conditions = list(figures) if conditions is None else conditions
+    spread = spread or {}
+    sigmas = sigmas or {}
     found = []
     for row in rows:
-        conditions = {"all": every, "locked": locked}.get(row.where, [row.where])
+        allowance = spread.get(row.name, 0.0)
+        mismatch = SIGMAS * sigmas[row.name].sigma if row.name in sigmas else 0.0
         for condition in conditions:
             if condition not in figures or row.key not in figures[condition]:
                 raise OptimiseError(f"{row.name}: no {row.key} at {condition}")
             value = figures[condition][row.key]
-            wiring = WIRING[row.unit]
-            if row.min is not None:
-                found.append(Margin(row.name, condition, value, row.min, "min", value - row.min, wiring))
-            if row.max is not None:
-                found.append(Margin(row.name, condition, value, row.max, "max", row.max - value, wiring))
+            for sense, bound, slack in bounds(row, value):
+                found.append(Margin(row.name, condition, value, bound, sense, slack, row.scale, allowance, mismatch))
     return found
 
 
@@ -152,21 +189,24 @@ def least(found):
     return min(found, key=lambda item: item.margin)
 
 
-def violations(figures, supply_limit_ma, balance_limit_db=BALANCE_AT_TT_DB, balance_corner=BALANCE_CORNER):
-    """Hard constraints broken: the gain difference at tt and the supply current everywhere."""
+def violations(figures, supply_limit_ma, balance_limit_db=BALANCE_AT_TT_DB, balance_corner=BALANCE_CORNER,
+               supply_allowance_ma=0.0):
+    """Hard constraints broken: the gain difference at tt, and the supply current with its allowance everywhere."""
     broken = []
     if balance_corner not in figures or "gain_diff_db" not in figures[balance_corner]:
         raise OptimiseError(f"no gain difference at {balance_corner}")
     value = figures[balance_corner]["gain_diff_db"]
     if value > balance_limit_db:
         broken.append((f"gain difference {value:.3f} dB at {balance_corner} (at most {balance_limit_db:g})",
-                       (value - balance_limit_db) / WIRING["dB"]))
+                       (value - balance_limit_db) / SCALE["dB"]))
     for condition, values in figures.items():
         if "idd_ma" not in values:
             raise OptimiseError(f"no supply current at {condition}")
-        if values["idd_ma"] > supply_limit_ma:
-            broken.append((f"supply current {values['idd_ma']:.3f} mA at {condition} (at most {supply_limit_ma:g})",
-                           (values["idd_ma"] - supply_limit_ma) / WIRING["mA"]))
+        current = values["idd_ma"] + supply_allowance_ma
+        if current > supply_limit_ma:
+            held = f" with {supply_allowance_ma:.3f} mA of allowance" if supply_allowance_ma else ""
+            broken.append((f"supply current {values['idd_ma']:.3f} mA{held} at {condition} "
+                           f"(at most {supply_limit_ma:g})", (current - supply_limit_ma) / SCALE["mA"]))
     return broken
 
 
@@ -181,15 +221,179 @@ def phase_violations(figures, corner=BALANCE_CORNER):
         error = wrap(figures[corner][key], ideal) - ideal
         if abs(error) > window:
             broken.append((f"{output.upper()} phase {error:+.1f} deg from {ideal:g} deg at {corner} "
-                           f"(window {window:g})", (abs(error) - window) / WIRING["deg"]))
+                           f"(window {window:g})", (abs(error) - window) / SCALE["deg"]))
     return broken
 
 
-def supply_limit(path=LIMITS):
+def supply_row(path=LIMITS):
     for row in limits.load(path).rows:
         if row.figure == "op.idd_ma" and not row.samples and row.max is not None:
-            return row.max
+            return row
     raise OptimiseError(f"{path}: no supply current row")
+
+
+def supply_limit(path=LIMITS):
+    return supply_row(path).max
+
+
+def supply_allowance(setting):
+    """Shift spread and mismatch allowance of the supply-current row, in mA."""
+    name = supply_row().name
+    sigma = setting.sigmas.get(name)
+    return setting.spread.get(name, 0.0) + (SIGMAS * sigma.sigma if sigma else 0.0)
+
+
+# mismatch allowance
+
+@dataclass
+class Sigma:
+    row: str
+    worst: str
+    sigma: float
+    condition: str
+    samples: int
+
+
+def worst_conditions(figures, rows):
+    """The condition of each row's least slack, in scale steps; the first of equal ones."""
+    worst = {}
+    for row in rows:
+        found = [item for item in margins(figures, [row])]
+        worst[row.name] = least(found).condition
+    return worst
+
+
+def sample_plan(rows, worst):
+    """Bench and condition pairs to sample: each row's bench at its worst condition."""
+    plan = []
+    for row in rows:
+        pair = (row.bench, worst[row.name])
+        if pair not in plan:
+            plan.append(pair)
+    return plan
+
+
+def sample_sigma(values):
+    if len(values) < 2:
+        raise OptimiseError(f"a sigma needs at least two samples, not {len(values)}")
+    return statistics.stdev(values)
+
+
+def largest_sigma(candidates):
+    """The largest of (condition, sigma) pairs; the first of equal ones."""
+    if not candidates:
+        raise OptimiseError("no sampled condition to take a sigma from")
+    return max(candidates, key=lambda item: item[1])
+
+
+def sigma_table(samples, rows, worst):
+    """Each row's sigma: the largest of its figure's sigmas over the conditions sampled for its bench.
+
+    samples maps (bench, condition) to the figures of each sample."""
+    table = {}
+    for row in rows:
+        found = []
+        for (bench, condition), runs in samples.items():
+            if bench != row.bench:
+                continue
+            values = []
+            for number, figures in enumerate(runs, 1):
+                if row.key not in figures:
+                    raise OptimiseError(f"{row.name}: sample {number} at {condition} printed no {row.key}")
+                values.append(figures[row.key])
+            found.append((condition, sample_sigma(values)))
+        condition, sigma = largest_sigma(found)
+        table[row.name] = Sigma(row.name, worst[row.name], sigma, condition, len(samples[(row.bench, condition)]))
+    return table
+
+
+def measure_sigmas(reference, setting, folder, workers, samples, log=say):
+    """Mismatch sigma of every row's figure on the reference's extraction, sampled where the row is worst."""
+    worst = worst_conditions(reference.extracted, setting.rows)
+    plan = sample_plan(setting.rows, worst)
+    log(f"mismatch: {samples} samples of {', '.join(f'{bench} at {name}' for bench, name in plan)} "
+        "on the reference's extraction")
+    tasks = []
+    for bench, name in plan:
+        corner = condition(setting, name)
+        for seed in range(1, samples + 1):
+            tasks.append((bench, reference.netlist, corner, Path(folder) / f"{bench}_{name}" / f"sample_{seed}",
+                          seed, True))
+    runs = _run_all(tasks, workers)
+    found = {pair: runs[index * samples:(index + 1) * samples] for index, pair in enumerate(plan)}
+    return sigma_table(found, setting.rows, worst)
+
+
+# shift spread between layouts
+
+ROW_SHIFTS = {
+    "idd_ma": lambda delta: delta["idd_ma"],
+    "gain_rfout1_db": lambda delta: delta["gain_rfout1_db"],
+    "gain_rfout2_db": lambda delta: delta["gain_rfout2_db"],
+    "gain_diff_db": lambda delta: delta["gain_rfout1_db"] - delta["gain_rfout2_db"],
+    "phase_diff_deg": lambda delta: delta["phase_rfout1_deg"] - delta["phase_rfout2_deg"],
+    "nf_worst_db": lambda delta: max(abs(delta["nf_rfout1_db"]), abs(delta["nf_rfout2_db"])),
+}
+
+
+def read_record(path):
+    """The shifts of the last size run: the reference's and each final's, by condition."""
+    path = Path(path)
+    if not path.is_file():
+        raise OptimiseError(f"{path}: no record of the last run's shifts; give another with --spread, "
+                            "or --spread none to charge no spread")
+    try:
+        data = yaml.safe_load(path.read_text())
+        reference = data["shifts"]["reference"]
+        finals = {name: shifts for name, shifts in data["shifts"].items() if name != "reference"}
+        for shifts in [reference, *finals.values()]:
+            for values in shifts.values():
+                for name, value in values.items():
+                    if name not in BASE_FIGURES or not isinstance(value, (int, float)):
+                        raise ValueError(f"{name}: {value!r}")
+    except (yaml.YAMLError, KeyError, TypeError, AttributeError, ValueError) as error:
+        raise OptimiseError(f"{path}: not a record of shifts ({error})") from error
+    if not finals:
+        raise OptimiseError(f"{path}: the record holds no final's shifts")
+    return {"reference": reference, "finals": finals, "source": str(path), "run": data.get("run", "")}
+
+
+def shift_spread(record, rows):
+    """Largest change of each row's shift from the reference's layout to a final's, over finals and conditions.
+
+    Gives the spread and, for the report, the layout and condition where it was found."""
+    spread, where = {}, {}
+    for row in rows:
+        spread[row.name], where[row.name] = 0.0, ""
+        for name, shifts in record["finals"].items():
+            for condition, values in shifts.items():
+                base = record["reference"].get(condition)
+                if base is None:
+                    continue
+                delta = {key: values[key] - base[key] for key in BASE_FIGURES if key in values and key in base}
+                try:
+                    value = abs(ROW_SHIFTS[row.key](delta))
+                except KeyError:
+                    continue
+                if value > spread[row.name]:
+                    spread[row.name], where[row.name] = value, f"{name} at {condition}"
+    return spread, where
+
+
+def record_text(reference, finals, command, reference_path):
+    """The shifts of this run, for the next run's spread."""
+    def rounded(values):
+        return {condition_name: {name: round(value, 6) for name, value in figures.items()}
+                for condition_name, figures in values.items()}
+
+    shifts = {"reference": rounded(reference.shifts)}
+    for final in finals:
+        for layout in (final.before_trim, final):
+            if layout is not None and not layout.failed and layout.shifts:
+                shifts[layout.name] = rounded(layout.shifts)
+    data = {"run": command, "reference": str(reference_path), "shifts": shifts}
+    return ("# Schematic-to-extracted shifts of the last size run, extracted less schematic\n"
+            f"# Generated by `{command}`.\n" + yaml.safe_dump(data, sort_keys=False))
 
 
 # shifts from schematic to extracted
@@ -250,22 +454,32 @@ class Space:
     output_fingers: tuple = (2, 12)
 
 
-def suggest(trial, space):
-    """One candidate's knobs from an optuna trial."""
+def suggest(trial, space, fixed=None):
+    """One candidate's knobs from an optuna trial; knobs in fixed keep their given values."""
+    fixed = fixed or {}
+
+    def pick(name, draw):
+        return fixed[name] if name in fixed else draw(name)
+
     return {
-        "finger_width_um": trial.suggest_categorical("finger_width_um", list(space.finger_widths)),
-        "length_um": trial.suggest_categorical("length_um", list(space.lengths)),
-        "fingers": trial.suggest_int("fingers", *space.fingers),
-        "r1_segments": trial.suggest_categorical("r1_segments", list(space.r1_segments)),
-        "r2_per_r1": trial.suggest_float("r2_per_r1", *space.r2_per_r1, step=0.01),
-        "unit_length_um": trial.suggest_float("unit_length_um", *space.unit_length_um, step=0.01),
-        "cs_side_um": trial.suggest_float("cs_side_um", *space.cs_side_um, step=0.1),
-        "source_cap_per_finger": trial.suggest_float("source_cap_per_finger", *space.source_cap_per_finger, step=0.01),
-        "drain_cap_per_finger": trial.suggest_float("drain_cap_per_finger", *space.drain_cap_per_finger, step=0.01),
-        "cin_side_um": trial.suggest_float("cin_side_um", *space.cin_side_um, step=0.1),
-        "cout_side_um": trial.suggest_float("cout_side_um", *space.cout_side_um, step=0.1),
-        "m1_current_ma": trial.suggest_float("m1_current_ma", *space.m1_current_ma, step=0.01),
-        "output_fingers": trial.suggest_int("output_fingers", *space.output_fingers),
+        "finger_width_um": pick("finger_width_um",
+                                lambda name: trial.suggest_categorical(name, list(space.finger_widths))),
+        "length_um": pick("length_um", lambda name: trial.suggest_categorical(name, list(space.lengths))),
+        "fingers": pick("fingers", lambda name: trial.suggest_int(name, *space.fingers)),
+        "r1_segments": pick("r1_segments", lambda name: trial.suggest_categorical(name, list(space.r1_segments))),
+        "r2_per_r1": pick("r2_per_r1", lambda name: trial.suggest_float(name, *space.r2_per_r1, step=0.01)),
+        "unit_length_um": pick("unit_length_um",
+                               lambda name: trial.suggest_float(name, *space.unit_length_um, step=0.01)),
+        "cs_side_um": pick("cs_side_um", lambda name: trial.suggest_float(name, *space.cs_side_um, step=0.1)),
+        "source_cap_per_finger": pick("source_cap_per_finger",
+                                      lambda name: trial.suggest_float(name, *space.source_cap_per_finger, step=0.01)),
+        "drain_cap_per_finger": pick("drain_cap_per_finger",
+                                     lambda name: trial.suggest_float(name, *space.drain_cap_per_finger, step=0.01)),
+        "cin_side_um": pick("cin_side_um", lambda name: trial.suggest_float(name, *space.cin_side_um, step=0.1)),
+        "cout_side_um": pick("cout_side_um", lambda name: trial.suggest_float(name, *space.cout_side_um, step=0.1)),
+        "m1_current_ma": pick("m1_current_ma",
+                              lambda name: trial.suggest_float(name, *space.m1_current_ma, step=0.01)),
+        "output_fingers": pick("output_fingers", lambda name: trial.suggest_int(name, *space.output_fingers)),
     }
 
 
@@ -366,6 +580,7 @@ class Result:
     broken: list = field(default_factory=list)
     failed: str = ""
     final_sizing: dict | None = None
+    stage: str = ""
 
     @property
     def feasible(self):
@@ -390,13 +605,16 @@ class Setting:
     rows: list
     shifts: dict
     supply_limit_ma: float
+    spread: dict = field(default_factory=dict)
+    sigmas: dict = field(default_factory=dict)
 
 
-def setting(shifts):
+def setting(shifts, spread=None, sigmas=None):
     conditions = bias_study.conditions()
     spec = limits.load(LIMITS)
     return Setting(conditions=conditions, locked=[corner.name for corner in spec.corners], rows=spec_rows(),
-                   shifts=shifts, supply_limit_ma=supply_limit())
+                   shifts=shifts, supply_limit_ma=supply_limit(), spread=dict(spread or {}),
+                   sigmas=dict(sigmas or {}))
 
 
 def sizing_text(sizing, title):
@@ -412,15 +630,16 @@ def load_sizing(sizing, folder, title="Candidate of the optimiser."):
     return cscd.load(path)
 
 
-def schematic_runs(cells, setting, folder, kinds=SCHEMATIC_BENCHES):
-    """Bench runs of one netlist: each bench at its conditions, one after the other."""
+def schematic_runs(cells, setting, folder, kinds=BENCHES):
+    """Every bench at every condition, one after the other; a failed run names its bench and condition."""
     figures = {}
     for corner in setting.conditions:
-        for kind, where in kinds.items():
-            if where == "locked" and corner.name not in setting.locked:
-                continue
-            figures.setdefault(corner.name, {}).update(
-                benches.run(kind, cells, corner, Path(folder) / corner.name / kind))
+        for kind in kinds:
+            try:
+                found = benches.run(kind, cells, corner, Path(folder) / corner.name / kind)
+            except spice.SimulationError as error:
+                raise spice.SimulationError(f"{kind} at {corner.name}: {error}") from error
+            figures.setdefault(corner.name, {}).update(found)
     return figures
 
 
@@ -479,7 +698,7 @@ def trim(sizing, setting, folder):
 
 
 def evaluate(number, knobs, sizing, setting, folder):
-    """One candidate trimmed, then its schematic figures corrected and held to the rows and hard constraints."""
+    """One candidate trimmed, run at every condition, corrected by the shifts and held to the rows."""
     result = Result(number=number, knobs=knobs, sizing=sizing)
     try:
         result.sizing = sizing = trim(sizing, setting, folder)
@@ -489,12 +708,17 @@ def evaluate(number, knobs, sizing, setting, folder):
         result.failed = str(error)
         return result
     result.figures = correct(result.raw, setting.shifts)
-    result.margins = margins(result.figures, setting.rows, setting.locked)
-    result.broken = violations(result.figures, setting.supply_limit_ma)
+    result.margins = margins(result.figures, setting.rows, setting.spread, setting.sigmas)
+    result.broken = violations(result.figures, setting.supply_limit_ma, supply_allowance_ma=supply_allowance(setting))
     return result
 
 
 # search
+
+def startup_count(budget):
+    """Random candidates with which TPE starts."""
+    return max(4, min(20, budget // 4))
+
 
 def sampler_for(kind, seed, budget):
     import optuna
@@ -502,13 +726,13 @@ def sampler_for(kind, seed, budget):
     if kind == "random":
         return optuna.samplers.RandomSampler(seed=seed)
     if kind == "tpe":
-        return optuna.samplers.TPESampler(seed=seed, multivariate=True, n_startup_trials=max(4, min(20, budget // 4)))
+        return optuna.samplers.TPESampler(seed=seed, multivariate=True, n_startup_trials=startup_count(budget))
     raise OptimiseError(f"unknown sampler {kind!r}; known: tpe, random")
 
 
 def describe(result):
     if result.failed:
-        return f"failed ({result.failed.splitlines()[0][:120]})"
+        return f"failed ({result.failed.splitlines()[0][:160]})"
     worst = result.worst
     text = f"least margin {worst.margin:+.2f} ({worst.row} at {worst.condition})"
     if result.broken:
@@ -516,9 +740,93 @@ def describe(result):
     return text
 
 
+def best_score(results):
+    feasible = [result.score for result in results if result.feasible]
+    return max(feasible) if feasible else None
+
+
+def stalled(results, budget):
+    """No better feasible score over the last fifth of the budget, once half of it and TPE's start have run."""
+    window = max(1, budget // STALL_SHARE)
+    if len(results) < max(budget // 2, startup_count(budget) + window):
+        return False
+    before, now = best_score(results[:-window]), best_score(results)
+    return before is not None and now - before <= IMPROVEMENT
+
+
+def _told(study, trial, result):
+    import optuna
+
+    if result.failed:
+        study.tell(trial, state=optuna.trial.TrialState.FAIL)
+    else:
+        study.tell(trial, result.score)
+
+
+def _batches(study, space, base, budget, results, setting, folder, bias, pool, batch, sampler, evaluator, log,
+             fixed=None, stop=None):
+    """Candidates asked in batches and told in order, until the budget or stop."""
+    while len(results) < budget and not (stop and stop(results)):
+        trials = [study.ask() for _ in range(min(batch, budget - len(results)))]
+        jobs = []
+        for trial in trials:
+            number = len(results) + len(jobs) + 1
+            knobs = suggest(trial, space, fixed)
+            jobs.append(pool.submit(evaluator, number, knobs, apply(base, knobs, bias), setting,
+                                    Path(folder) / f"candidate_{number:04d}"))
+        for trial, job in zip(trials, jobs):
+            result = job.result()
+            result.stage = sampler
+            _told(study, trial, result)
+            results.append(result)
+            best = max((item for item in results if item.feasible), key=lambda item: item.score, default=None)
+            lead = f"best {best.score:+.2f} at {best.number}" if best else "none feasible yet"
+            log(f"{sampler} {result.number}/{budget}: {describe(result)}; {lead}")
+
+
+def local_trials(study, results, fixed):
+    """The feasible candidates of the same fixed knobs, best first, as trials over the other knobs."""
+    import optuna
+
+    trials = {trial.number: trial for trial in study.trials}
+    kept = []
+    for result in ranked(results):
+        if any(result.knobs[name] != value for name, value in fixed.items()):
+            continue
+        trial = trials[result.number - 1]
+        names = [name for name in trial.params if name not in fixed]
+        kept.append(optuna.trial.create_trial(
+            params={name: trial.params[name] for name in names},
+            distributions={name: trial.distributions[name] for name in names}, value=result.score))
+    return kept
+
+
+def local_study(study, results, seed, fixed, count):
+    """A CMA-ES study centred on the best feasible candidate, the best count of the feasible ones told as run.
+
+    The told trials give the sampler its search space from the first batch on. optuna 5 marks x0 and sigma0
+    as deprecated, and its warm start from earlier trials needs ten of them, which a short search may lack."""
+    import optuna
+
+    source = local_trials(study, results, fixed)
+    with warnings.catch_warnings():
+        warnings.simplefilter("ignore", FutureWarning)
+        sampler = optuna.samplers.CmaEsSampler(x0=source[0].params, sigma0=LOCAL_SIGMA, seed=seed,
+                                               n_startup_trials=0)
+    local = optuna.create_study(direction="maximize", sampler=sampler)
+    for trial in source[:count]:
+        local.add_trial(trial)
+    return local, min(count, len(source))
+
+
 def search(base, space, budget, seed, setting, folder, bias, workers=2, sampler="tpe", start=None,
-           evaluator=evaluate, log=say):
-    """Exactly budget candidates, asked in batches of workers and told in order, so a seed repeats the run."""
+           evaluator=evaluate, log=say, local=True, batch=None):
+    """Exactly budget candidates, asked in batches and told in order, so a seed and batch size repeat the run.
+
+    A batch size given apart from the workers makes the search the same on any number of cores.
+
+    A TPE search that stalls hands the rest of the budget to a CMA-ES stage around its best feasible
+    candidate."""
     import optuna
 
     if budget < 1:
@@ -527,29 +835,23 @@ def search(base, space, budget, seed, setting, folder, bias, workers=2, sampler=
     study = optuna.create_study(direction="maximize", sampler=sampler_for(sampler, seed, budget))
     if start is not None:
         study.enqueue_trial(knobs_of(start["sizing"], space, start["current_ma"]))
-    folder = Path(folder)
     results = []
-    best = None
+    batch = batch or workers
+    stop = (lambda done: stalled(done, budget)) if local and sampler == "tpe" else None
     with ThreadPoolExecutor(workers) as pool:
-        while len(results) < budget:
-            trials = [study.ask() for _ in range(min(workers, budget - len(results)))]
-            jobs = []
-            for trial in trials:
-                number = len(results) + len(jobs) + 1
-                knobs = suggest(trial, space)
-                jobs.append(pool.submit(evaluator, number, knobs, apply(base, knobs, bias), setting,
-                                        folder / f"candidate_{number:04d}"))
-            for trial, job in zip(trials, jobs):
-                result = job.result()
-                if result.failed:
-                    study.tell(trial, state=optuna.trial.TrialState.FAIL)
-                else:
-                    study.tell(trial, result.score)
-                results.append(result)
-                if result.feasible and (best is None or result.score > best.score):
-                    best = result
-                lead = f"best {best.score:+.2f} at {best.number}" if best else "none feasible yet"
-                log(f"{sampler} {result.number}/{budget}: {describe(result)}; {lead}")
+        _batches(study, space, base, budget, results, setting, folder, bias, pool, batch, sampler, evaluator,
+                 log, stop=stop)
+        if len(results) < budget:
+            best = max((result for result in results if result.feasible), key=lambda result: result.score)
+            fixed = {name: best.knobs[name] for name in FIXED_IN_LOCAL}
+            local, sources = local_study(study, results, seed, fixed, batch)
+            log(f"tpe stalled after {len(results)} candidates (best {best.score:+.2f} at {best.number}); cmaes around "
+                f"it, {sources} feasible candidates told, with " + ", ".join(f"{name} {value:g}" for name, value in fixed.items())
+                + f", {budget - len(results)} candidates left")
+            with warnings.catch_warnings():
+                warnings.simplefilter("ignore", FutureWarning)
+                _batches(local, space, base, budget, results, setting, folder, bias, pool, batch, "cmaes",
+                         evaluator, log, fixed=fixed)
     if len(results) != budget:
         raise OptimiseError(f"{len(results)} candidates evaluated against a budget of {budget}")
     return results
@@ -562,6 +864,10 @@ def ranked(results):
 
 def first_feasible(results):
     return next((result.number for result in results if result.feasible), None)
+
+
+def local_start(results):
+    return next((result.number for result in results if result.stage == "cmaes"), None)
 
 
 # layout, extraction and final runs
@@ -613,8 +919,9 @@ def lay_out(sizing_path, folder):
     for check_name in ("drc", "lvs"):
         if not re.search(rf"(?m)^PASS\s+{check_name}\b", printed):
             raise OptimiseError(f"{check_name.upper()} of {sizing_path} did not pass; see {folder / 'signoff'}")
-    _command(["signoff", "extract", str(config), "cscd", "--to", str(folder / "extracted")],
-             f"extraction of {sizing_path}")
+    # each extraction keeps its own log folder, because finals are extracted at once
+    _command(["signoff", "extract", str(config), "cscd", "-j", "1", "--to", str(folder / "extracted"),
+              "--out", str(folder / "signoff_extract")], f"extraction of {sizing_path}")
     extracted = folder / "extracted" / "cscd.spice"
     if not extracted.is_file():
         raise OptimiseError(f"extraction of {sizing_path}: no {extracted}")
@@ -627,17 +934,20 @@ class Final:
     sizing_path: str
     number: int | None = None
     area_um2: float | None = None
+    netlist: str = field(default="", repr=False)
     schematic: dict = field(default_factory=dict)
     extracted: dict = field(default_factory=dict)
     shifts: dict = field(default_factory=dict)
     p1db: dict = field(default_factory=dict)
-    mismatch: list = field(default_factory=list)
+    mismatch: dict = field(default_factory=dict)
     margins: list = field(default_factory=list)
     locked_margins: list = field(default_factory=list)
     broken: list = field(default_factory=list)
     ideal: list = field(default_factory=list)
     failed: str = ""
     before_trim: object = None
+    r2: dict = field(default_factory=dict)
+    r2_failed: str = ""
 
     @property
     def worst(self):
@@ -664,15 +974,18 @@ def _run_all(tasks, workers):
         return list(pool.map(one, tasks))
 
 
-def characterise(name, sizing_path, setting, folder, workers=2, p1db=True, samples=MISMATCH_SAMPLES, log=say):
-    """A sizing laid out and extracted, with every bench at every condition on both netlists."""
+def characterise(name, sizing_path, setting, folder, workers=2, p1db=True, samples=MISMATCH_SAMPLES, log=say,
+                 plan=FINAL_SAMPLES):
+    """A sizing laid out and extracted, with every bench at every condition on both netlists.
+
+    samples mismatch runs of each bench and condition of plan go on the extraction as well."""
     final = Final(name=name, sizing_path=str(sizing_path))
     folder = Path(folder)
     try:
         sizing = cscd.load(sizing_path)
-        extracted_text, final.area_um2 = lay_out(sizing_path, folder / "layout")
+        final.netlist, final.area_um2 = lay_out(sizing_path, folder / "layout")
         log(f"{name}: laid out and extracted, {final.area_um2:.0f} um2")
-        netlists = {"schematic": cscd.netlist(sizing), "extracted": extracted_text}
+        netlists = {"schematic": cscd.netlist(sizing), "extracted": final.netlist}
         tasks, keys = [], []
         for view, cells in netlists.items():
             for corner in setting.conditions:
@@ -682,17 +995,19 @@ def characterise(name, sizing_path, setting, folder, workers=2, p1db=True, sampl
         if p1db:
             for corner in setting.conditions:
                 if corner.name in setting.locked:
-                    tasks.append(("p1db", extracted_text, corner, folder / "extracted" / corner.name / "p1db", 1, False))
+                    tasks.append(("p1db", final.netlist, corner, folder / "extracted" / corner.name / "p1db", 1, False))
                     keys.append(("p1db", corner.name))
-        tt = next(corner for corner in setting.conditions if corner.name == BALANCE_CORNER)
-        for seed in range(1, samples + 1):
-            tasks.append(("ac", extracted_text, tt, folder / "mismatch" / f"sample_{seed}", seed, True))
-            keys.append(("mismatch", seed))
+        for bench, where in (plan if samples else ()):
+            corner = condition(setting, where)
+            for seed in range(1, samples + 1):
+                tasks.append((bench, final.netlist, corner, folder / "mismatch" / f"{bench}_{where}" / f"sample_{seed}",
+                              seed, True))
+                keys.append(("mismatch", (bench, where)))
         for (view, key), figures in zip(keys, _run_all(tasks, workers)):
             if view == "p1db":
                 final.p1db[key] = figures["ip1db_dbm"]
             elif view == "mismatch":
-                final.mismatch.append(figures["gain_diff_db"])
+                final.mismatch.setdefault(key, []).append(derive(figures))
             else:
                 getattr(final, view).setdefault(key, {}).update(figures)
     except (cscd.SizingError, spice.SimulationError, OptimiseError) as error:
@@ -700,40 +1015,72 @@ def characterise(name, sizing_path, setting, folder, workers=2, p1db=True, sampl
         log(f"{name}: failed: {final.failed}")
         return final
     final.shifts = measure_shifts(final.schematic, final.extracted)
-    every = [corner.name for corner in setting.conditions]
-    final.margins = margins(final.extracted, [_everywhere(row) for row in setting.rows], setting.locked, every)
-    final.margins += p1db_margins(final.p1db)
-    final.locked_margins = [item for item in final.margins if item.condition in setting.locked]
-    final.broken = violations(final.extracted, setting.supply_limit_ma)
-    final.ideal = [reason for reason, _ in phase_violations(final.schematic)]
+    judge(final, setting)
     worst = final.worst
     log(f"{name}: after extraction least margin {worst.margin:+.2f} ({worst.row} at {worst.condition})"
         + (f"; breaks {'; '.join(reason for reason, _ in final.broken)}" if final.broken else ""))
     return final
 
 
-def _everywhere(row):
-    """A row of the locked corners held at the crossings as well."""
-    where = "all" if row.where == "locked" else row.where
-    return Row(row.name, row.figure, row.min, row.max, row.unit, where)
+def judge(final, setting):
+    """Margins and broken constraints of a laid-out sizing on its own extraction: no spread, three sigmas."""
+    final.margins = margins(final.extracted, setting.rows, sigmas=setting.sigmas)
+    final.margins += p1db_margins(final.p1db)
+    final.margins += sample_margins(final.mismatch, setting.rows)
+    final.locked_margins = [item for item in final.margins if item.condition in setting.locked]
+    final.broken = violations(final.extracted, setting.supply_limit_ma, supply_allowance_ma=supply_allowance(setting))
+    final.broken += sample_violations(final.mismatch, setting.supply_limit_ma)
+    final.ideal = [reason for reason, _ in phase_violations(final.schematic)]
+
+
+def sample_margins(mismatch, rows):
+    """Each bound of each row against its worst sample, with no further mismatch allowance."""
+    found = []
+    for (bench, where), runs in mismatch.items():
+        label = f"{where}, {len(runs)} samples"
+        for row in rows:
+            if row.bench != bench:
+                continue
+            values = [figures[row.key] for figures in runs if row.key in figures]
+            if len(values) != len(runs):
+                raise OptimiseError(f"{row.name}: a sample at {where} printed no {row.key}")
+            for sense, bound, _ in bounds(row, values[0]):
+                value = min(values) if sense == "min" else max(values)
+                slack = value - bound if sense == "min" else bound - value
+                found.append(Margin(row.name, label, value, bound, sense, slack, row.scale))
+    return found
+
+
+def sample_violations(mismatch, supply_limit_ma):
+    """The supply-current hard constraint on every sample of the op bench."""
+    broken = []
+    for (bench, where), runs in mismatch.items():
+        if bench != "op":
+            continue
+        peak = max(figures["idd_ma"] for figures in runs)
+        if peak > supply_limit_ma:
+            count = sum(figures["idd_ma"] > supply_limit_ma for figures in runs)
+            broken.append((f"supply current {peak:.3f} mA in {count} of {len(runs)} samples at {where} "
+                           f"(at most {supply_limit_ma:g})", (peak - supply_limit_ma) / SCALE["mA"]))
+    return broken
 
 
 def p1db_margins(values, path=LIMITS):
     rows = [row for row in limits.load(path).rows if row.figure == "p1db.ip1db_dbm" and not row.samples]
     found = []
     for row in rows:
-        for condition, value in values.items():
+        for condition_name, value in values.items():
             if row.min is not None:
-                found.append(Margin(row.name, condition, value, row.min, "min", value - row.min, WIRING["dB"]))
+                found.append(Margin(row.name, condition_name, value, row.min, "min", value - row.min, SCALE["dB"]))
     return found
 
 
-def spread(values):
+def sample_stats(values):
     if not values:
         return None
     mean = sum(values) / len(values)
     sigma = math.sqrt(sum((value - mean) ** 2 for value in values) / max(1, len(values) - 1))
-    return {"samples": len(values), "greatest": max(values), "mean": mean, "sigma": sigma}
+    return {"samples": len(values), "least": min(values), "greatest": max(values), "mean": mean, "sigma": sigma}
 
 
 def distinct(results):
@@ -747,9 +1094,79 @@ def distinct(results):
     return kept
 
 
+# R2 made 40 percent larger
+
+def r2_variant(sizing):
+    """The sizing with R2 made larger by fewer parallel units, the count whose ratio lies nearest 1.4.
+
+    Gives the sizing and the ratio; R2 of one unit cannot be made larger this way."""
+    units = sizing["r2_segments"]
+    if units < 2:
+        raise OptimiseError(f"R2 of {units} unit cannot be made larger by fewer units")
+    fewer = min(range(1, units), key=lambda count: abs(units / count - R2_FACTOR))
+    variant = copy.deepcopy(sizing)
+    variant["r2_segments"] = fewer
+    return variant, units / fewer
+
+
+def r2_run(final, sizing, setting, folder, log=say):
+    """The final laid out again with R2 larger, and its gain difference after extraction at the locked corners."""
+    row = next(row for row in setting.rows if row.key == "gain_diff_db")
+    try:
+        variant, ratio = r2_variant(sizing)
+        load_sizing(variant, folder, f"{final.name} with R2 {ratio:.2f} times larger.")
+        extracted, _ = lay_out(Path(folder) / "sizing.yaml", Path(folder) / "layout")
+        found = {}
+        for name in setting.locked:
+            found[name] = benches.run("ac", extracted, condition(setting, name), Path(folder) / name)["gain_diff_db"]
+    except (cscd.SizingError, spice.SimulationError, OptimiseError) as error:
+        final.r2_failed = str(error)
+        final.broken.append((f"R2 run failed: {final.r2_failed.splitlines()[0]}", 1.0))
+        log(f"{final.name}: R2 run failed: {final.r2_failed}")
+        return
+    final.r2 = {"units": (sizing["r2_segments"], variant["r2_segments"]), "ratio": ratio, "gain_diff_db": found}
+    greatest = max(found.values())
+    log(f"{final.name}: R2 {ratio:.2f} times larger gives a gain difference of "
+        + ", ".join(f"{value:.3f} dB at {name}" for name, value in found.items()))
+    if greatest <= row.max:
+        final.broken.append((f"R2 {ratio:.2f} times larger leaves the gain difference at {greatest:.3f} dB at most "
+                             f"(row {row.max:g} dB), so the fault would pass", (row.max - greatest) / row.scale + 0.01))
+
+
+def run_final(index, result, setting, folder, workers, p1db, samples, log=say):
+    """One final: laid out as searched, CD trimmed on its own shifts, laid out again, sampled and R2 run."""
+    path = Path(folder) / f"final_{index}"
+    load_sizing(result.sizing, path / "first", f"Candidate {result.number} of the optimiser, final {index}.")
+    log(f"final {index} is candidate {result.number} ({describe(result)})")
+    first = characterise(f"final {index} as searched", path / "first" / "sizing.yaml", setting,
+                         path / "first" / "runs", workers, False, 0, log)
+    first.number = result.number
+    if first.failed:
+        return first, None
+    try:
+        trimmed = trim(result.sizing, Setting(**{**setting.__dict__, "shifts": first.shifts}), path / "trim")
+    except spice.SimulationError as error:
+        first.failed = f"trim on its own shifts: {error}"
+        return first, None
+    load_sizing(trimmed, path, f"Candidate {result.number} of the optimiser, final {index}, "
+                               "CD trimmed on its own layout's shifts.")
+    final = characterise(f"final {index}", path / "sizing.yaml", setting, path / "runs", workers, p1db, samples, log)
+    final.before_trim = first
+    final.number = result.number
+    if not final.failed:
+        r2_run(final, trimmed, setting, path / "r2", log)
+    return final, trimmed
+
+
+def share(workers, count):
+    """Workers split among count jobs run at once, the first ones taking the remainder."""
+    return [workers // count + (1 if index < workers % count else 0) or 1 for index in range(count)]
+
+
 # the stage
 
 REFERENCE = ROOT / "designs" / "cscd.yaml"
+RECORD = ROOT / "designs" / "cscd_shifts.yaml"
 
 
 @dataclass
@@ -758,6 +1175,7 @@ class Outcome:
     seed: int
     sampler: str
     workers: int
+    batch: int
     reference_path: str
     results: list
     reference: Final
@@ -766,65 +1184,80 @@ class Outcome:
     chosen_name: str
     p1db: bool
     samples: int
+    spread: dict = field(default_factory=dict)
+    spread_where: dict = field(default_factory=dict)
+    spread_source: str = ""
+    sigmas: dict = field(default_factory=dict)
 
 
 def optimise(base, space, budget, seed, folder, bias, start_current_ma, workers=2, finals=3, p1db=True,
-             samples=MISMATCH_SAMPLES, reference=REFERENCE, sampler="tpe", log=say):
-    """Shifts from the reference layout, the search on corrected schematic figures, then the finals extracted."""
-    folder = Path(folder)
+             samples=MISMATCH_SAMPLES, reference=REFERENCE, sampler="tpe", log=say, record=RECORD, local=True,
+             batch=BATCH):
+    """Shifts and sigmas from the reference layout, the search on corrected schematic figures, then the finals.
 
-    # measure the shifts on the last layout
+    record is the last run's shifts file, or None to charge no spread."""
+    folder = Path(folder)
+    rows = spec_rows()
+
+    # spread of the shifts between the last run's layouts
+    if record is None:
+        spread, where, source = {}, {}, "none (--spread none)"
+    else:
+        last = read_record(record)
+        spread, where = shift_spread(last, rows)
+        source = str(record)
+    log(f"optimiser: shift spread from {source}: "
+        + ", ".join(f"{name} {value:.3f}" for name, value in spread.items()))
+
+    # shifts and mismatch sigmas on the reference layout
     log(f"optimiser: schematic-to-extracted shifts from the layout of {reference}")
     measured = characterise("reference", reference, setting({}), folder / "reference", workers, p1db, 0, log)
     if measured.failed:
         raise OptimiseError(f"the reference {reference} could not be laid out and run: {measured.failed}")
-    chosen_setting = setting(measured.shifts)
+    try:
+        sigmas = measure_sigmas(measured, setting({}), folder / "reference" / "mismatch", workers, samples, log)
+    except spice.SimulationError as error:
+        raise OptimiseError(f"mismatch samples of the reference: {error}") from error
+    for item in sigmas.values():
+        log(f"optimiser: {item.row} worst at {item.worst}, sigma {item.sigma:.4f} at {item.condition}")
+    chosen_setting = setting(measured.shifts, spread, sigmas)
+    final_setting = setting(measured.shifts, {}, sigmas)
+    judge(measured, final_setting)
 
     # search from the table stage
-    log(f"optimiser: {budget} candidates, {sampler} sampler, seed {seed}, {workers} at a time")
+    log(f"optimiser: {budget} candidates, {sampler} sampler, seed {seed}, batches of {batch} on {workers} workers")
     start = {"sizing": base, "current_ma": start_current_ma}
-    results = search(base, space, budget, seed, chosen_setting, folder, bias, workers, sampler, start=start, log=log)
+    results = search(base, space, budget, seed, chosen_setting, folder, bias, workers, sampler, start=start, log=log,
+                     local=local, batch=batch)
 
-    # lay out the best few and rank them after extraction
+    # lay out the best few at once and rank them after extraction
     ran = best_first(results)
     picks = distinct(ran)[:finals]
-    done = []
-    for index, result in enumerate(picks, 1):
-        path = folder / f"final_{index}"
-        load_sizing(result.sizing, path / "first", f"Candidate {result.number} of the optimiser, final {index}.")
-        log(f"optimiser: final {index} is candidate {result.number} ({describe(result)})")
-        first = characterise(f"final {index} as searched", path / "first" / "sizing.yaml", chosen_setting,
-                             path / "first" / "runs", workers, False, 0, log)
-        first.number = result.number
-        final = first
-        if not first.failed:
-            # trim CD again with this layout's own shifts, then lay out and run the trimmed sizing
-            try:
-                trimmed = trim(result.sizing, setting(first.shifts), path / "trim")
-            except spice.SimulationError as error:
-                first.failed = f"trim on its own shifts: {error}"
-            else:
-                result.final_sizing = trimmed
-                load_sizing(trimmed, path, f"Candidate {result.number} of the optimiser, final {index}, "
-                                           "CD trimmed on its own layout's shifts.")
-                final = characterise(f"final {index}", path / "sizing.yaml", chosen_setting, path / "runs", workers,
-                                     p1db, samples, log)
-                final.before_trim = first
-        final.number = result.number
-        done.append(final)
+    done, trimmed = [], {}
+    if picks:
+        shares = share(workers, len(picks))
+        with ThreadPoolExecutor(len(picks)) as pool:
+            jobs = [pool.submit(run_final, index, result, final_setting, folder, shares[index - 1], p1db, samples,
+                                log) for index, result in enumerate(picks, 1)]
+            for result, job in zip(picks, jobs):
+                final, sizing = job.result()
+                final.number = result.number
+                trimmed[result.number] = sizing
+                done.append(final)
     order = best_first(done)
     feasible = [final for final in order if not final.broken]
     if feasible or order:
         best = (feasible or order)[0]
-        chosen = next(result.final_sizing or result.sizing for result in picks if result.number == best.number)
+        chosen = trimmed.get(best.number) or next(result.sizing for result in picks if result.number == best.number)
         name = f"{best.name}, candidate {best.number}"
     elif ran:
         chosen, name = ran[0].sizing, f"candidate {ran[0].number} (schematic only, no final ran)"
     else:
         raise OptimiseError(f"every one of the {budget} candidates failed to run")
-    return Outcome(budget=budget, seed=seed, sampler=sampler, workers=workers, reference_path=str(reference),
+    return Outcome(budget=budget, seed=seed, sampler=sampler, workers=workers, batch=batch,
+                   reference_path=str(reference),
                    results=results, reference=measured, finals=done, chosen=chosen, chosen_name=name,
-                   p1db=p1db, samples=samples)
+                   p1db=p1db, samples=samples, spread=spread, spread_where=where, spread_source=source, sigmas=sigmas)
 
 
 # report
@@ -833,70 +1266,114 @@ def _margin_text(item):
     return f"{item.margin:+.2f} ({item.row} at {item.condition})" if item else "none"
 
 
-def report_lines(outcome):
+def _samples_text(final, bench, where, key, pick):
+    runs = final.mismatch.get((bench, where))
+    if not runs:
+        return "not run"
+    stats = sample_stats([figures[key] for figures in runs])
+    value = stats["least"] if pick == "least" else stats["greatest"]
+    return f"{pick} {value:.3f}, sigma {stats['sigma']:.3f}"
+
+
+def _r2_text(final):
+    if final.r2_failed:
+        return f"failed: {final.r2_failed.splitlines()[0]}"
+    if not final.r2:
+        return "not run"
+    units = final.r2["units"]
+    return (f"{units[0]} to {units[1]} units ({final.r2['ratio']:.2f} times): "
+            + ", ".join(f"{value:.2f}" for value in final.r2["gain_diff_db"].values()))
+
+
+def report_lines(outcome, plot=None):
     results = outcome.results
     failed = [result for result in results if result.failed]
     feasible = [result for result in results if result.feasible]
     first = first_feasible(results)
     best = ranked(results)[0] if feasible else None
+    local = local_start(results)
+    rows = spec_rows()
     lines = [
         "## Optimiser stage", "",
-        f"The {outcome.sampler} sampler of optuna (seed {outcome.seed}) proposed exactly {outcome.budget} candidates, "
-        f"{outcome.workers} at a time, starting from the table stage. Each ran op, ac and noise at the locked corners "
-        "and op at the crossings on the schematic, moved by the shifts below. A margin is the slack to a binding row "
-        "less the wiring allowance (0.5 dB, 3 deg, 0.1 mA), counted in wiring allowances, and the score is the least "
-        f"of them. The hard constraints are the gain difference at tt (at most {BALANCE_AT_TT_DB:g} dB) and the supply "
-        f"current at every condition. The drain MIM of each candidate is trimmed first for equal gains at tt.",
-        "",
+        f"The {outcome.sampler} sampler of optuna (seed {outcome.seed}) and any local stage after it proposed exactly "
+        f"{outcome.budget} candidates in batches of {outcome.batch}, starting from the table stage. Each ran op, ac and "
+        "noise at all eight conditions on the schematic, moved by the reference's shifts below. A margin is the slack "
+        "to a binding row less the spread of the shifts between layouts and less three mismatch sigmas, counted in "
+        "steps of 0.5 dB, 3 deg and 0.1 mA, and the score is the least of them. The hard constraints are the gain "
+        f"difference at tt (at most {BALANCE_AT_TT_DB:g} dB) and the supply current with its allowance at every "
+        "condition. The drain MIM of each candidate is trimmed first for equal gains at tt.", "",
         "| Candidates | Count |", "|---|---|",
         f"| evaluated | {len(results)} |", f"| feasible | {len(feasible)} |",
         f"| infeasible | {len(results) - len(feasible) - len(failed)} |", f"| failed to run | {len(failed)} |",
         f"| first feasible | {first if first is not None else 'none'} |",
-        f"| best schematic score | {f'{best.score:+.2f} (candidate {best.number})' if best else 'none'} |", "",
+        f"| best schematic score | {f'{best.score:+.2f} (candidate {best.number})' if best else 'none'} |",
+        f"| local stage | {f'CMA-ES, candidates {local} to {len(results)}' if local else 'not started (TPE did not stall)'} |",
+        "",
     ]
+    if plot:
+        lines += [f"![Best feasible score against the candidate count]({plot})", ""]
     if failed:
         lines += ["Candidates that failed to run:", ""]
         lines += [f"- candidate {result.number}: {result.failed.splitlines()[0]}" for result in failed]
         lines.append("")
-    lines += [f"### Shifts measured on the layout of {outcome.reference_path}", "",
+    lines += ["### Allowances", "",
+              f"The spread is the largest change of a row's shift between the reference's layout and a final's "
+              f"own layout in the last run ({outcome.spread_source}). It is charged on the schematic stage only, "
+              "because the finals are judged on their own extraction. The mismatch sigma of each row is measured "
+              f"with {outcome.samples} samples on the reference's extraction, at the row's worst condition, and the "
+              "largest sigma of the row's figure over the conditions sampled for its bench is taken.", "",
+              "| Row | Spread | Spread found at | Worst condition | Sigma | Sigma at | Three sigmas |",
+              "|---|---|---|---|---|---|---|"]
+    for row in rows:
+        sigma = outcome.sigmas.get(row.name)
+        lines.append(f"| {row.name} ({row.unit}) | {outcome.spread.get(row.name, 0.0):.3f} | "
+                     f"{outcome.spread_where.get(row.name) or 'none'} | {sigma.worst if sigma else ''} | "
+                     f"{f'{sigma.sigma:.4f}' if sigma else 'not measured'} | {sigma.condition if sigma else ''} | "
+                     f"{f'{SIGMAS * sigma.sigma:.3f}' if sigma else ''} |")
+    lines += ["", f"### Shifts measured on the layout of {outcome.reference_path}", "",
               "Extracted less schematic, added to every candidate's schematic figures.", "",
               "| Condition | " + " | ".join(BASE_FIGURES) + " |", "|---|" + "---|" * len(BASE_FIGURES)]
-    for condition, shift in outcome.reference.shifts.items():
-        lines.append(f"| {condition} | " + " | ".join(
+    for condition_name, shift in outcome.reference.shifts.items():
+        lines.append(f"| {condition_name} | " + " | ".join(
             f"{shift[name]:+.3f}" if name in shift else "" for name in BASE_FIGURES) + " |")
     stretch = {row.name: row for row in limits.load(LIMITS).rows if row.stretch}
     lines += ["", "### Finals after extraction", "",
-              "Every bench at every condition on sign-off's extraction of each layout. The least margin covers the "
-              "crossings too; the locked column covers tt, ss_hot and ff_cold only. Each final is laid out as searched, "
-              "its drain MIM is trimmed again with the shifts of that layout, and the trimmed sizing is laid out and "
-              "ranked. The stretch rows are "
-              f"{stretch['area'].max:g} um2 of area and {stretch['gain_difference_mc'].max:g} dB of gain difference "
-              "for every mismatch sample at tt.", "",
+              "Every bench at every condition on sign-off's extraction of each layout, with no spread charged and "
+              "the reference's three sigmas kept. The least margin covers the crossings and the finals' own mismatch "
+              "samples too; the locked column covers tt, ss_hot and ff_cold only. The finals run at once. Each is laid "
+              "out as searched, its drain MIM is trimmed again with the shifts of that layout, and the trimmed sizing "
+              "is laid out, run, sampled and ranked. It is then laid out once more with R2 about 40 percent larger, "
+              "and the gain difference of that layout at the locked corners must exceed the row somewhere, so that "
+              f"the planted fault would be caught. The stretch rows are {stretch['area'].max:g} um2 of area and "
+              f"{stretch['gain_difference_mc'].max:g} dB of gain difference for every mismatch sample at tt.", "",
               "| Layout | Candidate | Area (um2) | Least margin | Locked corners | Input P1dB worst (dBm) | "
-              "Gain difference over mismatch at tt (dB) | Broken | Outside the ideal-phase window |",
-              "|---|---|---|---|---|---|---|---|---|"]
+              "Gain difference over samples at tt (dB) | RFOUT1 gain over samples at ss_cold (dB) | "
+              "Supply current over samples at ff_hot (mA) | Gain difference with R2 larger, at the locked corners (dB) | "
+              "Broken | Outside the ideal-phase window |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     shown = [outcome.reference]
     for final in outcome.finals:
         shown += [final.before_trim, final] if final.before_trim is not None else [final]
     for final in shown:
         if final.failed:
-            lines.append(f"| {final.name} | {final.number or ''} | | failed: {final.failed.splitlines()[0]} | | | | | |")
+            lines.append(f"| {final.name} | {final.number or ''} | | failed: {final.failed.splitlines()[0]} "
+                         "| | | | | | | | |")
             continue
         p1db_text = f"{min(final.p1db.values()):.2f}" if final.p1db else "not run"
-        mismatch = spread(final.mismatch)
-        mismatch_text = (f"greatest {mismatch['greatest']:.3f}, sigma {mismatch['sigma']:.3f} "
-                         f"({mismatch['samples']} samples)") if mismatch else "not run"
         broken = "; ".join(reason for reason, _ in final.broken) or "none"
         lines.append(f"| {final.name} | {final.number or 'committed'} | {final.area_um2:.0f} | "
                      f"{_margin_text(final.worst)} | {_margin_text(final.locked_worst)} | {p1db_text} | "
-                     f"{mismatch_text} | {broken} | {'; '.join(final.ideal) or 'none'} |")
+                     f"{_samples_text(final, 'ac', 'tt', 'gain_diff_db', 'greatest')} | "
+                     f"{_samples_text(final, 'ac', 'ss_cold', 'gain_rfout1_db', 'least')} | "
+                     f"{_samples_text(final, 'op', 'ff_hot', 'idd_ma', 'greatest')} | {_r2_text(final)} | "
+                     f"{broken} | {'; '.join(final.ideal) or 'none'} |")
     lines += ["", "### Shifts re-measured on each final", "",
               "Extracted less schematic at the locked corners, on each final's own layout.", "",
               "| Layout | Condition | " + " | ".join(BASE_FIGURES) + " |", "|---|---|" + "---|" * len(BASE_FIGURES)]
     for final in outcome.finals:
-        for condition, shift in final.shifts.items():
-            if condition in outcome.reference.shifts and condition in locked_names():
-                lines.append(f"| {final.name} | {condition} | " + " | ".join(
+        for condition_name, shift in final.shifts.items():
+            if condition_name in outcome.reference.shifts and condition_name in locked_names():
+                lines.append(f"| {final.name} | {condition_name} | " + " | ".join(
                     f"{shift[name]:+.3f}" if name in shift else "" for name in BASE_FIGURES) + " |")
     lines += ["", f"Chosen: {outcome.chosen_name}.", ""]
     return lines
@@ -908,12 +1385,48 @@ def locked_names():
 
 def candidates_csv(results):
     names = list(results[0].knobs) if results else []
-    lines = [",".join(["candidate", "state", "score", "least_row", "least_condition"] + names + ["reason"])]
+    lines = [",".join(["candidate", "sampler", "state", "score", "least_row", "least_condition"] + names + ["reason"])]
     for result in results:
         state = "failed" if result.failed else "feasible" if result.feasible else "infeasible"
         worst = result.worst
         reason = result.failed.splitlines()[0] if result.failed else "; ".join(text for text, _ in result.broken)
-        lines.append(",".join([str(result.number), state, "" if result.score is None else f"{result.score:.4f}",
+        lines.append(",".join([str(result.number), result.stage, state,
+                               "" if result.score is None else f"{result.score:.4f}",
                                worst.row if worst else "", worst.condition if worst else ""]
                               + [f"{result.knobs[name]:g}" for name in names] + ['"' + reason.replace('"', "'") + '"']))
     return "\n".join(lines) + "\n"
+
+
+def plot_progress(results, path):
+    """Best feasible score against the candidate count, with the local stage marked."""
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    counts, best, running = [], [], None
+    for result in results:
+        if result.feasible and (running is None or result.score > running):
+            running = result.score
+        if running is not None:
+            counts.append(result.number)
+            best.append(running)
+    figure, axes = plt.subplots(figsize=(6.4, 3.6))
+    scores = [(result.number, result.score) for result in results if result.feasible]
+    if scores:
+        axes.plot(*zip(*scores), ".", color="0.7", label="feasible candidate")
+    if counts:
+        axes.step(counts, best, where="post", color="C0", label="best feasible")
+    start = local_start(results)
+    if start:
+        axes.axvline(start - 0.5, color="C1", linestyle="--", label="CMA-ES stage")
+    if best:
+        axes.set_ylim(min(best) - 1.0, max(best) + 0.5)
+    axes.set_xlabel("candidate")
+    axes.set_ylabel("score (scale steps)")
+    axes.grid(True, alpha=0.3)
+    axes.legend(loc="lower right")
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+    plt.close(figure)
+    return path

@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "cscd.limits.toml"
 START = ROOT / "designs" / "cscd.yaml"
 
-# current kept back for wiring, as the optimiser keeps it
+# current kept back for wiring in the hand stage
 CURRENT_MARGIN = 0.1e-3
 # the hand-stage check tells 2/Vov from 1/Vov only from here up
 CHECKED_VOV = 0.2
@@ -209,6 +209,9 @@ class Search:
     samples: int = optimize.MISMATCH_SAMPLES
     reference: str = str(START)
     sampler: str = "tpe"
+    spread: str | None = str(optimize.RECORD)
+    local: bool = True
+    batch: int = optimize.BATCH
 
 
 def start_sizing(path=START):
@@ -299,6 +302,7 @@ def table_stage(hand_design, library, corner, f0, vdd, length, finger_width, sta
 
 # outputs
 
+PROGRESS_PLOT = "best_score.png"
 TABLE_STAGE = "Table stage of the sizer: the hand design's gm/ID read from the tables, no phase balance yet."
 
 
@@ -316,8 +320,11 @@ def write_outputs(output, files):
         shutil.rmtree(staging)
     staging.mkdir()
     try:
-        for name, text in files.items():
-            (staging / name).write_text(text)
+        for name, content in files.items():
+            if isinstance(content, bytes):
+                (staging / name).write_bytes(content)
+            else:
+                (staging / name).write_text(content)
         for name in files:
             os.replace(staging / name, output / name)
     finally:
@@ -466,7 +473,7 @@ def size_cscd(vdd, f0, idd_max, load_path, tables="build/lut", output="build/csc
             outcome = optimize.optimise(design.sizing, space, search.candidates, search.seed, work / "optimiser",
                                         bias, design.ids * 1e3, workers=search.workers, finals=search.finals,
                                         p1db=search.p1db, samples=search.samples, reference=search.reference,
-                                        sampler=search.sampler,
+                                        sampler=search.sampler, record=search.spread, local=search.local, batch=search.batch,
                                         log=lambda text: log(f"size: {text}"))
         except optimize.OptimiseError as error:
             raise SizeError(f"optimiser stage: {error}") from error
@@ -503,6 +510,10 @@ def size_cscd(vdd, f0, idd_max, load_path, tables="build/lut", output="build/csc
     }
     if outcome is not None:
         files["candidates.csv"] = optimize.candidates_csv(outcome.results)
+        files["shifts.yaml"] = optimize.record_text(outcome.reference, outcome.finals, command, outcome.reference_path)
+        plot = work / PROGRESS_PLOT
+        optimize.plot_progress(outcome.results, plot)
+        files[PROGRESS_PLOT] = plot.read_bytes()
     written = write_outputs(output, files)
     for path in written:
         log(f"size: wrote {path}")
@@ -602,7 +613,7 @@ def report_text(hand_design, design, prediction, hand_device, budget_figures, co
         lines += ["## Optimiser stage", "", "Not run (no candidates asked for); the written sizing is the table stage's.",
                   ""]
     else:
-        lines += optimize.report_lines(outcome)
+        lines += optimize.report_lines(outcome, plot=PROGRESS_PLOT)
     return "\n".join(lines)
 
 

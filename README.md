@@ -44,7 +44,8 @@ Only a last sign-off line of `SIGNOFF PASS` means the block is signed off. `SIGN
 | `make size-cscd` | runs the sizer on the full tables with the optimiser's default budget of 300 candidates into build/cscd/ (about an hour on two cores; not run in CI) |
 | `make adopt-cscd` | copies build/cscd/sizing.yaml over designs/cscd.yaml, writes cells/cscd.spice from it and rebuilds the views |
 | `diabalun-sizer check build/cscd` | simulates the sizer's predictions at tt and holds them to their windows |
-| `make prediction-check` | sizes a short form (60 candidates, one final) into build/size-check/ and checks it and the predictions of designs/cscd.yaml |
+| `make prediction-check-committed` | writes the predictions of designs/cscd.yaml on the short tables into build/size-check-committed/ and checks them |
+| `make prediction-check` | runs `make prediction-check-committed`, then sizes a short form (60 candidates, one final, one worker per core) into build/size-check/ and checks it |
 | `.venv/bin/python scripts/optimiser_benchmark.py` | runs the optimiser and random search with the same count and seed and prints their table (not run in CI) |
 | `make netlist load cscd-gds` | builds the schematic, load and layout views into build/ |
 | `make test` | runs the unit and bench tests |

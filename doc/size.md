@@ -99,7 +99,7 @@ The predictions are made for the sizing as written. The loop current follows fro
 | integrated output noise of each output | 35 percent |
 | hand stage's gm/ID = 2/Vov against the simulated gm/ID of the hand device | 25 percent |
 
-The hand row simulates one finger at VGS = Vt + Vov and the hand stage's VDS and VSB. It runs only at a Vov of at least 0.2 V, because below about 0.175 V a correct 2/Vov already misses the window and no longer differs from 1/Vov by enough. The planted fault gmid_without_factor_2 (tests/faults/) drops the 2 from 2/Vov, and every `signoff run` shows the check catching it. A row can be held open only by a `brief:prediction-check/NAME/ROW` entry in signoff/pending (the locked pending list admits only brief rows and rows of sign-off's own checks), and the check fails if such a row passes or names no row.
+The hand row simulates one finger at VGS = Vt + Vov and the hand stage's VDS and VSB. It runs only at a Vov of at least 0.2 V, because below about 0.175 V a correct 2/Vov already misses the window and no longer differs from 1/Vov by enough. The planted fault gmid_without_factor_2 (tests/faults/) drops the 2 from 2/Vov, and every `signoff run` shows the check catching it. A row that misses can be held open only by an `own:prediction-check/NAME/ROW` entry in signoff/pending. The prediction check is one of the project's own checks and is built, so its misses are listed under own rather than brief. The check fails if such a row passes or names no row.
 
 `make prediction-check`, which CI runs, writes the predictions of designs/cscd.yaml on the short tables into build/size-check-committed/ and checks them, then sizes a short form into build/size-check/ and checks that. The committed sizing goes first, because a fault in the hand stage can stop the short-form size before its check (with gm/ID = 1/Vov no multiple of four fingers fits the current limit). The short form runs the optimiser stage with 60 candidates, seed 1 and one final without the p1db bench, on the short tables, where 6 um is the only finger width inside the layout limits. It takes about a quarter of an hour on two cores, and the sizer prints its count of ngspice runs.
 
