@@ -38,9 +38,10 @@ First review
      - The hand design's gm/ID is held against ngspice within 25 percent.
      - The hand row of the prediction check (``make prediction-check`` in
        CI), and the planted fault gmid_without_factor_2, which every
-       ``signoff run`` shows failing it (18 percent off with 2/Vov, 41
-       percent with 1/Vov on the short-form design). The corners and
-       samples of ``brief:verify`` are not built.
+       ``signoff run`` shows failing it through ``make
+       prediction-check-committed`` (20 percent off with 2/Vov, 40 percent
+       with 1/Vov on the committed design). The corners and samples of
+       ``brief:verify`` are not built.
    * - 3
      - The layout could be drawn from a sizing other than the one the sizer
        just wrote and checked.
@@ -260,6 +261,58 @@ Findings 11 to 15 of that review are covered here.
        sigma of 0.009 to 0.012 dB, against the 0.3 dB stretch row. Final 3
        is the adopted sizing, and the stretch row gain_difference_mc is run
        in every ``signoff run``.
+
+Third review of the plan
+------------------------
+
+The plan was reviewed a third time before the crossings repair, the
+differential balun, verify, the layout checks, the second extraction and the
+views. Findings 17 and 18 of that review are covered here. Findings 16, 19, 20
+and 21 are not entered yet, although the lock change of finding 16 and the R2
+run of finding 21 are built, because their own covering runs belong to the
+differential balun, the study storage, verify and the planted R2 fault.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 24 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - CI would reach about 61 minutes, because the gm/ID fault re-ran the
+       whole short-form size clean and planted (473 s) and eight conditions
+       double the short form.
+     - high
+     - The fault's command is ``make prediction-check-committed``, which
+       predicts and checks designs/cscd.yaml alone. The short form runs on
+       every core, with a fixed batch of 8 candidates so that its result
+       does not depend on the core count.
+     - The fault ran in 3.9 s clean and 3.6 s planted in a scratch copy
+       (``missed: hand_gmid_per_v``, 5.00 per volt predicted against 8.33
+       simulated). ``make prediction-check``, whose short form runs at
+       eight conditions, took 4 minutes on 8 cores. The CI time of each
+       clean-clone run is given in the closing note of its work item.
+   * - 18
+     - The sizer charged the 0.5 dB, 3 deg and 0.1 mA wiring allowance on
+       figures already corrected by a measured extraction shift and on
+       finals ranked on their own extraction, which counts extraction twice.
+     - high
+     - No wiring allowance. The schematic stage charges the spread between
+       the reference's shift and the finals' own shifts of the last run
+       (designs/cscd_shifts.yaml), and the finals charge none. Three
+       mismatch sigmas from 40 samples on the reference's extraction stay on
+       every row.
+     - ``make size-cscd`` on commit 4067c4e (doc/size.md). The finals after
+       extraction reached -0.36, -1.18 and -1.07 steps over all eight
+       conditions and their own 40 samples at tt, ss_cold and ff_hot,
+       against -0.72 for the committed sizing, and none meets every row, so
+       no sizing was adopted. The sigmas were 0.112 dB for RFOUT1 at
+       ss_cold and 0.035 mA at ff_hot, and the sizer's sigma is held
+       against ``signoff sim`` on the same samples in
+       tests/test_optimize.py.
 
 Review of the chosen bias
 -------------------------

@@ -51,3 +51,21 @@ def test_missing_sizing_fails(project):
     result = make(project, "cscd-sizing")
     assert result.returncode != 0
     assert "missing" in result.stdout
+
+
+def test_fault_command_checks_the_committed_sizing_alone(project):
+    print("the gm/ID fault's target predicts and checks designs/cscd.yaml and sizes nothing")
+    dry = make(project, "-n", "prediction-check-committed")
+    assert dry.returncode == 0, dry.stderr
+    assert "predict designs/cscd.yaml" in dry.stdout and "check build/size-check-committed" in dry.stdout
+    assert "size cscd" not in dry.stdout
+    config = (ROOT / "signoff" / "cscd.toml").read_text()
+    assert 'command = "make -s prediction-check-committed"' in config
+
+
+def test_short_form_uses_every_core_and_a_fixed_batch(project):
+    dry = make(project, "-n", "size-check", "WORKERS=5")
+    assert "--workers 5" in dry.stdout and "--candidates 60" in dry.stdout
+    assert "--batch" not in dry.stdout or "--batch 8" in dry.stdout
+    full = make(project, "-n", "size-cscd", "WORKERS=3")
+    assert "--workers 3" in full.stdout and "cp build/cscd/shifts.yaml designs/cscd_shifts.yaml" in full.stdout

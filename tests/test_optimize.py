@@ -356,25 +356,63 @@ deck = "benches/ac.sp"
 """
 
 
-def test_extracted_gain_agrees_with_signoff_sim(tmp_path):
-    """The optimiser's own extraction and ac run against signoff sim on the same layout at tt."""
+def corner_entry(name):
+    """A crossing of signoff/crossings.toml as a [[corner]] entry of another configuration."""
+    corner = bias_study.condition(name)
+    return (f'\n[[corner]]\nname = "{corner.name}"\nprocess = "{corner.process}"\nvdd = {corner.vdd}\n'
+            f'temp = {corner.temp}\nres = "{corner.res}"\ncap = "{corner.cap}"\n')
+
+
+@pytest.fixture(scope="module")
+def committed_layout(tmp_path_factory):
     print("optimize: laying out and extracting the committed sizing")
-    folder = tmp_path / "layout"
+    folder = tmp_path_factory.mktemp("committed") / "layout"
     extracted, area = optimize.lay_out(COMMITTED, folder)
+    config = folder.parent / "sim.toml"
+    config.write_text(SIM_CONFIG.format(folder=folder.resolve()) + corner_entry("ss_cold"))
+    return config, extracted, area
+
+
+def signoff_sim(config, corner, samples, out):
+    printed = subprocess.run(["signoff", "sim", str(config), "ac", "--corner", corner, "--samples", str(samples),
+                              "-j", "2", "--out", str(out)], cwd=ROOT, capture_output=True, text=True)
+    return printed.stdout + printed.stderr
+
+
+def test_extracted_gain_agrees_with_signoff_sim(committed_layout, tmp_path):
+    """The optimiser's own extraction and ac run against signoff sim on the same layout at tt."""
+    config, extracted, area = committed_layout
     corner = bias_study.condition("tt")
     own = benches.run("ac", extracted, corner, tmp_path / "ac")
-    config = tmp_path / "sim.toml"
-    config.write_text(SIM_CONFIG.format(folder=folder.resolve()))
-    printed = subprocess.run(["signoff", "sim", str(config), "ac", "--corner", "tt", "--samples", "0", "-j", "1",
-                              "--out", str(tmp_path / "signoff")], cwd=ROOT, capture_output=True, text=True)
-    line = next((line for line in printed.stdout.splitlines() if line.startswith("ac tt: ")), None)
-    assert line is not None, printed.stdout + printed.stderr
+    printed = signoff_sim(config, "tt", 0, tmp_path / "signoff")
+    line = next((line for line in printed.splitlines() if line.startswith("ac tt: ")), None)
+    assert line is not None, printed
     theirs = dict(item.split("=") for item in line[len("ac tt: "):].split(", "))
     print(f"optimize: own {own['gain_rfout1_db']:.3f} / {own['gain_rfout2_db']:.3f} dB, signoff sim "
           f"{theirs['gain_rfout1_db']} / {theirs['gain_rfout2_db']} dB, area {area:.0f} um2")
     for name in ("gain_rfout1_db", "gain_rfout2_db"):
         assert own[name] == pytest.approx(float(theirs[name]), abs=0.02)
     assert own["phase_diff_deg"] == pytest.approx(float(theirs["phase_diff_deg"]), abs=0.2)
+
+
+def test_mismatch_sigma_agrees_with_signoff_sim(committed_layout, tmp_path):
+    """The sigma that the sizer charges, against the spread that signoff sim prints for the same samples."""
+    config, extracted, _ = committed_layout
+    samples = 8
+    setting = optimize.setting({})
+    setting.rows = [row for row in setting.rows if row.name == "gain_rfout1"]
+    names = [corner.name for corner in setting.conditions]
+    figures = {name: good_figures(gain_rfout1_db=-8.9 if name == "ss_cold" else -8.0) for name in names}
+    reference = optimize.Final(name="reference", sizing_path=str(COMMITTED), netlist=extracted, extracted=figures)
+    own = optimize.measure_sigmas(reference, setting, tmp_path / "own", 2, samples, log=print)["gain_rfout1"]
+    printed = signoff_sim(config, "ss_cold", samples, tmp_path / "signoff")
+    match = re.search(r"^ac ss_cold mismatch: .*?gain_rfout1_db=([-\d.]+)\.\.([-\d.]+)\(sigma ([\d.]+)\)",
+                      printed, re.M)
+    assert match, printed
+    print(f"optimize: own sigma {own.sigma:.4f} dB at {own.condition}, signoff sim {match.group(3)} dB "
+          f"over {samples} samples")
+    assert own.condition == "ss_cold" and own.samples == samples
+    assert own.sigma == pytest.approx(float(match.group(3)), rel=0.05)
 
 
 # finals and the report

@@ -845,9 +845,9 @@ def search(base, space, budget, seed, setting, folder, bias, workers=2, sampler=
             best = max((result for result in results if result.feasible), key=lambda result: result.score)
             fixed = {name: best.knobs[name] for name in FIXED_IN_LOCAL}
             local, sources = local_study(study, results, seed, fixed, batch)
+            held = ", ".join(f"{name} {value:g}" for name, value in fixed.items())
             log(f"tpe stalled after {len(results)} candidates (best {best.score:+.2f} at {best.number}); cmaes around "
-                f"it, {sources} feasible candidates told, with " + ", ".join(f"{name} {value:g}" for name, value in fixed.items())
-                + f", {budget - len(results)} candidates left")
+                f"it with {held} held, {sources} feasible candidates told, {budget - len(results)} candidates left")
             with warnings.catch_warnings():
                 warnings.simplefilter("ignore", FutureWarning)
                 _batches(local, space, base, budget, results, setting, folder, bias, pool, batch, "cmaes",
@@ -1145,8 +1145,9 @@ def run_final(index, result, setting, folder, workers, p1db, samples, log=say):
         return first, None
     try:
         trimmed = trim(result.sizing, Setting(**{**setting.__dict__, "shifts": first.shifts}), path / "trim")
-    except spice.SimulationError as error:
+    except (cscd.SizingError, spice.SimulationError) as error:
         first.failed = f"trim on its own shifts: {error}"
+        log(f"final {index}: failed: {first.failed}")
         return first, None
     load_sizing(trimmed, path, f"Candidate {result.number} of the optimiser, final {index}, "
                                "CD trimmed on its own layout's shifts.")
@@ -1307,7 +1308,8 @@ def report_lines(outcome, plot=None):
         f"| infeasible | {len(results) - len(feasible) - len(failed)} |", f"| failed to run | {len(failed)} |",
         f"| first feasible | {first if first is not None else 'none'} |",
         f"| best schematic score | {f'{best.score:+.2f} (candidate {best.number})' if best else 'none'} |",
-        f"| local stage | {f'CMA-ES, candidates {local} to {len(results)}' if local else 'not started (TPE did not stall)'} |",
+        "| local stage | " + (f"CMA-ES, candidates {local} to {len(results)}" if local
+                              else "not started (TPE did not stall)") + " |",
         "",
     ]
     if plot:

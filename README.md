@@ -23,7 +23,7 @@ Only a last sign-off line of `SIGNOFF PASS` means the block is signed off. `SIGN
 | Path | Contents |
 |---|---|
 | src/diabalun_sizer/ | the package and its command `diabalun-sizer` |
-| designs/ | committed sizings (designs/cscd.yaml) |
+| designs/ | committed sizings (designs/cscd.yaml) and the shift record of the last size run (designs/cscd_shifts.yaml) |
 | cells/ | schematic netlists generated from the sizings |
 | loads/ | the mixer RF-pair load description and its generator |
 | benches/ | ngspice testbenches used by sign-off and by the tests |
@@ -41,11 +41,11 @@ Only a last sign-off line of `SIGNOFF PASS` means the block is signed off. `SIGN
 | `make lut-short` | writes the coarse mos_tt tables with 2, 6 and 10 um fingers into build/lut/short/ |
 | `make lut-plots` | builds the tables and draws the plots of doc/lut.md |
 | `diabalun-sizer size cscd --vdd 1.2 --f0 5.8e9 --idd-max 2.5m --load loads/mixer_rf_pair.yaml` | sizes the CS/CD balun from the tables into build/cscd/ (doc/size.md) |
-| `make size-cscd` | runs the sizer on the full tables with the optimiser's default budget of 300 candidates into build/cscd/ (about an hour on two cores; not run in CI) |
+| `make size-cscd` | runs the sizer on the full tables with the optimiser's default budget of 300 candidates on every core into build/cscd/ and copies its shift record to designs/cscd_shifts.yaml (about 16 minutes on 8 cores; not run in CI) |
 | `make adopt-cscd` | copies build/cscd/sizing.yaml over designs/cscd.yaml, writes cells/cscd.spice from it and rebuilds the views |
 | `diabalun-sizer check build/cscd` | simulates the sizer's predictions at tt and holds them to their windows |
 | `make prediction-check-committed` | writes the predictions of designs/cscd.yaml on the short tables into build/size-check-committed/ and checks them |
-| `make prediction-check` | runs `make prediction-check-committed`, then sizes a short form (60 candidates, one final, one worker per core) into build/size-check/ and checks it |
+| `make prediction-check` | runs `make prediction-check-committed`, then sizes a short form (60 candidates in batches of 8, one final, one worker per core) into build/size-check/ and checks it |
 | `.venv/bin/python scripts/optimiser_benchmark.py` | runs the optimiser and random search with the same count and seed and prints their table (not run in CI) |
 | `make netlist load cscd-gds` | builds the schematic, load and layout views into build/ |
 | `make test` | runs the unit and bench tests |

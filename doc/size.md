@@ -20,11 +20,14 @@ Build the tables first (`make lut`), then run
 | `--candidates` | 300 | the optimiser's budget, a count of candidates; 0 stops after the table stage |
 | `--seed` | 1 | seed of the optimiser's sampler |
 | `--sampler` | tpe | optuna's TPE sampler, or `random` for random search |
-| `--workers` | 2 | candidates run at once, each ngspice run on one thread in its own folder |
-| `--finals` | 3 | best candidates that are laid out, extracted and ranked |
-| `--samples` | 40 | ac mismatch samples at tt for each final |
-| `--no-p1db` | off | leaves the p1db bench out of the finals |
-| `--reference` | designs/cscd.yaml | sizing whose layout gives the schematic-to-extracted shifts |
+| `--batch` | 8 | candidates asked of the sampler at once; the search depends on it and not on the workers |
+| `--workers` | 2 | ngspice runs at once, each on one thread in its own folder (`make` passes the core count) |
+| `--finals` | 3 | best candidates that are laid out, extracted and ranked, all at once |
+| `--samples` | 40 | mismatch samples of each bench and condition, for the reference's sigmas and for each final |
+| `--no-p1db` | off | leaves the p1db bench out of the reference and the finals |
+| `--reference` | designs/cscd.yaml | sizing whose layout gives the schematic-to-extracted shifts and the mismatch sigmas |
+| `--spread` | designs/cscd_shifts.yaml | the last run's shifts, whose spread between layouts is charged on the schematic stage; `none` charges none |
+| `--no-local` | off | keeps TPE to the end of the budget even when it stalls |
 | `-o` | build/cscd | output folder |
 
 The sizer prints each stage as it runs. The output folder receives these files together, only after every stage has succeeded, so a failed run leaves an earlier result untouched. The sizer's own ngspice runs (resistor and capacitor values, the noise budget) go into a folder beside it (build/cscd_runs).
@@ -35,7 +38,9 @@ The sizer prints each stage as it runs. The output folder receives these files t
 | cscd.spice | the schematic netlist, with M1 and every MOS device written one instance per finger |
 | predictions.yaml | the figures that the prediction check holds against ngspice |
 | report.md | every stage, the predictions at tt, the ss_hot noise budget, the shifts and the finals after extraction |
-| candidates.csv | every candidate of the optimiser with its knobs, state, score and least row, failed ones included |
+| candidates.csv | every candidate of the optimiser with its sampler, knobs, state, score and least row, failed ones included |
+| shifts.yaml | the shifts of the reference and of every final's layouts, the record that the next run reads with `--spread` |
+| best_score.png | the best feasible score against the candidate count, with the local stage marked |
 
 Note that `make cscd-gds` and `make netlist` lay out build/cscd/sizing.yaml whenever it exists. Delete build/cscd before you sign off the committed design.
 
@@ -73,15 +78,41 @@ The drain MIM CD is not a knob. Each candidate is first trimmed by a regula fals
 
 Three limits of the layout script bound the space, because outside them the script writes a GDS that fails DRC or LVS. Fingers wider than 6 um break the Metal1 width rule at the ring tie, an output MIM narrower than three finger widths plus 7 um lets the MOS capacitors reach the input plates, and a loop resistor longer than 21.5 um runs into the damping resistor. The output MIM is raised to its least size and RS is clipped to 21.5 um. Every final is still run through sign-off's DRC and LVS.
 
-Each candidate then runs the op, ac and noise benches at tt, ss_hot and ff_cold and the op bench at the five crossings of signoff/crossings.toml, on the schematic. Before the search, the reference sizing is laid out, extracted with `signoff extract` and run on both netlists at every condition, and the difference of each base figure (supply current, each output's gain and phase, each output's noise figure) is added to every candidate's schematic figures. The gain difference, the phase difference and the worse noise figure are worked out again from the moved figures, because a shift of the gain difference itself would be wrong where the two gains cross.
+### Judging a candidate
 
-A margin is the slack to a binding row of the specification less the wiring allowance (0.5 dB on gains, gain difference and noise figure, 3 deg on phase, 0.1 mA on current), divided by that allowance. The score of a candidate is its least margin over every row and condition. Two targets are hard constraints: the gain difference at tt must be at most 0.15 dB, and the supply current at most 2.5 mA at every corner and crossing. A candidate that breaks one is never feasible, and its score is lowered by 10, and by 10 more for each wiring allowance of excess, so that the sampler learns from it. A candidate whose ngspice run fails is counted against the budget, reported in the log and in candidates.csv with the error, and told to optuna as failed; it is never given a score.
+Each candidate runs the op, ac and noise benches at all eight conditions on the schematic, that is the locked corners tt, ss_hot and ff_cold and the five crossings of signoff/crossings.toml. A candidate whose run fails at any condition is counted against the budget, reported in the log and in candidates.csv with the bench, the condition and the error, and told to optuna as failed. It is never given a score.
 
-The search uses optuna's TPE sampler with a fixed seed. The budget is exactly the number of candidates. They are asked for in batches of `--workers`, run in parallel, and told back in order, so the same seed repeats the run. The table stage's sizing is the first candidate.
+Before the search, the reference sizing is laid out, extracted with `signoff extract` and run on both netlists at every condition. The difference of each base figure (supply current, each output's gain and phase, each output's noise figure) is added to every candidate's schematic figures. The gain difference, the phase difference and the worse noise figure are worked out again from the moved figures, because a shift of the gain difference itself would be wrong where the two gains cross.
 
-The best three candidates, those that break no hard constraint first, are then laid out with `make cscd-gds`, checked with `signoff run --only drc,lvs`, extracted with `signoff extract`, and run on both netlists at all eight conditions. The shifts are measured again on each final's own layout, the p1db bench runs at the three locked corners on the extracted netlist, and 40 ac mismatch samples at tt (seeds 1 to 40) give the spread of the gain difference for the 0.3 dB stretch row. The finals are ranked on their extracted figures over the locked corners and the crossings, and the first is written as sizing.yaml. The ideal-phase window of the prediction check is reported for each final, but it is not a constraint of the search.
+A margin is the slack to a binding row, less two allowances, divided by a scale step of the row's unit (0.5 dB, 3 deg or 0.1 mA). The steps only make rows of different units comparable. The score of a candidate is its least margin over every row and condition.
 
-To adopt a result, run `make size-cscd` (the full tables and the default budget), read build/cscd/report.md, and run `make adopt-cscd`. It copies build/cscd/sizing.yaml over designs/cscd.yaml, writes cells/cscd.spice from it, moves build/cscd to build/cscd-adopted so that the views are built from designs/, and builds the views again. Then run `make signoff`.
+| Allowance | Charged on | Measured from |
+|---|---|---|
+| mismatch | every candidate and every final | three sigmas of the row's figure, from `--samples` mismatch samples on the reference's extraction |
+| shift spread | the schematic stage only | the largest change of the row's shift from the reference's layout to a final's own layout in the last run (`--spread`) |
+
+The sigma of a row is sampled at the row's worst condition on the reference's extraction, and each bench is sampled once at each such condition. Where a bench was sampled at several conditions, the row takes the largest sigma of its figure over them. The finals are judged on their own extraction, so no spread is charged on them, and they keep the reference's three sigmas. The first sizer charged a fixed wiring allowance of 0.5 dB, 3 deg and 0.1 mA on top of the measured shifts, which counted extraction twice (finding 18 of the third review).
+
+Two targets are hard constraints. The gain difference at tt must be at most 0.15 dB, and the supply current with its spread and three sigmas must stay at most 2.5 mA at every condition. A candidate that breaks one is never feasible, and its score is lowered by 10, and by 10 more for each scale step of excess, so that the sampler learns from it.
+
+### Search
+
+The search uses optuna's TPE sampler with a fixed seed, starting from the table stage's sizing. The budget is exactly the number of candidates. They are asked for in batches of `--batch`, run on `--workers` threads and told back in order, so the same seed and batch size repeat the run on any number of cores. An earlier sizer asked one batch per worker, and the same 300-candidate budget then reached -1.05 with 2 workers and -1.57 with 8 (in its old units).
+
+TPE stalls in this space. When its best feasible score has not risen by 0.01 over the last fifth of the budget, once half of the budget and its random start have run, the rest of the budget goes to optuna's CMA-ES sampler. CMA-ES starts from the best feasible candidate with its finger width, length and R1 segment count held, a step of a tenth of each knob's range, and the best feasible candidates of those held knobs told to it as already run. best_score.png plots the best feasible score against the candidate count. `--no-local` keeps TPE to the end.
+
+### Finals
+
+The best three distinct candidates, those that break no hard constraint first, are then run at once, with the workers shared among them. Each final goes through these steps:
+
+1. It is laid out with `make cscd-gds`, checked with `signoff run --only drc,lvs`, extracted with `signoff extract` and run on both netlists at all eight conditions.
+2. Its drain MIM is trimmed again with the shifts of its own layout, and the trimmed sizing is laid out, checked, extracted and run again. The p1db bench runs at the three locked corners on the extraction.
+3. The trimmed layout runs `--samples` mismatch samples of the ac bench at tt and ss_cold and of the op bench at ff_hot (seeds 1 to 40). The worst sample of each row is held to the row as a margin, and every op sample is held to the supply limit.
+4. The trimmed sizing is laid out once more with R2 about 40 percent larger, made by fewer parallel R2 units (7 to 5 on the committed sizing), and the ac bench runs at the locked corners on that extraction. Its gain difference must exceed the 1 dB row at one locked corner at least, so that the planted fault r2_plus_40pct would be caught. A final that lets it pass, or whose R2 run fails, breaks a constraint and is reported with the reason.
+
+The finals are ranked on their extracted figures over the locked corners, the crossings and their own samples, and the first is written as sizing.yaml. The ideal-phase window of the prediction check is reported for each final, but it is not a constraint of the search.
+
+`make size-cscd` runs the full tables with the default budget on every core and copies build/cscd/shifts.yaml over designs/cscd_shifts.yaml, so the next run charges the spread that this one measured, whether or not its sizing is adopted. To adopt a result, read build/cscd/report.md and run `make adopt-cscd`. It copies build/cscd/sizing.yaml over designs/cscd.yaml, writes cells/cscd.spice from it, moves build/cscd to build/cscd-adopted so that the views are built from designs/, and builds the views again. Then run `make signoff`.
 
 ## Predictions and the prediction check
 
@@ -101,7 +132,7 @@ The predictions are made for the sizing as written. The loop current follows fro
 
 The hand row simulates one finger at VGS = Vt + Vov and the hand stage's VDS and VSB. It runs only at a Vov of at least 0.2 V, because below about 0.175 V a correct 2/Vov already misses the window and no longer differs from 1/Vov by enough. The planted fault gmid_without_factor_2 (tests/faults/) drops the 2 from 2/Vov, and every `signoff run` shows the check catching it. A row that misses can be held open only by an `own:prediction-check/NAME/ROW` entry in signoff/pending. The prediction check is one of the project's own checks and is built, so its misses are listed under own rather than brief. The check fails if such a row passes or names no row.
 
-`make prediction-check`, which CI runs, writes the predictions of designs/cscd.yaml on the short tables into build/size-check-committed/ and checks them, then sizes a short form into build/size-check/ and checks that. The committed sizing goes first, because a fault in the hand stage can stop the short-form size before its check (with gm/ID = 1/Vov no multiple of four fingers fits the current limit). The short form runs the optimiser stage with 60 candidates, seed 1 and one final without the p1db bench, on the short tables, where 6 um is the only finger width inside the layout limits. It takes about a quarter of an hour on two cores, and the sizer prints its count of ngspice runs.
+`make prediction-check`, which CI runs, writes the predictions of designs/cscd.yaml on the short tables into build/size-check-committed/ and checks them, then sizes a short form into build/size-check/ and checks that. The committed sizing goes first, because a fault in the hand stage can stop the short-form size before its check (with gm/ID = 1/Vov no multiple of four fingers fits the current limit). The short form runs the optimiser stage with 60 candidates in batches of 8, seed 1, one worker per core and one final without the p1db bench, on the short tables, where 6 um is the only finger width inside the layout limits. It reads the committed shift record, so its result follows the last full run. `make prediction-check` took 4 minutes on 8 cores (2026-12-24, after commit 4067c4e), and the sizer prints its count of ngspice runs. The planted fault gmid_without_factor_2 runs `make prediction-check-committed`, the first half alone, which takes about 4 seconds.
 
 ## Results at 1.2 V
 
@@ -133,18 +164,31 @@ Every prediction is inside its window. The RFOUT2 phase is 46.5 deg from 180 deg
 
 ### Optimiser stage
 
-`make size-cscd` on commit 330427e (2026-12-24, 6189 ngspice runs) ran the 300 candidates of the default budget with seed 1 from that table-stage design. 241 were feasible, 59 broke a hard constraint and none failed to run. The first feasible one was candidate 5, and the best schematic score, with the shifts of the sizing committed before added, was -0.10 (candidate 171). The three finals after extraction compare with that committed sizing (32 fingers of 6 um) as follows.
+`make size-cscd` on commit 4067c4e (2026-12-24, 8 cores, about 16 minutes from 23:31 to 23:47 with the tables built first, 9542 ngspice runs) ran the 300 candidates of the default budget with seed 1 and batches of 8 from that table-stage design, with designs/cscd.yaml as the reference. The spread it charged came from the record then committed in designs/cscd_shifts.yaml, written by a short-form run (60 candidates on the short tables, one final, `--spread none`) made on commit b6862ad with this stage's change uncommitted. Its one final had 6 um fingers against the reference's 2 um, so the spreads were large (0.65 dB of gain difference, 0.56 dB of RFOUT2 gain, 0.80 deg of phase difference, 0.22 dB of noise figure and 0.016 mA).
 
-| Layout | Candidate | Area (um2) | Least margin, corners and crossings | Least margin, locked corners | Input P1dB worst (dBm) | Gain difference over 40 samples at tt (dB) |
-|---|---|---|---|---|---|---|
-| sizing committed before | | 18,979 | -1.45 (gain_rfout1 at ss_cold) | -0.51 (gain_difference at ff_cold) | -9.31 | |
-| final 1 | 171 | 19,048 | -1.09 (gain_rfout1 at ss_cold) | -0.19 (gain_rfout1 at ss_hot) | -7.85 | greatest 0.056, sigma 0.012 |
-| final 2 | 236 | 19,189 | -1.20 (gain_rfout1 at ss_cold) | -0.19 (gain_rfout1 at ss_hot) | -7.73 | greatest 0.047, sigma 0.012 |
-| final 3 | 296 | 18,689 | -1.05 (gain_rfout1 at ss_cold) | -0.16 (gain_rfout1 at ss_hot) | -7.95 | greatest 0.031, sigma 0.009 |
+263 candidates were feasible, 37 broke a hard constraint and none failed to run. The first feasible one was candidate 5. TPE stalled after 272 candidates at a best score of -1.09 (candidate 210), and the CMA-ES stage raised it to -0.80 (candidate 292) within the 28 candidates left. The mismatch sigmas on the reference's extraction (40 samples, seeds 1 to 40) were these.
 
-Every final has a larger least margin after extraction than the sizing committed before, both over the locked corners and with the crossings, so with its default budget the optimiser meets that sizing and improves on it. Final 3 has 32 fingers of 2 um with R1 = 178 Ohm and R2 = 102 Ohm, and it was adopted with `make adopt-cscd` as designs/cscd.yaml (doc/cscd.md). No final meets every row with its wiring allowance kept: the least margin is RFOUT1's gain at the cold slow crossing, which is still inside its -9 dB row (doc/crossings.md). Each final keeps both outputs 33 to 35 deg behind their ideal phases on the schematic at tt, outside the 30 deg windows of the prediction check.
+| Row | Worst condition of the reference | Sigma | Sampled at | Three sigmas |
+|---|---|---|---|---|
+| gain_difference | ff_hot_low | 0.014 dB | ss_cold | 0.041 dB |
+| phase_difference | ss_cold | 0.33 deg | ss_cold | 0.98 deg |
+| gain_rfout1 | ss_cold | 0.112 dB | ss_cold | 0.335 dB |
+| gain_rfout2 | ss_cold | 0.102 dB | ss_cold | 0.305 dB |
+| nf_worse_output | ss_hot_bcs | 0.019 dB | ss_hot_bcs | 0.057 dB |
+| supply_current | ff_hot | 0.035 mA | ff_hot | 0.105 mA |
 
-An earlier run at commit 69de2d1 had no second trim of CD. Its finals, with 36 or 37 fingers of 2 um, lost 0.44 dB more on RFOUT2 than on RFOUT1 through extraction at tt, against 0.13 dB on the committed layout, and all three missed the 0.15 dB constraint after extraction. The second trim on each final's own shifts was added for that reason.
+The sigma of RFOUT1's gain at ss_cold agrees with the review draw of 300 samples with another seed (0.107 dB), and tests/test_optimize.py holds the sizer's sigma against the spread that `signoff sim` prints for the same samples. The finals after extraction compare with the reference as follows, in steps of 0.5 dB, 3 deg and 0.1 mA after three sigmas, over all eight conditions and each final's own 40 samples.
+
+| Layout | Candidate | Area (um2) | Least margin | Locked corners only | RFOUT1 gain at ss_cold, least of 40 samples (dB) | Supply current at ff_hot, greatest of 40 samples (mA) | Gain difference with R2 larger, tt / ss_hot / ff_cold (dB) |
+|---|---|---|---|---|---|---|---|
+| reference (designs/cscd.yaml) | | 18,689 | -0.72 (gain_rfout1 at ss_cold) | +0.17 (gain_rfout1 at ss_hot) | | | |
+| final 1 | 292 | 22,028 | -0.36 (nf_worse_output at ss_hot_bcs) | +0.38 | -9.081 | 2.407 | 1.01 / 1.06 / 0.93 (R2 1.33 times larger, 8 to 6 units) |
+| final 2 | 210 | 21,854 | -1.18 (phase_difference, 40 samples at ss_cold) | -0.33 | -9.134 | 2.173 | 0.90 / 0.84 / 0.98 |
+| final 3 | 253 | 23,886 | -1.07 (phase_difference, 40 samples at ss_cold) | -0.31 | -8.842 | 2.199 | 0.93 / 0.89 / 0.99 |
+
+No final meets every row at all eight conditions with three sigmas kept, so none was adopted, and designs/cscd.yaml stays the committed sizing. Final 1 (36 fingers of 2 um, R1 4 units and R2 8 units of 4.91 um) moves RFOUT1's nominal gain at ss_cold from -9.02 to -8.70 dB and draws 2.34 mA at ff_hot, but its noise figure at ss_hot_bcs rises to 10.12 dB. Finals 2 and 3 miss the noise figure there too (10.29 and 10.26 dB) and the phase difference at ss_cold (192.3 and 192.1 deg). Their phase moved by 2 to 3 deg more through extraction than the record of the short-form run had charged, and the record that this run wrote carries that larger spread (2.6 deg of phase difference, 0.22 dB of gain difference) into the next run. This is the window between the gain floor at ss_cold and the current ceiling at ff_hot that the loop's supply dependence closes (doc/bias_study.md). Finals 2 and 3 also let the planted fault r2_plus_40pct pass, with 0.98 and 0.995 dB at most against the 1 dB row, and final 1 catches it only with an R2 1.33 times larger.
+
+An earlier sizer, at commits 69de2d1 and 330427e, judged ac and noise at the locked corners only and charged a fixed wiring allowance on top of the shifts. Its adopted sizing, the reference above, missed RFOUT1's gain at ss_cold by 0.02 dB, which that sizer never saw. The second trim of CD on each final's own shifts dates from the run at 69de2d1, whose finals lost 0.44 dB more on RFOUT2 than on RFOUT1 through extraction at tt against 0.13 dB on the layout they were corrected with.
 
 ### Optimiser against random search
 
@@ -155,6 +199,6 @@ An earlier run at commit 69de2d1 had no second trim of CD. Its finals, with 36 o
 | TPE | 60 | 31 | 0 | 5 | -2.37 (candidate 52) | phase_difference at ss_hot |
 | random | 60 | 14 | 0 | 5 | -2.69 (candidate 49) | nf_worse_output at ss_hot |
 
-TPE draws its first 20 candidates at random from the same seed, so both searches reach their first feasible candidate at the same count. After that TPE finds more than twice as many feasible candidates and a better best margin, but at 60 candidates the lead is 0.32 wiring allowances. The full run of 300 candidates reached -0.10. Random search was not run to 300 candidates, so this table does not show how the lead grows with the budget.
+TPE draws its first 20 candidates at random from the same seed, so both searches reach their first feasible candidate at the same count. After that TPE finds more than twice as many feasible candidates and a better best margin, but at 60 candidates the lead is 0.32 wiring allowances. These scores are in the first sizer's units (locked corners only, wiring allowance charged) and cannot be compared with the run above. Random search was not run to 300 candidates, and the benchmark was not run again with the eight conditions.
 
 The check of the committed sizing (designs/cscd.yaml, `make prediction-check`) passes every prediction row. Its outputs lag their ideal phases by 33.7 and 35.0 deg at tt, so both ideal-phase rows miss. The phase difference of 181.3 deg on the schematic and 182.1 to 186.7 deg after extraction meets the specification, and these two rows are held open in signoff/pending.
