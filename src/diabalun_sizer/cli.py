@@ -135,9 +135,10 @@ def main(argv=None):
                        help="the last run's shifts, whose spread between layouts is charged on the schematic stage; "
                             "none charges no spread")
     sizer.add_argument("--no-local", action="store_true", help="no CMA-ES stage when the TPE search stalls")
-    sizer.add_argument("--no-p1db", action="store_true", help="leave the p1db bench out of the finals")
+    sizer.add_argument("--no-p1db", action="store_true",
+                       help="leave the p1db bench out of the reference and the finals")
     sizer.add_argument("--reference", default="designs/cscd.yaml",
-                       help="sizing whose layout gives the schematic-to-extracted shifts")
+                       help="sizing whose layout gives the schematic-to-extracted shifts and the mismatch sigmas")
     sizer.add_argument("-o", "--output", default="build/cscd")
     sizer.set_defaults(handler=size_command)
 

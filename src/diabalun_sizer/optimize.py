@@ -256,11 +256,7 @@ class Sigma:
 
 def worst_conditions(figures, rows):
     """The condition of each row's least slack, in scale steps; the first of equal ones."""
-    worst = {}
-    for row in rows:
-        found = [item for item in margins(figures, [row])]
-        worst[row.name] = least(found).condition
-    return worst
+    return {row.name: least(margins(figures, [row])).condition for row in rows}
 
 
 def sample_plan(rows, worst):
@@ -1297,12 +1293,12 @@ def report_lines(outcome, plot=None):
     lines = [
         "## Optimiser stage", "",
         f"The {outcome.sampler} sampler of optuna (seed {outcome.seed}) and any local stage after it proposed exactly "
-        f"{outcome.budget} candidates in batches of {outcome.batch}, starting from the table stage. Each ran op, ac and "
-        "noise at all eight conditions on the schematic, moved by the reference's shifts below. A margin is the slack "
-        "to a binding row less the spread of the shifts between layouts and less three mismatch sigmas, counted in "
-        "steps of 0.5 dB, 3 deg and 0.1 mA, and the score is the least of them. The hard constraints are the gain "
-        f"difference at tt (at most {BALANCE_AT_TT_DB:g} dB) and the supply current with its allowance at every "
-        "condition. The drain MIM of each candidate is trimmed first for equal gains at tt.", "",
+        f"{outcome.budget} candidates in batches of {outcome.batch}, starting from the table stage. Each ran op, ac "
+        "and noise at all eight conditions on the schematic, moved by the reference's shifts below. A margin is the "
+        "slack to a binding row less the spread of the shifts between layouts and less three mismatch sigmas, "
+        "counted in steps of 0.5 dB, 3 deg and 0.1 mA, and the score is the least of them. The hard constraints are "
+        f"the gain difference at tt (at most {BALANCE_AT_TT_DB:g} dB) and the supply current with its allowance at "
+        "every condition. The drain MIM of each candidate is trimmed first for equal gains at tt.", "",
         "| Candidates | Count |", "|---|---|",
         f"| evaluated | {len(results)} |", f"| feasible | {len(feasible)} |",
         f"| infeasible | {len(results) - len(feasible) - len(failed)} |", f"| failed to run | {len(failed)} |",
@@ -1350,7 +1346,8 @@ def report_lines(outcome, plot=None):
               f"{stretch['gain_difference_mc'].max:g} dB of gain difference for every mismatch sample at tt.", "",
               "| Layout | Candidate | Area (um2) | Least margin | Locked corners | Input P1dB worst (dBm) | "
               "Gain difference over samples at tt (dB) | RFOUT1 gain over samples at ss_cold (dB) | "
-              "Supply current over samples at ff_hot (mA) | Gain difference with R2 larger, at the locked corners (dB) | "
+              "Supply current over samples at ff_hot (mA) | "
+              "Gain difference with R2 larger, at the locked corners (dB) | "
               "Broken | Outside the ideal-phase window |",
               "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     shown = [outcome.reference]

@@ -473,7 +473,8 @@ def size_cscd(vdd, f0, idd_max, load_path, tables="build/lut", output="build/csc
             outcome = optimize.optimise(design.sizing, space, search.candidates, search.seed, work / "optimiser",
                                         bias, design.ids * 1e3, workers=search.workers, finals=search.finals,
                                         p1db=search.p1db, samples=search.samples, reference=search.reference,
-                                        sampler=search.sampler, record=search.spread, local=search.local, batch=search.batch,
+                                        sampler=search.sampler, record=search.spread, local=search.local,
+                                        batch=search.batch,
                                         log=lambda text: log(f"size: {text}"))
         except optimize.OptimiseError as error:
             raise SizeError(f"optimiser stage: {error}") from error

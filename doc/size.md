@@ -99,7 +99,7 @@ Two targets are hard constraints. The gain difference at tt must be at most 0.15
 
 The search uses optuna's TPE sampler with a fixed seed, starting from the table stage's sizing. The budget is exactly the number of candidates. They are asked for in batches of `--batch`, run on `--workers` threads and told back in order, so the same seed and batch size repeat the run on any number of cores. An earlier sizer asked one batch per worker, and the same 300-candidate budget then reached -1.05 with 2 workers and -1.57 with 8 (in its old units).
 
-TPE stalls in this space. When its best feasible score has not risen by 0.01 over the last fifth of the budget, once half of the budget and its random start have run, the rest of the budget goes to optuna's CMA-ES sampler. CMA-ES starts from the best feasible candidate with its finger width, length and R1 segment count held, a step of a tenth of each knob's range, and the best feasible candidates of those held knobs told to it as already run. best_score.png plots the best feasible score against the candidate count. `--no-local` keeps TPE to the end.
+TPE stalls in this space. When its best feasible score has not risen by 0.01 over the last fifth of the budget, once half of the budget and its random start have run, the rest of the budget goes to optuna's CMA-ES sampler. CMA-ES starts from the best feasible candidate with its finger width, length and R1 segment count held, a step of a tenth of each knob's range, and up to one batch of the best feasible candidates with those held knobs told to it as already run. best_score.png plots the best feasible score against the candidate count. `--no-local` keeps TPE to the end.
 
 ### Finals
 
@@ -108,7 +108,7 @@ The best three distinct candidates, those that break no hard constraint first, a
 1. It is laid out with `make cscd-gds`, checked with `signoff run --only drc,lvs`, extracted with `signoff extract` and run on both netlists at all eight conditions.
 2. Its drain MIM is trimmed again with the shifts of its own layout, and the trimmed sizing is laid out, checked, extracted and run again. The p1db bench runs at the three locked corners on the extraction.
 3. The trimmed layout runs `--samples` mismatch samples of the ac bench at tt and ss_cold and of the op bench at ff_hot (seeds 1 to 40). The worst sample of each row is held to the row as a margin, and every op sample is held to the supply limit.
-4. The trimmed sizing is laid out once more with R2 about 40 percent larger, made by fewer parallel R2 units (7 to 5 on the committed sizing), and the ac bench runs at the locked corners on that extraction. Its gain difference must exceed the 1 dB row at one locked corner at least, so that the planted fault r2_plus_40pct would be caught. A final that lets it pass, or whose R2 run fails, breaks a constraint and is reported with the reason.
+4. The trimmed sizing is laid out once more with R2 about 40 percent larger, made by the smaller count of parallel R2 units whose ratio lies nearest 1.4 (7 to 5 on the committed sizing, 8 to 6 for 1.33 times), and the ac bench runs at the locked corners on that extraction. Its gain difference must exceed the 1 dB row at one locked corner at least, so that the planted fault r2_plus_40pct would be caught. A final that lets it pass, or whose R2 run fails, breaks a constraint and is reported with the reason.
 
 The finals are ranked on their extracted figures over the locked corners, the crossings and their own samples, and the first is written as sizing.yaml. The ideal-phase window of the prediction check is reported for each final, but it is not a constraint of the search.
 
