@@ -541,3 +541,10 @@ def test_held_row_that_is_no_row_fails(stubbed, tmp_path, capsys):
 def test_missing_pending_list(stubbed, tmp_path):
     with pytest.raises(check.CheckError, match="pending list is missing"):
         check.run(stubbed(), pending=tmp_path / "absent", name="case")
+
+
+def test_row_under_the_old_brief_key_does_not_hold(stubbed, tmp_path, capsys):
+    build = stubbed(gain_rfout1_db=case_predictions()["figures"]["gain_rfout1_db"] - 4)
+    pending = pending_file(tmp_path, "brief:prediction-check/case/gain_rfout1_db")
+    assert check.run(build, pending=pending, name="case") == 1
+    assert "missed: gain_rfout1_db" in capsys.readouterr().out
