@@ -290,10 +290,13 @@ differential balun, the study storage, verify and the planted R2 fault.
        predicts and checks designs/cscd.yaml alone. The short form runs on
        every core, with a fixed batch of 8 candidates so that its result
        does not depend on the core count.
-     - The fault ran in 3.9 s clean and 3.6 s planted in a scratch copy
+     - The fault's command ran in 3.9 s clean and 3.6 s planted in a
+       scratch copy of the work tree before commit 4067c4e
        (``missed: hand_gmid_per_v``, 5.00 per volt predicted against 8.33
-       simulated). ``make prediction-check``, whose short form runs at
-       eight conditions, took 4 minutes on 8 cores. The CI time of each
+       simulated), and in 14 s as sign-off's faults check in the
+       clean-clone CI run on commit 6128919. ``make prediction-check``,
+       whose short form runs at eight conditions, took 4 minutes on 8
+       cores after commit 4067c4e. The CI time of each
        clean-clone run is given in the closing note of its work item.
    * - 18
      - The sizer charged the 0.5 dB, 3 deg and 0.1 mA wiring allowance on

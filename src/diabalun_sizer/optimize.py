@@ -1074,9 +1074,8 @@ def p1db_margins(values, path=LIMITS):
 def sample_stats(values):
     if not values:
         return None
-    mean = sum(values) / len(values)
-    sigma = math.sqrt(sum((value - mean) ** 2 for value in values) / max(1, len(values) - 1))
-    return {"samples": len(values), "least": min(values), "greatest": max(values), "mean": mean, "sigma": sigma}
+    return {"samples": len(values), "least": min(values), "greatest": max(values),
+            "mean": statistics.fmean(values), "sigma": sample_sigma(values)}
 
 
 def distinct(results):

@@ -41,7 +41,7 @@ Only a last sign-off line of `SIGNOFF PASS` means the block is signed off. `SIGN
 | `make lut-short` | writes the coarse mos_tt tables with 2, 6 and 10 um fingers into build/lut/short/ |
 | `make lut-plots` | builds the tables and draws the plots of doc/lut.md |
 | `diabalun-sizer size cscd --vdd 1.2 --f0 5.8e9 --idd-max 2.5m --load loads/mixer_rf_pair.yaml` | sizes the CS/CD balun from the tables into build/cscd/ (doc/size.md) |
-| `make size-cscd` | runs the sizer on the full tables with the optimiser's default budget of 300 candidates on every core into build/cscd/ and copies its shift record to designs/cscd_shifts.yaml (about 16 minutes on 8 cores; not run in CI) |
+| `make size-cscd` | runs the sizer on the full tables with the optimiser's default budget of 300 candidates on every core into build/cscd/ and copies its shift record to designs/cscd_shifts.yaml (about 16 minutes on 8 cores on commit 4067c4e; not run in CI) |
 | `make adopt-cscd` | copies build/cscd/sizing.yaml over designs/cscd.yaml, writes cells/cscd.spice from it and rebuilds the views |
 | `diabalun-sizer check build/cscd` | simulates the sizer's predictions at tt and holds them to their windows |
 | `make prediction-check-committed` | writes the predictions of designs/cscd.yaml on the short tables into build/size-check-committed/ and checks them |
