@@ -9,7 +9,7 @@ import yaml
 from . import kit
 
 PORTS = ("RFIN", "RFOUT1", "RFOUT2", "VDD", "VSS")
-SCHEMES = ("resistor_feed", "loop")
+SCHEMES = ("resistor_feed", "loop", "servo")
 
 
 class SizingError(ValueError):
@@ -44,6 +44,21 @@ class Loop:
     output_fingers: int
     resistor: Rect
     startup: Startup | None
+    cascode: Device | None = None
+    cascode_branch_fingers: int = 0
+
+
+@dataclass
+class Amplifier:
+    tail: Device
+    pair: Device
+    mirror: Device
+    output: Device
+    output_load_fingers: int
+    compensation: Rect
+    zero: Rect
+    zero_segments: int
+    sense: Rect
 
 
 @dataclass
@@ -68,16 +83,23 @@ class Sizing:
     gate: Rect
     feed: Rect | None
     loop: Loop | None
+    amplifier: Amplifier | None = None
+    reference_segments: int = 0
     source: str = ""
     digest: str = ""
 
     @property
     def ratio(self):
+        """M1's current over the reference current."""
+        if self.scheme == "servo":
+            return self.reference_segments * self.r1_segments
         return self.fingers // self.replica_fingers
 
     @property
     def rb_series(self):
-        """Unit segments in series below the replica, so that RB = N R1."""
+        """Unit segments in series in RB, which is N R1 for the current ratio N."""
+        if self.scheme == "servo":
+            return self.reference_segments
         return self.ratio // self.r1_segments
 
 
@@ -126,9 +148,28 @@ def _loop(bias):
         startup = Startup(pullup=_rect(entry, "pullup"),
                           sense_fingers=_count(entry.get("sense_fingers"), "loop.startup.sense_fingers"),
                           switch=_rect(entry, "switch"))
+    cascode, branch = None, 0
+    if data.get("cascode") is not None:
+        cascode = _device(data, "cascode")
+        branch = _count(data["cascode"].get("branch_fingers"), "loop.cascode.branch_fingers")
     return Loop(nmos=_device(data, "nmos"), ratio=_count(data.get("ratio"), "loop.ratio", least=2),
                 pmos=_device(data, "pmos"), output_fingers=_count(data.get("output_fingers"), "loop.output_fingers"),
-                resistor=_rect(data, "resistor"), startup=startup)
+                resistor=_rect(data, "resistor"), startup=startup, cascode=cascode, cascode_branch_fingers=branch)
+
+
+def _amplifier(bias):
+    data = bias.get("amplifier")
+    if not isinstance(data, dict):
+        raise SizingError("bias.amplifier is missing")
+    zero = data.get("zero")
+    if not isinstance(zero, dict):
+        raise SizingError("missing zero")
+    return Amplifier(tail=_device(data, "tail"), pair=_device(data, "pair"), mirror=_device(data, "mirror"),
+                     output=_device(data, "output"),
+                     output_load_fingers=_count(data.get("output_load_fingers"), "amplifier.output_load_fingers"),
+                     compensation=_rect(data, "compensation"), zero=_rect(data, "zero"),
+                     zero_segments=_count(zero.get("segments"), "amplifier.zero.segments"),
+                     sense=_rect(data, "sense"))
 
 
 def load(path):
@@ -148,6 +189,9 @@ def load(path):
         scheme = bias.get("scheme", "resistor_feed")
         if scheme not in SCHEMES:
             raise SizingError(f"{path}: unknown bias scheme {scheme!r}; known: {', '.join(SCHEMES)}")
+        servo = scheme == "servo"
+        if servo and (bias["loop"].get("cascode") is None or bias["loop"].get("startup") is None):
+            raise SizingError(f"{path}: the servo scheme needs the loop's cascode and start-up")
         sizing = Sizing(
             finger_width_um=float(m1["finger_width_um"]),
             length_um=float(m1["length_um"]),
@@ -165,10 +209,12 @@ def load(path):
             decoupling_units=_count(data["decoupling"].get("units"), "decoupling.units"),
             damping=_rect(data["decoupling"], "damping"),
             scheme=scheme,
-            replica_fingers=_count(bias["replica_fingers"], "bias.replica_fingers"),
+            replica_fingers=0 if servo else _count(bias["replica_fingers"], "bias.replica_fingers"),
             gate=_rect(bias, "gate"),
             feed=_rect(bias, "feed") if scheme == "resistor_feed" else None,
-            loop=_loop(bias) if scheme == "loop" else None,
+            loop=_loop(bias) if scheme in ("loop", "servo") else None,
+            amplifier=_amplifier(bias) if servo else None,
+            reference_segments=_count(bias.get("reference_segments"), "bias.reference_segments") if servo else 0,
         )
     except (KeyError, TypeError) as error:
         raise SizingError(f"{path}: missing or malformed entry {error}") from error
@@ -183,10 +229,11 @@ def check(sizing):
         raise SizingError("M1 finger narrower than the kit's 0.15 um")
     if sizing.length_um < 0.13:
         raise SizingError("M1 shorter than the kit's 0.13 um")
-    if sizing.fingers % sizing.replica_fingers:
-        raise SizingError("M1 fingers must be a multiple of the replica's")
-    if sizing.ratio % sizing.r1_segments:
-        raise SizingError("the mirror ratio must be a multiple of the R1 segment count")
+    if sizing.scheme != "servo":
+        if sizing.fingers % sizing.replica_fingers:
+            raise SizingError("M1 fingers must be a multiple of the replica's")
+        if sizing.ratio % sizing.r1_segments:
+            raise SizingError("the mirror ratio must be a multiple of the R1 segment count")
     if sizing.gate.length_um / sizing.gate.width_um < 7:
         raise SizingError("the gate feed resistor must be at least about 2 kOhm (7 squares)")
 
@@ -212,14 +259,20 @@ def _resistor_feed(sizing):
     return [_rppd("XRFEED", "VDD", "bias", sizing.feed)]
 
 
-def _loop_lines(loop):
+def _loop_lines(loop, output="bias"):
     lines = ["* self-biased loop: the current sets the PTAT drop across RS"]
+    top, drain = "nx", "ny"
+    if loop.cascode is not None:
+        # The cascodes hold MN2's drain still, whose weak-inversion current otherwise follows VDD.
+        top, drain = "nc", "nm"
+        lines += _fingers("XMNC1", loop.cascode.fingers, "nc", "nc", "nx", "VSS", kit.NMOS, loop.cascode)
+        lines += _fingers("XMNC2", loop.cascode_branch_fingers, "ny", "nc", "nm", "VSS", kit.NMOS, loop.cascode)
     lines += _fingers("XMN1", loop.nmos.fingers, "nx", "nx", "VSS", "VSS", kit.NMOS, loop.nmos)
-    lines += _fingers("XMN2", loop.nmos.fingers * loop.ratio, "ny", "nx", "ns", "VSS", kit.NMOS, loop.nmos)
+    lines += _fingers("XMN2", loop.nmos.fingers * loop.ratio, drain, "nx", "ns", "VSS", kit.NMOS, loop.nmos)
     lines.append(_rppd("XRS", "ns", "VSS", loop.resistor))
-    lines += _fingers("XMP1", loop.pmos.fingers, "nx", "ny", "VDD", "VDD", kit.PMOS, loop.pmos)
+    lines += _fingers("XMP1", loop.pmos.fingers, top, "ny", "VDD", "VDD", kit.PMOS, loop.pmos)
     lines += _fingers("XMP2", loop.pmos.fingers, "ny", "ny", "VDD", "VDD", kit.PMOS, loop.pmos)
-    lines += _fingers("XMP3", loop.output_fingers, "bias", "ny", "VDD", "VDD", kit.PMOS, loop.pmos)
+    lines += _fingers("XMP3", loop.output_fingers, output, "ny", "VDD", "VDD", kit.PMOS, loop.pmos)
     startup = loop.startup
     if startup is not None:
         # The switch pulls the PMOS gates down while the loop is off. Once the
@@ -228,7 +281,28 @@ def _loop_lines(loop):
         pullup, switch = startup.pullup, startup.switch
         lines.append(f"XMSP nsu VSS VDD VDD {kit.PMOS} w={_um(pullup.width_um)} l={_um(pullup.length_um)} ng=1")
         lines += _fingers("XMSN", startup.sense_fingers, "nsu", "nx", "VSS", "VSS", kit.NMOS, loop.nmos)
-        lines.append(f"XMST ny nsu nx VSS {kit.NMOS} w={_um(switch.width_um)} l={_um(switch.length_um)} ng=1")
+        lines.append(f"XMST ny nsu {top} VSS {kit.NMOS} w={_um(switch.width_um)} l={_um(switch.length_um)} ng=1")
+    return lines
+
+
+def _servo_lines(sizing):
+    """Two-stage amplifier that holds M1's source at the reference voltage."""
+    amplifier, loop = sizing.amplifier, sizing.loop
+    lines = ["* servo: M1's source held at the reference, IREF times RB, through the gate feed"]
+    lines.append(_rppd("XRSENSE", "source", "sense", amplifier.sense))
+    lines += _fingers("XMPT", amplifier.tail.fingers, "tail", "ny", "VDD", "VDD", kit.PMOS, amplifier.tail)
+    lines += _fingers("XMPA", amplifier.pair.fingers, "mirror", "sense", "tail", "VDD", kit.PMOS, amplifier.pair)
+    lines += _fingers("XMPB", amplifier.pair.fingers, "error", "reference", "tail", "VDD", kit.PMOS, amplifier.pair)
+    lines += _fingers("XMNLA", amplifier.mirror.fingers, "mirror", "mirror", "VSS", "VSS", kit.NMOS, amplifier.mirror)
+    lines += _fingers("XMNLB", amplifier.mirror.fingers, "error", "mirror", "VSS", "VSS", kit.NMOS, amplifier.mirror)
+    lines += _fingers("XMZ", amplifier.output.fingers, "bias", "error", "VSS", "VSS", kit.NMOS, amplifier.output)
+    lines += _fingers("XMPL", amplifier.output_load_fingers, "bias", "ny", "VDD", "VDD", kit.PMOS, loop.pmos)
+
+    # Miller capacitor with its nulling resistor in series pieces
+    lines.append(_mim("XCC", "bias", "comp", amplifier.compensation))
+    nodes = ["comp"] + [f"comp{index}" for index in range(1, amplifier.zero_segments)] + ["error"]
+    for index in range(amplifier.zero_segments):
+        lines.append(_rppd(f"XRZ_{index + 1}", nodes[index], nodes[index + 1], amplifier.zero))
     return lines
 
 
@@ -273,14 +347,21 @@ def netlist(sizing, command=""):
     damping = sizing.damping
     lines.append(f"XRDAMP decap VSS VSS {kit.LOW_RESISTOR} w={_um(damping.width_um)} l={_um(damping.length_um)} b=0")
 
-    lines.append("* replica bias")
-    if sizing.scheme == "loop":
-        lines += _loop_lines(sizing.loop)
-    else:
-        lines += _resistor_feed(sizing)
-    lines += _fingers("XMB", sizing.replica_fingers, "bias", "bias", "replica", "VSS", kit.NMOS, m1)
     series = sizing.rb_series
-    nodes = ["replica"] + [f"rb{index}" for index in range(1, series)] + ["VSS"]
+    if sizing.scheme == "servo":
+        lines.append("* reference: the loop current into RB, N R1")
+        lines += _loop_lines(sizing.loop, output="reference")
+        lines += _servo_lines(sizing)
+        top = "reference"
+    else:
+        lines.append("* replica bias")
+        if sizing.scheme == "loop":
+            lines += _loop_lines(sizing.loop)
+        else:
+            lines += _resistor_feed(sizing)
+        lines += _fingers("XMB", sizing.replica_fingers, "bias", "bias", "replica", "VSS", kit.NMOS, m1)
+        top = "replica"
+    nodes = [top] + [f"rb{index}" for index in range(1, series)] + ["VSS"]
     for index in range(series):
         lines.append(_rppd(f"XRB_{index + 1}", nodes[index], nodes[index + 1], sizing.unit))
     lines.append(_rppd("XRBIAS", "bias", "gate", sizing.gate))
