@@ -3,7 +3,8 @@ CS/CD balun start-up from a discharged supply and from the zero-current state
 * Two copies of the block start from 0 V with every node discharged, one with a
 * 1 us supply ramp and one with a 1 ns ramp. A third copy starts with its supply
 * up in the loop's zero-current state, with the PMOS gates ny at the supply and
-* the start-up node nsu, nx, ns, bias and gate at 0 V, and it is measured
+* the start-up node nsu, nx, the cascode nodes nc and nm, ns, bias and gate at
+* 0 V, and it is measured
 * 0.8 to 1 us after release. Leakage alone can start the loop some microseconds
 * later, so the early window is what tells a working start-up branch. Each output
 * is loaded by the mixer RF-pair equivalent shunt at 5.8 GHz, because the load's
@@ -19,6 +20,8 @@ xsteady rfin_steady out1_steady out2_steady supply_steady 0 cscd
 .ic v(xheld.ny)={vdd}
 .ic v(xheld.nsu)=0
 .ic v(xheld.nx)=0
+.ic v(xheld.nc)=0
+.ic v(xheld.nm)=0
 .ic v(xheld.ns)=0
 .ic v(xheld.bias)=0
 .ic v(xheld.gate)=0

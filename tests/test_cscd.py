@@ -9,6 +9,7 @@ from diabalun_sizer import cscd
 from conftest import ROOT
 
 DESIGN = ROOT / "designs" / "cscd.yaml"
+LOOP = ROOT / "designs" / "study" / "ptat_loop.yaml"
 
 
 @pytest.fixture
@@ -35,14 +36,41 @@ def test_single_fingers_without_m(sizing):
     assert not re.search(r"\sm=", text)
 
 
-def test_replica_ratio(sizing):
+def test_reference_ratio(sizing):
     text = cscd.netlist(sizing)
-    replica = instances(text, "XMB_")
-    assert len(fingers := instances(text, "XM1_")) == sizing.ratio * len(replica)
+    assert not instances(text, "XMB_")
     series = instances(text, "XRB_")
     # RB of N R1: series units of R1's unit over k1 parallel units
+    assert len(series) == sizing.reference_segments
     assert len(series) * sizing.r1_segments == sizing.ratio
-    assert fingers
+    assert series[0].split()[1] == "reference" and series[-1].split()[2] == "VSS"
+    assert all(line.split()[1] == "reference" for line in instances(text, "XMP3_"))
+
+
+def test_servo_amplifier(sizing):
+    text = cscd.netlist(sizing)
+    amplifier = sizing.amplifier
+    assert instances(text, "XRSENSE source sense VSS rppd")
+    pair = {prefix: instances(text, prefix) for prefix in ("XMPA_", "XMPB_")}
+    assert len(pair["XMPA_"]) == len(pair["XMPB_"]) == amplifier.pair.fingers
+    assert all(line.split()[1:5] == ["mirror", "sense", "tail", "VDD"] for line in pair["XMPA_"])
+    assert all(line.split()[1:5] == ["error", "reference", "tail", "VDD"] for line in pair["XMPB_"])
+    assert all(line.split()[1:4] == ["bias", "error", "VSS"] for line in instances(text, "XMZ_"))
+    assert len(instances(text, "XMPL_")) == amplifier.output_load_fingers
+    assert instances(text, "XCC bias comp cap_cmim")
+    zero = instances(text, "XRZ_")
+    assert len(zero) == amplifier.zero_segments
+    assert zero[0].split()[1] == "comp" and zero[-1].split()[2] == "error"
+
+
+def test_servo_loop_cascodes(sizing):
+    text = cscd.netlist(sizing)
+    loop = sizing.loop
+    assert len(instances(text, "XMNC1_")) == loop.cascode.fingers
+    assert len(instances(text, "XMNC2_")) == loop.cascode_branch_fingers
+    assert all(line.split()[1:4] == ["nm", "nx", "ns"] for line in instances(text, "XMN2_"))
+    assert all(line.split()[1] == "nc" for line in instances(text, "XMP1_"))
+    assert instances(text, "XMST ny nsu nc VSS")
 
 
 def test_loads_and_capacitors(sizing):
@@ -83,9 +111,32 @@ def test_fractional_fingers_fail(tmp_path):
 
 
 def test_ratio_not_multiple_fails(tmp_path):
-    data = yaml.safe_load(DESIGN.read_text())
+    data = yaml.safe_load(LOOP.read_text())
     data["bias"]["replica_fingers"] = data["m1"]["fingers"] + 1
     with pytest.raises(cscd.SizingError):
+        cscd.load(write(tmp_path, data))
+
+
+@pytest.mark.parametrize("entry", ["amplifier", "reference_segments"])
+def test_servo_without_its_entry_fails(tmp_path, entry):
+    data = yaml.safe_load(DESIGN.read_text())
+    del data["bias"][entry]
+    with pytest.raises(cscd.SizingError, match=entry):
+        cscd.load(write(tmp_path, data))
+
+
+@pytest.mark.parametrize("entry", ["cascode", "startup"])
+def test_servo_loop_needs_its_cascode_and_startup(tmp_path, entry):
+    data = yaml.safe_load(DESIGN.read_text())
+    del data["bias"]["loop"][entry]
+    with pytest.raises(cscd.SizingError, match="cascode and start-up"):
+        cscd.load(write(tmp_path, data))
+
+
+def test_servo_zero_without_segments_fails(tmp_path):
+    data = yaml.safe_load(DESIGN.read_text())
+    data["bias"]["amplifier"]["zero"]["segments"] = 0
+    with pytest.raises(cscd.SizingError, match="zero.segments"):
         cscd.load(write(tmp_path, data))
 
 
@@ -127,9 +178,6 @@ def test_command_line_fails_on_bad_sizing(tmp_path):
     assert "not a cscd sizing" in result.stderr
 
 
-LOOP = ROOT / "designs" / "study" / "ptat_loop.yaml"
-
-
 @pytest.fixture
 def loop_sizing():
     return cscd.load(LOOP)
@@ -158,7 +206,7 @@ def test_mos_capacitors(loop_sizing):
 def test_unknown_scheme_fails(tmp_path):
     data = yaml.safe_load(LOOP.read_text())
     data["bias"]["scheme"] = "bandgap"
-    with pytest.raises(cscd.SizingError, match="resistor_feed, loop"):
+    with pytest.raises(cscd.SizingError, match="resistor_feed, loop, servo"):
         cscd.load(write(tmp_path, data))
 
 

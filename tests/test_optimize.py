@@ -21,7 +21,7 @@ def flat_bias(current):
 
 def good_figures(**changes):
     values = {"idd_ma": 1.6, "gain_rfout1_db": -8.0, "gain_rfout2_db": -8.05, "phase_rfout1_deg": -10.0,
-              "phase_rfout2_deg": 170.0, "nf_rfout1_db": 6.0, "nf_rfout2_db": 8.0}
+              "phase_rfout2_deg": 170.0, "nf_rfout1_db": 6.0, "nf_rfout2_db": 8.0, "im1_change_pct": 1.0}
     values.update(changes)
     return optimize.derive(values)
 
@@ -310,9 +310,9 @@ def test_garbled_sizing_fails_the_candidate(base, tmp_path, monkeypatch):
     setting = optimize.setting({})
     knobs = optimize.knobs_of(base, SPACE, 1.61)
     sizing = optimize.apply(base, knobs, flat_bias)
-    sizing["m1"]["fingers"] = 13
+    sizing["m1"]["fingers"] = 13.5
     result = optimize.evaluate(1, knobs, sizing, setting, tmp_path)
-    assert "multiple" in result.failed and not result.feasible
+    assert "whole number" in result.failed and not result.feasible
 
 
 def test_trim_balances_the_gains(base, tmp_path, monkeypatch):
@@ -589,9 +589,39 @@ def test_candidate_runs_every_bench_at_every_condition(base, tmp_path, monkeypat
     knobs = optimize.knobs_of(base, SPACE, 1.61)
     result = optimize.evaluate(1, knobs, optimize.apply(base, knobs, flat_bias), setting, tmp_path)
     conditions = {corner.name for corner in setting.conditions}
-    for kind in ("op", "ac", "noise"):
+    for kind in ("op", "ac", "noise", "line"):
         assert {name for bench, name in seen if bench == kind} == conditions
     assert {item.condition for item in result.margins} == conditions
+
+
+@pytest.mark.parametrize("rise, caught", [(1.3, True), (0.6, False)])
+def test_candidate_whose_r2_fault_passes_is_broken(base, tmp_path, monkeypatch, rise, caught):
+    # a stand-in whose RFOUT2 rises by the given dB when R2 has fewer parallel units
+    def run(kind, cells, corner, folder, seed=1, mismatch=False):
+        units = len(re.findall(r"(?m)^XR2_", cells))
+        return good_figures(gain_rfout2_db=-8.05 + (rise if units < 7 else 0.0))
+
+    monkeypatch.setattr(benches, "run", run)
+    setting = optimize.setting({})
+    knobs = optimize.knobs_of(base, SPACE, 1.61)
+    result = optimize.evaluate(1, knobs, optimize.apply(base, knobs, flat_bias), setting, tmp_path)
+    assert result.r2_gain_diff_db == pytest.approx(abs(0.05 - rise), abs=1e-6)
+    reasons = [reason for reason, _ in result.broken]
+    assert caught == (not any(reason.startswith("R2 about 40 percent") for reason in reasons))
+
+
+def test_candidate_whose_current_follows_the_supply_is_broken(base, tmp_path, monkeypatch):
+    def run(kind, cells, corner, folder, seed=1, mismatch=False):
+        return good_figures(im1_change_pct=3.2 if corner.name == "ss_hot_bcs" else 1.0,
+                            gain_rfout2_db=-8.05 + (1.3 if len(re.findall(r"(?m)^XR2_", cells)) < 7 else 0.0))
+
+    monkeypatch.setattr(benches, "run", run)
+    setting = optimize.setting({})
+    knobs = optimize.knobs_of(base, SPACE, 1.61)
+    result = optimize.evaluate(1, knobs, optimize.apply(base, knobs, flat_bias), setting, tmp_path)
+    assert not result.feasible
+    assert [reason for reason, _ in result.broken] == [
+        "M1 current moves +3.20 % from 1.08 to 1.32 V at ss_hot_bcs (-3 to 3)"]
 
 
 # finals' own samples and the R2 run
@@ -712,3 +742,69 @@ def test_no_local_stage_keeps_tpe(base, tmp_path):
     results = optimize.search(base, SPACE, 40, 1, None, tmp_path, flat_bias, workers=4, evaluator=Plateau(),
                               log=lambda text: None, local=False)
     assert {result.stage for result in results} == {"tpe"}
+
+
+# the servo's supply row and the R2 sensitivity
+
+LINE = ("im1_change_pct", -3.0, 3.0)
+
+
+@pytest.mark.parametrize("value, broken", [(2.99, False), (3.01, True), (-2.99, False), (-3.01, True)])
+def test_line_change_just_past_either_bound(value, broken):
+    figures = {"tt": {"im1_change_pct": 0.5}, "ss_hot_bcs": {"im1_change_pct": value}}
+    found = optimize.line_violations(figures, LINE)
+    assert bool(found) == broken
+    if broken:
+        assert "ss_hot_bcs" in found[0][0] and found[0][1] == pytest.approx(0.01, abs=1e-9)
+
+
+def test_line_row_comes_from_the_project_configuration():
+    assert optimize.line_row() == LINE
+
+
+def test_line_change_without_its_figure_fails():
+    with pytest.raises(optimize.OptimiseError, match="no im1_change_pct at ff_hot"):
+        optimize.line_violations({"tt": {"im1_change_pct": 0.5}, "ff_hot": {"idd_ma": 2.0}}, LINE)
+
+
+def test_line_row_missing_or_one_sided_fails(tmp_path):
+    config = tmp_path / "cscd.toml"
+    config.write_text('[[spec]]\nname = "other"\nfigure = "op.idd_ma"\nmax = 2.5\n')
+    with pytest.raises(optimize.OptimiseError, match="no row supply_sensitivity"):
+        optimize.line_row(config)
+    config.write_text('[[spec]]\nname = "supply_sensitivity"\nfigure = "line.im1_change_pct"\nmax = 3.0\n')
+    with pytest.raises(optimize.OptimiseError, match="both bounds"):
+        optimize.line_row(config)
+
+
+@pytest.mark.parametrize("value, broken", [(1.11, False), (1.09, True), (0.2, True)])
+def test_r2_sensitivity_just_past_its_margin(value, broken):
+    setting = optimize.setting({})
+    assert bool(optimize.r2_violations(value, setting)) == broken
+
+
+def test_current_ratio_of_both_schemes(base):
+    loop = yaml.safe_load((ROOT / "designs" / "study" / "ptat_loop.yaml").read_text())
+    assert optimize.current_ratio(loop) == loop["m1"]["fingers"] / loop["bias"]["replica_fingers"]
+    assert optimize.current_ratio(base) == base["bias"]["reference_segments"] * base["r1_segments"]
+
+
+@pytest.mark.parametrize("segments", [2, 4, 8])
+def test_servo_reference_keeps_its_ratio(base, segments):
+    knobs = optimize.knobs_of(base, SPACE, 1.61)
+    knobs.update(r1_segments=segments)
+    sizing = optimize.apply(base, knobs, flat_bias)
+    assert optimize.current_ratio(sizing) == optimize.REFERENCE_RATIO
+
+
+def test_servo_loop_current_follows_the_ratio(base):
+    seen = []
+
+    def bias(current):
+        seen.append(current)
+        return 10.0
+
+    knobs = optimize.knobs_of(base, SPACE, 1.61)
+    optimize.apply(base, knobs, bias)
+    loop = base["bias"]["loop"]
+    assert seen[0] == pytest.approx(1.61e-3 / 32 * loop["pmos"]["fingers"] / knobs["output_fingers"], rel=1e-9)

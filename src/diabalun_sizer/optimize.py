@@ -6,6 +6,7 @@ import re
 import statistics
 import subprocess
 import threading
+import tomllib
 import warnings
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -20,7 +21,7 @@ LIMITS = ROOT / "signoff" / "cscd.limits.toml"
 
 # Margins of rows in different units are compared in these steps. They are the first sizer's wiring
 # allowances, kept as a common scale only: nothing is charged by them.
-SCALE = {"dB": 0.5, "deg": 3.0, "mA": 0.1}
+SCALE = {"dB": 0.5, "deg": 3.0, "mA": 0.1, "%": 1.0}
 
 # mismatch allowance, in sigmas of each row's figure
 SIGMAS = 3.0
@@ -30,7 +31,7 @@ BALANCE_AT_TT_DB = 0.15
 BALANCE_CORNER = "tt"
 
 # candidate benches, each at every condition
-BENCHES = ("op", "ac", "noise")
+BENCHES = ("op", "ac", "noise", "line")
 
 # figures that shift with extraction, from which the rows' figures follow
 BASE_FIGURES = ("idd_ma", "gain_rfout1_db", "gain_rfout2_db", "phase_rfout1_deg", "phase_rfout2_deg",
@@ -45,8 +46,13 @@ LEAST_MIM_UM = 4.0
 # mismatch samples of each final: the ac bench where the balance and RFOUT1 are set, op at the peak current
 FINAL_SAMPLES = (("ac", "tt"), ("ac", "ss_cold"), ("op", "ff_hot"))
 
-# the planted fault r2_plus_40pct, which every final must let the gain-difference row catch
+# the planted fault r2_plus_40pct, which every final must let the gain-difference row catch; candidates
+# are held to it at tt on the corrected schematic, with a margin for the final's own extraction
 R2_FACTOR = 1.4
+R2_MARGIN_DB = 0.1
+
+# M1's current over the servo's reference current, so that RB is N R1 with N = 32 whatever R1's segments
+REFERENCE_RATIO = 32
 
 # candidates asked of the sampler at once, whatever the count of workers
 BATCH = 8
@@ -222,6 +228,37 @@ def phase_violations(figures, corner=BALANCE_CORNER):
         if abs(error) > window:
             broken.append((f"{output.upper()} phase {error:+.1f} deg from {ideal:g} deg at {corner} "
                            f"(window {window:g})", (abs(error) - window) / SCALE["deg"]))
+    return broken
+
+
+PROJECT = ROOT / "signoff" / "cscd.toml"
+LINE_ROW = "supply_sensitivity"
+
+
+def line_row(path=PROJECT, name=LINE_ROW):
+    """The project's row on the change of M1's current with the supply, as (figure key, least, greatest)."""
+    with Path(path).open("rb") as handle:
+        entries = tomllib.load(handle).get("spec", [])
+    for entry in entries:
+        if entry.get("name") == name:
+            if entry.get("min") is None or entry.get("max") is None:
+                raise OptimiseError(f"{path}: row {name} needs both bounds")
+            return entry["figure"].partition(".")[2], float(entry["min"]), float(entry["max"])
+    raise OptimiseError(f"{path}: no row {name}")
+
+
+def line_violations(figures, row=None):
+    """The change of M1's current with the supply outside the project's row, at any condition."""
+    key, low, high = row or line_row()
+    broken = []
+    for condition, values in figures.items():
+        if key not in values:
+            raise OptimiseError(f"no {key} at {condition}")
+        value = values[key]
+        if value < low or value > high:
+            excess = low - value if value < low else value - high
+            broken.append((f"M1 current moves {value:+.2f} % from 1.08 to 1.32 V at {condition} "
+                           f"({low:g} to {high:g})", excess / SCALE["%"]))
     return broken
 
 
@@ -510,11 +547,21 @@ def apply(base, knobs, bias):
     sizing["cout"] = _square(round(max(knobs["cout_side_um"], least_cout_um(knobs["finger_width_um"])), 2))
     loop = sizing["bias"]["loop"]
     loop["output_fingers"] = int(knobs["output_fingers"])
-    current = knobs["m1_current_ma"] * 1e-3 * sizing["bias"]["replica_fingers"] / fingers
+    if sizing["bias"]["scheme"] == "servo":
+        sizing["bias"]["reference_segments"] = max(1, round(REFERENCE_RATIO / segments))
+    current = knobs["m1_current_ma"] * 1e-3 / current_ratio(sizing)
     current *= loop["pmos"]["fingers"] / loop["output_fingers"]
     length = bias(current)
     loop["resistor"]["length_um"] = round(min(max(length, LOOP_RESISTOR_UM[0]), LOOP_RESISTOR_UM[1]), 2)
     return ordered(sizing)
+
+
+def current_ratio(sizing):
+    """M1's current over the reference current of a sizing in the schema of designs/cscd.yaml."""
+    bias = sizing["bias"]
+    if bias["scheme"] == "servo":
+        return bias["reference_segments"] * sizing["r1_segments"]
+    return sizing["m1"]["fingers"] / bias["replica_fingers"]
 
 
 def ordered(sizing):
@@ -577,6 +624,7 @@ class Result:
     failed: str = ""
     final_sizing: dict | None = None
     stage: str = ""
+    r2_gain_diff_db: float | None = None
 
     @property
     def feasible(self):
@@ -706,7 +754,31 @@ def evaluate(number, knobs, sizing, setting, folder):
     result.figures = correct(result.raw, setting.shifts)
     result.margins = margins(result.figures, setting.rows, setting.spread, setting.sigmas)
     result.broken = violations(result.figures, setting.supply_limit_ma, supply_allowance_ma=supply_allowance(setting))
+    result.broken += line_violations(result.figures)
+    try:
+        result.r2_gain_diff_db = r2_sensitivity(sizing, setting, Path(folder) / "r2")
+    except (cscd.SizingError, spice.SimulationError, OptimiseError) as error:
+        result.failed = f"R2 run: {error}"
+        return result
+    result.broken += r2_violations(result.r2_gain_diff_db, setting)
     return result
+
+
+def r2_sensitivity(sizing, setting, folder):
+    """Corrected gain difference at tt of the candidate with R2 about 40 percent larger."""
+    variant, _ = r2_variant(sizing)
+    parsed = load_sizing(variant, folder, "Candidate with R2 larger.")
+    figures = benches.run("ac", cscd.netlist(parsed), condition(setting, BALANCE_CORNER), Path(folder) / "ac")
+    return derive(correct({BALANCE_CORNER: figures}, setting.shifts)[BALANCE_CORNER])["gain_diff_db"]
+
+
+def r2_violations(value, setting):
+    """R2 40 percent larger must break the gain-difference row at tt, where the balance is held within 0.15 dB."""
+    row = next(row for row in setting.rows if row.key == "gain_diff_db")
+    if value > row.max + R2_MARGIN_DB:
+        return []
+    return [(f"R2 about 40 percent larger gives {value:.3f} dB of gain difference at {BALANCE_CORNER} "
+             f"(must exceed {row.max + R2_MARGIN_DB:g})", (row.max + R2_MARGIN_DB - value) / SCALE["dB"] + 0.01)]
 
 
 # search
@@ -1383,7 +1455,8 @@ def locked_names():
 
 def candidates_csv(results):
     names = list(results[0].knobs) if results else []
-    lines = [",".join(["candidate", "sampler", "state", "score", "least_row", "least_condition"] + names + ["reason"])]
+    lines = [",".join(["candidate", "sampler", "state", "score", "least_row", "least_condition"] + names
+                      + ["r2_gain_diff_db", "reason"])]
     for result in results:
         state = "failed" if result.failed else "feasible" if result.feasible else "infeasible"
         worst = result.worst
@@ -1391,7 +1464,9 @@ def candidates_csv(results):
         lines.append(",".join([str(result.number), result.stage, state,
                                "" if result.score is None else f"{result.score:.4f}",
                                worst.row if worst else "", worst.condition if worst else ""]
-                              + [f"{result.knobs[name]:g}" for name in names] + ['"' + reason.replace('"', "'") + '"']))
+                              + [f"{result.knobs[name]:g}" for name in names]
+                              + ["" if result.r2_gain_diff_db is None else f"{result.r2_gain_diff_db:.4f}"]
+                              + ['"' + reason.replace('"', "'") + '"']))
     return "\n".join(lines) + "\n"
 
 

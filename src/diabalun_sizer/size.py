@@ -133,6 +133,13 @@ def diode_vgs(table, loop, current):
     return vgs
 
 
+def mirror_vds(loop, vgs1, source, vds, least=0.05):
+    """MN2's VDS: held near MN1's by the cascodes, or the given one without them.
+
+    The floor keeps the bisection's far ends, where the drop across RS passes MN1's VGS, inside the tables."""
+    return max(vgs1 - source, least) if loop.cascode is not None else vds
+
+
 def loop_current(table, loop, rs, vds=0.6):
     """Current of the self-biased loop for a given RS, from the NMOS tables."""
     length = loop.nmos.length_um
@@ -141,7 +148,7 @@ def loop_current(table, loop, rs, vds=0.6):
     def mismatch(current):
         vgs1 = diode_vgs(table, loop, current)
         vsb = current * rs
-        vgs2 = table.vgs_for_current(current / (fingers * loop.ratio), length, vds, vsb)
+        vgs2 = table.vgs_for_current(current / (fingers * loop.ratio), length, mirror_vds(loop, vgs1, vsb, vds), vsb)
         return vgs1 - vgs2 - current * rs
 
     low, high = 1e-7, min(1e-3, 0.4 / rs)
@@ -163,7 +170,9 @@ def loop_resistance(table, loop, current, vds=0.6):
     vgs1 = diode_vgs(table, loop, current)
     rs = 0.0
     for _ in range(20):
-        vgs2 = table.vgs_for_current(current / (fingers * loop.ratio), length, vds, current * rs)
+        source = current * rs
+        vgs2 = table.vgs_for_current(current / (fingers * loop.ratio), length, mirror_vds(loop, vgs1, source, vds),
+                                     source)
         rs = (vgs1 - vgs2) / current
     if rs <= 0:
         raise SizeError("the loop NMOS pair gives no PTAT drop at this current")
@@ -214,18 +223,31 @@ class Search:
     batch: int = optimize.BATCH
 
 
+SIZED_SCHEMES = ("loop", "servo")
+
+
 def start_sizing(path=START):
     data = yaml.safe_load(Path(path).read_text())
-    if not isinstance(data, dict) or data.get("bias", {}).get("scheme") != "loop":
-        raise SizeError(f"{path}: the sizer sizes the loop bias scheme and finds none here")
+    if not isinstance(data, dict) or data.get("bias", {}).get("scheme") not in SIZED_SCHEMES:
+        raise SizeError(f"{path}: the sizer sizes the {' or '.join(SIZED_SCHEMES)} bias scheme and finds neither here")
     return data
 
 
 def supply_share(sizing):
-    """Supply current per ampere in M1, bias network included."""
-    loop = sizing["bias"]["loop"]
-    replica = sizing["bias"]["replica_fingers"] / sizing["m1"]["fingers"]
-    return 1 + replica + 2 * replica * loop["pmos"]["fingers"] / loop["output_fingers"]
+    """Supply current per ampere in M1, bias network included.
+
+    The reference branch carries 1/N of M1's current, and each loop branch the reference current times the
+    mirror's share; the servo adds its tail and its output stage, taken as saturated copies of the loop PMOS."""
+    bias = sizing["bias"]
+    loop = bias["loop"]
+    reference = 1 / optimize.current_ratio(sizing)
+    branches = 2.0
+    if bias["scheme"] == "servo":
+        amplifier = bias["amplifier"]
+        pmos = loop["pmos"]["finger_width_um"] * loop["pmos"]["fingers"]
+        tail = amplifier["tail"]["finger_width_um"] * amplifier["tail"]["fingers"]
+        branches += tail / pmos + amplifier["output_load_fingers"] / loop["pmos"]["fingers"]
+    return 1 + reference + branches * reference * loop["pmos"]["fingers"] / loop["output_fingers"]
 
 
 def table_stage(hand_design, library, corner, f0, vdd, length, finger_width, start, folder, log=print):
@@ -281,10 +303,12 @@ def table_stage(hand_design, library, corner, f0, vdd, length, finger_width, sta
     sizing["cin"] = {"width_um": side_in, "length_um": side_in}
     sizing["cout"] = {"width_um": side_out, "length_um": side_out}
 
-    # loop current for the replica, RS from the loop tables
+    # loop current for the reference, RS from the loop tables
     loop = cscd._loop(sizing["bias"])
-    replica_current = ids * sizing["bias"]["replica_fingers"] / fingers
-    current = replica_current * loop.pmos.fingers / loop.output_fingers
+    if sizing["bias"]["scheme"] == "servo":
+        sizing["bias"]["reference_segments"] = max(1, round(optimize.REFERENCE_RATIO / segments))
+    reference_current = ids / optimize.current_ratio(sizing)
+    current = reference_current * loop.pmos.fingers / loop.output_fingers
     loop_table = library.table(loop.nmos.finger_width_um)
     rs = loop_resistance(loop_table, loop, current)
     rs_width = loop.resistor.width_um
@@ -362,12 +386,12 @@ def predict_sizing(sizing, library, corner, f0, folder, load_path):
     feed = bias_study.resistance(kit.RESISTOR, sizing.gate, corner, folder / "gate_feed")
     loop = sizing.loop
     if loop is None:
-        raise SizeError("predictions need the loop bias scheme")
+        raise SizeError("predictions need the loop or servo bias scheme")
     rs = bias_study.resistance(kit.RESISTOR, loop.resistor, corner, folder / "rs")
     current = loop_current(library.table(loop.nmos.finger_width_um), loop, rs)
     ids = current * loop.output_fingers / loop.pmos.fingers * sizing.ratio
 
-    # M1 bias with ideal mirrors and RB = N R1
+    # M1 bias with ideal mirrors and RB = N R1, or the servo holding the source at IREF RB
     table = library.table(sizing.finger_width_um)
     length = sizing.length_um
     r1, r2 = unit / sizing.r1_segments, unit / sizing.r2_segments
