@@ -230,3 +230,38 @@ def test_unknown_condition_fails():
     assert bias_study.condition("ss_hot").temp == 85
     with pytest.raises(bias_study.StudyError, match="no condition 'nokit_corner'"):
         bias_study.condition("nokit_corner")
+
+
+@pytest.mark.parametrize("first, second", [(1.2, 2.4), (2.4, 1.2)])
+def test_current_ratio_in_both_orders(first, second):
+    print(f"M1 current ratio of {first} and {second} mA")
+    figures = {"tt": {"im1_ma": first}, "ff_hot": {"im1_ma": second}}
+    ratio, greatest, least = bias_study.current_ratio(figures)
+    assert ratio == pytest.approx(2.0)
+    assert figures[greatest]["im1_ma"] == 2.4 and figures[least]["im1_ma"] == 1.2
+
+
+def test_current_ratio_without_current_fails():
+    print("M1 current ratio with no current at one condition")
+    with pytest.raises(StudyError, match="not positive at ss_cold"):
+        bias_study.current_ratio({"tt": {"im1_ma": 1.6}, "ss_cold": {"im1_ma": 0.0}})
+
+
+def test_report_gives_the_current_ratio():
+    print("report with M1 currents of 1.5 and 1.0 mA")
+    entry = record(2.0, 3.0)
+    entry["figures"]["tt"]["im1_ma"] = 1.5
+    text = bias_study.report([entry])
+    assert "M1's current runs from 1.000 mA at ss_hot to 1.500 mA at tt, a ratio of 1.50." in text
+
+
+def test_servo_headroom_probes_every_device():
+    print("headroom probes of the servo scheme against its netlist")
+    sizing = cscd.load(ROOT / "designs" / "cscd.yaml")
+    text = cscd.netlist(sizing)
+    devices = {line.split()[0].lower() for line in text.splitlines() if line.startswith("XM")}
+    probed = {instance for _, instance, _, _ in bias_study.HEADROOM["servo"]}
+    # M1, its MOS capacitors and the start-up devices are held elsewhere
+    expected = {device for device in devices if device.endswith("_1")
+                and not device.startswith(("xm1_", "xmcs_", "xmcd_", "xmsp", "xmsn", "xmst"))}
+    assert probed == expected

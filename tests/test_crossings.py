@@ -15,6 +15,7 @@ BELOW = Row("gain_difference", "ac.gain_diff_db", max=1.0, unit="dB")
 ABOVE = Row("gain_rfout1", "ac.gain_rfout1_db", min=-9.0, unit="dB")
 WINDOW = Row("phase_difference", "ac.phase_diff_deg", min=170.0, max=190.0, unit="deg")
 OPEN = Row("dynamic_range", "noise.dr_db", unit="dB", stretch=True)
+ABOVE_MC = Row("gain_rfout1_mc_cold", "ac.gain_rfout1_db", min=-9.0, unit="dB", samples=3)
 
 LIMITS = """
 kind = "analog"
@@ -76,6 +77,23 @@ FIGURES = {
 }
 
 
+SAMPLED_ROW = """
+[[spec]]
+name = "gain_rfout1_mc_cold"
+figure = "ac.gain_rfout1_db"
+min = -9.0
+unit = "dB"
+samples = 3
+corners = ["ss_cold"]
+"""
+
+SAMPLED = {"ss_cold": "row,where,value,unit,netlist\n"
+                      "gain_rfout1,ss_cold,-8.2,dB,extracted\n"
+                      "gain_rfout1_mc_cold,ss_cold sample 1,-8.9,dB,extracted\n"
+                      "gain_rfout1_mc_cold,ss_cold sample 2,-9.05,dB,extracted\n"
+                      "gain_rfout1_mc_cold,ss_cold sample 3,-8.7,dB,extracted\n"}
+
+
 @pytest.fixture
 def project(tmp_path, monkeypatch):
     (tmp_path / "signoff").mkdir()
@@ -106,6 +124,9 @@ def fake_tools(monkeypatch, figures=FIGURES, answers=None):
         folder = Path(out) / "spec" / bench / corner
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "run.log").write_text(log)
+        count = int(command[command.index("--samples") + 1])
+        if count:
+            (Path(out) / "spec" / "values.csv").write_text(SAMPLED.get(corner, ""))
         return subprocess.CompletedProcess(command, code, printed, "")
 
     monkeypatch.setattr(crossings.subprocess, "run", run)
@@ -206,7 +227,7 @@ def test_unregistered_bench_fails(project):
     config = project / "signoff" / "crossings.toml"
     config.write_text(config.read_text() + "".join(
         f'[[bench]]\nname = "{name}"\ndeck = "benches/{name}.sp"\n' for name in ("op", "noise")))
-    with pytest.raises(crossings.CrossingError, match="need the bench zin, which neither"):
+    with pytest.raises(crossings.CrossingError, match="need the benches zin and line, which neither"):
         crossings.plan()
 
 
@@ -264,3 +285,54 @@ def test_at_most_three_runs_at_once(project, monkeypatch):
     figures = crossings.run_all("signoff/crossings.toml", work)
     assert len(figures) == 8
     assert most[0] == crossings.PARALLEL == 3
+
+
+# mismatch rows at the crossings
+
+def sampled_project(project):
+    config = project / "signoff" / "crossings.toml"
+    config.write_text(config.read_text() + SAMPLED_ROW)
+    return project
+
+
+def test_plan_runs_sampled_rows_at_their_crossings(project):
+    sampled_project(project)
+    work = crossings.plan(benches=("ac",))
+    assert [(item.row.name, item.crossings) for item in work.sampled] == [("gain_rfout1_mc_cold", ["ss_cold"])]
+    assert [row.name for row in work.mismatch] == ["gain_difference_mc"]
+    assert crossings.sample_jobs(work) == {("ss_cold", "ac", 3): [work.sampled[0].row]}
+
+
+def test_sample_values_read_every_sample():
+    found = crossings.sample_values(SAMPLED["ss_cold"], [ABOVE_MC], "ss_cold", 3)
+    assert found == {"gain_rfout1_mc_cold": [-8.9, -9.05, -8.7]}
+
+
+@pytest.mark.parametrize("text, count, words", [
+    (SAMPLED["ss_cold"], 4, "has 3 samples at ss_cold, not 4"),
+    (SAMPLED["ss_cold"].replace("-9.05", "nan?"), 3, "is not a number: nan?"),
+    ("", 3, "no row, where and value columns"),
+    ("name,value\nx,1\n", 3, "no row, where and value columns"),
+])
+def test_garbled_or_short_samples_fail(text, count, words):
+    with pytest.raises(crossings.CrossingError, match=words.replace("?", "\\?")):
+        crossings.sample_values(text, [ABOVE_MC], "ss_cold", count)
+
+
+def test_sampled_row_judged_on_the_page(project, monkeypatch):
+    print("whole run with a sampled row on stand-in tools")
+    sampled_project(project)
+    fake_tools(monkeypatch)
+    crossings.run(output="doc/crossings.md", benches=("ac",))
+    text = (project / "doc" / "crossings.md").read_text()
+    assert "## Mismatch at the crossings" in text
+    assert "| gain_rfout1_mc_cold (dB) | at least -9 | ss_cold | 3 | -9.05 | -8.883 | -8.7 | missed by 1 of 3 |" in text
+    assert "the other mismatch rows (gain_difference_mc) are not run at the crossings" in text
+
+
+def test_sampled_row_with_every_sample_inside_is_met(project, monkeypatch):
+    sampled_project(project)
+    monkeypatch.setitem(SAMPLED, "ss_cold", SAMPLED["ss_cold"].replace("-9.05", "-8.95"))
+    fake_tools(monkeypatch)
+    crossings.run(output="doc/crossings.md", benches=("ac",))
+    assert "| ss_cold | 3 | -8.95 | -8.85 | -8.7 | met |" in (project / "doc" / "crossings.md").read_text()

@@ -22,6 +22,22 @@ HEADROOM = {
         ("mn2", "xmn2_1", "sg13_lv_nmos", "v(xdut.ny) - v(xdut.ns)"),
     ],
     "resistor_feed": [],
+    "servo": [
+        ("mn1", "xmn1_1", "sg13_lv_nmos", "v(xdut.nx)"),
+        ("mnc1", "xmnc1_1", "sg13_lv_nmos", "v(xdut.nc) - v(xdut.nx)"),
+        ("mn2", "xmn2_1", "sg13_lv_nmos", "v(xdut.nm) - v(xdut.ns)"),
+        ("mnc2", "xmnc2_1", "sg13_lv_nmos", "v(xdut.ny) - v(xdut.nm)"),
+        ("mp1", "xmp1_1", "sg13_lv_pmos", "v(vdd) - v(xdut.nc)"),
+        ("mp2", "xmp2_1", "sg13_lv_pmos", "v(vdd) - v(xdut.ny)"),
+        ("mp3", "xmp3_1", "sg13_lv_pmos", "v(vdd) - v(xdut.reference)"),
+        ("mpt", "xmpt_1", "sg13_lv_pmos", "v(vdd) - v(xdut.tail)"),
+        ("mpa", "xmpa_1", "sg13_lv_pmos", "v(xdut.tail) - v(xdut.mirror)"),
+        ("mpb", "xmpb_1", "sg13_lv_pmos", "v(xdut.tail) - v(xdut.error)"),
+        ("mnla", "xmnla_1", "sg13_lv_nmos", "v(xdut.mirror)"),
+        ("mnlb", "xmnlb_1", "sg13_lv_nmos", "v(xdut.error)"),
+        ("mz", "xmz_1", "sg13_lv_nmos", "v(xdut.bias)"),
+        ("mpl", "xmpl_1", "sg13_lv_pmos", "v(vdd) - v(xdut.bias)"),
+    ],
 }
 M1_HEADROOM = ("m1", "xm1_1", "sg13_lv_nmos", "v(xdut.drain) - v(xdut.source)")
 
@@ -85,14 +101,17 @@ def _run(task):
     return benches.run(kind, cells, corner, folder, seed=seed, mismatch=mismatch)
 
 
+KINDS = ("bias", "ac", "noise", "line", "startup")
+
+
 def characterise(sizing_path, work, workers=4):
-    """Bias point, ac and noise figures of one candidate at every condition."""
+    """Bias point, ac and noise figures, supply sensitivity and start-up of one candidate at every condition."""
     sizing = cscd.load(sizing_path)
     cells = probe_netlist(cscd.netlist(sizing))
     deck = bias_deck(sizing.scheme)
     tasks, keys = [], []
     for corner in conditions():
-        for kind in ("bias", "ac", "noise"):
+        for kind in KINDS:
             tasks.append((kind, cells, corner, str(Path(work) / corner.name / kind), 1, False, deck))
             keys.append(corner.name)
     results = {}
@@ -209,7 +228,18 @@ FIGURE_ROWS = [
     ("gain RFOUT1 (dB)", "gain_rfout1_db", "{:.2f}"), ("gain RFOUT2 (dB)", "gain_rfout2_db", "{:.2f}"),
     ("phase difference (deg)", "phase_diff_deg", "{:.1f}"), ("source voltage (V)", "v_source", "{:.3f}"),
     ("gate voltage (V)", "v_gate", "{:.3f}"),
+    ("M1 current change from 1.08 to 1.32 V (%)", "im1_change_pct", "{:+.2f}"),
+    ("start-up error (%)", "startup_error_pct", "{:.3f}"),
 ]
+
+
+def current_ratio(figures, key="im1_ma"):
+    """Greatest over least of a current across the conditions, with where each lies."""
+    greatest = max(figures, key=lambda name: figures[name][key])
+    least = min(figures, key=lambda name: figures[name][key])
+    if figures[least][key] <= 0:
+        raise StudyError(f"{key} is not positive at {least}")
+    return figures[greatest][key] / figures[least][key], greatest, least
 
 
 def report(records):
@@ -230,8 +260,11 @@ def report(records):
         lines.append("| gain RFOUT1 less RFOUT2 (dB) | " + " | ".join(
             f"{figures[name]['gain_rfout1_db'] - figures[name]['gain_rfout2_db']:+.2f}" for name in names) + " |")
         peak = peak_condition(figures)
+        ratio, greatest, least = current_ratio(figures)
         lines += ["", f"Peak supply current {figures[peak]['idd_ma']:.3f} mA at {peak}, "
-                  f"{figures[peak]['idd_ma'] / figures['ss_hot']['idd_ma']:.2f} times its value at ss_hot.", ""]
+                  f"{figures[peak]['idd_ma'] / figures['ss_hot']['idd_ma']:.2f} times its value at ss_hot. "
+                  f"M1's current runs from {figures[least]['im1_ma']:.3f} mA at {least} to "
+                  f"{figures[greatest]['im1_ma']:.3f} mA at {greatest}, a ratio of {ratio:.2f}.", ""]
         supplies = {corner.name: corner.vdd for corner in conditions()}
         unknown = sorted(set(names) - set(supplies))
         if unknown:

@@ -1,5 +1,7 @@
 """Crossing runs on the extracted netlist."""
 
+import csv
+import io
 import itertools
 import os
 import re
@@ -9,7 +11,7 @@ import threading
 import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor, as_completed
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from datetime import date
 from pathlib import Path
 
@@ -18,7 +20,7 @@ from . import limits, spice
 CONFIG = "signoff/crossings.toml"
 OUTPUT = "doc/crossings.md"
 RUNS = "build/crossings"
-BENCHES = ("op", "ac", "noise", "zin")
+BENCHES = ("op", "ac", "noise", "zin", "line")
 GENERATOR = "src/diabalun_sizer/crossings.py"
 
 # each signoff sim runs one single-threaded ngspice
@@ -47,6 +49,18 @@ class Plan:
     benches: tuple
     elsewhere: list
     mismatch: list
+    sampled: list = field(default_factory=list)
+
+
+@dataclass
+class Sampled:
+    """A mismatch row that names crossings of its own, run there with its samples."""
+    row: object
+    crossings: list
+
+    @property
+    def bench(self):
+        return self.row.figure.partition(".")[0]
 
 
 @dataclass
@@ -96,15 +110,20 @@ def plan(config=CONFIG, benches=BENCHES):
     corners = [entry["name"] for entry in found["corner"] if entry["name"] not in own]
     crossings = [limits.read_corner(entry) for entry in found["corner"] if entry["name"] in own]
 
-    rows, elsewhere, mismatch = [], [], []
-    for row in map(limits.read_row, found["spec"]):
+    rows, elsewhere, mismatch, sampled = [], [], [], []
+    names = [crossing.name for crossing in crossings]
+    for entry in found["spec"]:
+        row = limits.read_row(entry)
+        at = [name for name in entry.get("corners", []) if name in names]
         if row.figure.partition(".")[0] not in benches:
             elsewhere.append(row)
+        elif row.samples and at:
+            sampled.append(Sampled(row, at))
         elif row.samples:
             mismatch.append(row)
         else:
             rows.append(row)
-    return Plan(corners, crossings, rows, tuple(benches), elsewhere, mismatch)
+    return Plan(corners, crossings, rows, tuple(benches), elsewhere, mismatch, sampled)
 
 
 def check_exit(returncode, output, bench, crossing):
@@ -142,16 +161,78 @@ def simulate(config, bench, crossing, runs=RUNS, timeout=spice.DEFAULT_TIMEOUT):
         raise CrossingError(f"{bench} at {crossing}: {error}") from error
 
 
+def sample_values(text, rows, crossing, count, source="values.csv"):
+    """Each row's value at every sample of one crossing, from sign-off's values.csv."""
+    try:
+        records = list(csv.DictReader(io.StringIO(text)))
+    except csv.Error as error:
+        raise CrossingError(f"{source}: {error}") from error
+    if not records or not {"row", "where", "value"} <= set(records[0]):
+        raise CrossingError(f"{source}: no row, where and value columns")
+    found = {}
+    for row in rows:
+        values = []
+        for record in records:
+            where = record["where"] or ""
+            if record["row"] != row.name or not where.startswith(f"{crossing} sample "):
+                continue
+            try:
+                values.append(float(record["value"]))
+            except (TypeError, ValueError) as error:
+                raise CrossingError(f"{source}: {row.name} at {where} is not a number: {record['value']}") from error
+        if len(values) != count:
+            raise CrossingError(f"{source}: {row.name} has {len(values)} samples at {crossing}, not {count}")
+        found[row.name] = values
+    return found
+
+
+def simulate_samples(config, bench, crossing, rows, count, runs=RUNS, timeout=spice.DEFAULT_TIMEOUT):
+    """Mismatch samples of one bench at one crossing, with the values of the given rows."""
+    out = Path(runs) / crossing / f"{bench}_samples"
+    command = ["signoff", "sim", str(config), bench, "--corner", crossing,
+               "--samples", str(count), "-j", "1", "--out", str(out)]
+    try:
+        result = subprocess.run(command, capture_output=True, text=True, timeout=timeout)
+    except FileNotFoundError as error:
+        raise CrossingError("signoff is not on PATH") from error
+    except subprocess.TimeoutExpired as error:
+        raise CrossingError(f"{bench} samples at {crossing}: signoff sim timed out after {timeout:g} s") from error
+    check_exit(result.returncode, result.stdout + result.stderr, bench, crossing)
+    table = out / "spec" / "values.csv"
+    if not table.is_file():
+        raise CrossingError(f"{bench} samples at {crossing}: signoff sim left no {table}")
+    return sample_values(table.read_text(), rows, crossing, count, source=str(table))
+
+
+def sample_jobs(plan):
+    """One sampled run for each bench, crossing and sample count, with the rows it serves."""
+    jobs = {}
+    for item in plan.sampled:
+        for crossing in item.crossings:
+            jobs.setdefault((crossing, item.bench, item.row.samples), []).append(item.row)
+    return jobs
+
+
 def run_all(config, plan, runs=RUNS, timeout=spice.DEFAULT_TIMEOUT, parallel=PARALLEL):
-    """Figures by (crossing, bench); the first failure cancels the runs not yet started."""
+    """Figures by (crossing, bench), and sampled values by (crossing, row); the first failure cancels the runs
+    not yet started."""
     jobs = [(crossing.name, bench) for crossing in plan.crossings for bench in plan.benches]
+    sampled = sample_jobs(plan)
+    jobs += [(crossing, (bench, count)) for crossing, bench, count in sampled]
     finished = itertools.count(1)
 
     def attempt(crossing, bench):
         start = time.monotonic()
-        say(f"{bench} at {crossing} started")
-        found = simulate(config, bench, crossing, runs, timeout)
-        say(f"{bench} at {crossing} done in {time.monotonic() - start:.0f} s ({next(finished)} of {len(jobs)})")
+        if isinstance(bench, tuple):
+            name, count = bench
+            say(f"{name} with {count} samples at {crossing} started")
+            found = simulate_samples(config, name, crossing, sampled[crossing, name, count], count, runs, timeout)
+            label = f"{name} with {count} samples"
+        else:
+            say(f"{bench} at {crossing} started")
+            found = simulate(config, bench, crossing, runs, timeout)
+            label = bench
+        say(f"{label} at {crossing} done in {time.monotonic() - start:.0f} s ({next(finished)} of {len(jobs)})")
         return found
 
     figures, failures = {}, []
@@ -162,7 +243,12 @@ def run_all(config, plan, runs=RUNS, timeout=spice.DEFAULT_TIMEOUT, parallel=PAR
             if future.cancelled():
                 continue
             try:
-                figures[crossing, bench] = future.result()
+                found = future.result()
+                if isinstance(bench, tuple):
+                    for name, values in found.items():
+                        figures[crossing, name] = values
+                else:
+                    figures[crossing, bench] = found
             except CrossingError as error:
                 failures.append(str(error))
                 say(f"FAIL {error}")
@@ -265,7 +351,7 @@ def _status(row, by_crossing):
     return word + " (stretch)" * row.stretch
 
 
-def render(plan, table, origin, config=CONFIG, runs=RUNS):
+def render(plan, table, origin, config=CONFIG, runs=RUNS, samples=None):
     names = [crossing.name for crossing in plan.crossings]
 
     # list the crossings
@@ -303,13 +389,36 @@ def render(plan, table, origin, config=CONFIG, runs=RUNS):
         cells = [_cell(row, by_crossing[name]) for name in names]
         lines.append("| " + " | ".join([label, limit, *cells, worst_cell, _status(row, by_crossing)]) + " |")
 
+    # judge every sample of the sampled rows
+    if plan.sampled:
+        lines += [
+            "",
+            "## Mismatch at the crossings",
+            "",
+            "These rows are run with their fixed-seed mismatch samples on the extracted netlist at the crossings "
+            "that they name, and every sample must hold.",
+            "",
+            "| Row | Limit | Crossing | Samples | Least | Mean | Greatest | Status |",
+            "|---|---|---|---|---|---|---|---|",
+        ]
+        for item in plan.sampled:
+            row = item.row
+            label = f"{row.name} ({row.unit})" if row.unit else row.name
+            for crossing in item.crossings:
+                found = samples[crossing, row.name]
+                missed = [value for value in found if judge(row, value) is False]
+                status = f"missed by {len(missed)} of {len(found)}" if missed else "met"
+                lines.append(f"| {label} | {_limit(row)} | {crossing} | {len(found)} | {_number(min(found))} | "
+                             f"{_number(sum(found) / len(found))} | {_number(max(found))} | {status} |")
+
     # name the rows left out and the run
     left = []
     if plan.elsewhere:
         left.append(f"The rows measured by other benches or on the layout "
                     f"({', '.join(row.name for row in plan.elsewhere)})")
     if plan.mismatch:
-        left.append(f"the mismatch rows ({', '.join(row.name for row in plan.mismatch)})")
+        left.append(f"the other mismatch rows ({', '.join(row.name for row in plan.mismatch)})"
+                    if plan.sampled else f"the mismatch rows ({', '.join(row.name for row in plan.mismatch)})")
     if left:
         lines += ["", " and ".join(left) + " are not run at the crossings."]
 
@@ -335,7 +444,9 @@ def render(plan, table, origin, config=CONFIG, runs=RUNS):
         "",
         f"    signoff sim {config} BENCH --corner CROSSING --samples 0 -j 1 --out {runs}/CROSSING/BENCH",
         "",
-        f"and leaves each run's deck and log under {runs}/CROSSING/BENCH/spec. The page is rewritten only when "
+        f"and each sampled row with `--samples N` into {runs}/CROSSING/BENCH_samples, whose values.csv gives "
+        f"every sample. It leaves each run's deck and log under {runs}/CROSSING/BENCH/spec. The page is rewritten "
+        "only when "
         "every run has finished and printed every figure that a row needs, so an ngspice error, a figure that "
         "is not a number, a missing bench or a time-out leaves the previous page as it was. You add a crossing "
         f"as a [[corner]] in {config}.",
@@ -361,8 +472,11 @@ def run(config=CONFIG, output=OUTPUT, runs=RUNS, timeout=spice.DEFAULT_TIMEOUT, 
     # run, judge and write the page only when every figure is in
     figures = run_all(config, work, runs, timeout)
     table = values(work, figures)
-    write(output, render(work, table, made, config, runs))
+    samples = {key: value for key, value in figures.items() if key[1] not in work.benches}
+    write(output, render(work, table, made, config, runs, samples))
 
     missed = [row.name for row in work.rows if not row.stretch and missed_at(row, table[row.name])]
+    missed += [f"{item.row.name} at {crossing}" for item in work.sampled for crossing in item.crossings
+               if any(judge(item.row, value) is False for value in samples[crossing, item.row.name])]
     say(f"wrote {output}; " + (f"missed {', '.join(missed)}" if missed else "every binding row met"))
     return table
