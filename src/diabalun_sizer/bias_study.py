@@ -135,6 +135,31 @@ def spread(sizing_path, corner_name, kind, figure, samples, work, workers=4):
     return {"corner": corner_name, "figure": figure, **summarise(values)}
 
 
+BREAK = """* loop broken at the sense resistor for the loop-gain bench
+lbreak sense_r sense 1e9
+vbreak drive VSS dc 0 ac 1
+cbreak drive sense 1
+"""
+
+
+def broken_loop(text):
+    """The schematic with its sense resistor ending on sense_r, a large inductor closing the loop for DC and a
+    large capacitor driving sense."""
+    opened, count = re.subn(r"^(\S+ source )sense( )", r"\1sense_r\2", text, flags=re.M)
+    if count != 1:
+        raise StudyError(f"the netlist has {count} elements from source to sense, not one")
+    return opened.replace(".ends cscd", BREAK + ".ends cscd")
+
+
+def loop_gain(cells, corner, folder):
+    """DC gain, unity-gain frequency and phase margin of the servo loop."""
+    figures = benches.run("loop_gain", broken_loop(cells), corner, folder)
+    if abs(figures["dc_phase_deg"]) > 45:
+        raise StudyError(f"the loop gain has {figures['dc_phase_deg']:.0f} deg at 1 Hz, so the feedback is not "
+                         f"negative at {corner.name}")
+    return figures
+
+
 def summarise(values):
     if not values:
         raise StudyError("no samples to summarise")
