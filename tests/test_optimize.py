@@ -808,3 +808,14 @@ def test_servo_loop_current_follows_the_ratio(base):
     optimize.apply(base, knobs, bias)
     loop = base["bias"]["loop"]
     assert seen[0] == pytest.approx(1.61e-3 / 32 * loop["pmos"]["fingers"] / knobs["output_fingers"], rel=1e-9)
+
+
+def test_candidate_with_one_r2_unit_is_broken(base, tmp_path, monkeypatch):
+    monkeypatch.setattr(benches, "run", lambda *args, **kwargs: good_figures())
+    setting = optimize.setting({})
+    knobs = optimize.knobs_of(base, SPACE, 1.61)
+    sizing = optimize.apply(base, knobs, flat_bias)
+    sizing["r2_segments"] = 1
+    result = optimize.evaluate(1, knobs, sizing, setting, tmp_path)
+    assert not result.failed and not result.feasible and result.r2_gain_diff_db is None
+    assert any(reason.startswith("no R2 fault: R2 of 1 unit") for reason, _ in result.broken)

@@ -757,7 +757,10 @@ def evaluate(number, knobs, sizing, setting, folder):
     result.broken += line_violations(result.figures)
     try:
         result.r2_gain_diff_db = r2_sensitivity(sizing, setting, Path(folder) / "r2")
-    except (cscd.SizingError, spice.SimulationError, OptimiseError) as error:
+    except OptimiseError as error:
+        result.broken.append((f"no R2 fault: {error}", 1.0))
+        return result
+    except (cscd.SizingError, spice.SimulationError) as error:
         result.failed = f"R2 run: {error}"
         return result
     result.broken += r2_violations(result.r2_gain_diff_db, setting)
