@@ -56,6 +56,8 @@ PART_GAP = 0.6
 TRACK = 0.5
 TRACK_PITCH = 1.0
 LINE = 2.5
+LINE_WIDTH = 0.3
+LINE_PITCH = 0.6
 
 
 def snap(value):
@@ -176,11 +178,11 @@ class Canvas:
 
 
 class Part:
-    """One transistor group of the bias loop, drawn as a single multi-finger PCell."""
+    """One transistor group, drawn as a single multi-finger PCell."""
 
-    def __init__(self, cell, drain, gate, source, diode=False, source_up=False, gate_low=False):
+    def __init__(self, cell, drain, gate, source, diode=False, source_up=False, gate_low=False, drain_down=False):
         self.cell, self.drain, self.gate, self.source = cell, drain, gate, source
-        self.diode, self.source_up, self.gate_low = diode, source_up, gate_low
+        self.diode, self.source_up, self.gate_low, self.drain_down = diode, source_up, gate_low, drain_down
         activ = geometry(cell, "Activ")[0]
         self.width = activ.width() + (0.3 if gate_low else GATE_TAB)
         self.height = activ.height()
@@ -193,6 +195,90 @@ class Part:
         self.activ = activ.moved(dx, dy)
         self.centres = [snap(item.center().x + dx) for item in geometry(self.cell, "Metal1")]
         self.gates = [item.moved(dx, dy) for item in geometry(self.cell, "GatPoly")]
+
+
+class Tap:
+    """NWell tap column standing among the PMOS groups, spaced from them like a group."""
+
+    width = 1.0 + GATE_TAB
+    gate_low = False
+
+    def place(self, canvas, x, y, low=False):
+        self.activ = box(x, y, x + 1.0, y)
+
+
+class Row:
+    """Groups under a stack of Metal3 tracks, one track a net, each reached by Metal2 stubs."""
+
+    def __init__(self, canvas, nets, top):
+        self.canvas = canvas
+        self.tracks = {}
+        for index, net in enumerate(nets):
+            ceiling = snap(top - index * TRACK_PITCH)
+            self.tracks[net] = (ceiling - TRACK, ceiling)
+        self.spans = {net: [] for net in nets}
+        self.activ_top = snap(top - (len(nets) - 1) * TRACK_PITCH - TRACK - 1.25)
+
+    def stub(self, net, low, high, start):
+        bottom, ceiling = self.tracks[net]
+        self.canvas.rect("Metal2", box(low, min(start, bottom), high, max(start, ceiling)))
+        self.canvas.vias(2, box(low, bottom, high, ceiling))
+        self.spans[net] += [low, high]
+
+    def run(self, net, ceiling):
+        """A Metal3 level for one more net among the groups, where Metal3 is otherwise free."""
+        self.tracks[net] = (snap(ceiling - TRACK), snap(ceiling))
+        self.spans[net] = []
+
+    def reach(self, net, low, high):
+        self.spans[net] += [low, high]
+
+    def lay(self):
+        for net, (bottom, ceiling) in self.tracks.items():
+            if self.spans[net]:
+                self.canvas.rect("Metal3", box(min(self.spans[net]), bottom, max(self.spans[net]), ceiling))
+
+    def draw(self, part, strap_bottom, ptap=None):
+        """Gate strap, drains and sources of one placed group; gives the strips that go down to the supply."""
+        canvas = self.canvas
+        activ = part.activ
+        low, high = part.gates[0].left, part.gates[-1].right
+        if high - low < 0.3:
+            middle = (low + high) / 2
+            low, high = snap(middle - 0.15), snap(middle + 0.15)
+
+        # strap the gates, below for a gate on VSS, else above with a tab at the right end
+        if part.gate_low:
+            canvas.rect("GatPoly", box(low, activ.bottom - 0.56, high, activ.bottom - 0.12))
+            canvas.contacts(box(low, activ.bottom - 0.46, high, activ.bottom - 0.30), 0.07, 0.0)
+            strap = canvas.rect("Metal1", box(ptap.right - 0.3, activ.bottom - 1.1, high, activ.bottom - 0.25))
+        else:
+            canvas.rect("GatPoly", box(low, activ.top + 0.12, high, activ.top + 0.56))
+            canvas.contacts(box(low, activ.top + 0.30, high, activ.top + 0.46), 0.07, 0.0)
+            tab = snap(part.centres[-1] + 0.395)
+            strap = canvas.rect("Metal1", box(part.centres[0] - 0.13, activ.top + 0.25, tab + 0.4, activ.top + 0.75))
+            canvas.vias(1, box(tab, strap.bottom, tab + 0.4, strap.top))
+            self.stub(part.gate, tab, tab + 0.4, strap.bottom)
+
+        # take drains up to their tracks, diode drains onto the gate strap, sources down
+        downs = []
+        for number, centre in enumerate(part.centres):
+            drain = number % 2 == 1
+            metal = canvas.rect("Metal1", box(centre - 0.13, activ.bottom, centre + 0.13, activ.top))
+            # lengthen the strips of a narrow device for M1.d
+            if activ.height() < 0.4:
+                end = activ.bottom + 0.4 if part.gate_low else activ.top - 0.4
+                canvas.rect("Metal1", box(metal.left, min(metal.bottom, end), metal.right, max(metal.top, end)))
+            if drain and part.diode:
+                canvas.rect("Metal1", box(metal.left, activ.top - 0.1, metal.right, strap.bottom + 0.1))
+                continue
+            canvas.vias(1, metal, 0.035, 0.05)
+            if (drain and not part.drain_down) or (not drain and part.source_up):
+                self.stub(part.drain if drain else part.source, centre - 0.145, centre + 0.145, activ.bottom)
+            else:
+                canvas.rect("Metal2", box(centre - 0.145, strap_bottom, centre + 0.145, activ.top))
+                downs.append(centre)
+        return downs
 
 
 class Balun:
@@ -394,10 +480,10 @@ class Balun:
             canvas.rect("Metal1", box(a.left, a.bottom, b.right, a.top))
             side = other(side)
         head = heads[(rb[-1], "bottom")]
-        self.replica_landing = box(head.left, head.top - RES_STRAP, head.right, head.top)
-        canvas.rect("Metal1", self.replica_landing)
-        canvas.rect("Metal2", self.replica_landing)
-        canvas.vias(1, self.replica_landing, 0.05, 0.055)
+        self.reference_landing = box(head.left, head.top - RES_STRAP, head.right, head.top)
+        canvas.rect("Metal1", self.reference_landing)
+        canvas.rect("Metal2", self.reference_landing)
+        canvas.vias(1, self.reference_landing, 0.05, 0.055)
 
         # short each dummy around its outer side
         self.dummy_legs = []
@@ -411,100 +497,103 @@ class Balun:
 
     def plan_loop(self):
         values = self.values
-        loop = values.loop
-        nmos, pmos, startup = loop.nmos, loop.pmos, loop.startup
+        loop, amplifier = values.loop, values.amplifier
+        nmos, pmos, cascode, startup = loop.nmos, loop.pmos, loop.cascode, loop.startup
 
         def group(kind, device, fingers, *nets, **options):
             return Part(self.transistor(kind, device.finger_width_um, device.length_um, fingers), *nets, **options)
 
         # list the groups left to right, NMOS first and the PMOS in one NWell after them
         self.rbias = self.pcell("rppd", w=um(values.gate.width_um), l=um(values.gate.length_um), b="0")
-        self.sense = self.pcell("rppd", w=um(loop.resistor.width_um), l=um(loop.resistor.length_um), b="0")
-        replica = self.transistor("nmos", values.finger_width_um, values.length_um, values.replica_fingers)
-        self.mirror = group("nmos", nmos, nmos.fingers * loop.ratio, "ny", "nx", "ns")
-        self.nmos_parts = [Part(replica, "bias", "bias", "replica", diode=True, source_up=True),
-                           group("nmos", nmos, nmos.fingers, "nx", "nx", "VSS", diode=True), self.mirror]
-        self.pmos_parts = []
-        self.track_nets = ["replica", "bias", "nx", "ny"]
-        if startup is not None:
-            switch, pullup = startup.switch, startup.pullup
-            self.nmos_parts += [group("nmos", nmos, startup.sense_fingers, "nsu", "nx", "VSS"),
-                                Part(self.transistor("nmos", switch.width_um, switch.length_um, 1), "ny", "nsu", "nx",
-                                     source_up=True)]
-            self.pmos_parts.append(Part(self.transistor("pmos", pullup.width_um, pullup.length_um, 1), "nsu", "VSS", "VDD",
-                                        gate_low=True))
-            self.track_nets.append("nsu")
-        self.pmos_parts += [group("pmos", pmos, pmos.fingers, "nx", "ny", "VDD"),
-                            group("pmos", pmos, pmos.fingers, "ny", "ny", "VDD", diode=True),
-                            group("pmos", pmos, loop.output_fingers, "bias", "ny", "VDD")]
+        self.loop_resistor = self.pcell("rppd", w=um(loop.resistor.width_um), l=um(loop.resistor.length_um), b="0")
+        self.sense_resistor = self.pcell("rppd", w=um(amplifier.sense.width_um), l=um(amplifier.sense.length_um),
+                                         b="0")
+        switch, pullup = startup.switch, startup.pullup
+        self.mirror = group("nmos", nmos, nmos.fingers * loop.ratio, "nm", "nx", "ns")
+        self.nmos_parts = [group("nmos", nmos, nmos.fingers, "nx", "nx", "VSS", diode=True), self.mirror,
+                           group("nmos", cascode, loop.cascode_branch_fingers, "ny", "nc", "nm", source_up=True),
+                           group("nmos", cascode, cascode.fingers, "nc", "nc", "nx", diode=True, source_up=True),
+                           group("nmos", nmos, startup.sense_fingers, "nsu", "nx", "VSS"),
+                           Part(self.transistor("nmos", switch.width_um, switch.length_um, 1), "ny", "nsu", "nc",
+                                source_up=True)]
+
+        # Draw the pull-up with its VDD end beside MP1, so that Metal2 stays free over its channel for the
+        # amplifier's nets on their way down.
+        self.pullup = Part(self.transistor("pmos", pullup.width_um, pullup.length_um, 1), "VDD", "VSS", "nsu",
+                           source_up=True, gate_low=True, drain_down=True)
+        self.pmos_parts = [self.pullup,
+                           group("pmos", pmos, pmos.fingers, "nc", "ny", "VDD"),
+                           group("pmos", pmos, pmos.fingers, "ny", "ny", "VDD", diode=True),
+                           group("pmos", pmos, loop.output_fingers, "reference", "ny", "VDD")]
+        self.track_nets = ["sense", "reference", "nx", "nc", "nm", "ny", "nsu"]
+        self.crossing_nets = ["sense", "reference", "bias", "comp", "ny"]
+        ends = [item.center().x for item in geometry(self.pullup.cell, "Metal1")]
+        needed = (len(self.crossing_nets) - 1) * LINE_PITCH + LINE_WIDTH + 2 * (0.145 + 0.6)
+        if max(ends) - min(ends) < needed:
+            fail(f"the start-up pull-up is shorter than the {needed:.2f} um that the amplifier's nets need over it")
 
         # widths of the NMOS side (RBIAS, the NMOS groups, RS under MN2) and of the NWell
         x = geometry(self.rbias, "Metal1")[0].width() + 0.6 + PART_GAP
         for part in self.nmos_parts:
             if part is self.mirror:
-                rs_right = x + self.sense.dbbox().height()
+                rs_right = x + self.loop_resistor.dbbox().height()
             x += part.width + PART_GAP
         self.nmos_width = max(x - PART_GAP, rs_right)
         self.pmos_width = 0.5 + sum(part.width + PART_GAP for part in self.pmos_parts) - PART_GAP + 1.2 + 0.4
 
+    def draw_nwell(self, left, start, end, activ_top, activ_bottom, columns=()):
+        """NWell from left to past end, tapped below, above, at the right end and in the given columns."""
+        canvas = self.canvas
+        right = end + 1.2
+        ntap = box(start, activ_bottom - 1.45, right, activ_bottom - 0.45)
+        above = box(start, activ_top + 1.0, right, activ_top + 2.0)
+        nwell = canvas.rect("NWell", box(left, ntap.bottom - 0.4, right + 0.4, activ_top + 2.4))
+        for tap in (ntap, above):
+            canvas.rect("Activ", tap)
+            canvas.rect("Metal1", tap)
+            canvas.contacts(tap, 0.1, 0.2)
+        for column in list(columns) + [right - 1.0]:
+            bar = box(column, ntap.bottom, column + 1.0, above.top)
+            canvas.rect("Activ", bar)
+            canvas.rect("Metal1", bar)
+            canvas.contacts(box(column, ntap.top + 0.3, column + 1.0, above.bottom - 0.3), 0.1, 0.2)
+        return nwell, ntap
+
+    def draw_sense(self, row):
+        """RSENSE along the sense track, fed from the R1 strap through the gap between R1 and R2."""
+        canvas = self.canvas
+        bottom, ceiling = row.tracks["sense"]
+        gap = (self.split_left + self.split_right) / 2
+        turn = db.DTrans(3, False, 0, 0)
+        heads = sorted((item.transformed(turn) for item in geometry(self.sense_resistor, "Metal1")),
+                       key=lambda item: item.left)
+        dx, dy = snap(gap - heads[0].center().x), snap((bottom + ceiling) / 2 - heads[0].center().y)
+        trans = canvas.place(self.sense_resistor, dx, dy, rotation=3)
+        feed, tap = sorted((item.transformed(trans) for item in geometry(self.sense_resistor, "Metal1")),
+                           key=lambda item: item.left)
+
+        # leave the R1 strap at its end beside the gap and drop between the bottom straps onto the feed head
+        strap = self.r1_strap
+        half = LINE_WIDTH / 2
+        canvas.rect("Metal2", box(strap.right - 0.1, strap.bottom, gap + half, strap.top))
+        canvas.rect("Metal2", box(gap - half, feed.bottom, gap + half, strap.top))
+        canvas.vias(1, feed)
+        canvas.vias(1, tap)
+        row.stub("sense", tap.left - 0.1, tap.right + 0.1, (bottom + ceiling) / 2)
+
     def draw_loop(self, left, top):
         """Bias loop row below the array; returns the top of the supply band."""
         canvas = self.canvas
-        tracks = {}
-        for index, net in enumerate(self.track_nets):
-            ceiling = snap(top - index * TRACK_PITCH)
-            tracks[net] = (ceiling - TRACK, ceiling)
-        spans = {net: [] for net in tracks}
-
-        def stub(net, low, high, start):
-            bottom, ceiling = tracks[net]
-            canvas.rect("Metal2", box(low, min(start, bottom), high, max(start, ceiling)))
-            canvas.vias(2, box(low, bottom, high, ceiling))
-            spans[net] += [low, high]
-
+        row = self.loop_row = Row(canvas, self.track_nets, top)
         parts = self.nmos_parts + self.pmos_parts
-        activ_top = snap(top - (len(tracks) - 1) * TRACK_PITCH - TRACK - 1.25)
+        activ_top = row.activ_top
+
+        # run bias and comp on Metal3 across the groups, since each joins only two or three points
+        row.run("bias", activ_top - 0.5)
+        row.run("comp", activ_top - 1.5)
         activ_bottom = snap(activ_top - max(part.height for part in parts if not part.gate_low))
         strap_bottom, strap_top = activ_bottom - 2.8, activ_bottom - 1.8
-
-        def draw(part):
-            activ = part.activ
-            low, high = part.gates[0].left, part.gates[-1].right
-            if high - low < 0.3:
-                middle = (low + high) / 2
-                low, high = snap(middle - 0.15), snap(middle + 0.15)
-
-            # strap the gates, below for a gate on VSS, else above with a tab at the right end
-            if part.gate_low:
-                canvas.rect("GatPoly", box(low, activ.bottom - 0.56, high, activ.bottom - 0.12))
-                canvas.contacts(box(low, activ.bottom - 0.46, high, activ.bottom - 0.30), 0.07, 0.0)
-                strap = canvas.rect("Metal1", box(ptap.right - 0.3, activ.bottom - 1.1, high, activ.bottom - 0.25))
-            else:
-                canvas.rect("GatPoly", box(low, activ.top + 0.12, high, activ.top + 0.56))
-                canvas.contacts(box(low, activ.top + 0.30, high, activ.top + 0.46), 0.07, 0.0)
-                tab = snap(part.centres[-1] + 0.395)
-                strap = canvas.rect("Metal1", box(part.centres[0] - 0.13, activ.top + 0.25, tab + 0.4, activ.top + 0.75))
-                canvas.vias(1, box(tab, strap.bottom, tab + 0.4, strap.top))
-                stub(part.gate, tab, tab + 0.4, strap.bottom)
-
-            # take drains up to their tracks, diode drains onto the gate strap, sources down
-            downs = []
-            for number, centre in enumerate(part.centres):
-                metal = canvas.rect("Metal1", box(centre - 0.13, activ.bottom, centre + 0.13, activ.top))
-                # lengthen the strips of a narrow device for M1.d
-                if activ.height() < 0.4:
-                    end = activ.bottom + 0.4 if part.gate_low else activ.top - 0.4
-                    canvas.rect("Metal1", box(metal.left, min(metal.bottom, end), metal.right, max(metal.top, end)))
-                if number % 2 and part.diode:
-                    canvas.rect("Metal1", box(metal.left, activ.top - 0.1, metal.right, strap.bottom + 0.1))
-                    continue
-                canvas.vias(1, metal, 0.035, 0.05)
-                if number % 2 or part.source_up:
-                    stub(part.drain if number % 2 else part.source, centre - 0.145, centre + 0.145, activ.bottom)
-                else:
-                    canvas.rect("Metal2", box(centre - 0.145, strap_bottom, centre + 0.145, activ.top))
-                    downs.append(centre)
-            return downs
+        self.draw_sense(row)
 
         # stand RBIAS at the left end, bias end up to its track, gate end down to a foot on Metal4
         ends = sorted(geometry(self.rbias, "Metal1"), key=lambda item: item.bottom)
@@ -513,7 +602,7 @@ class Balun:
         canvas.place(self.rbias, dx, dy)
         foot, head = ends[0].moved(dx, dy), ends[-1].moved(dx, dy)
         canvas.vias(1, head)
-        stub("bias", head.left, head.right, head.bottom)
+        row.stub("bias", head.left, head.right, head.top)
         self.rbias_foot = box(foot.left - 0.3, foot.bottom - 0.7, foot.right + 0.3, foot.top)
         canvas.rect("Metal1", self.rbias_foot)
         canvas.stack(1, 4, self.rbias_foot)
@@ -525,38 +614,29 @@ class Balun:
             part.place(canvas, x, activ_top)
             x = part.activ.left + part.width + PART_GAP
         rs_left = self.mirror.activ.left
-        rs_box = self.sense.dbbox().transformed(db.DTrans(1, False, 0, 0))
+        rs_box = self.loop_resistor.dbbox().transformed(db.DTrans(1, False, 0, 0))
         nmos_end = max(x - PART_GAP, rs_left + rs_box.width())
-        if nmos_end > self.split_left - 0.5 + 1e-6:
-            fail("the loop's NMOS groups reach under R2's VDD strap")
         nwell_left = snap(max(nmos_end + 1.0, self.split_right))
         ptap = box(self.nmos_parts[0].activ.left - 0.2, activ_bottom - 1.1, nwell_left - 0.5, activ_bottom - 0.5)
         for part in self.nmos_parts:
-            downs[part] = draw(part)
+            downs[part] = row.draw(part, strap_bottom, ptap)
 
         # place the PMOS groups in one NWell
         x = nwell_left + 0.5
         for part in self.pmos_parts:
             part.place(canvas, x, activ_bottom if part.gate_low else activ_top, low=part.gate_low)
             x = part.activ.left + part.width + PART_GAP
-            downs[part] = draw(part)
+            downs[part] = row.draw(part, strap_bottom, ptap)
+
         # Tap the NWell below, above and at the right end of the PMOS groups, since LU.a holds every P+ area
         # within 20 um of a tap and the fingers can be that long.
         taps = [part for part in self.pmos_parts if not part.gate_low]
-        right = x - PART_GAP + 1.2
-        ntap = box(taps[0].activ.left, activ_bottom - 1.45, right, activ_bottom - 0.45)
-        ntaps = [ntap, box(taps[0].activ.left, activ_top + 1.0, right, activ_top + 2.0),
-                 box(right - 1.0, ntap.top + 0.3, right, activ_top + 0.7)]
-        nwell = box(nwell_left, ntap.bottom - 0.4, right + 0.4, activ_top + 2.4)
-        canvas.rect("NWell", nwell)
-        canvas.rect("Activ", box(right - 1.0, ntap.bottom, right, activ_top + 2.0))
-        canvas.rect("Metal1", box(right - 1.0, ntap.bottom, right, activ_top + 2.0))
+        nwell, ntap = self.draw_nwell(nwell_left, taps[0].activ.left, x - PART_GAP, activ_top, activ_bottom)
 
-        # tie the substrate under the NMOS groups and the NWell around the PMOS groups
-        for tap in [ptap] + ntaps:
-            canvas.rect("Activ", tap)
-            canvas.rect("Metal1", tap)
-            canvas.contacts(tap, 0.1, 0.2)
+        # tie the substrate under the NMOS groups
+        canvas.rect("Activ", ptap)
+        canvas.rect("Metal1", ptap)
+        canvas.contacts(ptap, 0.1, 0.2)
         canvas.rect("pSD", ptap.enlarged(0.1, 0.1))
         for part, centres in downs.items():
             tap = ptap if part.source == "VSS" else ntap if part in taps else None
@@ -567,14 +647,17 @@ class Balun:
         vdd = [centre for part in self.pmos_parts for centre in downs[part]]
         supply = canvas.rect("Metal2", box(min(vdd) - 0.145, strap_bottom, max(vdd) + 0.145, strap_top))
         self.island_drops.append((2, supply))
+        # A VSS strip under R2 keeps to the substrate tie, because the VDD island takes Metal2 below it.
         for part in self.nmos_parts:
             if downs[part] and part.source == "VSS":
                 strip = canvas.rect("Metal2", box(downs[part][0] - 0.145, strap_bottom, downs[part][-1] + 0.145, strap_top))
-                self.rail_drops.append((2, strip))
+                if strip.right < self.vdd_strap.left - 1.0:
+                    self.rail_drops.append((2, strip))
 
         # lay RS along x under MN2, ns end to MN2's sources and the other end down to the rail
-        trans = canvas.place(self.sense, rs_left - rs_box.left, strap_bottom - 0.3 - rs_box.top, rotation=1)
-        ends = sorted((item.transformed(trans) for item in geometry(self.sense, "Metal1")), key=lambda item: item.left)
+        trans = canvas.place(self.loop_resistor, rs_left - rs_box.left, strap_bottom - 0.3 - rs_box.top, rotation=1)
+        ends = sorted((item.transformed(trans) for item in geometry(self.loop_resistor, "Metal1")),
+                      key=lambda item: item.left)
         riser = canvas.rect("Metal1", box(ends[0].left - 0.2, ends[0].bottom, ends[0].right, strap_top))
         canvas.vias(1, box(riser.left, strap_bottom, riser.right, strap_top))
         centres = downs[self.mirror]
@@ -582,13 +665,195 @@ class Balun:
         column = canvas.rect("Metal1", box(ends[-1].left, ends[-1].bottom, ends[-1].right + 0.2, ends[-1].top))
         self.rail_drops.append((1, column))
 
-        # take the replica track up to RB's free end and lay the tracks
-        landing = self.replica_landing
-        stub("replica", landing.center().x - 0.5, landing.center().x + 0.5, landing.bottom + 0.1)
-        for net, (bottom, ceiling) in tracks.items():
-            canvas.rect("Metal3", box(min(spans[net]), bottom, max(spans[net]), ceiling))
-        lowest = min(self.sense.dbbox().transformed(trans).bottom, self.rbias_foot.bottom, nwell.bottom)
+        # take the reference track up to RB's free end
+        landing = self.reference_landing
+        row.stub("reference", landing.center().x - 0.5, landing.center().x + 0.5, landing.bottom + 0.1)
+
+        # bring the amplifier's nets down over the pull-up's channel and onto Metal1 below it
+        pullup = self.pullup
+        half = LINE_WIDTH / 2
+        last = pullup.centres[-1] - 0.145 - 0.6 - half
+        pad_top = snap(activ_bottom - 1.4)
+        self.crossings = []
+        for index, net in enumerate(self.crossing_nets):
+            centre = snap(last - (len(self.crossing_nets) - 1 - index) * LINE_PITCH)
+            bottom, ceiling = row.tracks[net]
+            canvas.rect("Metal2", box(centre - half, pad_top - 0.5, centre + half, ceiling))
+            canvas.vias(2, box(centre - half, bottom, centre + half, ceiling))
+            canvas.vias(1, canvas.rect("Metal1", box(centre - half, pad_top - 0.5, centre + half, pad_top)))
+            row.reach(net, centre - half, centre + half)
+            self.crossings.append((net, centre))
+        self.crossing_bottom = pad_top - 0.5
+
+        # Keep CC's Metal4 lines clear of R1's VSS drop, which is wide enough for the 0.6 um of M4.f.
+        pad_right = snap(self.vss_strap.left - 1.0)
+        self.cc_pad = (pad_right - 2.0, pad_right)
+        self.cc_right = pad_right - 2.6
+        row.reach("bias", pad_right - 0.6, pad_right)
+        row.reach("comp", self.cc_right - 0.6, self.cc_right)
+        row.lay()
+        lowest = min(self.loop_resistor.dbbox().transformed(trans).bottom, self.rbias_foot.bottom, nwell.bottom)
         return snap(lowest - 0.4)
+
+    def draw_compensation(self, band):
+        """CC over the NMOS side of the loop row, low enough to keep clear of the output plates."""
+        values, canvas = self.values, self.canvas
+        rect = values.amplifier.compensation
+        width, length = rect.width_um, rect.length_um
+        cell = self.mim(rect)
+        x, y = snap(self.cc_right - 0.6 - width), snap(band + 1.5)
+        canvas.place(cell, x, y)
+        plate = box(x - 0.6, y - 0.6, x + width + 0.6, y + length + 0.6)
+        top_plate = geometry(cell, "TopMetal1")[0].moved(x, y)
+        for cout in self.cout:
+            if plate.right > cout.left - 0.6 and plate.left < cout.right + 0.6 and (
+                    plate.top > cout.bottom - 1.2 or top_plate.top > cout.bottom + self.cout_inset - TM1_SPACE):
+                fail("CC does not fit in the loop row under the output plates")
+
+        # take the bottom plate (comp) down its right margin and up to the comp run on Metal4
+        row = self.loop_row
+        bottom, ceiling = row.tracks["comp"]
+        line = canvas.rect("Metal4", box(plate.right - 0.6, plate.bottom + 0.6, plate.right, ceiling))
+        canvas.vias(4, box(line.left, plate.bottom + 0.6, line.right, plate.bottom + 2.6))
+        canvas.vias(3, box(line.left, bottom, line.right, ceiling))
+
+        # bring the top plate (bias) out onto a pad beside it and up to the bias run on Metal4
+        left, right = self.cc_pad
+        pad = box(left, y + 1.0, right, y + 3.0)
+        canvas.rect("TopMetal1", box(top_plate.right - 1.0, pad.bottom, right, pad.top))
+        canvas.stack(4, 5, pad)
+        canvas.vias(5, pad, 0.42, 0.42)
+        bottom, ceiling = row.tracks["bias"]
+        line = canvas.rect("Metal4", box(right - 0.6, pad.bottom, right, ceiling))
+        canvas.vias(3, box(line.left, bottom, line.right, ceiling))
+
+    def plan_amplifier(self):
+        values = self.values
+        amplifier, loop = values.amplifier, values.loop
+
+        def group(kind, device, fingers, *nets, **options):
+            return Part(self.transistor(kind, device.finger_width_um, device.length_um, fingers), *nets, **options)
+
+        # MPA and MPB stand side by side between two tap columns at the spacing they keep from each other
+        pair, tail, mirror, output = amplifier.pair, amplifier.tail, amplifier.mirror, amplifier.output
+        self.amplifier_pmos = [Tap(),
+                               group("pmos", pair, pair.fingers, "mirror", "sense", "tail", source_up=True),
+                               group("pmos", pair, pair.fingers, "error", "reference", "tail", source_up=True),
+                               Tap(),
+                               group("pmos", tail, tail.fingers, "tail", "ny", "VDD"),
+                               group("pmos", loop.pmos, amplifier.output_load_fingers, "bias", "ny", "VDD")]
+        self.amplifier_nmos = [group("nmos", mirror, mirror.fingers, "mirror", "mirror", "VSS", diode=True),
+                               group("nmos", mirror, mirror.fingers, "error", "mirror", "VSS"),
+                               group("nmos", output, output.fingers, "bias", "error", "VSS")]
+        self.amplifier_nets = ["comp", "error", "mirror", "tail", "bias", "sense", "reference", "ny"]
+        self.zero = self.pcell("rppd", w=um(amplifier.zero.width_um), l=um(amplifier.zero.length_um), b="0")
+        self.zero_pitch = snap(self.zero.dbbox().width() + PART_GAP)
+
+        # from the VDD column over the NWell and the NMOS groups to the end of RZ
+        nwell = 0.5 + sum(part.width + PART_GAP for part in self.amplifier_pmos) - PART_GAP + 1.2 + 0.4
+        nmos = sum(part.width + PART_GAP for part in self.amplifier_nmos)
+        self.amplifier_width = 1.0 + PART_GAP + nwell + 1.0 + nmos + amplifier.zero_segments * self.zero_pitch
+
+    def draw_amplifier(self, left, top, supply):
+        """Amplifier row under the decoupling, its VDD column rising to a pad in the band above."""
+        values, canvas = self.values, self.canvas
+        row = self.amplifier_row = Row(canvas, self.amplifier_nets, top)
+        activ_top = row.activ_top
+        ends = sorted(geometry(self.zero, "Metal1"), key=lambda item: item.bottom)
+        zero_span = ends[-1].top - ends[0].bottom
+        tallest = max(part.height for part in self.amplifier_pmos + self.amplifier_nmos if isinstance(part, Part))
+        activ_bottom = snap(min(activ_top - tallest, activ_top + 0.75 - zero_span + 1.0))
+        strap_bottom, strap_top = activ_bottom - 2.8, activ_bottom - 1.8
+
+        # place the PMOS groups and tap columns in one NWell after the VDD column
+        nwell_left = snap(left + 1.0 + PART_GAP)
+        x = nwell_left + 0.5
+        downs, columns = {}, []
+        for part in self.amplifier_pmos:
+            part.place(canvas, x, activ_top)
+            x = part.activ.left + part.width + PART_GAP
+            if isinstance(part, Tap):
+                columns.append(part.activ.left)
+            else:
+                downs[part] = row.draw(part, strap_bottom)
+        nwell, ntap = self.draw_nwell(nwell_left, columns[0], x - PART_GAP, activ_top, activ_bottom, columns)
+
+        # place the NMOS groups beyond the NWell over their own substrate tie
+        x = snap(nwell.right + 1.0)
+        for part in self.amplifier_nmos:
+            part.place(canvas, x, activ_top)
+            x = part.activ.left + part.width + PART_GAP
+        ptap = box(nwell.right + 0.5, activ_bottom - 1.1, x - PART_GAP, activ_bottom - 0.5)
+        for part in self.amplifier_nmos:
+            downs[part] = row.draw(part, strap_bottom, ptap)
+        canvas.rect("Activ", ptap)
+        canvas.rect("Metal1", ptap)
+        canvas.contacts(ptap, 0.1, 0.2)
+        canvas.rect("pSD", ptap.enlarged(0.1, 0.1))
+        for part, centres in downs.items():
+            tap = ptap if part.source == "VSS" else ntap
+            for centre in centres:
+                canvas.vias(1, box(centre - 0.145, tap.bottom, centre + 0.145, tap.top))
+
+        # strap the sources, VDD out to the column and VSS to the ring later
+        vdd = [centre for part in self.amplifier_pmos if isinstance(part, Part) for centre in downs[part]]
+        vss = [centre for part in self.amplifier_nmos for centre in downs[part]]
+        canvas.rect("Metal2", box(left, strap_bottom, max(vdd) + 0.145, strap_top))
+        canvas.rect("Metal2", box(left, strap_bottom, left + 1.0, supply.top))
+        canvas.stack(2, 5, supply)
+        canvas.vias(5, supply, 0.1, 0.1)
+        self.amplifier_vss = canvas.rect("Metal2", box(min(vss) - 0.145, strap_bottom, max(vss) + 0.145, strap_top))
+
+        # chain RZ from comp to error, joining the free heads in turn
+        count = values.amplifier.zero_segments
+        start = x - self.zero.dbbox().left
+        heads = []
+        for index in range(count):
+            dx, dy = snap(start + index * self.zero_pitch), snap(activ_top + 0.75 - ends[-1].top)
+            canvas.place(self.zero, dx, dy)
+            heads.append({"bottom": ends[0].moved(dx, dy), "top": ends[-1].moved(dx, dy)})
+        entry = heads[0]["top"]
+        canvas.vias(1, entry)
+        row.stub("comp", entry.left, entry.right, entry.bottom)
+        side = "bottom"
+        for index in range(1, count):
+            a, b = heads[index - 1][side], heads[index][side]
+            canvas.rect("Metal1", box(a.left, a.bottom, b.right, a.top))
+            side = "top" if side == "bottom" else "bottom"
+        exit = heads[-1][side]
+        canvas.vias(1, exit)
+        row.stub("error", exit.left, exit.right, exit.bottom)
+        self.amplifier_right = heads[-1]["top"].right
+
+    def draw_crossings(self):
+        """The amplifier's nets from the loop row down to the amplifier, past the damping resistor's landings."""
+        canvas = self.canvas
+        half = LINE_WIDTH / 2
+        upper, lower = self.landings
+        first = self.crossings[0][1]
+        target = max(max(upper.right, lower.right) + 0.6 + half, self.amplifier_right + 1.0 + half)
+        shift = snap(max(0.0, target - first)) if first - half < target else 0.0
+        if self.crossings[-1][1] + shift + half > self.decap_box.right - 1.0:
+            fail("the amplifier and its nets do not fit under the decoupling")
+
+        if self.crossing_bottom - 0.8 - len(self.crossings) * LINE_PITCH < self.vss_rail.bottom + 0.3:
+            fail("no room under the loop row to step the amplifier's nets aside")
+        row = self.amplifier_row
+        for net, centre in self.crossings:
+            row.reach(net, centre + shift - half, centre + shift + half)
+        row.lay()
+
+        # step each net sideways under the rail, the rightmost first, and run it down to its track
+        top = self.crossing_bottom
+        for index, (net, centre) in enumerate(self.crossings):
+            turn = snap(top - 0.8 - (len(self.crossings) - 1 - index) * LINE_PITCH)
+            bottom, ceiling = row.tracks[net]
+            canvas.rect("Metal1", box(centre - half, turn - half, centre + half, top))
+            canvas.rect("Metal1", box(centre - half, turn - half, centre + shift + half, turn + half))
+            canvas.rect("Metal1", box(centre + shift - half, bottom, centre + shift + half, turn + half))
+            pad = canvas.rect("Metal2", box(centre + shift - half, bottom, centre + shift + half, ceiling))
+            canvas.vias(1, pad)
+            canvas.vias(2, pad)
 
     def connect_array(self):
         canvas = self.canvas
@@ -751,6 +1016,7 @@ class Balun:
         # join the upper landing to the VSS rail and the lower one to the decap plane
         canvas.rect("Metal5", box(upper.left, upper.bottom, upper.right, top + 0.5))
         canvas.rect("Metal5", box(lower.left, lower.bottom - 0.3, lower.right, lower.top))
+        self.landings = (upper, lower)
         return lower.bottom
 
     def draw_decap(self, top):
@@ -847,6 +1113,10 @@ class Balun:
             else:
                 canvas.rect("Metal1", box(leg.right - 0.1, leg.bottom, column.left + 0.1, leg.top))
 
+        # tie the amplifier's VSS strap to the right column
+        strap = self.amplifier_vss
+        canvas.rect("Metal2", box(strap.right - 0.1, strap.bottom, columns[1].left + 0.1, strap.top))
+
         # tie CS to the left side of the ring and CD to the right side
         if self.cs is not None:
             canvas.rect("Metal5", box(sides["left"].left, self.cs.bottom, self.cs.left, self.cs.top))
@@ -878,11 +1148,12 @@ class Balun:
         self.draw_outputs()
         self.plan_array()
         self.plan_loop()
+        self.plan_amplifier()
 
         # size the rows to the widest of them
         cout_half = self.cout[1].right + 0.6
-        row = max(-self.array_left, self.array_right, LINE + 0.6 + self.nmos_width + 0.5 - self.split_left,
-                  self.split_right + self.pmos_width)
+        row = max(-self.array_left, self.array_right, self.split_right + self.pmos_width,
+                  (LINE + 0.6 + self.nmos_width + 1.0 + self.pmos_width) / 2)
         self.caps = {}
         for fingers, sign in ((values.source_cap_fingers, -1), (values.drain_cap_fingers, 1)):
             if fingers:
@@ -893,11 +1164,12 @@ class Balun:
         half = snap(max(cout_half, values.cin.width_um / 2 + 0.6, row, grid / 2))
         top = snap(min(self.source_bus.bottom, self.source_land.bottom) - 0.5)
 
-        print("  placing the resistor array and the bias loop")
+        print("  placing the resistor array, the bias loop and CC")
         self.draw_array(top)
-        band = self.draw_loop(-half, self.array_bottom - 0.6)
+        band = self.draw_loop(-half, self.array_bottom - 0.8)
         band = snap(min(band, self.cout[0].bottom + self.cout_inset - TM1_SPACE))
         self.connect_array()
+        self.draw_compensation(band)
 
         print("  placing the MOS capacitors")
         self.draw_mos_caps(half, band)
@@ -906,6 +1178,11 @@ class Balun:
         rail = self.draw_supplies(half, band)
         plane = self.draw_damping(rail)
         self.draw_decap(plane - 0.65)
+
+        print("  placing the amplifier under the decoupling")
+        left = self.decap_box.left + 0.5
+        self.draw_amplifier(left, plane - 1.0, box(left, plane + 1.0, left + 2.0, plane + 3.0))
+        self.draw_crossings()
 
         print("  placing CIN, CS and CD")
         self.draw_inputs()
@@ -924,14 +1201,15 @@ def main():
         values = design.load(path)
     except design.SizingError as error:
         fail(str(error))
-    if values.scheme != "loop":
-        fail(f"{path}: bias scheme {values.scheme} is no longer drawn; only the loop scheme has a layout")
+    if values.scheme != "servo":
+        fail(f"{path}: bias scheme {values.scheme} has no layout; only the servo scheme is drawn")
     print(f"cscd layout: sizing {path}")
     print(f"  M1 {values.fingers} x {values.finger_width_um} um, R1 {values.r1_segments}, R2 {values.r2_segments},"
-          f" RB {values.rb_series}, MB {values.replica_fingers}, {values.decoupling_units} decoupling units,"
+          f" RB {values.rb_series}, {values.decoupling_units} decoupling units,"
           f" RDAMP {values.damping.width_um} x {values.damping.length_um} um")
     print(f"  MOS capacitors {values.source_cap_fingers} on source, {values.drain_cap_fingers} on drain,"
-          f" loop ratio {values.loop.ratio}, {values.loop.output_fingers} output fingers")
+          f" loop ratio {values.loop.ratio}, {values.loop.output_fingers} output fingers,"
+          f" CC {values.amplifier.compensation.width_um} um, RZ {values.amplifier.zero_segments} units")
     balun = Balun(values)
     balun.build()
     output = Path(globals().get("output") or "build/gds/cscd.gds")
