@@ -180,17 +180,17 @@ class Canvas:
 class Part:
     """One transistor group, drawn as a single multi-finger PCell."""
 
-    def __init__(self, cell, drain, gate, source, diode=False, source_up=False, gate_low=False, drain_down=False):
+    def __init__(self, cell, drain, gate, source, diode=False, source_up=False):
         self.cell, self.drain, self.gate, self.source = cell, drain, gate, source
-        self.diode, self.source_up, self.gate_low, self.drain_down = diode, source_up, gate_low, drain_down
+        self.diode, self.source_up = diode, source_up
         activ = geometry(cell, "Activ")[0]
-        self.width = activ.width() + (0.3 if gate_low else GATE_TAB)
+        self.width = activ.width() + GATE_TAB
         self.height = activ.height()
 
-    def place(self, canvas, x, y, low=False):
+    def place(self, canvas, x, y):
         activ = geometry(self.cell, "Activ")[0]
         dx = snap(x - activ.left)
-        dy = snap(y - (activ.bottom if low else activ.top))
+        dy = snap(y - activ.top)
         canvas.place(self.cell, dx, dy)
         self.activ = activ.moved(dx, dy)
         self.centres = [snap(item.center().x + dx) for item in geometry(self.cell, "Metal1")]
@@ -201,9 +201,9 @@ class Tap:
     """NWell tap column standing among the PMOS groups, spaced from them like a group."""
 
     width = 1.0 + GATE_TAB
-    gate_low = False
+    height = 0.0
 
-    def place(self, canvas, x, y, low=False):
+    def place(self, canvas, x, y):
         self.activ = box(x, y, x + 1.0, y)
 
 
@@ -238,7 +238,7 @@ class Row:
             if self.spans[net]:
                 self.canvas.rect("Metal3", box(min(self.spans[net]), bottom, max(self.spans[net]), ceiling))
 
-    def draw(self, part, strap_bottom, ptap=None):
+    def draw(self, part, strap_bottom):
         """Gate strap, drains and sources of one placed group; gives the strips that go down to the supply."""
         canvas = self.canvas
         activ = part.activ
@@ -247,18 +247,13 @@ class Row:
             middle = (low + high) / 2
             low, high = snap(middle - 0.15), snap(middle + 0.15)
 
-        # strap the gates, below for a gate on VSS, else above with a tab at the right end
-        if part.gate_low:
-            canvas.rect("GatPoly", box(low, activ.bottom - 0.56, high, activ.bottom - 0.12))
-            canvas.contacts(box(low, activ.bottom - 0.46, high, activ.bottom - 0.30), 0.07, 0.0)
-            strap = canvas.rect("Metal1", box(ptap.right - 0.3, activ.bottom - 1.1, high, activ.bottom - 0.25))
-        else:
-            canvas.rect("GatPoly", box(low, activ.top + 0.12, high, activ.top + 0.56))
-            canvas.contacts(box(low, activ.top + 0.30, high, activ.top + 0.46), 0.07, 0.0)
-            tab = snap(part.centres[-1] + 0.395)
-            strap = canvas.rect("Metal1", box(part.centres[0] - 0.13, activ.top + 0.25, tab + 0.4, activ.top + 0.75))
-            canvas.vias(1, box(tab, strap.bottom, tab + 0.4, strap.top))
-            self.stub(part.gate, tab, tab + 0.4, strap.bottom)
+        # strap the gates above with a tab at the right end
+        canvas.rect("GatPoly", box(low, activ.top + 0.12, high, activ.top + 0.56))
+        canvas.contacts(box(low, activ.top + 0.30, high, activ.top + 0.46), 0.07, 0.0)
+        tab = snap(part.centres[-1] + 0.395)
+        strap = canvas.rect("Metal1", box(part.centres[0] - 0.13, activ.top + 0.25, tab + 0.4, activ.top + 0.75))
+        canvas.vias(1, box(tab, strap.bottom, tab + 0.4, strap.top))
+        self.stub(part.gate, tab, tab + 0.4, strap.bottom)
 
         # take drains up to their tracks, diode drains onto the gate strap, sources down
         downs = []
@@ -267,13 +262,12 @@ class Row:
             metal = canvas.rect("Metal1", box(centre - 0.13, activ.bottom, centre + 0.13, activ.top))
             # lengthen the strips of a narrow device for M1.d
             if activ.height() < 0.4:
-                end = activ.bottom + 0.4 if part.gate_low else activ.top - 0.4
-                canvas.rect("Metal1", box(metal.left, min(metal.bottom, end), metal.right, max(metal.top, end)))
+                canvas.rect("Metal1", box(metal.left, activ.top - 0.4, metal.right, metal.top))
             if drain and part.diode:
                 canvas.rect("Metal1", box(metal.left, activ.top - 0.1, metal.right, strap.bottom + 0.1))
                 continue
             canvas.vias(1, metal, 0.035, 0.05)
-            if (drain and not part.drain_down) or (not drain and part.source_up):
+            if drain or part.source_up:
                 self.stub(part.drain if drain else part.source, centre - 0.145, centre + 0.145, activ.bottom)
             else:
                 canvas.rect("Metal2", box(centre - 0.145, strap_bottom, centre + 0.145, activ.top))
@@ -517,20 +511,13 @@ class Balun:
                            Part(self.transistor("nmos", switch.width_um, switch.length_um, 1), "ny", "nsu", "nc",
                                 source_up=True)]
 
-        # Draw the pull-up with its VDD end beside MP1, so that Metal2 stays free over its channel for the
-        # amplifier's nets on their way down.
-        self.pullup = Part(self.transistor("pmos", pullup.width_um, pullup.length_um, 1), "VDD", "VSS", "nsu",
-                           source_up=True, gate_low=True, drain_down=True)
-        self.pmos_parts = [self.pullup,
-                           group("pmos", pmos, pmos.fingers, "nc", "ny", "VDD"),
+        self.pullup = self.transistor("pmos", pullup.width_um, pullup.length_um, 1)
+        self.pmos_parts = [group("pmos", pmos, pmos.fingers, "nc", "ny", "VDD"),
                            group("pmos", pmos, pmos.fingers, "ny", "ny", "VDD", diode=True),
                            group("pmos", pmos, loop.output_fingers, "reference", "ny", "VDD")]
         self.track_nets = ["sense", "reference", "nx", "nc", "nm", "ny", "nsu"]
         self.crossing_nets = ["sense", "reference", "bias", "comp", "ny"]
-        ends = [item.center().x for item in geometry(self.pullup.cell, "Metal1")]
-        needed = (len(self.crossing_nets) - 1) * LINE_PITCH + LINE_WIDTH + 2 * (0.145 + 0.6)
-        if max(ends) - min(ends) < needed:
-            fail(f"the start-up pull-up is shorter than the {needed:.2f} um that the amplifier's nets need over it")
+        self.corridor = len(self.crossing_nets) * LINE_PITCH - 0.6
 
         # widths of the NMOS side (RBIAS, the NMOS groups, RS under MN2) and of the NWell
         x = geometry(self.rbias, "Metal1")[0].width() + 0.6 + PART_GAP
@@ -539,7 +526,8 @@ class Balun:
                 rs_right = x + self.loop_resistor.dbbox().height()
             x += part.width + PART_GAP
         self.nmos_width = max(x - PART_GAP, rs_right)
-        self.pmos_width = 0.5 + sum(part.width + PART_GAP for part in self.pmos_parts) - PART_GAP + 1.2 + 0.4
+        standing = 1.9 + geometry(self.pullup, "Activ")[0].height()
+        self.pmos_width = standing + sum(part.width + PART_GAP for part in self.pmos_parts) - PART_GAP + 1.2 + 0.4
 
     def draw_nwell(self, left, start, end, activ_top, activ_bottom, columns=()):
         """NWell from left to past end, tapped below, above, at the right end and in the given columns."""
@@ -581,6 +569,31 @@ class Balun:
         canvas.vias(1, tap)
         row.stub("sense", tap.left - 0.1, tap.right + 0.1, (bottom + ceiling) / 2)
 
+    def draw_pullup(self, row, left, bottom, strap_bottom, ptap):
+        """The start-up pull-up stood on end; gives its active area and the x of its VDD strip."""
+        canvas = self.canvas
+        activ = geometry(self.pullup, "Activ")[0].transformed(db.DTrans(1, False, 0, 0))
+        trans = canvas.place(self.pullup, left - activ.left, bottom - activ.bottom, rotation=1)
+        activ = geometry(self.pullup, "Activ")[0].transformed(trans)
+        gate = geometry(self.pullup, "GatPoly")[0].transformed(trans)
+        centre = snap((activ.left + activ.right) / 2)
+        low, high = activ.bottom, activ.top
+
+        # take the VDD end down to the supply strap and the nsu end up to its track
+        canvas.rect("Metal1", box(activ.left, low - 0.45, activ.right, low + 0.23))
+        canvas.vias(1, box(activ.left, low - 0.45, activ.right, low - 0.1))
+        canvas.rect("Metal2", box(centre - 0.145, strap_bottom, centre + 0.145, low - 0.1))
+        canvas.rect("Metal1", box(activ.left, high - 0.23, activ.right, high + 0.45))
+        canvas.vias(1, box(activ.left, high + 0.1, activ.right, high + 0.45))
+        row.stub("nsu", centre - 0.145, centre + 0.145, high + 0.1)
+
+        # contact the gate at its foot and tie it across the corridor to the NMOS substrate tie
+        canvas.rect("GatPoly", box(activ.left - 0.58, gate.bottom, gate.left, gate.bottom + 0.3))
+        contact = canvas.rect("Cont", box(activ.left - 0.51, gate.bottom + 0.07, activ.left - 0.35, gate.bottom + 0.23))
+        canvas.rect("Metal1", box(ptap.right - 0.3, contact.bottom - 0.05, contact.right + 0.05, contact.top + 0.05))
+        canvas.rect("Metal1", box(ptap.right - 0.3, ptap.bottom, ptap.right, contact.top + 0.05))
+        return activ, centre
+
     def draw_loop(self, left, top):
         """Bias loop row below the array; returns the top of the supply band."""
         canvas = self.canvas
@@ -588,10 +601,12 @@ class Balun:
         parts = self.nmos_parts + self.pmos_parts
         activ_top = row.activ_top
 
+        pullup = geometry(self.pullup, "Activ")[0]
+        activ_bottom = snap(activ_top - max([part.height for part in parts] + [pullup.width()]))
+
         # run bias and comp on Metal3 across the groups, since each joins only two or three points
         row.run("bias", activ_top - 0.5)
         row.run("comp", activ_top - 1.5)
-        activ_bottom = snap(activ_top - max(part.height for part in parts if not part.gate_low))
         strap_bottom, strap_top = activ_bottom - 2.8, activ_bottom - 1.8
         self.draw_sense(row)
 
@@ -616,21 +631,22 @@ class Balun:
         rs_left = self.mirror.activ.left
         rs_box = self.loop_resistor.dbbox().transformed(db.DTrans(1, False, 0, 0))
         nmos_end = max(x - PART_GAP, rs_left + rs_box.width())
-        nwell_left = snap(max(nmos_end + 1.0, self.split_right))
+        nwell_left = snap(max(nmos_end + self.corridor, self.split_right))
         ptap = box(self.nmos_parts[0].activ.left - 0.2, activ_bottom - 1.1, nwell_left - 0.5, activ_bottom - 0.5)
         for part in self.nmos_parts:
-            downs[part] = row.draw(part, strap_bottom, ptap)
+            downs[part] = row.draw(part, strap_bottom)
 
-        # place the PMOS groups in one NWell
-        x = nwell_left + 0.5
+        # place the pull-up and the PMOS groups in one NWell
+        pullup, supply = self.draw_pullup(row, nwell_left + 1.0, activ_bottom, strap_bottom, ptap)
+        x = pullup.right + 0.9
         for part in self.pmos_parts:
-            part.place(canvas, x, activ_bottom if part.gate_low else activ_top, low=part.gate_low)
+            part.place(canvas, x, activ_top)
             x = part.activ.left + part.width + PART_GAP
-            downs[part] = row.draw(part, strap_bottom, ptap)
+            downs[part] = row.draw(part, strap_bottom)
 
         # Tap the NWell below, above and at the right end of the PMOS groups, since LU.a holds every P+ area
         # within 20 um of a tap and the fingers can be that long.
-        taps = [part for part in self.pmos_parts if not part.gate_low]
+        taps = self.pmos_parts
         nwell, ntap = self.draw_nwell(nwell_left, taps[0].activ.left, x - PART_GAP, activ_top, activ_bottom)
 
         # tie the substrate under the NMOS groups
@@ -644,7 +660,7 @@ class Balun:
                 canvas.vias(1, box(centre - 0.145, tap.bottom, centre + 0.145, tap.top))
 
         # strap the sources: VSS to the rail, VDD to an island, ns over RS
-        vdd = [centre for part in self.pmos_parts for centre in downs[part]]
+        vdd = [supply] + [centre for part in self.pmos_parts for centre in downs[part]]
         supply = canvas.rect("Metal2", box(min(vdd) - 0.145, strap_bottom, max(vdd) + 0.145, strap_top))
         self.island_drops.append((2, supply))
         # A VSS strip under R2 keeps to the substrate tie, because the VDD island takes Metal2 below it.
@@ -669,14 +685,12 @@ class Balun:
         landing = self.reference_landing
         row.stub("reference", landing.center().x - 0.5, landing.center().x + 0.5, landing.bottom + 0.1)
 
-        # bring the amplifier's nets down over the pull-up's channel and onto Metal1 below it
-        pullup = self.pullup
+        # bring the amplifier's nets down the corridor before the NWell and onto Metal1 below the row
         half = LINE_WIDTH / 2
-        last = pullup.centres[-1] - 0.145 - 0.6 - half
         pad_top = snap(activ_bottom - 1.4)
         self.crossings = []
         for index, net in enumerate(self.crossing_nets):
-            centre = snap(last - (len(self.crossing_nets) - 1 - index) * LINE_PITCH)
+            centre = snap(nmos_end + 0.45 + index * LINE_PITCH)
             bottom, ceiling = row.tracks[net]
             canvas.rect("Metal2", box(centre - half, pad_top - 0.5, centre + half, ceiling))
             canvas.vias(2, box(centre - half, bottom, centre + half, ceiling))
@@ -749,11 +763,6 @@ class Balun:
         self.zero = self.pcell("rppd", w=um(amplifier.zero.width_um), l=um(amplifier.zero.length_um), b="0")
         self.zero_pitch = snap(self.zero.dbbox().width() + PART_GAP)
 
-        # from the VDD column over the NWell and the NMOS groups to the end of RZ
-        nwell = 0.5 + sum(part.width + PART_GAP for part in self.amplifier_pmos) - PART_GAP + 1.2 + 0.4
-        nmos = sum(part.width + PART_GAP for part in self.amplifier_nmos)
-        self.amplifier_width = 1.0 + PART_GAP + nwell + 1.0 + nmos + amplifier.zero_segments * self.zero_pitch
-
     def draw_amplifier(self, left, top, supply):
         """Amplifier row under the decoupling, its VDD column rising to a pad in the band above."""
         values, canvas = self.values, self.canvas
@@ -761,7 +770,7 @@ class Balun:
         activ_top = row.activ_top
         ends = sorted(geometry(self.zero, "Metal1"), key=lambda item: item.bottom)
         zero_span = ends[-1].top - ends[0].bottom
-        tallest = max(part.height for part in self.amplifier_pmos + self.amplifier_nmos if isinstance(part, Part))
+        tallest = max(part.height for part in self.amplifier_pmos + self.amplifier_nmos)
         activ_bottom = snap(min(activ_top - tallest, activ_top + 0.75 - zero_span + 1.0))
         strap_bottom, strap_top = activ_bottom - 2.8, activ_bottom - 1.8
 
@@ -785,7 +794,7 @@ class Balun:
             x = part.activ.left + part.width + PART_GAP
         ptap = box(nwell.right + 0.5, activ_bottom - 1.1, x - PART_GAP, activ_bottom - 0.5)
         for part in self.amplifier_nmos:
-            downs[part] = row.draw(part, strap_bottom, ptap)
+            downs[part] = row.draw(part, strap_bottom)
         canvas.rect("Activ", ptap)
         canvas.rect("Metal1", ptap)
         canvas.contacts(ptap, 0.1, 0.2)
@@ -832,10 +841,9 @@ class Balun:
         upper, lower = self.landings
         first = self.crossings[0][1]
         target = max(max(upper.right, lower.right) + 0.6 + half, self.amplifier_right + 1.0 + half)
-        shift = snap(max(0.0, target - first)) if first - half < target else 0.0
+        shift = snap(max(0.0, target - first))
         if self.crossings[-1][1] + shift + half > self.decap_box.right - 1.0:
             fail("the amplifier and its nets do not fit under the decoupling")
-
         if self.crossing_bottom - 0.8 - len(self.crossings) * LINE_PITCH < self.vss_rail.bottom + 0.3:
             fail("no room under the loop row to step the amplifier's nets aside")
         row = self.amplifier_row
@@ -1153,7 +1161,7 @@ class Balun:
         # size the rows to the widest of them
         cout_half = self.cout[1].right + 0.6
         row = max(-self.array_left, self.array_right, self.split_right + self.pmos_width,
-                  (LINE + 0.6 + self.nmos_width + 1.0 + self.pmos_width) / 2)
+                  (LINE + 0.6 + self.nmos_width + self.corridor + self.pmos_width) / 2)
         self.caps = {}
         for fingers, sign in ((values.source_cap_fingers, -1), (values.drain_cap_fingers, 1)):
             if fingers:
