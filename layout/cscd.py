@@ -247,7 +247,7 @@ class Row:
             middle = (low + high) / 2
             low, high = snap(middle - 0.15), snap(middle + 0.15)
 
-        # strap the gates above with a tab at the right end
+        # strap the gates, tab at the right
         canvas.rect("GatPoly", box(low, activ.top + 0.12, high, activ.top + 0.56))
         canvas.contacts(box(low, activ.top + 0.30, high, activ.top + 0.46), 0.07, 0.0)
         tab = snap(part.centres[-1] + 0.395)
@@ -560,7 +560,7 @@ class Balun:
         feed, tap = sorted((item.transformed(trans) for item in geometry(self.sense_resistor, "Metal1")),
                            key=lambda item: item.left)
 
-        # leave the R1 strap at its end beside the gap and drop between the bottom straps onto the feed head
+        # feed from the R1 strap down the gap
         strap = self.r1_strap
         half = LINE_WIDTH / 2
         canvas.rect("Metal2", box(strap.right - 0.1, strap.bottom, gap + half, strap.top))
@@ -579,7 +579,7 @@ class Balun:
         centre = snap((activ.left + activ.right) / 2)
         low, high = activ.bottom, activ.top
 
-        # take the VDD end down to the supply strap and the nsu end up to its track
+        # VDD end down, nsu end up
         canvas.rect("Metal1", box(activ.left, low - 0.45, activ.right, low + 0.23))
         canvas.vias(1, box(activ.left, low - 0.45, activ.right, low - 0.1))
         canvas.rect("Metal2", box(centre - 0.145, strap_bottom, centre + 0.145, low - 0.1))
@@ -587,7 +587,7 @@ class Balun:
         canvas.vias(1, box(activ.left, high + 0.1, activ.right, high + 0.45))
         row.stub("nsu", centre - 0.145, centre + 0.145, high + 0.1)
 
-        # contact the gate at its foot and tie it across the corridor to the NMOS substrate tie
+        # tie the gate to the substrate tie
         canvas.rect("GatPoly", box(activ.left - 0.58, gate.bottom, gate.left, gate.bottom + 0.3))
         contact = canvas.rect("Cont", box(activ.left - 0.51, gate.bottom + 0.07, activ.left - 0.35, gate.bottom + 0.23))
         canvas.rect("Metal1", box(ptap.right - 0.3, contact.bottom - 0.05, contact.right + 0.05, contact.top + 0.05))
@@ -604,7 +604,7 @@ class Balun:
         pullup = geometry(self.pullup, "Activ")[0]
         activ_bottom = snap(activ_top - max([part.height for part in parts] + [pullup.width()]))
 
-        # run bias and comp on Metal3 across the groups, since each joins only two or three points
+        # Bias and comp join only a few points, so they run on Metal3 among the groups instead of taking tracks.
         row.run("bias", activ_top - 0.5)
         row.run("comp", activ_top - 1.5)
         strap_bottom, strap_top = activ_bottom - 2.8, activ_bottom - 1.8
@@ -685,7 +685,7 @@ class Balun:
         landing = self.reference_landing
         row.stub("reference", landing.center().x - 0.5, landing.center().x + 0.5, landing.bottom + 0.1)
 
-        # bring the amplifier's nets down the corridor before the NWell and onto Metal1 below the row
+        # drop the amplifier's nets down the corridor
         half = LINE_WIDTH / 2
         pad_top = snap(activ_bottom - 1.4)
         self.crossings = []
@@ -724,14 +724,14 @@ class Balun:
                     plate.top > cout.bottom - 1.2 or top_plate.top > cout.bottom + self.cout_inset - TM1_SPACE):
                 fail("CC does not fit in the loop row under the output plates")
 
-        # take the bottom plate (comp) down its right margin and up to the comp run on Metal4
+        # bottom plate (comp) up to its run
         row = self.loop_row
         bottom, ceiling = row.tracks["comp"]
         line = canvas.rect("Metal4", box(plate.right - 0.6, plate.bottom + 0.6, plate.right, ceiling))
         canvas.vias(4, box(line.left, plate.bottom + 0.6, line.right, plate.bottom + 2.6))
         canvas.vias(3, box(line.left, bottom, line.right, ceiling))
 
-        # bring the top plate (bias) out onto a pad beside it and up to the bias run on Metal4
+        # top plate (bias) out to a pad and up
         left, right = self.cc_pad
         pad = box(left, y + 1.0, right, y + 3.0)
         canvas.rect("TopMetal1", box(top_plate.right - 1.0, pad.bottom, right, pad.top))
@@ -748,7 +748,7 @@ class Balun:
         def group(kind, device, fingers, *nets, **options):
             return Part(self.transistor(kind, device.finger_width_um, device.length_um, fingers), *nets, **options)
 
-        # MPA and MPB stand side by side between two tap columns at the spacing they keep from each other
+        # Tap columns flank MPA and MPB at the spacing between the two, to give the pair alike surroundings.
         pair, tail, mirror, output = amplifier.pair, amplifier.tail, amplifier.mirror, amplifier.output
         self.amplifier_pmos = [Tap(),
                                group("pmos", pair, pair.fingers, "mirror", "sense", "tail", source_up=True),
@@ -774,7 +774,7 @@ class Balun:
         activ_bottom = snap(min(activ_top - tallest, activ_top + 0.75 - zero_span + 1.0))
         strap_bottom, strap_top = activ_bottom - 2.8, activ_bottom - 1.8
 
-        # place the PMOS groups and tap columns in one NWell after the VDD column
+        # place the PMOS groups and taps
         nwell_left = snap(left + 1.0 + PART_GAP)
         x = nwell_left + 0.5
         downs, columns = {}, []
@@ -787,7 +787,7 @@ class Balun:
                 downs[part] = row.draw(part, strap_bottom)
         nwell, ntap = self.draw_nwell(nwell_left, columns[0], x - PART_GAP, activ_top, activ_bottom, columns)
 
-        # place the NMOS groups beyond the NWell over their own substrate tie
+        # place the NMOS groups
         x = snap(nwell.right + 1.0)
         for part in self.amplifier_nmos:
             part.place(canvas, x, activ_top)
@@ -804,7 +804,7 @@ class Balun:
             for centre in centres:
                 canvas.vias(1, box(centre - 0.145, tap.bottom, centre + 0.145, tap.top))
 
-        # strap the sources, VDD out to the column and VSS to the ring later
+        # strap the sources
         vdd = [centre for part in self.amplifier_pmos if isinstance(part, Part) for centre in downs[part]]
         vss = [centre for part in self.amplifier_nmos for centre in downs[part]]
         canvas.rect("Metal2", box(left, strap_bottom, max(vdd) + 0.145, strap_top))
@@ -813,7 +813,7 @@ class Balun:
         canvas.vias(5, supply, 0.1, 0.1)
         self.amplifier_vss = canvas.rect("Metal2", box(min(vss) - 0.145, strap_bottom, max(vss) + 0.145, strap_top))
 
-        # chain RZ from comp to error, joining the free heads in turn
+        # chain RZ from comp to error
         count = values.amplifier.zero_segments
         start = x - self.zero.dbbox().left
         heads = []
@@ -851,7 +851,7 @@ class Balun:
             row.reach(net, centre + shift - half, centre + shift + half)
         row.lay()
 
-        # step each net sideways under the rail, the rightmost first, and run it down to its track
+        # step aside under the rail, rightmost first
         top = self.crossing_bottom
         for index, (net, centre) in enumerate(self.crossings):
             turn = snap(top - 0.8 - (len(self.crossings) - 1 - index) * LINE_PITCH)
