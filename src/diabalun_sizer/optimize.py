@@ -1100,6 +1100,7 @@ def judge(final, setting):
     final.margins += sample_margins(final.mismatch, setting.rows)
     final.locked_margins = [item for item in final.margins if item.condition in setting.locked]
     final.broken = violations(final.extracted, setting.supply_limit_ma, supply_allowance_ma=supply_allowance(setting))
+    final.broken += line_violations(final.extracted)
     final.broken += sample_violations(final.mismatch, setting.supply_limit_ma)
     final.ideal = [reason for reason, _ in phase_violations(final.schematic)]
 
