@@ -1,6 +1,6 @@
 # diabalun-sizer
 
-diabalun-sizer sizes, simulates, lays out and signs off an active balun for a 5.8 GHz receiver on the IHP SG13G2 process (1.2 V thin-oxide devices). The balun sits between a single-ended LNA and a double-balanced mixer. The first block is the common-source/drain (CS/CD) balun: one NMOS whose source output (RFOUT1) is in phase with RFIN and whose drain output (RFOUT2) is inverted, with rppd loads, cap_cmim coupling, a source capacitor that balances phase at 5.8 GHz, supply decoupling and a replica bias fed by a self-biased PTAT loop with a start-up branch. Its design note is doc/cscd.md and its specification is signoff/cscd.limits.toml.
+diabalun-sizer sizes, simulates, lays out and signs off an active balun for a 5.8 GHz receiver on the IHP SG13G2 process (1.2 V thin-oxide devices). The balun sits between a single-ended LNA and a double-balanced mixer. The first block is the common-source/drain (CS/CD) balun: one NMOS whose source output (RFOUT1) is in phase with RFIN and whose drain output (RFOUT2) is inverted, with rppd loads, cap_cmim coupling, a source capacitor that balances phase at 5.8 GHz, supply decoupling, and a servo bias that holds M1's source at a reference set by a cascoded PTAT loop with a start-up branch. Its design note is doc/cscd.md and its specification is signoff/cscd.limits.toml.
 
 ## Getting started
 
@@ -50,8 +50,8 @@ Only a last sign-off line of `SIGNOFF PASS` means the block is signed off. `SIGN
 | `make netlist load cscd-gds` | builds the schematic, load and layout views into build/ |
 | `make test` | runs the unit and bench tests |
 | `make pending` | prints the open items |
-| `make crossings` | runs the op, ac, noise and zin benches on the extracted netlist at the five crossings and writes doc/crossings.md (minutes; not run in CI) |
-| `make bias-study` | characterises each bias candidate in designs/study/ on the schematic at the corners and crossings, with mismatch spreads and the noise budget, into build/study/ (not run in CI) |
+| `make crossings` | runs the op, ac, noise, zin and line benches on the extracted netlist at the five crossings, and the mismatch rows of signoff/crossings.toml at the crossings they name, and writes doc/crossings.md (minutes; not run in CI) |
+| `make bias-study` | characterises each bias candidate in designs/study/ on the schematic at the corners and crossings (bias point, gains, noise, supply sensitivity and start-up), with mismatch spreads and the noise budget, into build/study/ (not run in CI) |
 
 `make cscd-gds` lays out build/cscd/sizing.yaml when that file exists and designs/cscd.yaml otherwise, and prints the file and its SHA-256. The schematic for sign-off is built from the same file, while the committed cells/cscd.spice is compared with it, so a sizing that has not been adopted into designs/ never signs off.
 
