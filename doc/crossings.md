@@ -17,18 +17,29 @@ Every figure is simulated by sign-off on the extracted netlist, in one nominal r
 
 | Row | Limit | ss_cold | ff_hot_low | ff_hot | ss_hot_bcs | ff_cold_wcs | Worst | Status |
 |---|---|---|---|---|---|---|---|---|
-| gain_difference (dB) | at most 1 | 0.2367 met | 0.3608 met | 0.2934 met | 0.1723 met | 0.1712 met | 0.3608 at ff_hot_low | met |
-| phase_difference (deg) | 170 to 190 | 188.1 met | 182.3 met | 180.7 met | 182.8 met | 186.5 met | 188.1 at ss_cold | met |
-| gain_rfout1 (dB) | at least -9 | -9.023 missed | -7.515 met | -7.075 met | -7.998 met | -8.358 met | -9.023 at ss_cold | missed at ss_cold |
-| gain_rfout2 (dB) | at least -9 | -8.786 met | -7.876 met | -7.369 met | -8.17 met | -8.187 met | -8.786 at ss_cold | met |
-| nf_worse_output (dB) | at most 10 | 7.994 met | 9.57 met | 9.25 met | 9.833 met | 7.644 met | 9.833 at ss_hot_bcs | met |
-| supply_current (mA) | at most 2.5 | 1.066 met | 2.086 met | 2.394 met | 1.778 met | 1.322 met | 2.394 at ff_hot | met |
-| dynamic_range (dB) | none (stretch) | 68.1 | 66.01 | 67.6 | 66.05 | 69.73 |  | measured (stretch) |
-| input_resistance (Ohm) | at least -25 | 2.007 met | 2.036 met | 2.027 met | 1.972 met | 2.049 met | 1.972 at ss_hot_bcs | met |
+| gain_difference (dB) | at most 1 | 0.391 met | 0.614 met | 0.3947 met | 0.5397 met | 0.4401 met | 0.614 at ff_hot_low | met |
+| phase_difference (deg) | 170 to 190 | 188.6 met | 181.1 met | 180 met | 180.4 met | 188.6 met | 188.6 at ss_cold | met |
+| gain_rfout1 (dB) | at least -9 | -8.684 met | -7.286 met | -7.265 met | -7.301 met | -8.695 met | -8.695 at ff_cold_wcs | met |
+| gain_rfout2 (dB) | at least -9 | -8.293 met | -7.9 met | -7.66 met | -7.841 met | -8.255 met | -8.293 at ss_cold | met |
+| nf_worse_output (dB) | at most 10 | 8.415 met | 10.01 missed | 9.935 met | 9.964 met | 8.494 met | 10.01 at ff_hot_low | missed at ff_hot_low |
+| supply_current (mA) | at most 2.5 | 1.084 met | 2.189 met | 2.23 met | 2.141 met | 1.134 met | 2.23 at ff_hot | met |
+| dynamic_range (dB) | none (stretch) | 67.83 | 65.89 | 66.94 | 66.06 | 69.37 |  | measured (stretch) |
+| supply_sensitivity (%) | -3 to 3 | 2.411 met | 1.721 met | 1.721 met | 2.944 met | 1.931 met | 2.944 at ss_hot_bcs | met |
+| input_resistance (Ohm) | at least -25 | 0.6748 met | 0.9813 met | 0.4435 met | 0.7651 met | -0.02771 met | -0.02771 at ff_cold_wcs | met |
 
-The rows measured by other benches or on the layout (input_p1db, area, supply_startup, supply_startup_state, phase_difference_wiring_low, phase_difference_wiring_high, gain_difference_wiring) and the mismatch rows (gain_difference_mc, supply_current_mc, supply_current_mc_peak) are not run at the crossings.
+## Mismatch at the crossings
 
-These figures were made by `diabalun-sizer crossings signoff/crossings.toml -o doc/crossings.md` on 2026-12-24, on commit 330427e with uncommitted changes, on the layout of the sizing designs/cscd.yaml (sha256 795e1ae44c1dc5b42b4a1aeb4330f3ab1e751dbea2623e2d9767250b6577a2d1).
+These rows are run with their fixed-seed mismatch samples on the extracted netlist at the crossings that they name, and every sample must hold.
+
+| Row | Limit | Crossing | Samples | Least | Mean | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| supply_current_mc_peak (mA) | at most 2.5 | ff_hot | 40 | 2.129 | 2.21 | 2.295 | met |
+| gain_rfout1_mc_cold (dB) | at least -9 | ss_cold | 40 | -8.961 | -8.733 | -8.5 | met |
+| phase_difference_mc_cold (deg) | 170 to 190 | ss_cold | 40 | 187.9 | 188.8 | 189.7 | met |
+
+The rows measured by other benches or on the layout (input_p1db, area, supply_startup, supply_startup_state, phase_difference_wiring_low, phase_difference_wiring_high, gain_difference_wiring) and the other mismatch rows (gain_difference_mc, supply_current_mc) are not run at the crossings.
+
+These figures were made by `diabalun-sizer crossings signoff/crossings.toml -o doc/crossings.md` on 2026-12-25, on commit f57fd41 with a clean tree, on the layout of the sizing designs/cscd.yaml (sha256 257dc755b79d0886d291b083041c7c7687be2523795f2ab353fddd391b2fcda6).
 
 ## Rerunning the crossings
 
@@ -36,8 +47,8 @@ You rerun every crossing and rewrite this page with
 
     make crossings
 
-The target builds the schematic, the load and the layout (`make netlist load cscd-gds`) and then runs `diabalun-sizer crossings signoff/crossings.toml`. That command runs the op, ac, noise and zin benches at each crossing, at most 3 at a time, as
+The target builds the schematic, the load and the layout (`make netlist load cscd-gds`) and then runs `diabalun-sizer crossings signoff/crossings.toml`. That command runs the op, ac, noise, zin and line benches at each crossing, at most 3 at a time, as
 
     signoff sim signoff/crossings.toml BENCH --corner CROSSING --samples 0 -j 1 --out build/crossings/CROSSING/BENCH
 
-and leaves each run's deck and log under build/crossings/CROSSING/BENCH/spec. The page is rewritten only when every run has finished and printed every figure that a row needs, so an ngspice error, a figure that is not a number, a missing bench or a time-out leaves the previous page as it was. You add a crossing as a [[corner]] in signoff/crossings.toml.
+and each sampled row with `--samples N` into build/crossings/CROSSING/BENCH_samples, whose values.csv gives every sample. It leaves each run's deck and log under build/crossings/CROSSING/BENCH/spec. The page is rewritten only when every run has finished and printed every figure that a row needs, so an ngspice error, a figure that is not a number, a missing bench or a time-out leaves the previous page as it was. You add a crossing as a [[corner]] in signoff/crossings.toml.
