@@ -15,10 +15,10 @@ from conftest import CASES, ROOT
 
 PREDICTIONS = CASES / "check_predictions.yaml"
 
-# Hand design of the committed sizing. VGS is VTH + Vov with the PSP VTH of an M1
-# finger at its op bench point (0.453 V), and VDS and VSB are V2 - V1 and V1 there.
-HAND = {"vov_v": 0.2, "gmid_per_v": 10.0, "vgs_v": 0.653, "vds_v": 0.874, "vsb_v": 0.244,
-        "length_um": 0.13, "finger_width_um": 6.0}
+# Hand design of the committed sizing, as the sizer's predictions give it. VGS is VTH + Vov
+# at M1's predicted bias, and VDS and VSB are V2 - V1 and V1 there.
+HAND = {"vov_v": 0.2, "gmid_per_v": 10.0, "vgs_v": 0.656, "vds_v": 0.817, "vsb_v": 0.27,
+        "length_um": 0.15, "finger_width_um": 2.0}
 
 # synthetic design whose outputs differ
 FIGURES = {"gm_s": 0.0712, "v_source_v": 0.25, "v_drain_v": 0.95, "v_gate_v": 0.88,
@@ -246,8 +246,8 @@ def test_decks(typical):
                                                           "\nprint finger_gm_s\n.endc")
     hand = found["hand"].splitlines()
     assert not hand[0].startswith(("*", "."))
-    assert "xhand drain gate 0 bulk sg13_lv_nmos w=6u l=0.13u ng=1" in hand
-    assert {"vgs gate 0 0.653", "vds drain 0 0.874", "vbs bulk 0 -0.244"} <= set(hand)
+    assert "xhand drain gate 0 bulk sg13_lv_nmos w=2u l=0.15u ng=1" in hand
+    assert {"vgs gate 0 0.656", "vds drain 0 0.817", "vbs bulk 0 -0.27"} <= set(hand)
 
 
 # inputs
@@ -335,8 +335,8 @@ def test_partial_predictions(build, change, message):
 @pytest.mark.parametrize("change, message", [
     (put("high", "figures", "gm_s"), "figures.gm_s is not a number: 'high'"),
     (put(True, "hand", "vov_v"), "hand.vov_v is not a number"),
-    (put("32", "m1", "fingers"), "m1.fingers is not a number"),
-    (put(32.5, "m1", "fingers"), "m1.fingers must be a whole number"),
+    (put("48", "m1", "fingers"), "m1.fingers is not a number"),
+    (put(48.5, "m1", "fingers"), "m1.fingers must be a whole number"),
 ], ids=["word", "bool", "quoted-fingers", "half-finger"])
 def test_non_numeric_predictions(build, change, message):
     print(f"check: non-numeric entry, expecting {message!r}")
@@ -375,11 +375,11 @@ def test_netlist_without_cell(build):
     refused(build, "no `.subckt cscd")
 
 
-@pytest.mark.parametrize("fingers", [31, 33])
+@pytest.mark.parametrize("fingers", [47, 49])
 def test_finger_count_disagrees(build, fingers):
-    print(f"check: predictions with {fingers} fingers against a netlist of 32")
+    print(f"check: predictions with {fingers} fingers against a netlist of 48")
     edited(build, put(fingers, "m1", "fingers"))
-    refused(build, f"32 XM1_ instances, but predictions.yaml has m1.fingers = {fingers}")
+    refused(build, f"48 XM1_ instances, but predictions.yaml has m1.fingers = {fingers}")
 
 
 def test_finger_width_disagrees(build):
@@ -406,8 +406,8 @@ def test_ngspice_error_fails(build):
 
 # committed design
 
-@pytest.mark.xfail(strict=False, reason="listed miss: at tt the committed design's RFOUT1 phase is -33.7 deg "
-                   "and RFOUT2's 145.0 deg, 3.7 and 5.0 deg outside their 30 deg ideal-phase windows")
+@pytest.mark.xfail(strict=False, reason="listed miss: at tt the committed design's RFOUT1 phase is -32.6 deg "
+                   "and RFOUT2's 147.9 deg, 2.6 and 2.1 deg outside their 30 deg ideal-phase windows")
 def test_committed_design_passes(build, capsys):
     print("check: committed design against its own rounded simulation")
     code = check.run(build, command="tests/test_check.py")

@@ -599,7 +599,7 @@ def test_candidate_whose_r2_fault_passes_is_broken(base, tmp_path, monkeypatch, 
     # a stand-in whose RFOUT2 rises by the given dB when R2 has fewer parallel units
     def run(kind, cells, corner, folder, seed=1, mismatch=False):
         units = len(re.findall(r"(?m)^XR2_", cells))
-        return good_figures(gain_rfout2_db=-8.05 + (rise if units < 7 else 0.0))
+        return good_figures(gain_rfout2_db=-8.05 + (rise if units < base["r2_segments"] else 0.0))
 
     monkeypatch.setattr(benches, "run", run)
     setting = optimize.setting({})
@@ -613,7 +613,8 @@ def test_candidate_whose_r2_fault_passes_is_broken(base, tmp_path, monkeypatch, 
 def test_candidate_whose_current_follows_the_supply_is_broken(base, tmp_path, monkeypatch):
     def run(kind, cells, corner, folder, seed=1, mismatch=False):
         return good_figures(im1_change_pct=3.2 if corner.name == "ss_hot_bcs" else 1.0,
-                            gain_rfout2_db=-8.05 + (1.3 if len(re.findall(r"(?m)^XR2_", cells)) < 7 else 0.0))
+                            gain_rfout2_db=-8.05 + (1.3 if len(re.findall(r"(?m)^XR2_", cells)) < base["r2_segments"]
+                                                    else 0.0))
 
     monkeypatch.setattr(benches, "run", run)
     setting = optimize.setting({})
@@ -647,7 +648,8 @@ def test_sample_violation_just_past_the_supply_limit():
 
 def test_r2_variant_is_near_forty_percent(base):
     variant, ratio = optimize.r2_variant(base)
-    assert base["r2_segments"] == 7 and variant["r2_segments"] == 5 and ratio == pytest.approx(1.4)
+    assert base["r2_segments"] == 19 and variant["r2_segments"] == 14 and ratio == pytest.approx(19 / 14)
+    assert optimize.r2_variant({"r2_segments": 7}) == ({"r2_segments": 5}, pytest.approx(1.4))
     assert [optimize.r2_variant({"r2_segments": units})[1] for units in (2, 3, 5, 10)] == \
         [pytest.approx(2.0), pytest.approx(1.5), pytest.approx(1.25), pytest.approx(10 / 7)]
     with pytest.raises(optimize.OptimiseError, match="one unit|1 unit"):
@@ -676,7 +678,7 @@ def test_r2_run_that_stays_inside_the_row_breaks_the_final(base, tmp_path, monke
     setting = optimize.setting({})
     final = optimize.Final(name="final 1", sizing_path=str(COMMITTED))
     optimize.r2_run(final, base, setting, tmp_path, log=lambda text: None)
-    assert final.r2["units"] == (7, 5) and final.r2["gain_diff_db"]["ss_hot"] == pytest.approx(0.74)
+    assert final.r2["units"] == (19, 14) and final.r2["gain_diff_db"]["ss_hot"] == pytest.approx(0.74)
     assert len(final.broken) == 1 and "so the fault would pass" in final.broken[0][0]
     differences["ss_hot"] = 1.01
     caught = optimize.Final(name="final 2", sizing_path=str(COMMITTED))

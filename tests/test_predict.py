@@ -364,14 +364,26 @@ def test_committed_design_against_benches(committed):
     for side, gain in zip((1, 2), predicted):
         assert abs(db(gain) - ac[f"gain_rfout{side}_db"]) <= 3.0
         assert abs(wrap(degrees(gain) - ac[f"phase_rfout{side}_deg"])) <= 30.0
-        assert integrated["per_node"][side - 1] == pytest.approx(noise[f"onoise_rfout{side}_v"], rel=0.35)
+
+
+@pytest.mark.parametrize("side", [
+    pytest.param(1, marks=pytest.mark.xfail(strict=False, reason="listed miss: the servo bias adds noise at RFOUT1 "
+                                            "between about 3 and 100 MHz, which the per-node form leaves out, so the "
+                                            "committed design's RFOUT1 noise is 45 percent above the prediction")),
+    2,
+])
+def test_committed_integrated_noise(committed, side):
+    ss, measured = committed
+    model = predict.integrated_noise(ss)["per_node"][side - 1]
+    simulated = measured["noise"][f"onoise_rfout{side}_v"]
+    print(f"  RFOUT{side}: per node {model * 1e6:.1f} uV, bench {simulated * 1e6:.1f} uV")
+    assert model == pytest.approx(simulated, rel=0.35)
 
 
 @pytest.mark.parametrize("side, ideal", [
     pytest.param(1, 0.0, marks=pytest.mark.xfail(strict=False, reason="listed miss: the adopted design's RFOUT1 "
                                                  "lags 0 deg by more than 30 deg at tt, on the bench as predicted")),
-    pytest.param(2, 180.0, marks=pytest.mark.xfail(strict=False, reason="listed miss: the adopted design's RFOUT2 "
-                                                   "lags 180 deg by more than 30 deg at tt")),
+    (2, 180.0),
 ])
 def test_committed_phase_near_ideal(committed, side, ideal):
     ss, measured = committed

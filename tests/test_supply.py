@@ -60,7 +60,7 @@ def test_damping_removed_resonates(tmp_path, typical, netlist):
 
 # Listed miss: the 10 deg bound was set on the sizing before. The adopted sizing's smaller source MOS
 # capacitor couples less of the supply into RFOUT1, so the bare design moves by less.
-@pytest.mark.xfail(strict=False, reason="listed miss: the adopted design spreads 3.6 deg at tt without decoupling")
+@pytest.mark.xfail(strict=False, reason="listed miss: the adopted design spreads 8.1 deg at tt without decoupling")
 def test_decoupling_removed_moves_phase(tmp_path, typical, netlist):
     print("design without decoupling, in a copy")
     bare = "\n".join(line for line in netlist.splitlines() if not line.startswith(("XCDEC_", "XRDAMP"))) + "\n"

@@ -1,6 +1,6 @@
 # Bias study of the CS/CD balun
 
-The balun's noise figure and gain balance both follow the current in M1, while the supply current must stay under 2.5 mA wherever it peaks, bias network included. The first signed-off block fed its replica from VDD through a resistor, and its current spread from 1.28 mA at ss_hot to 2.21 mA at ff_cold, so the noise figure missed at ss_hot and the gain difference missed at ss_hot and ff_cold. This study compares three bias schemes, re-sizes the core around each, and chooses the PTAT loop, which designs/cscd.yaml now carries.
+The balun's noise figure and gain balance both follow the current in M1, while the supply current must stay under 2.5 mA wherever it peaks, bias network included. The first signed-off block fed its replica from VDD through a resistor, and its current spread from 1.28 mA at ss_hot to 2.21 mA at ff_cold, so the noise figure missed at ss_hot and the gain difference missed at ss_hot and ff_cold. This study compares three bias schemes, re-sizes the core around each, and chooses the PTAT loop. A second step then removed the PTAT loop's dependence on the supply by replacing its replica with a servo amplifier, and designs/cscd.yaml now carries that servo bias (section The servo bias).
 
 ## The current window
 
@@ -194,11 +194,224 @@ The supply start-up error stays below 0.001 percent on both netlists.
 
 The phase shift is larger than on the first block (2.3 deg) and the noise figure moves the wrong way, mostly through wiring resistance: with every extracted wiring resistor made noiseless the noise figure at ss_hot fell by 0.23 dB, spread over VSS, the gate, VDD, the drain and the damping path.
 
-## Sign-off
+## The servo bias
 
-`signoff run signoff/cscd.toml` (through `make check` on commit 71c46e0) ended in SIGNOFF PASS, with DRC and LVS clean and every row met on the extracted netlist. The figures are in doc/cscd.md.
+The PTAT loop with its replica made M1's current follow the supply. On the core adopted with it (designs/study/ptat_loop_adopted.yaml), M1's current rises by 11 to 25 percent from 1.08 to 1.32 V, depending on the condition (table below). Three effects add up, each shown by a probe run on the schematic at the eight conditions (scratch decks, not part of the tool):
 
-## Open points
+| Cause | Supply sensitivity on its own | Probe |
+|---|---|---|
+| MN2 in weak inversion sees its drain follow VDD, and its current moves about 13 percent for 0.2 V of drain voltage at L = 1 um | 7 to 9 percent | the loop alone driving a resistor, with ideal devices elsewhere |
+| MP3 runs out of headroom, because the replica's gate sits at 0.93 to 0.98 V | MP3 margin down to -73 mV at 1.08 V | the headroom table below |
+| M1's drain follows VDD while the diode-connected replica's drain sits at its gate | 2.3 to 3.3 percent | an ideal current into the replica |
+
+Longer loop devices do not cure the first effect. At L = 4 um and 8 um an NMOS at 0.23 V of VGS still moves 7 and 6 percent between 0.5 and 0.7 V of drain voltage, because the kit's devices keep a strong drain dependence in weak inversion. The servo bias therefore removes each cause at its root.
+
+- NMOS cascodes hold MN2's drain. MNC1 (one 10 um / 2 um finger) is diode-connected above MN1 and sets the gate of MNC2 (four fingers) above MN2, so MN2's drain sits near MN1's whatever VDD does. The loop alone then moves 1.5 to 2.2 percent, most of it through the PMOS mirror.
+- The replica is gone. MP3 drives the loop current into RB, which is N R1 with N = 32, so the reference node sits at IREF RB, the source voltage that M1 must have.
+- A two-stage amplifier holds M1's source at the reference. XRSENSE (0.5 um x 20 um rppd) takes M1's source to the gate of MPA, MPB takes the reference, MNLA and MNLB load the pair, and MZ with its pull-up MPL drives the gate feed RBIAS. M1's current is then the reference voltage over R1, whatever its drain voltage, and MP3's drain sits near 0.3 V with more than 0.48 V of margin. CC (12 um MIM) with RZ (three 20 um rppd pieces in series) compensates the loop.
+
+| Device | Kit cell | Size | Role |
+|---|---|---|---|
+| MN1, MN2 | sg13_lv_nmos | 2 and 16 fingers of 10 um / 1 um | PTAT pair |
+| MNC1, MNC2 | sg13_lv_nmos | 1 and 4 fingers of 10 um / 2 um | cascodes |
+| MP1, MP2, MP3 | sg13_lv_pmos | 1 and 1 finger of 19.9 um / 2 um, MP3 as the sizer sets it | mirror and reference output |
+| RS | rppd | 0.5 um wide | sets the loop current |
+| RB | rppd | reference_segments units of R1's unit in series | reference, N R1 |
+| XRSENSE | rppd | 0.5 um x 20 um | isolates M1's source from the amplifier at 5.8 GHz |
+| MPT | sg13_lv_pmos | 2.5 um / 2 um | tail, about 1/8 of the loop current |
+| MPA, MPB | sg13_lv_pmos | 2 fingers of 5 um / 1 um each | input pair |
+| MNLA, MNLB | sg13_lv_nmos | 2 um / 2 um | mirror load |
+| MZ | sg13_lv_nmos | 4 fingers of 2 um / 0.5 um | output stage |
+| MPL | sg13_lv_pmos | 2 fingers of 19.9 um / 2 um | output pull-up |
+| CC, RZ | cap_cmim, rppd | 12 um x 12 um, three pieces of 0.5 um x 20 um | Miller capacitor with nulling resistor |
+| MSP, MSN, MST | as before | as before | start-up, with MST now from ny to nc |
+
+The loop current and MP3's finger count are set by the sizer. The adopted sizing has RS of 9.58 um, 3 output fingers and RB of 4 units (N = 32 with 8 R1 units). The rest of the bias is fixed in designs/cscd.yaml. The supply sensitivity is a project row, supply_sensitivity in signoff/cscd.toml, whose bench benches/line.sp runs the operating point at 1.08 V and at 1.32 V in one deck at the corner's process, temperature and passives and prints the change of M1's source voltage, which is M1's current times R1. The row is at most 3 percent either way, and the optimiser holds every candidate to it at all eight conditions.
+
+### Results on the schematic
+
+The tables below were printed by `python -m diabalun_sizer.bias_study SIZINGS -o build/study --samples 40 --budget` and then the same command with `--report`. The PTAT-loop candidate ran on commit f39e356 and the two servo candidates on commit 6ec3767, with their sizing files as committed in 29beec6 and 23cc572. The sizings have SHA-256 prefixes 1e86fe09b55420ff (ptat_loop_adopted, the core adopted before this step with its PTAT loop), 54dcf6c7dd4214fa (servo_same_core, the same core with the servo and RS set for the same M1 current at tt) and b87555c2830895a2 (servo, equal to designs/cscd.yaml but for its comment lines, the core re-sized with the servo by `make size-cscd` on commit 6338fd6). Every figure is on the schematic. The start-up error is the start-up bench's figure, the largest of the slow ramp, the fast ramp and the release from the zero-current state. The headroom rows give each device's drop, PSP's saturation voltage and their difference at every 1.08 V condition.
+
+#### Candidate ptat_loop_adopted
+
+| Figure | tt | ss_hot | ff_cold | ss_cold | ff_hot_low | ff_hot | ss_hot_bcs | ff_cold_wcs |
+|---|---|---|---|---|---|---|---|---|
+| M1 current (mA) | 1.610 | 1.458 | 1.560 | 1.025 | 2.012 | 2.304 | 1.716 | 1.272 |
+| supply current (mA) | 1.675 | 1.519 | 1.622 | 1.067 | 2.096 | 2.397 | 1.789 | 1.323 |
+| bias network current (mA) | 0.065 | 0.061 | 0.062 | 0.042 | 0.083 | 0.093 | 0.073 | 0.051 |
+| noise figure RFOUT1 (dB) | 5.18 | 6.05 | 4.44 | 5.01 | 5.56 | 5.29 | 5.99 | 4.66 |
+| noise figure RFOUT2 (dB) | 8.34 | 9.02 | 7.71 | 7.70 | 9.31 | 8.98 | 9.54 | 7.35 |
+| gain RFOUT1 (dB) | -7.32 | -7.99 | -7.11 | -8.42 | -7.04 | -6.64 | -7.45 | -7.82 |
+| gain RFOUT2 (dB) | -7.09 | -7.56 | -7.14 | -7.95 | -7.22 | -6.70 | -7.46 | -7.36 |
+| phase difference (deg) | 181.3 | 184.5 | 179.3 | 185.7 | 179.9 | 178.2 | 180.2 | 184.2 |
+| source voltage (V) | 0.287 | 0.287 | 0.250 | 0.199 | 0.327 | 0.374 | 0.279 | 0.246 |
+| gate voltage (V) | 0.929 | 0.954 | 0.854 | 0.875 | 0.923 | 0.982 | 0.963 | 0.830 |
+| M1 current change from 1.08 to 1.32 V (%) | +12.87 | +19.90 | +11.56 | +13.77 | +14.48 | +14.48 | +25.10 | +11.33 |
+| start-up error (%) | 0.000 | 0.003 | 0.000 | 0.002 | 0.000 | 0.000 | 0.001 | 0.000 |
+| gain RFOUT1 less RFOUT2 (dB) | -0.23 | -0.43 | +0.03 | -0.47 | +0.18 | +0.07 | +0.01 | -0.46 |
+
+Peak supply current 2.397 mA at ff_hot, 1.58 times its value at ss_hot. M1's current runs from 1.025 mA at ss_cold to 2.304 mA at ff_hot, a ratio of 2.25.
+
+| Device at 1.08 V | ss_hot | ss_cold | ff_hot_low | ss_hot_bcs |
+|---|---|---|---|---|
+| m1 drop / saturation / margin (V) | 0.630 / 0.198 / 0.431 | 0.768 / 0.152 / 0.616 | 0.567 / 0.227 / 0.340 | 0.642 / 0.207 / 0.435 |
+| mn2 drop / saturation / margin (V) | 0.490 / 0.128 / 0.362 | 0.507 / 0.085 / 0.421 | 0.556 / 0.130 / 0.426 | 0.468 / 0.128 / 0.340 |
+| mp1 drop / saturation / margin (V) | 0.851 / 0.180 / 0.671 | 0.778 / 0.117 / 0.661 | 0.919 / 0.190 / 0.729 | 0.840 / 0.190 / 0.650 |
+| mp3 drop / saturation / margin (V) | 0.126 / 0.180 / -0.054 | 0.205 / 0.117 / 0.088 | 0.157 / 0.190 / -0.033 | 0.117 / 0.190 / -0.073 |
+| drop from VDD to the bias node (V) | 0.126 | 0.205 | 0.157 | 0.117 |
+
+40 mismatch samples at ff_hot, supply current (mA): least 2.335, mean 2.402, greatest 2.475.
+
+40 mismatch samples at ss_hot, worse noise figure (dB): least 8.954, mean 9.010, greatest 9.053.
+
+Noise of RFOUT2 at ss_hot by contributor (9.02 dB, 349 Ohm of equivalent noise resistance at 290 K):
+
+| Contributor | Ohm | Share |
+|---|---|---|
+| R2 | 166.2 | 48 % |
+| M1, MOS capacitors and the rest | 122.4 | 35 % |
+| R1 | 26.2 | 8 % |
+| load | 21.9 | 6 % |
+| supply decoupling | 9.5 | 3 % |
+| bias network | 2.4 | 1 % |
+
+#### Candidate servo_same_core
+
+| Figure | tt | ss_hot | ff_cold | ss_cold | ff_hot_low | ff_hot | ss_hot_bcs | ff_cold_wcs |
+|---|---|---|---|---|---|---|---|---|
+| M1 current (mA) | 1.634 | 1.715 | 1.469 | 1.124 | 2.192 | 2.227 | 2.137 | 1.180 |
+| supply current (mA) | 1.716 | 1.793 | 1.543 | 1.180 | 2.298 | 2.338 | 2.227 | 1.240 |
+| bias network current (mA) | 0.081 | 0.078 | 0.074 | 0.056 | 0.106 | 0.111 | 0.090 | 0.060 |
+| noise figure RFOUT1 (dB) | 5.16 | 5.63 | 4.62 | 4.79 | 5.37 | 5.41 | 5.46 | 4.89 |
+| noise figure RFOUT2 (dB) | 8.30 | 8.65 | 7.85 | 7.46 | 9.16 | 9.04 | 9.15 | 7.55 |
+| gain RFOUT1 (dB) | -7.31 | -7.48 | -7.34 | -8.11 | -6.85 | -6.76 | -6.90 | -8.13 |
+| gain RFOUT2 (dB) | -7.05 | -7.12 | -7.31 | -7.63 | -7.05 | -6.77 | -7.01 | -7.62 |
+| phase difference (deg) | 181.4 | 183.5 | 180.1 | 185.0 | 179.8 | 178.7 | 179.3 | 185.2 |
+| source voltage (V) | 0.291 | 0.337 | 0.235 | 0.218 | 0.356 | 0.362 | 0.347 | 0.229 |
+| gate voltage (V) | 0.935 | 1.033 | 0.831 | 0.905 | 0.969 | 0.962 | 1.072 | 0.803 |
+| M1 current change from 1.08 to 1.32 V (%) | +1.75 | +2.07 | +1.89 | +2.20 | +1.60 | +1.60 | +2.92 | +1.86 |
+| start-up error (%) | 0.009 | 0.408 | 0.002 | 0.171 | 0.031 | 0.003 | 0.414 | 0.006 |
+| gain RFOUT1 less RFOUT2 (dB) | -0.26 | -0.36 | -0.03 | -0.48 | +0.20 | +0.00 | +0.11 | -0.51 |
+
+Peak supply current 2.338 mA at ff_hot, 1.30 times its value at ss_hot. M1's current runs from 1.124 mA at ss_cold to 2.227 mA at ff_hot, a ratio of 1.98.
+
+| Device at 1.08 V | ss_hot | ss_cold | ff_hot_low | ss_hot_bcs |
+|---|---|---|---|---|
+| m1 drop / saturation / margin (V) | 0.550 / 0.210 / 0.340 | 0.738 / 0.157 / 0.581 | 0.521 / 0.234 / 0.287 | 0.535 / 0.224 / 0.311 |
+| mn1 drop / saturation / margin (V) | 0.230 / 0.138 / 0.092 | 0.302 / 0.090 / 0.212 | 0.161 / 0.143 / 0.018 | 0.242 / 0.141 / 0.101 |
+| mn2 drop / saturation / margin (V) | 0.225 / 0.128 / 0.096 | 0.293 / 0.086 / 0.207 | 0.162 / 0.130 / 0.032 | 0.237 / 0.129 / 0.108 |
+| mnc1 drop / saturation / margin (V) | 0.315 / 0.164 / 0.151 | 0.359 / 0.103 / 0.256 | 0.249 / 0.172 / 0.077 | 0.333 / 0.171 / 0.161 |
+| mnc2 drop / saturation / margin (V) | 0.271 / 0.138 / 0.133 | 0.217 / 0.090 / 0.127 | 0.407 / 0.140 / 0.267 | 0.235 / 0.141 / 0.094 |
+| mnla drop / saturation / margin (V) | 0.258 / 0.143 / 0.115 | 0.323 / 0.093 / 0.231 | 0.190 / 0.147 / 0.043 | 0.272 / 0.147 / 0.125 |
+| mnlb drop / saturation / margin (V) | 0.282 / 0.143 / 0.139 | 0.386 / 0.093 / 0.293 | 0.228 / 0.147 / 0.080 | 0.215 / 0.147 / 0.068 |
+| mp1 drop / saturation / margin (V) | 0.535 / 0.182 / 0.353 | 0.419 / 0.118 / 0.301 | 0.670 / 0.190 / 0.481 | 0.505 / 0.193 / 0.313 |
+| mp2 drop / saturation / margin (V) | 0.504 / 0.182 / 0.322 | 0.519 / 0.118 / 0.401 | 0.427 / 0.190 / 0.237 | 0.526 / 0.193 / 0.333 |
+| mp3 drop / saturation / margin (V) | 0.744 / 0.182 / 0.562 | 0.864 / 0.118 / 0.745 | 0.725 / 0.190 / 0.536 | 0.731 / 0.193 / 0.539 |
+| mpa drop / saturation / margin (V) | 0.478 / 0.129 / 0.349 | 0.369 / 0.085 / 0.285 | 0.488 / 0.131 / 0.357 | 0.482 / 0.131 / 0.351 |
+| mpb drop / saturation / margin (V) | 0.453 / 0.129 / 0.324 | 0.307 / 0.085 / 0.222 | 0.451 / 0.131 / 0.319 | 0.539 / 0.130 / 0.408 |
+| mpl drop / saturation / margin (V) | 0.047 / 0.182 / -0.135 | 0.175 / 0.118 / 0.056 | 0.111 / 0.190 / -0.079 | 0.008 / 0.193 / -0.185 |
+| mpt drop / saturation / margin (V) | 0.344 / 0.188 / 0.157 | 0.387 / 0.124 / 0.263 | 0.402 / 0.197 / 0.205 | 0.327 / 0.199 / 0.128 |
+| mz drop / saturation / margin (V) | 1.033 / 0.135 / 0.898 | 0.905 / 0.094 / 0.811 | 0.969 / 0.147 / 0.823 | 1.072 / 0.129 / 0.943 |
+| drop from VDD to the bias node (V) | 0.047 | 0.175 | 0.111 | 0.008 |
+
+40 mismatch samples at ff_hot, supply current (mA): least 2.264, mean 2.334, greatest 2.401.
+
+40 mismatch samples at ss_hot, worse noise figure (dB): least 8.590, mean 8.653, greatest 8.724.
+
+Noise of RFOUT2 at ss_hot by contributor (8.65 dB, 317 Ohm of equivalent noise resistance at 290 K):
+
+| Contributor | Ohm | Share |
+|---|---|---|
+| R2 | 148.0 | 47 % |
+| M1, MOS capacitors and the rest | 110.5 | 35 % |
+| R1 | 27.0 | 9 % |
+| load | 20.4 | 6 % |
+| supply decoupling | 8.6 | 3 % |
+| bias network | 2.3 | 1 % |
+
+#### Candidate servo
+
+| Figure | tt | ss_hot | ff_cold | ss_cold | ff_hot_low | ff_hot | ss_hot_bcs | ff_cold_wcs |
+|---|---|---|---|---|---|---|---|---|
+| M1 current (mA) | 1.492 | 1.585 | 1.327 | 1.008 | 2.038 | 2.073 | 2.010 | 1.053 |
+| supply current (mA) | 1.602 | 1.696 | 1.426 | 1.082 | 2.186 | 2.227 | 2.140 | 1.132 |
+| bias network current (mA) | 0.110 | 0.110 | 0.099 | 0.074 | 0.148 | 0.154 | 0.131 | 0.079 |
+| noise figure RFOUT1 (dB) | 5.19 | 5.59 | 4.61 | 4.76 | 5.32 | 5.42 | 5.33 | 4.88 |
+| noise figure RFOUT2 (dB) | 8.91 | 9.28 | 8.37 | 8.07 | 9.68 | 9.58 | 9.62 | 8.15 |
+| gain RFOUT1 (dB) | -7.41 | -7.49 | -7.43 | -8.12 | -6.88 | -6.87 | -6.86 | -8.16 |
+| gain RFOUT2 (dB) | -7.12 | -7.00 | -7.54 | -7.47 | -7.29 | -6.99 | -7.23 | -7.39 |
+| phase difference (deg) | 179.5 | 182.5 | 177.5 | 184.4 | 177.3 | 175.8 | 176.5 | 184.2 |
+| source voltage (V) | 0.286 | 0.337 | 0.228 | 0.211 | 0.356 | 0.362 | 0.351 | 0.220 |
+| gate voltage (V) | 0.858 | 0.959 | 0.755 | 0.834 | 0.892 | 0.886 | 1.001 | 0.727 |
+| M1 current change from 1.08 to 1.32 V (%) | +1.90 | +2.13 | +1.96 | +2.39 | +1.70 | +1.70 | +2.86 | +1.92 |
+| start-up error (%) | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| gain RFOUT1 less RFOUT2 (dB) | -0.29 | -0.49 | +0.11 | -0.65 | +0.41 | +0.13 | +0.37 | -0.77 |
+
+Peak supply current 2.227 mA at ff_hot, 1.31 times its value at ss_hot. M1's current runs from 1.008 mA at ss_cold to 2.073 mA at ff_hot, a ratio of 2.06.
+
+| Device at 1.08 V | ss_hot | ss_cold | ff_hot_low | ss_hot_bcs |
+|---|---|---|---|---|
+| m1 drop / saturation / margin (V) | 0.601 / 0.185 / 0.416 | 0.781 / 0.131 / 0.650 | 0.574 / 0.205 / 0.369 | 0.581 / 0.198 / 0.383 |
+| mn1 drop / saturation / margin (V) | 0.271 / 0.149 / 0.122 | 0.326 / 0.096 / 0.231 | 0.204 / 0.156 / 0.049 | 0.286 / 0.154 / 0.132 |
+| mn2 drop / saturation / margin (V) | 0.267 / 0.130 / 0.136 | 0.318 / 0.086 / 0.232 | 0.209 / 0.132 / 0.077 | 0.276 / 0.131 / 0.145 |
+| mnc1 drop / saturation / margin (V) | 0.381 / 0.194 / 0.188 | 0.396 / 0.118 / 0.278 | 0.321 / 0.206 / 0.115 | 0.406 / 0.206 / 0.200 |
+| mnc2 drop / saturation / margin (V) | 0.137 / 0.151 / -0.014 | 0.136 / 0.097 / 0.039 | 0.259 / 0.154 / 0.105 | 0.092 / 0.161 / -0.068 |
+| mnla drop / saturation / margin (V) | 0.301 / 0.157 / 0.145 | 0.349 / 0.100 / 0.249 | 0.237 / 0.164 / 0.073 | 0.318 / 0.163 / 0.155 |
+| mnlb drop / saturation / margin (V) | 0.364 / 0.157 / 0.207 | 0.421 / 0.100 / 0.321 | 0.297 / 0.164 / 0.133 | 0.354 / 0.163 / 0.191 |
+| mp1 drop / saturation / margin (V) | 0.427 / 0.225 / 0.202 | 0.358 / 0.145 / 0.212 | 0.555 / 0.239 / 0.316 | 0.388 / 0.244 / 0.144 |
+| mp2 drop / saturation / margin (V) | 0.586 / 0.225 / 0.360 | 0.570 / 0.145 / 0.424 | 0.516 / 0.239 / 0.277 | 0.617 / 0.244 / 0.373 |
+| mp3 drop / saturation / margin (V) | 0.745 / 0.225 / 0.520 | 0.871 / 0.145 / 0.726 | 0.726 / 0.239 / 0.487 | 0.730 / 0.244 / 0.486 |
+| mpa drop / saturation / margin (V) | 0.463 / 0.135 / 0.328 | 0.356 / 0.089 / 0.267 | 0.473 / 0.139 / 0.334 | 0.469 / 0.138 / 0.331 |
+| mpb drop / saturation / margin (V) | 0.401 / 0.136 / 0.265 | 0.284 / 0.089 / 0.194 | 0.412 / 0.139 / 0.273 | 0.433 / 0.139 / 0.294 |
+| mpl drop / saturation / margin (V) | 0.121 / 0.225 / -0.105 | 0.246 / 0.145 / 0.101 | 0.188 / 0.239 / -0.051 | 0.079 / 0.244 / -0.165 |
+| mpt drop / saturation / margin (V) | 0.315 / 0.232 / 0.083 | 0.375 / 0.152 / 0.223 | 0.370 / 0.247 / 0.123 | 0.293 / 0.251 / 0.042 |
+| mz drop / saturation / margin (V) | 0.959 / 0.156 / 0.803 | 0.834 / 0.105 / 0.730 | 0.892 / 0.171 / 0.722 | 1.001 / 0.153 / 0.849 |
+| drop from VDD to the bias node (V) | 0.121 | 0.246 | 0.188 | 0.079 |
+
+40 mismatch samples at ff_hot, supply current (mA): least 2.148, mean 2.230, greatest 2.302.
+
+40 mismatch samples at ss_hot, worse noise figure (dB): least 9.213, mean 9.278, greatest 9.369.
+
+Noise of RFOUT2 at ss_hot by contributor (9.28 dB, 374 Ohm of equivalent noise resistance at 290 K):
+
+| Contributor | Ohm | Share |
+|---|---|---|
+| R2 | 180.9 | 48 % |
+| M1, MOS capacitors and the rest | 134.6 | 36 % |
+| load | 21.9 | 6 % |
+| R1 | 19.0 | 5 % |
+| supply decoupling | 14.8 | 4 % |
+| bias network | 2.7 | 1 % |
+
+### Headroom
+
+The servo keeps every device of the loop and the amplifier saturated at 1.08 V with two exceptions. MPL, the output stage's pull-up, sits in triode wherever the gate must rise near VDD, which it may, because it is only the load of MZ and the servo loop sets the gate. Its drop is the servo's headroom, 79 mV at ss_hot_bcs on the adopted sizing, and there the loop gain falls to 29 dB. MNC2 of the adopted sizing has 14 mV too little drop at ss_hot and 68 mV at ss_hot_bcs, because the re-sized loop current raises MP2's VSG to 0.62 V. The cascode still holds MN2 with part of its gain there, and the supply sensitivity stays at 2.1 and 2.9 percent. M1's gate must stay about 0.1 V below VDD at 1.08 V, so the current that the noise figure wants at the hot, low-supply conditions is bounded by this headroom as well as by the current limit at ff_hot.
+
+### Loop stability and start-up
+
+The servo's loop gain is measured by benches/loop_gain.sp on a schematic whose sense resistor ends on a separate node, closed for DC by a large inductor and driven through a large capacitor (`bias_study.loop_gain`, held against a two-pole loop by hand in tests/test_loop_gain.py). On the adopted sizing it gives, at each condition:
+
+| Condition | tt | ss_hot | ff_cold | ss_cold | ff_hot_low | ff_hot | ss_hot_bcs | ff_cold_wcs |
+|---|---|---|---|---|---|---|---|---|
+| DC loop gain (dB) | 55.6 | 35.2 | 57.3 | 56.6 | 42.3 | 55.2 | 29.1 | 57.5 |
+| unity-gain frequency (MHz) | 9.52 | 5.04 | 11.93 | 7.98 | 9.66 | 11.66 | 5.49 | 8.48 |
+| phase margin (deg) | 64.4 | 84.7 | 62.7 | 65.8 | 74.0 | 62.1 | 90.4 | 65.6 |
+
+tests/test_loop_gain.py holds the phase margin of the committed sizing at 45 deg or more at all eight conditions. The start-up bench settles within 0.001 percent at every condition on the adopted sizing (the tables above), and both start-up fault patches still leave the held copy off (tests/test_startup.py).
+
+### What the servo costs
+
+The servo adds 0.016 mA of bias current on the same core and a few small devices, which the layout places under the decoupling MIMs, so the block grew by 1.1 percent on the same core. It also adds noise at RFOUT1 between about 3 and 100 MHz, inside and just above its loop bandwidth, because the amplifier and the loop's PMOS mirror (through MPL) drive M1's source there. On the same core at tt, RFOUT1's output noise integrated from 1 MHz to 1 THz rose from 120.6 to 144.2 uV and the dynamic range fell from 68.93 to 68.55 dB, while the spot noise figure at 5.8 GHz stayed at 8.3 dB (noise bench on the schematic, commit 23cc572). On the adopted sizing the integrated noise is 164.1 uV, which puts the prediction check's RFOUT1 noise row 45 percent off its per-node prediction, and that row is held open in signoff/pending. Lower tail currents or a bypass at the gate feed lowered the noise in probe runs but broke the start-up window at ss_cold or the phase margin, so the amplifier was kept as it is.
+
+### Choice and re-sizing
+
+The servo was adopted. On the same core it brings the supply sensitivity from 11 to 25 percent down to 1.6 to 2.9 percent, the ratio of M1's greatest to least current over the eight conditions from 2.25 to 1.98, and ff_hot now draws what ff_hot_low draws. `make size-cscd` then re-sized the core around it (commit 6338fd6, doc/size.md). After extraction the adopted final meets every binding row at the three corners and every crossing but one, and over 40 samples at ss_cold and ff_hot. The noise figure at ff_hot_low is 10.01 dB against its 10 dB row (doc/crossings.md), and it is the listed miss in signoff/pending. Small trims of the adopted sizing on the schematic show the window. Two percent more current lowers that noise figure by 0.04 dB but raises the supply sensitivity at ss_hot_bcs by 0.18 percent, where it is 2.94 percent after extraction. A source MIM 0.6 um smaller raised that noise figure by 0.15 dB and RFOUT1's gain at ss_cold by 0.17 dB, so a larger one buys noise figure with RFOUT1's gain, whose least sample of 40 at ss_cold is -8.961 dB against -9 dB. These trims were schematic runs of the noise, line and ac benches in a scratch folder, not part of the tool.
+
+## Sign-off of the PTAT loop
+
+`signoff run signoff/cscd.toml` (through `make check` on commit 71c46e0) ended in SIGNOFF PASS, with DRC and LVS clean and every row met on the extracted netlist.
+
+## Open points of the PTAT loop
 
 - At the crossings the chosen design misses the phase (190.3 deg) and RFOUT1's gain (-9.22 dB) at ss_cold, where the PTAT loop gives M1 only 1.02 mA, and the noise figure at ff_hot_low (10.09 dB) and ss_hot_bcs (10.05 dB), where the bcs loads are 18 percent lower (doc/crossings.md). These stand in signoff/pending under the crossing configuration.
 - MP3's saturation margin of 68 mV at ss_hot_bcs leaves little room for a lower supply or a higher gate voltage.
