@@ -63,13 +63,13 @@ First review
      - high
      - A bias study, and supply current held at every crossing.
      - The bias study (doc/bias_study.md) and ``make crossings``
-       (doc/crossings.md). The PTAT loop draws 1.62 mA at ss_hot and at most
-       2.40 mA at the crossings, 2.48 mA over 40 mismatch samples, and the
-       noise-figure and gain-difference rows are met at the three corners in
-       every ``signoff run``. Open at the crossings:
-       ``cscd-crossings:spec:nf_worse_output``,
-       ``cscd-crossings:spec:phase_difference``,
-       ``cscd-crossings:spec:gain_rfout1``.
+       (doc/crossings.md). The servo bias that replaced the PTAT loop's
+       replica draws 1.70 mA at ss_hot after extraction and at most 2.23 mA
+       at the crossings, 2.30 mA over 40 mismatch samples at ff_hot
+       (``make crossings`` on commit f57fd41), and the noise-figure and
+       gain-difference rows are met at the three corners in every
+       ``signoff run``. Open at the crossings:
+       ``cscd-crossings:spec:nf_worse_output`` (10.01 dB at ff_hot_low).
    * - 6
      - pygmid reads .pkl and .mat only and extrapolates outside its grid.
      - medium
@@ -162,10 +162,15 @@ tried with the shortest run that shows it, at one corner where that served.
        2.24 mA at ff_cold after extraction (sign-off), and 2.31 to 2.42 mA at
        the ff 85 C crossing on the schematic (a probe run, sigma 0.024 mA).
      - Handled for the current: the project row supply_current_mc holds 40
-       samples at tt, where the PTAT loop draws the most of the three corners
-       (1.72 mA at most). The bias study runs 40 samples of the supply current
-       at the peak crossing (2.48 mA at most) and of the noise figure at
-       ss_hot (9.33 dB at most, schematic). Open: ``brief:mc-verify``.
+       samples at ss_hot, where the servo bias draws the most of the three
+       corners (1.75 mA at most after extraction, ``signoff run`` on commit
+       df10008). signoff/crossings.toml holds 40 samples of the supply
+       current at ff_hot (2.30 mA at most) and of RFOUT1's gain and the
+       phase difference at ss_cold (-8.961 dB and 189.7 deg at worst), all
+       run by ``make crossings`` on commit f57fd41. The bias study runs 40
+       samples of the supply current at the peak crossing (2.30 mA at most)
+       and of the noise figure at ss_hot (9.37 dB at most, schematic).
+       Open: ``brief:mc-verify``.
    * - 4
      - A second extraction is accepted however far its capacitance is from
        sign-off's.
@@ -221,9 +226,13 @@ Findings 11 to 15 of that review are covered here.
      - Each candidate's peak-to-ss_hot ratio is computed first, and the core is
        re-sized so that the noise figure needs less current at ss_hot.
      - The ratio table of the bias study: 1.86 for the resistor-fed replica,
-       1.55 for the constant-gm loop and 1.48 for the PTAT loop, with 9.68 dB
-       at ss_hot after extraction in every ``signoff run`` and the crossing
-       currents in doc/crossings.md.
+       1.55 for the constant-gm loop and 1.48 for the PTAT loop on the first
+       core. On the core adopted later, the PTAT loop with its replica spread
+       M1's current by 2.25 over the eight conditions, and the servo bias on
+       the same core by 1.98, because it removes the supply dependence
+       (doc/bias_study.md, section The servo bias). The adopted servo sizing
+       gives 9.65 dB at ss_hot after extraction in every ``signoff run``, and
+       the crossing currents are in doc/crossings.md.
    * - 13
      - The tables ignore finger width, although current per um of one finger
        at L = 0.13 um is 26 to 27 percent lower at 2 um than at 6 um.
@@ -267,10 +276,10 @@ Third review of the plan
 
 The plan was reviewed a third time before the crossings repair, the
 differential balun, verify, the layout checks, the second extraction and the
-views. Findings 17 and 18 of that review are covered here. Findings 16, 19, 20
-and 21 are not entered yet, although the lock change of finding 16 and the R2
-run of finding 21 are built, because their own covering runs belong to the
-differential balun, the study storage, verify and the planted R2 fault.
+views. Findings 17, 18 and 21 of that review are covered here. Findings 16,
+19 and 20 are not entered yet, although the lock change of finding 16 is
+built, because their own covering runs belong to the differential balun, the
+study storage and verify.
 
 .. list-table::
    :header-rows: 1
@@ -316,6 +325,24 @@ differential balun, the study storage, verify and the planted R2 fault.
        ss_cold and 0.035 mA at ff_hot, and the sizer's sigma is held
        against ``signoff sim`` on the same samples in
        tests/test_optimize.py.
+   * - 21
+     - The planted fault r2_plus_40pct must fail the gain-difference row,
+       but the sizing adopted before had a capacitive drain at f0 (omega R2
+       C near 1.3), so R2 cut from 7 units to 5 gave only 0.70 to 0.74 dB
+       of gain difference after extraction.
+     - high
+     - Every candidate of the optimiser is run again on the schematic with
+       R2 about 40 percent larger and must exceed the row by 0.1 dB at tt,
+       where the balance is held within 0.15 dB, so the sensitivity comes
+       from the design's own balance. Every final is laid out again with R2
+       larger and must exceed the row after extraction at a locked corner.
+     - ``make size-cscd`` on commit 6338fd6: the adopted final's R2 run
+       (19 units to 14, 1.36 times) gave 1.13, 1.11 and 1.04 dB at tt,
+       ss_hot and ff_cold after extraction, which a drain with omega R2 C
+       of 1.0 gives. The [[fault]] r2_plus_40pct with fails =
+       "spec:gain_difference" is caught in every ``signoff run`` (1.133 dB
+       at tt on commit df10008), and tests/test_optimize.py holds a
+       candidate whose fault passes to be infeasible.
 
 Review of the chosen bias
 -------------------------
@@ -339,13 +366,17 @@ on sign-off's extracted netlist with the mixer load and 0.3 nH of supply wiring.
        0.031 mA) on the extracted netlist, 2.488 mA over 200 further seeds,
        and one schematic seed reached 2.501 mA. No row held mismatch there.
      - medium
-     - Not fixed in the sizing: a 3 percent lower current (RS of 20.4 um) was
-       tried and left 0.05 dB of margin on gain_difference_wiring, so RS stays
-       at 19.8 um. The supply dependence of the loop's PMOS mirror is the
-       cause and stays open.
+     - Fixed by the servo bias, which removes the supply dependence: NMOS
+       cascodes hold the loop's MN2 and a two-stage amplifier holds M1's
+       source at the reference, so ff_hot draws what ff_hot_low draws. The
+       project row supply_sensitivity holds the change of M1's current from
+       1.08 to 1.32 V within 3 percent in every ``signoff run`` (1.91 to
+       2.16 percent at the locked corners, 2.94 percent at ss_hot_bcs in
+       ``make crossings``).
      - The row supply_current_mc_peak in signoff/crossings.toml, run by
-       ``signoff sim signoff/crossings.toml op --corner ff_hot --samples 40``
-       (2.449 mA at most, outside CI).
+       ``make crossings`` on commit f57fd41 (2.295 mA at most over seeds 1 to
+       40), and a review draw of 300 samples with seed 20261224 on the
+       adopted sizing (2.362 mA at most, ``signoff sim`` outside CI).
    * - R2
      - The start-up bench hardly exercised the start-up branch. With MST
        removed it still passed at ss_hot, because only ny was held, MST
