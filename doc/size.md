@@ -132,7 +132,7 @@ The predictions are made for the sizing as written. The loop current follows fro
 
 The hand row simulates one finger at VGS = Vt + Vov and the hand stage's VDS and VSB. It runs only at a Vov of at least 0.2 V, because below about 0.175 V a correct 2/Vov already misses the window and no longer differs from 1/Vov by enough. The planted fault gmid_without_factor_2 (tests/faults/) drops the 2 from 2/Vov, and every `signoff run` shows the check catching it. A row that misses can be held open only by an `own:prediction-check/NAME/ROW` entry in signoff/pending. The prediction check is one of the project's own checks and is built, so its misses are listed under own rather than brief. The check fails if such a row passes or names no row.
 
-`make prediction-check`, which CI runs, writes the predictions of designs/cscd.yaml on the short tables into build/size-check-committed/ and checks them, then sizes a short form into build/size-check/ and checks that. The committed sizing goes first, because a fault in the hand stage can stop the short-form size before its check (with gm/ID = 1/Vov no multiple of four fingers fits the current limit). The short form runs the optimiser stage with 60 candidates in batches of 8, seed 1, one worker per core and one final without the p1db bench, on the short tables, where 6 um is the only finger width inside the layout limits. It reads the committed shift record, so its result follows the last full run. `make prediction-check` took 4 minutes on 8 cores (2026-12-24, after commit 4067c4e), and the sizer prints its count of ngspice runs. The planted fault gmid_without_factor_2 runs `make prediction-check-committed`, the first half alone, which takes about 4 seconds.
+`make prediction-check`, which CI runs, writes the predictions of designs/cscd.yaml on the short tables into build/size-check-committed/ and checks them, then sizes a short form into build/size-check/ and checks that. The committed sizing goes first, because a fault in the hand stage can stop the short-form size before its check (with gm/ID = 1/Vov no multiple of four fingers fits the current limit). The short form runs the optimiser stage with 60 candidates in batches of 8, seed 1, one worker per core and one final without the p1db bench, on the short tables, where 6 um is the only finger width inside the layout limits. It reads the committed shift record, so its result follows the last full run. `make prediction-check` took 8 minutes on 8 cores (2026-12-25, after commit f57fd41, 2782 ngspice runs in the short form), twice its time before the servo, because every candidate and the final now run the line bench and the R2 run too. The planted fault gmid_without_factor_2 runs `make prediction-check-committed`, the first half alone, which takes about 4 seconds.
 
 ## Results at 1.2 V
 
@@ -188,6 +188,21 @@ The sigma of RFOUT1's gain at ss_cold agrees with the review draw of 300 samples
 
 No final meets every row at all eight conditions with three sigmas kept, so none was adopted, and designs/cscd.yaml stays the committed sizing. Final 1 (36 fingers of 2 um, R1 4 units and R2 8 units of 4.91 um) moves RFOUT1's nominal gain at ss_cold from -9.02 to -8.70 dB and draws 2.34 mA at ff_hot, but its noise figure at ss_hot_bcs rises to 10.12 dB. Finals 2 and 3 miss the noise figure there too (10.29 and 10.26 dB) and the phase difference at ss_cold (192.3 and 192.1 deg). Their phase moved by 2 to 3 deg more through extraction than the record of the short-form run had charged, and the record that this run wrote carries that larger spread (2.6 deg of phase difference, 0.22 dB of gain difference) into the next run. This is the window between the gain floor at ss_cold and the current ceiling at ff_hot that the loop's supply dependence closes (doc/bias_study.md). Finals 2 and 3 also let the planted fault r2_plus_40pct pass, with 0.98 and 0.995 dB at most against the 1 dB row, and final 1 catches it only with an R2 1.33 times larger.
 
+#### Run with the servo bias
+
+`make size-cscd` on commit 6338fd6 (2026-12-25, 8 cores, 46 minutes, 12276 ngspice runs) sized the core around the servo bias, with the servo on the previous core (designs/cscd.yaml of commit 29beec6) as the reference and the record above as the spread. Every candidate now also runs the line bench at the eight conditions and the ac bench at tt with R2 about 40 percent larger, and two more hard constraints hold. M1's current must move by at most 3 percent from 1.08 to 1.32 V at every condition, and the R2 run must exceed the gain-difference row by 0.1 dB at tt, where the balance is held within 0.15 dB, so the planted fault is caught by the design's own balance.
+
+180 candidates were feasible and 120 broke a hard constraint (142 of them moved M1's current by more than 3 percent somewhere, 57 let the R2 fault pass, some broke several). The first feasible one was candidate 35. TPE stalled after 248 candidates at -0.20 (candidate 183), and CMA-ES reached -0.17 (candidate 275). The reference itself scored +0.05 after extraction, but it broke the supply-sensitivity constraint (3.03 percent at ss_hot_bcs after extraction) and its R2 fault passes (0.70 to 0.74 dB by finding 21).
+
+| Layout | Candidate | Area (um2) | Least margin | Locked corners only | RFOUT1 gain at ss_cold, least of 40 samples (dB) | Supply current at ff_hot, greatest of 40 samples (mA) | Gain difference with R2 larger, tt / ss_hot / ff_cold (dB) |
+|---|---|---|---|---|---|---|---|
+| reference | | 18,897 | +0.05 (gain_rfout1 at ss_cold), supply sensitivity broken | +1.22 | | | |
+| final 1 | 275 | 25,406 | -0.25 (nf_worse_output at ff_hot_low) | +0.30 | -8.779 | 2.237 | R2 layout failed LVS |
+| final 2 | 183 | 27,002 | -0.29 (nf_worse_output at ff_hot_low) | +0.37 | -8.835 | 2.280 | R2 layout failed LVS |
+| final 3 | 191 | 26,711 | -0.13 (nf_worse_output at ff_hot_low) | +0.59 | -8.961 | 2.295 | 1.13 / 1.11 / 1.04 (19 to 14 units, 1.36 times) |
+
+Final 3 was adopted, because its least margin after extraction beats the -0.72 of the sizing committed before. It has 48 fingers of 2 um at L = 0.15 um, R1 of 8 and R2 of 19 units of 11.6 um. Its margin of -0.13 steps is the three-sigma allowance of the noise figure at ff_hot_low, where the nominal figure after extraction is 10.01 dB (doc/crossings.md), and every other row holds at the corners, the crossings and over the samples. The layouts of finals 1 and 2 with R2 larger (13 and 14 units with R1 8) failed LVS, because the generator joined the sense resistor's two ends for those sizings, so their R2 runs are reported as failed. The finals grew to 25,000 to 27,000 um2, because the optimiser does not weigh area, so the 20,000 um2 stretch row is missed.
+
 An earlier sizer, at commits 69de2d1 and 330427e, judged ac and noise at the locked corners only and charged a fixed wiring allowance on top of the shifts. Its adopted sizing, the reference above, missed RFOUT1's gain at ss_cold by 0.02 dB, which that sizer never saw. The second trim of CD on each final's own shifts dates from the run at 69de2d1, whose finals lost 0.44 dB more on RFOUT2 than on RFOUT1 through extraction at tt against 0.13 dB on the layout they were corrected with.
 
 ### Optimiser against random search
@@ -201,4 +216,4 @@ An earlier sizer, at commits 69de2d1 and 330427e, judged ac and noise at the loc
 
 TPE draws its first 20 candidates at random from the same seed, so both searches reach their first feasible candidate at the same count. After that TPE finds more than twice as many feasible candidates and a better best margin, but at 60 candidates the lead is 0.32 wiring allowances. These scores are in the first sizer's units (locked corners only, wiring allowance charged) and cannot be compared with the run above. Random search was not run to 300 candidates, and the benchmark was not run again with the eight conditions.
 
-The check of the committed sizing (designs/cscd.yaml, `make prediction-check`) passes every prediction row. Its outputs lag their ideal phases by 33.7 and 35.0 deg at tt, so both ideal-phase rows miss. The phase difference of 181.3 deg on the schematic and 182.1 to 186.7 deg after extraction meets the specification, and these two rows are held open in signoff/pending.
+The check of the committed sizing (designs/cscd.yaml, `make prediction-check` after commit f57fd41) passes every prediction row but two kinds. Its outputs lag their ideal phases by 32.6 and 32.1 deg at tt, so both ideal-phase rows miss, while the phase difference of 180.5 deg on the schematic and 182.1 to 186.2 deg after extraction meets the specification. RFOUT1's integrated output noise is 164 uV against 90 uV predicted, 45 percent off, because the servo bias adds noise between about 3 and 100 MHz that the per-node form leaves out (doc/bias_study.md). These three rows are held open in signoff/pending.
