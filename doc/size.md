@@ -216,4 +216,4 @@ An earlier sizer, at commits 69de2d1 and 330427e, judged ac and noise at the loc
 
 TPE draws its first 20 candidates at random from the same seed, so both searches reach their first feasible candidate at the same count. After that TPE finds more than twice as many feasible candidates and a better best margin, but at 60 candidates the lead is 0.32 wiring allowances. These scores are in the first sizer's units (locked corners only, wiring allowance charged) and cannot be compared with the run above. Random search was not run to 300 candidates, and the benchmark was not run again with the eight conditions.
 
-The check of the committed sizing (designs/cscd.yaml, `make prediction-check` after commit f57fd41) passes every prediction row but two kinds. Its outputs lag their ideal phases by 32.6 and 32.1 deg at tt, so both ideal-phase rows miss, while the phase difference of 180.5 deg on the schematic and 182.1 to 186.2 deg after extraction meets the specification. RFOUT1's integrated output noise is 164 uV against 90 uV predicted, 45 percent off, because the servo bias adds noise between about 3 and 100 MHz that the per-node form leaves out (doc/bias_study.md). These three rows are held open in signoff/pending.
+The check of the committed sizing (designs/cscd.yaml, `make prediction-check` after commit f57fd41) passes every prediction row but two kinds. Its outputs lag their ideal phases by 32.6 and 32.1 deg at tt, so both ideal-phase rows miss, while the phase difference of 179.5 deg on the schematic and 182.1 to 186.2 deg after extraction meets the specification. RFOUT1's integrated output noise is 164 uV against 90 uV predicted, 45 percent off, because the servo bias adds noise between about 3 and 100 MHz that the per-node form leaves out (doc/bias_study.md). These three rows are held open in signoff/pending.
