@@ -1,5 +1,6 @@
 # cscd balun layout
 
+import itertools
 import math
 import os
 import sys
@@ -58,6 +59,7 @@ TRACK_PITCH = 1.0
 LINE = 2.5
 LINE_WIDTH = 0.3
 LINE_PITCH = 0.6
+METAL_SPACE = 0.21
 
 
 def snap(value):
@@ -564,10 +566,11 @@ class Balun:
         strap = self.r1_strap
         half = LINE_WIDTH / 2
         canvas.rect("Metal2", box(strap.right - 0.1, strap.bottom, gap + half, strap.top))
-        canvas.rect("Metal2", box(gap - half, feed.bottom, gap + half, strap.top))
+        line = canvas.rect("Metal2", box(gap - half, feed.bottom, gap + half, strap.top))
         canvas.vias(1, feed)
         canvas.vias(1, tap)
         row.stub("sense", tap.left - 0.1, tap.right + 0.1, (bottom + ceiling) / 2)
+        return line
 
     def draw_pullup(self, row, left, bottom, strap_bottom, ptap):
         """The start-up pull-up stood on end; gives its active area and the x of its VDD strip."""
@@ -608,7 +611,7 @@ class Balun:
         row.run("bias", activ_top - 0.5)
         row.run("comp", activ_top - 1.5)
         strap_bottom, strap_top = activ_bottom - 2.8, activ_bottom - 1.8
-        self.draw_sense(row)
+        self.feed = self.draw_sense(row)
 
         # stand RBIAS at the left end, bias end up to its track, gate end down to a foot on Metal4
         ends = sorted(geometry(self.rbias, "Metal1"), key=lambda item: item.bottom)
@@ -684,12 +687,28 @@ class Balun:
         # take the reference track up to RB's free end
         landing = self.reference_landing
         row.stub("reference", landing.center().x - 0.5, landing.center().x + 0.5, landing.bottom + 0.1)
+        stub = box(landing.center().x - 0.5, row.tracks["reference"][0], landing.center().x + 0.5, landing.bottom + 0.1)
 
         # drop the amplifier's nets down the corridor
         half = LINE_WIDTH / 2
         pad_top = snap(activ_bottom - 1.4)
+
+        # Take the first order of the nets, from the planned one on, whose lines keep Mn.b from the source feed
+        # and the reference stub. Both cross the upper tracks on Metal2, where a line would short to them or crowd
+        # their Via2 cuts.
+        def clear(index, net):
+            centre = snap(nmos_end + 0.45 + index * LINE_PITCH)
+            line = box(centre - half, pad_top - 0.5, centre + half, row.tracks[net][1])
+            grown = line.enlarged(METAL_SPACE, METAL_SPACE).to_itype(self.layout.dbu)
+            return not any(grown.overlaps(item.to_itype(self.layout.dbu)) for item in (self.feed, stub))
+
+        for nets in itertools.permutations(self.crossing_nets):
+            if all(clear(index, net) for index, net in enumerate(nets)):
+                break
+        else:
+            fail("the amplifier's nets find no order in the corridor clear of the source feed and the reference stub")
         self.crossings = []
-        for index, net in enumerate(self.crossing_nets):
+        for index, net in enumerate(nets):
             centre = snap(nmos_end + 0.45 + index * LINE_PITCH)
             bottom, ceiling = row.tracks[net]
             canvas.rect("Metal2", box(centre - half, pad_top - 0.5, centre + half, ceiling))
