@@ -6,6 +6,7 @@ import pytest
 import yaml
 
 from diabalun_sizer import optimize
+from conftest import CASES
 
 COMMITTED = optimize.ROOT / "designs" / "cscd.yaml"
 
@@ -89,3 +90,12 @@ def test_one_finger_mos_capacitor_is_clean(tmp_path):
         sizing["drain_cap_fingers"] = 1
 
     optimize.lay_out(variant(tmp_path, change), tmp_path / "layout")
+
+
+def test_sense_feed_beside_the_corridor_is_clean(tmp_path):
+    """A sizing whose amplifier corridor lies on the gap that the sense feed comes down."""
+    path = CASES / "layout_sense_corridor.yaml"
+    print(f"layout limits: laying out {path}")
+    extracted, area = optimize.lay_out(path, tmp_path / "layout")
+    print(f"layout limits: DRC and LVS clean, {area:.0f} um2")
+    assert ".subckt cscd" in extracted
