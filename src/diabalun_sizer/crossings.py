@@ -139,17 +139,22 @@ def check_exit(returncode, output, bench, crossing):
     raise CrossingError(f"{bench} at {crossing}: {reason} (signoff sim exited {returncode})")
 
 
-def simulate(config, bench, crossing, runs=RUNS, timeout=spice.DEFAULT_TIMEOUT):
-    out = Path(runs) / crossing / bench
+def signoff_sim(config, bench, crossing, samples, out, timeout, what):
+    """One signoff sim run into its own folder; a missed row is a result, anything else that fails is raised."""
     command = ["signoff", "sim", str(config), bench, "--corner", crossing,
-               "--samples", "0", "-j", "1", "--out", str(out)]
+               "--samples", str(samples), "-j", "1", "--out", str(out)]
     try:
         result = subprocess.run(command, capture_output=True, text=True, timeout=timeout)
     except FileNotFoundError as error:
         raise CrossingError("signoff is not on PATH") from error
     except subprocess.TimeoutExpired as error:
-        raise CrossingError(f"{bench} at {crossing}: signoff sim timed out after {timeout:g} s") from error
+        raise CrossingError(f"{what}: signoff sim timed out after {timeout:g} s") from error
     check_exit(result.returncode, result.stdout + result.stderr, bench, crossing)
+
+
+def simulate(config, bench, crossing, runs=RUNS, timeout=spice.DEFAULT_TIMEOUT):
+    out = Path(runs) / crossing / bench
+    signoff_sim(config, bench, crossing, 0, out, timeout, f"{bench} at {crossing}")
 
     # Read the figures from the run's own log, because the summary line rounds them to five digits.
     log = out / "spec" / bench / crossing / "run.log"
@@ -189,15 +194,7 @@ def sample_values(text, rows, crossing, count, source="values.csv"):
 def simulate_samples(config, bench, crossing, rows, count, runs=RUNS, timeout=spice.DEFAULT_TIMEOUT):
     """Mismatch samples of one bench at one crossing, with the values of the given rows."""
     out = Path(runs) / crossing / f"{bench}_samples"
-    command = ["signoff", "sim", str(config), bench, "--corner", crossing,
-               "--samples", str(count), "-j", "1", "--out", str(out)]
-    try:
-        result = subprocess.run(command, capture_output=True, text=True, timeout=timeout)
-    except FileNotFoundError as error:
-        raise CrossingError("signoff is not on PATH") from error
-    except subprocess.TimeoutExpired as error:
-        raise CrossingError(f"{bench} samples at {crossing}: signoff sim timed out after {timeout:g} s") from error
-    check_exit(result.returncode, result.stdout + result.stderr, bench, crossing)
+    signoff_sim(config, bench, crossing, count, out, timeout, f"{bench} samples at {crossing}")
     table = out / "spec" / "values.csv"
     if not table.is_file():
         raise CrossingError(f"{bench} samples at {crossing}: signoff sim left no {table}")
