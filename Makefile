@@ -22,15 +22,19 @@ $(VENV)/.installed: pyproject.toml
 	PIP_NO_CACHE_DIR=1 PIP_DISABLE_PIP_VERSION_CHECK=1 $(BIN)/pip install -q -e ".[test,doc]"
 	touch $@
 
-netlist: setup
+netlist: setup cscd-sizing
 	$(BIN)/diabalun-sizer netlist $(CSCD_SIZING) -o build/cells/cscd.spice
 
 load: setup
 	mkdir -p build/loads
 	$(BIN)/python loads/make_load.py loads/mixer_rf_pair.yaml -o build/loads/mixer_rf_pair.sp
 
+# The sizer's fresh sizing is taken only when it was sized for the locked specification, because sign-off
+# and the crossings judge the locked rows. An explicit CSCD_SIZING, as the optimiser gives its finals, is not held.
 cscd-sizing:
 	@test -f $(CSCD_SIZING) || { echo "cscd-sizing: $(CSCD_SIZING) is missing"; exit 1; }
+	@if [ "$(CSCD_SIZING)" = build/cscd/sizing.yaml ]; then \
+		$(SIZER) recorded $(CSCD_SIZING) --locked || { echo "cscd-sizing: stopped"; exit 1; }; fi
 	@echo "cscd-sizing: $(CSCD_SIZING) sha256 $$(sha256sum $(CSCD_SIZING) | cut -d' ' -f1)"
 
 cscd-gds: cscd-sizing
@@ -73,6 +77,7 @@ size-cscd: lut
 # copy a new sizing over the committed one and regenerate the committed views
 adopt-cscd: setup
 	@test -f build/cscd/sizing.yaml || { echo "adopt-cscd: no build/cscd/sizing.yaml; run make size-cscd first"; exit 1; }
+	@$(SIZER) recorded build/cscd/sizing.yaml --locked || { echo "adopt-cscd: stopped"; exit 1; }
 	cp build/cscd/sizing.yaml designs/cscd.yaml
 	$(BIN)/diabalun-sizer netlist designs/cscd.yaml -o cells/cscd.spice
 	rm -rf build/cscd-adopted build/cells build/gds

@@ -1,5 +1,9 @@
-CS/CD balun gain and phase at 5.8 GHz
+CS/CD balun gain and phase at f0
 .include mixer_rf_pair.sp
+
+* carrier frequency, overridden by a run parameter
+.param f0 = 5.8e9
+.csparam f0 = {f0}
 
 * supply through the stated integration inductance
 vsupply supply 0 {vdd}
@@ -12,7 +16,9 @@ xdut rfin rfout1 rfout2 vdd 0 cscd
 xload rfout1 rfout2 mixer_rf_pair
 
 .control
-ac lin 1 5.8e9 5.8e9
+let f0_hz = f0
+print f0_hz
+ac lin 1 $&f0 $&f0
 let a1 = v(rfout1) / v(rfin)
 let a2 = v(rfout2) / v(rfin)
 let gain_rfout1_db = db(a1)

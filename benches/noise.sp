@@ -1,6 +1,10 @@
 CS/CD balun noise figure and dynamic range
 .include mixer_rf_pair.sp
 
+* carrier frequency, overridden by a run parameter
+.param f0 = 5.8e9
+.csparam f0 = {f0}
+
 * supply through the stated integration inductance
 vsupply supply 0 {vdd}
 lsupply supply vdd 0.3n
@@ -13,15 +17,17 @@ xdut rfin rfout1 rfout2 vdd 0 cscd
 xload rfout1 rfout2 mixer_rf_pair
 
 .control
+let f0_hz = f0
+print f0_hz
 op
 set supply_v = "$&v(vdd)"
 
 * spot noise figure of each output
-noise v(rfout1) vin lin 1 5.8e9 5.8e9
+noise v(rfout1) vin lin 1 $&f0 $&f0
 let nf_rfout1_db = 10 * log10(1 + inoise_spectrum^2 / (4 * 1.380649e-23 * 290 * 50))
 print nf_rfout1_db
 set nf1 = "$&nf_rfout1_db"
-noise v(rfout2) vin lin 1 5.8e9 5.8e9
+noise v(rfout2) vin lin 1 $&f0 $&f0
 let nf_rfout2_db = 10 * log10(1 + inoise_spectrum^2 / (4 * 1.380649e-23 * 290 * 50))
 print nf_rfout2_db
 let nf_worst_db = nf_rfout2_db

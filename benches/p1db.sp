@@ -1,25 +1,31 @@
 CS/CD balun input 1 dB compression point
 .include mixer_rf_pair.sp
 
+* carrier frequency, overridden by a run parameter
+.param f0 = 5.8e9
+.csparam f0 = {f0}
+
 * supply through the stated integration inductance
 vsupply supply 0 {vdd}
 lsupply supply vdd 0.3n
 
 * source and load
-vin emf 0 dc 0 sin(0 1m 5.8e9)
+vin emf 0 dc 0 sin(0 1m {f0})
 rsource emf rfin 50
 xdut rfin rfout1 rfout2 vdd 0 cscd
 xload rfout1 rfout2 mixer_rf_pair
 
 * fundamental of each output, mixed down for the integrals
-bcos1 cos1 0 v = v(rfout1) * cos(2 * pi * 5.8e9 * time)
-bsin1 sin1 0 v = v(rfout1) * sin(2 * pi * 5.8e9 * time)
-bcos2 cos2 0 v = v(rfout2) * cos(2 * pi * 5.8e9 * time)
-bsin2 sin2 0 v = v(rfout2) * sin(2 * pi * 5.8e9 * time)
+bcos1 cos1 0 v = v(rfout1) * cos(2 * pi * {f0} * time)
+bsin1 sin1 0 v = v(rfout1) * sin(2 * pi * {f0} * time)
+bcos2 cos2 0 v = v(rfout2) * cos(2 * pi * {f0} * time)
+bsin2 sin2 0 v = v(rfout2) * sin(2 * pi * {f0} * time)
 
 .control
+let f0_hz = f0
+print f0_hz
 setplot const
-let period = 1 / 5.8e9
+let period = 1 / f0
 let tstep = period / 64
 let tstart = period * 10
 let tstop = period * 20
@@ -38,7 +44,7 @@ let ip1db_rfout2 = 100
 let steps = 0
 while (power_dbm le 10) and (steps lt 41)
   let emf_v = sqrt(8 * 50 * 1e-3 * 10^(power_dbm / 10))
-  alter @vin[sin] = [ 0 $&emf_v 5.8e9 ]
+  alter @vin[sin] = [ 0 $&emf_v $&f0 ]
   tran $&tstep $&tstop
   meas tran cos1_int integ v(cos1) from=$&tstart to=$&tstop
   meas tran sin1_int integ v(sin1) from=$&tstart to=$&tstop

@@ -1,5 +1,9 @@
-CS/CD balun phase and gain over the supply wiring inductance
+CS/CD balun phase and gain at f0 over the supply wiring inductance
 .include mixer_rf_pair.sp
+
+* carrier frequency, overridden by a run parameter
+.param f0 = 5.8e9
+.csparam f0 = {f0}
 
 * supply through a swept wiring inductance
 vsupply supply 0 {vdd}
@@ -12,6 +16,8 @@ xdut rfin rfout1 rfout2 vdd 0 cscd
 xload rfout1 rfout2 mixer_rf_pair
 
 .control
+let f0_hz = f0
+print f0_hz
 setplot const
 let phase_lowest = 1000
 let phase_highest = -1000
@@ -21,7 +27,7 @@ let step = 0
 while step lt length(wiring)
   let henry = wiring[step]
   alter lsupply = $&henry
-  ac lin 1 5.8e9 5.8e9
+  ac lin 1 $&f0 $&f0
   let a1 = v(rfout1) / v(rfin)
   let a2 = v(rfout2) / v(rfin)
   let turns = (cph(a1) - cph(a2)) * 180 / pi / 360

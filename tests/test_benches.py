@@ -161,3 +161,67 @@ def test_startup_without_held_node_fails(typical, run_dir):
     print("startup bench on a cell that has no held node")
     with pytest.raises(spice.SimulationError):
         run_case("unheld_cell.spice", "startup", typical, run_dir)
+
+
+# the carrier frequency as a run parameter
+
+def rc_figures(frequency, resistance=100.0, capacitance=158.4e-15):
+    """RFOUT1's gain and phase and the phase difference of the RC network, by hand."""
+    turn = 2 * math.pi * frequency * resistance * capacitance
+    gain = -10 * math.log10(1 + turn * turn)
+    phase = -math.degrees(math.atan(turn))
+    return gain, phase, (phase - 180.0) % 360.0
+
+
+@pytest.mark.parametrize("frequency", [5.8e9, 2.4e9])
+def test_ac_rc_network_at_two_frequencies(typical, run_dir, frequency):
+    print(f"ac bench on the RC network at {frequency / 1e9:g} GHz")
+    cells = (CASES / "rc_network.spice").read_text()
+    figures = benches.run("ac", cells, typical, run_dir, f0=frequency)
+    gain, phase, difference = rc_figures(frequency)
+    assert figures["f0_hz"] == pytest.approx(frequency, rel=1e-12)
+    assert figures["gain_rfout1_db"] == pytest.approx(gain, abs=0.01)
+    assert figures["phase_rfout1_deg"] == pytest.approx(phase, abs=0.1)
+    assert figures["phase_diff_deg"] == pytest.approx(difference, abs=0.1)
+
+
+def test_default_f0_is_the_locked_one(typical, run_dir):
+    figures = benches.run("ac", (CASES / "rc_network.spice").read_text(), typical, run_dir)
+    assert figures["f0_hz"] == benches.DEFAULT_F0 == 5.8e9
+
+
+def test_run_at_another_f0_than_asked_is_void(typical, tmp_path):
+    print("ac bench whose deck prints the locked f0 whatever it runs at")
+    text = benches.deck_path("ac").read_text()
+    assert "let f0_hz = f0" in text
+    deck = tmp_path / "ac.sp"
+    deck.write_text(text.replace("let f0_hz = f0", "let f0_hz = 5.8e9"))
+    (tmp_path / "mixer_rf_pair.sp").write_text((benches.BENCH_DIR / "mixer_rf_pair.sp").read_text())
+    cells = (CASES / "rc_network.spice").read_text()
+    with pytest.raises(spice.SimulationError, match="ran at 5.8e\\+09 Hz, not the 2.4e\\+09 Hz asked for"):
+        benches.run("ac", cells, typical, tmp_path / "run", f0=2.4e9, deck=deck)
+
+
+def test_parameters_written_before_the_body_lose(typical, tmp_path):
+    print("a deck with its run parameter ahead of the bench's own default runs at the default")
+    cells = (CASES / "rc_network.spice").read_text()
+    text = spice.compose(benches.deck_path("ac"), cells, typical, params={"f0": 2.4e9})
+    body, _, tail = text.rpartition("* run parameters\n")
+    early = body.replace(".param f0 = 5.8e9", ".param f0=2.4e9\n.param f0 = 5.8e9") + tail.replace(".param f0=2.4e+09\n", "").replace(".param f0=2400000000\n", "")
+    figures = spice.run(early, tmp_path / "run")
+    assert figures["f0_hz"] == pytest.approx(5.8e9)
+    with pytest.raises(spice.SimulationError, match="not the 2.4e\\+09 Hz asked for"):
+        benches.check_f0(figures, 2.4e9, "ac at tt")
+
+
+@pytest.mark.parametrize("name", ["op", "line", "zin"])
+def test_bench_without_f0_refuses_one(typical, run_dir, name):
+    with pytest.raises(spice.SimulationError, match="takes no f0"):
+        benches.run(name, (CASES / "divider.spice").read_text(), typical, run_dir, f0=2.4e9)
+
+
+@pytest.mark.parametrize("name", ["ac", "noise", "p1db", "supply"])
+def test_every_f0_bench_prints_it(name):
+    text = benches.deck_path(name).read_text()
+    assert benches.takes_f0(benches.deck_path(name)) and "print f0_hz" in text
+    assert "5.8e9" not in text.split(".param f0 = 5.8e9", 1)[1]

@@ -10,7 +10,7 @@ from pathlib import Path
 import pytest
 import yaml
 
-from diabalun_sizer import check, cli, cscd
+from diabalun_sizer import benches, check, cli, cscd
 from conftest import CASES, ROOT
 
 PREDICTIONS = CASES / "check_predictions.yaml"
@@ -240,7 +240,7 @@ def test_measure_hand_without_current():
 
 def test_decks(typical):
     print("decks: gm print on the op bench, hand device at its bias")
-    found = check.decks({"hand": HAND}, committed_netlist(), typical)
+    found = check.decks({"hand": HAND, "f0_hz": 5.8e9}, committed_netlist(), typical)
     assert sorted(found) == ["ac", "gm", "hand", "noise", "op"]
     assert found["gm"] == found["op"].replace("\n.endc", "\nlet finger_gm_s = @n.xdut.xm1_1.nsg13_lv_nmos[gm]"
                                                           "\nprint finger_gm_s\n.endc")
@@ -354,13 +354,34 @@ def test_exponent_without_point(build):
 
 @pytest.mark.parametrize("change, message", [
     (put("ss_hot", "corner"), "runs at tt only"),
-    (put(2.4e9, "f0_hz"), "benches run at 5.8e\\+09 Hz"),
-    (put(1.08, "vdd_v"), "tt runs at 1.2 V"),
+    (put(0.0, "f0_hz"), "must be positive"),
+    (put(-1.2, "vdd_v"), "must be positive"),
 ], ids=["corner", "f0", "vdd"])
 def test_other_conditions_refused(build, change, message):
     print(f"check: predictions for other conditions, expecting {message!r}")
     edited(build, change)
     refused(build, message)
+
+
+def test_decks_follow_the_recorded_specification(build):
+    print("check: predictions recorded at 2.4 GHz and 1.1 V")
+    edited(build, lambda data: data.update(f0_hz=2.4e9, vdd_v=1.1))
+    predictions, cells, _, corner = check.inputs(build)
+    assert corner.name == "tt" and corner.vdd == 1.1
+    found = check.decks(predictions, cells, corner)
+    for name in ("ac", "noise"):
+        assert found[name].rstrip().endswith(".param vdd=1.1\n.param f0=2400000000\n.end")
+    assert ".param f0=" not in found["op"] and found["op"].rstrip().endswith(".param vdd=1.1\n.end")
+
+
+def test_check_runs_at_the_recorded_f0(build, typical, tmp_path):
+    print("check: a sizing recorded at 2.4 GHz is simulated at 2.4 GHz")
+    edited(build, put(2.4e9, "f0_hz"))
+    measured = check.simulate(build, build / "runs")
+    bench = benches.run("ac", committed_netlist(), typical, tmp_path / "ac", f0=2.4e9)
+    locked = benches.run("ac", committed_netlist(), typical, tmp_path / "ac58")
+    assert measured["gain_rfout1_db"] == pytest.approx(bench["gain_rfout1_db"], abs=1e-6)
+    assert abs(measured["gain_rfout1_db"] - locked["gain_rfout1_db"]) > 1.0
 
 
 def test_missing_netlist(build):

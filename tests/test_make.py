@@ -32,17 +32,15 @@ def test_committed_sizing_without_build(project):
     assert "-rd sizing=designs/cscd.yaml" in dry.stdout
 
 
-def test_fresh_sizing_wins(project):
-    print("make picks build/cscd/sizing.yaml after a sizing run")
-    fresh = project / "build" / "cscd" / "sizing.yaml"
-    fresh.parent.mkdir(parents=True)
-    fresh.write_text((project / "designs" / "cscd.yaml").read_text().replace("fingers: 24", "fingers: 30"))
-    result = make(project, "cscd-sizing")
+def test_fresh_sizing_wins(sized):
+    print("make picks build/cscd/sizing.yaml after a sizing run for the locked specification")
+    fresh = sizing_for(sized)
+    result = make(sized, "cscd-sizing", f"BIN={BIN}")
     assert result.returncode == 0, result.stderr
     assert f"build/cscd/sizing.yaml sha256 {digest(fresh)}" in result.stdout
-    dry = make(project, "-n", "cscd-gds")
+    dry = make(sized, "-n", "cscd-gds", f"BIN={BIN}")
     assert "-rd sizing=build/cscd/sizing.yaml" in dry.stdout
-    netlist = make(project, "-n", "netlist")
+    netlist = make(sized, "-n", "netlist", f"BIN={BIN}")
     assert "netlist build/cscd/sizing.yaml" in netlist.stdout
 
 
@@ -69,3 +67,66 @@ def test_short_form_uses_every_core_and_a_fixed_batch(project):
     assert "--batch" not in dry.stdout or "--batch 8" in dry.stdout
     full = make(project, "-n", "size-cscd", "WORKERS=3")
     assert "--workers 3" in full.stdout and "cp build/cscd/shifts.yaml designs/cscd_shifts.yaml" in full.stdout
+
+
+# a sizing is taken only when it was sized for the locked specification
+
+BIN = ROOT / ".venv" / "bin"
+
+
+@pytest.fixture
+def sized(project):
+    for name in ("src", "signoff", "loads"):
+        shutil.copytree(ROOT / name, project / name, ignore=shutil.ignore_patterns("__pycache__", "*.egg-info"))
+    # Mark the copy's environment as installed, because the setup target would otherwise reinstall the
+    # package through BIN, which names this checkout's environment.
+    (project / ".venv").mkdir()
+    (project / ".venv" / ".installed").touch()
+    return project
+
+
+def sizing_for(project, **changes):
+    """designs/cscd.yaml with the record of a specification, the locked one unless changed."""
+    import sys
+    sys.path.insert(0, str(ROOT / "src"))
+    import yaml
+    from diabalun_sizer import limits
+
+    record = limits.locked().record()
+    record.update(changes)
+    data = yaml.safe_load((project / "designs" / "cscd.yaml").read_text())
+    data["specification"] = record
+    path = project / "build" / "cscd" / "sizing.yaml"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(yaml.safe_dump(data, sort_keys=False))
+    return path
+
+
+def test_sizing_of_the_locked_specification_is_taken(sized):
+    print("make takes build/cscd/sizing.yaml sized for the locked specification")
+    sizing_for(sized)
+    result = make(sized, "cscd-sizing", f"BIN={BIN}")
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "the locked specification" in result.stdout and "build/cscd/sizing.yaml sha256" in result.stdout
+
+
+@pytest.mark.parametrize("changes", [{"f0_hz": 2.4e9, "digest": "93417c42" * 8}, {"digest": "ab" * 32}])
+def test_sizing_of_another_specification_stops(sized, changes):
+    print(f"make stops on a sizing recorded with {changes}")
+    sizing_for(sized, **changes)
+    for target in ("cscd-sizing", "adopt-cscd"):
+        result = make(sized, target, f"BIN={BIN}")
+        output = result.stdout + result.stderr
+        assert result.returncode != 0, output
+        assert "not for the locked specification" in output and "stopped" in output
+    assert not (sized / "build" / "gds").exists()
+    assert (sized / "designs" / "cscd.yaml").read_text() == (ROOT / "designs" / "cscd.yaml").read_text()
+
+
+def test_sizing_without_a_record_stops(sized):
+    fresh = sized / "build" / "cscd" / "sizing.yaml"
+    fresh.parent.mkdir(parents=True)
+    shutil.copy(sized / "designs" / "cscd.yaml", fresh)
+    result = make(sized, "cscd-sizing", f"BIN={BIN}")
+    assert result.returncode != 0
+    assert "records no specification" in result.stdout + result.stderr

@@ -117,11 +117,14 @@ def test_nothing_written_on_failure(short_tables, tmp_path, capsys):
     (["--vdd", "2.5"], "outside the tables"),
     (["--vdd", "0.6"], "below Vt \\+ Vov plus the source swing"),
     (["--f0", "20G"], "above a third of fT"),
-    (["--f0", "0"], "f0 must be positive"),
+    (["--f0", "0"], "--f0 must be positive"),
 ])
 def test_bad_requests(short_tables, tmp_path, capsys, extra, message):
     output = tmp_path / "cscd"
-    assert size_cli(short_tables, output, *extra) == 1
+    load = LOAD
+    if "--f0" in extra and extra[1] == "20G":
+        load = load_at(tmp_path, 20e9)
+    assert size_cli(short_tables, output, *extra, load=load) == 1
     assert re.search(message, capsys.readouterr().err)
     assert not output.exists()
 
@@ -149,11 +152,20 @@ def test_bad_load(short_tables, tmp_path, capsys, text, message):
     assert not (tmp_path / "cscd").exists()
 
 
+def load_at(tmp_path, frequency):
+    """The load description with its equivalent moved to another frequency, values unchanged."""
+    data = yaml.safe_load(LOAD.read_text())
+    data["equivalent"]["frequency_hz"] = frequency
+    path = tmp_path / "load.yaml"
+    path.write_text(yaml.safe_dump(data))
+    return path
+
+
 def test_earlier_outputs_kept_on_failure(short_tables, tmp_path):
     output = tmp_path / "cscd"
     output.mkdir()
     (output / "sizing.yaml").write_text("earlier\n")
-    assert size_cli(short_tables, output, "--f0", "20G") == 1
+    assert size_cli(short_tables, output, "--f0", "20G", load=load_at(tmp_path, 20e9)) == 1
     assert (output / "sizing.yaml").read_text() == "earlier\n"
 
 
@@ -163,3 +175,59 @@ def test_negative_budget_is_refused(short_tables, tmp_path, capsys):
                      "--candidates", "-1"]) == 1
     assert "must not be negative" in capsys.readouterr().err
     assert not output.exists()
+
+
+# a short size at another specification
+
+@pytest.fixture(scope="module")
+def other_spec(short_tables, tmp_path_factory):
+    """A short size at 2.4 GHz with a load written at 2.4 GHz and a 2 mA current limit."""
+    import subprocess
+    import sys
+
+    folder = tmp_path_factory.mktemp("other")
+    load = folder / "mixer_rf_pair_2.4GHz.yaml"
+    made = subprocess.run([sys.executable, str(ROOT / "loads" / "make_load.py"), str(LOAD), "--equivalent-at",
+                           "2.4e9", "--describe", str(load)], capture_output=True, text=True)
+    assert made.returncode == 0, made.stderr
+    print("size: 4 candidates and one final at 2.4 GHz and 2 mA on the short tables")
+    search = size.Search(candidates=4, seed=1, workers=8, finals=1, p1db=False, samples=2, spread=None, batch=4)
+    run = size.size_cscd(1.2, 2.4e9, 2.0e-3, load, tables=short_tables, output=folder / "cscd", budget=False,
+                         command="tests/test_size.py", search=search)
+    return folder / "cscd", run
+
+
+def test_other_spec_is_judged_and_recorded(other_spec):
+    output, run = other_spec
+    report = (output / "report.md").read_text()
+    assert report.index("## Specification") < report.index("## Hand stage")
+    assert "| supply_current | op.idd_ma | at most 2 mA | --idd-max 2m |" in report
+    assert "at f0 = 2.4 GHz (--f0 2.4e+09)" in report
+    record = yaml.safe_load((output / "sizing.yaml").read_text())["specification"]
+    assert record["f0_hz"] == 2.4e9 and record["idd_max_ma"] == 2.0 and record["digest"] == run.judged.digest()
+    shifts = yaml.safe_load((output / "shifts.yaml").read_text())
+    assert shifts["specification_digest"] == run.judged.digest()
+    predictions = yaml.safe_load((output / "predictions.yaml").read_text())
+    assert predictions["f0_hz"] == 2.4e9
+
+
+def test_other_spec_holds_the_flag_limit(other_spec):
+    _, run = other_spec
+    outcome = run.outcome
+    feasible = [result for result in outcome.results if result.feasible]
+    print(f"size: {len(feasible)} of {len(outcome.results)} candidates feasible at 2 mA")
+    for result in feasible:
+        assert max(values["idd_ma"] for values in result.figures.values()) <= 2.0
+    for result in outcome.results:
+        if not result.failed and max(values["idd_ma"] for values in result.figures.values()) > 2.0:
+            assert not result.feasible
+    for final in outcome.finals:
+        if not final.failed and not final.broken:
+            assert max(values["idd_ma"] for values in final.extracted.values()) <= 2.0
+
+
+def test_other_spec_runs_at_its_frequency(other_spec):
+    output, run = other_spec
+    figures = run.outcome.reference.extracted["tt"]
+    assert figures["f0_hz"] == 2.4e9
+    assert run.outcome.reference.schematic["ss_hot"]["f0_hz"] == 2.4e9

@@ -203,7 +203,7 @@ def _replace(text, prefix, line):
     return "\n".join(kept).replace(".ends cscd", line + "\n.ends cscd") + "\n"
 
 
-def budget(sizing_path, corner_name, work):
+def budget(sizing_path, corner_name, work, corner=None, f0=None, load=None):
     """Noise of the drain output by contributor, each silenced in turn.
 
     A resistor is replaced by a noiseless one of its value at the corner, the gate feed and what drives it
@@ -211,7 +211,7 @@ def budget(sizing_path, corner_name, work):
     equivalent at f0. M1, the MOS capacitors and everything not listed form the remainder.
     """
     sizing = cscd.load(sizing_path)
-    corner = condition(corner_name)
+    corner = corner or condition(corner_name)
     work = Path(work)
     cells = cscd.netlist(sizing)
     unit = resistance(cscd.kit.RESISTOR, sizing.unit, corner, work / "unit")
@@ -226,7 +226,7 @@ def budget(sizing_path, corner_name, work):
                                                   f"vquietb quiet VSS {operating['v_bias']:.6g}"),
         "supply decoupling": _replace(cells, "XRDAMP", f"rquietd decap VSS {damping:.6g} noisy=0"),
     }
-    shunt = yaml.safe_load((ROOT / "loads" / "mixer_rf_pair.yaml").read_text())["equivalent"]
+    shunt = yaml.safe_load(Path(load or ROOT / "loads" / "mixer_rf_pair.yaml").read_text())["equivalent"]
     quiet_load = (f"rquietl1 rfout1 0 {shunt['shunt_r_ohm']:g} noisy=0\ncquietl1 rfout1 0 {shunt['shunt_c_ff']:g}f\n"
                   f"rquietl2 rfout2 0 {shunt['shunt_r_ohm']:g} noisy=0\ncquietl2 rfout2 0 {shunt['shunt_c_ff']:g}f")
     deck = benches.deck_path("noise").read_text()
@@ -236,8 +236,8 @@ def budget(sizing_path, corner_name, work):
     quiet_deck = _write_deck(folder, "noise.sp", deck.replace("xload rfout1 rfout2 mixer_rf_pair", quiet_load))
     figures = {}
     for name, text in variants.items():
-        figures[name] = benches.run("noise", text, corner, work / name.replace(" ", "_"))["nf_rfout2_db"]
-    figures["load"] = spice.run(spice.compose(quiet_deck, cells, corner), folder / "run")["nf_rfout2_db"]
+        figures[name] = benches.run("noise", text, corner, work / name.replace(" ", "_"), f0=f0)["nf_rfout2_db"]
+    figures["load"] = benches.run("noise", cells, corner, folder / "run", f0=f0, deck=quiet_deck)["nf_rfout2_db"]
 
     # each part's share is the drop in equivalent noise resistance when it is silenced
     total = equivalent_ohm(figures["total"])

@@ -23,8 +23,8 @@ RUNS = "check_runs"
 CORNER = "tt"
 PARALLEL = 3
 
-# frequency of the ac and noise spot runs in benches/
-F0_HZ = 5.8e9
+# benches whose spot figures run at the recorded f0
+AT_F0 = ("ac", "noise")
 
 M1 = ("fingers", "finger_width_um", "length_um")
 FIGURES = ("gm_s", "v_source_v", "v_drain_v", "v_gate_v", "gain_rfout1_db", "phase_rfout1_deg",
@@ -148,9 +148,8 @@ def read_predictions(path):
     if predictions["corner"] != CORNER:
         raise CheckError(f"{path}: predictions are for corner {predictions['corner']!r}, "
                          f"but the check runs at {CORNER} only")
-    if not math.isclose(predictions["f0_hz"], F0_HZ, rel_tol=1e-6):
-        raise CheckError(f"{path}: predictions are for {predictions['f0_hz']:g} Hz, "
-                         f"but the benches run at {F0_HZ:g} Hz")
+    if not predictions["f0_hz"] > 0 or not predictions["vdd_v"] > 0:
+        raise CheckError(f"{path}: f0_hz and vdd_v must be positive")
     return predictions
 
 
@@ -239,8 +238,11 @@ def typical_corner():
 
 
 def decks(predictions, cells, corner):
+    """The check's decks at the recorded supply, with the spot runs at the recorded f0."""
     try:
-        found = {name: spice.compose(benches.deck_path(name), cells, corner) for name in ("op", "ac", "noise")}
+        found = {name: spice.compose(benches.deck_path(name), cells, corner,
+                                     params={"f0": predictions["f0_hz"]} if name in AT_F0 else None)
+                 for name in ("op", "ac", "noise")}
         found["gm"] = gm_deck(cells, corner)
         found["hand"] = hand_deck(predictions["hand"], corner)
     except (spice.SimulationError, kit.KitError) as error:
@@ -310,17 +312,23 @@ def inputs(build_dir):
     build_dir = Path(build_dir)
     predictions = read_predictions(build_dir / PREDICTIONS)
     cells = read_netlist(build_dir / NETLIST, predictions["m1"])
-    corner = typical_corner()
-    if not math.isclose(predictions["vdd_v"], corner.vdd, rel_tol=1e-6):
-        raise CheckError(f"{build_dir / PREDICTIONS}: vdd_v = {predictions['vdd_v']:g}, "
-                         f"but {CORNER} runs at {corner.vdd:g} V")
+    typical = typical_corner()
+    # run tt at the supply that the sizing was sized for
+    corner = limits.Corner(typical.name, typical.process, predictions["vdd_v"], typical.temp, typical.res,
+                           typical.cap)
     digest = hashlib.sha256((build_dir / NETLIST).read_bytes()).hexdigest()
     return predictions, cells, digest, corner
 
 
 def _simulate(predictions, cells, corner, run_root, log=say):
     found = decks(predictions, cells, corner)
-    return measure(run_decks(found, run_root, log), predictions["m1"]["fingers"])
+    figures = run_decks(found, run_root, log)
+    for name in AT_F0:
+        try:
+            benches.check_f0(figures.get(name, {}), predictions["f0_hz"], f"{name} bench")
+        except spice.SimulationError as error:
+            raise CheckError(str(error)) from error
+    return measure(figures, predictions["m1"]["fingers"])
 
 
 def simulate(build_dir, run_root, log=say):

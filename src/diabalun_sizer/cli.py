@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import check, crossings, cscd, kit, lut, optimize, size, spice
+from . import check, crossings, cscd, kit, limits, lut, optimize, size, spice
 
 
 def _si(text):
@@ -51,7 +51,8 @@ def check_command(args):
 def size_command(args):
     if args.block != "cscd":
         raise size.SizeError(f"no sizer for {args.block!r}; blocks: cscd")
-    command = (f"diabalun-sizer size cscd --vdd {args.vdd:g} --f0 {args.f0:g} --idd-max {args.idd_max:g} "
+    command = (f"diabalun-sizer size cscd --spec {args.spec} --vdd {args.vdd:g} --f0 {args.f0:g} "
+               f"--idd-max {args.idd_max:g} "
                f"--load {args.load} --lut {args.lut} --vov {args.vov:g} --candidates {args.candidates} "
                f"--seed {args.seed} --sampler {args.sampler} --batch {args.batch} --workers {args.workers} "
                f"--finals {args.finals} "
@@ -68,7 +69,14 @@ def size_command(args):
                          sampler=args.sampler, spread=None if args.spread == "none" else args.spread,
                          local=not args.no_local, batch=args.batch)
     size.size_cscd(args.vdd, args.f0, args.idd_max, args.load, tables=args.lut, output=args.output,
-                   vov=args.vov, budget=not args.no_budget, command=command, search=search)
+                   vov=args.vov, budget=not args.no_budget, command=command, search=search, spec=args.spec)
+    return 0
+
+
+def recorded_command(args):
+    record = limits.require_locked(args.sizing) if args.locked else limits.recorded(args.sizing)
+    print(f"recorded: {args.sizing} was sized for {limits.describe_record(record)}"
+          + (", the locked specification" if args.locked else ""))
     return 0
 
 
@@ -113,10 +121,15 @@ def main(argv=None):
 
     sizer = commands.add_parser("size", help="size a block from the specification and the tables")
     sizer.add_argument("block", help="cscd")
-    sizer.add_argument("--vdd", type=float, default=1.2)
-    sizer.add_argument("--f0", type=_si, default=5.8e9)
-    sizer.add_argument("--idd-max", type=_si, default=2.5e-3, help="supply current limit, e.g. 2.5m")
-    sizer.add_argument("--load", default="loads/mixer_rf_pair.yaml")
+    sizer.add_argument("--spec", default="signoff/cscd.limits.toml",
+                       help="limits file that the sizer judges, with the flags below applied")
+    sizer.add_argument("--vdd", type=float, default=1.2,
+                       help="nominal supply; every condition keeps its share of the limits file's nominal")
+    sizer.add_argument("--f0", type=_si, default=5.8e9, help="frequency of every ac, noise and p1db run")
+    sizer.add_argument("--idd-max", type=_si, default=2.5e-3,
+                       help="limit of every supply-current row, e.g. 2.5m")
+    sizer.add_argument("--load", default="loads/mixer_rf_pair.yaml",
+                       help="load description, with its equivalent shunt R and C within 1 percent of f0")
     sizer.add_argument("--lut", default="build/lut", help="folder of the tables")
     sizer.add_argument("--vov", type=float, default=size.CHECKED_VOV, help="overdrive of the hand stage in V")
     sizer.add_argument("--no-budget", action="store_true", help="leave out the ss_hot noise budget")
@@ -149,11 +162,16 @@ def main(argv=None):
     forecast.add_argument("-o", "--output", default="build/predict")
     forecast.set_defaults(handler=predict_command)
 
+    record = commands.add_parser("recorded", help="print the specification that a sizing was sized for")
+    record.add_argument("sizing")
+    record.add_argument("--locked", action="store_true", help="fail unless it is the locked specification")
+    record.set_defaults(handler=recorded_command)
+
     args = parser.parse_args(argv)
     try:
         return args.handler(args)
     except (cscd.SizingError, crossings.CrossingError, lut.LutError, kit.KitError, spice.SimulationError, size.SizeError,
-            check.CheckError, optimize.OptimiseError, OSError) as error:
+            check.CheckError, optimize.OptimiseError, limits.SpecError, OSError) as error:
         print(f"diabalun-sizer: {error}", file=sys.stderr)
         return 1
 

@@ -140,10 +140,10 @@ class Margin:
         return (self.slack - self.allowance - self.mismatch) / self.scale
 
 
-def spec_rows(path=LIMITS, benches_run=BENCHES):
-    """The binding rows that the candidate benches measure."""
+def spec_rows(path=LIMITS, benches_run=BENCHES, spec=None):
+    """The binding rows that the candidate benches measure, of a limits file or a judged specification."""
     rows = []
-    for row in limits.load(path).rows:
+    for row in (spec.rows if spec is not None else limits.load(path).rows):
         bench = row.figure.partition(".")[0]
         if row.stretch or row.samples or bench not in benches_run:
             continue
@@ -247,7 +247,7 @@ def line_row(path=PROJECT, name=LINE_ROW):
     raise OptimiseError(f"{path}: no row {name}")
 
 
-def line_violations(figures, row=None):
+def line_violations(figures, row=None, supplies=(1.08, 1.32)):
     """The change of M1's current with the supply outside the project's row, at any condition."""
     key, low, high = row or line_row()
     broken = []
@@ -257,25 +257,25 @@ def line_violations(figures, row=None):
         value = values[key]
         if value < low or value > high:
             excess = low - value if value < low else value - high
-            broken.append((f"M1 current moves {value:+.2f} % from 1.08 to 1.32 V at {condition} "
+            broken.append((f"M1 current moves {value:+.2f} % from {supplies[0]:g} to {supplies[1]:g} V at {condition} "
                            f"({low:g} to {high:g})", excess / SCALE["%"]))
     return broken
 
 
-def supply_row(path=LIMITS):
-    for row in limits.load(path).rows:
+def supply_row(path=LIMITS, spec=None):
+    for row in (spec.rows if spec is not None else limits.load(path).rows):
         if row.figure == "op.idd_ma" and not row.samples and row.max is not None:
             return row
-    raise OptimiseError(f"{path}: no supply current row")
+    raise OptimiseError(f"{path if spec is None else spec.limits}: no supply current row")
 
 
-def supply_limit(path=LIMITS):
-    return supply_row(path).max
+def supply_limit(path=LIMITS, spec=None):
+    return supply_row(path, spec).max
 
 
 def supply_allowance(setting):
     """Shift spread and mismatch allowance of the supply-current row, in mA."""
-    name = supply_row().name
+    name = supply_row(spec=setting.spec).name
     sigma = setting.sigmas.get(name)
     return setting.spread.get(name, 0.0) + (SIGMAS * sigma.sigma if sigma else 0.0)
 
@@ -352,7 +352,7 @@ def measure_sigmas(reference, setting, folder, workers, samples, log=say):
         for seed in range(1, samples + 1):
             tasks.append((bench, reference.netlist, corner, Path(folder) / f"{bench}_{name}" / f"sample_{seed}",
                           seed, True))
-    runs = _run_all(tasks, workers)
+    runs = _run_all(tasks, workers, setting)
     found = {pair: runs[index * samples:(index + 1) * samples] for index, pair in enumerate(plan)}
     return sigma_table(found, setting.rows, worst)
 
@@ -369,8 +369,10 @@ ROW_SHIFTS = {
 }
 
 
-def read_record(path):
-    """The shifts of the last size run: the reference's and each final's, by condition."""
+def read_record(path, digest=None):
+    """The shifts of the last size run: the reference's and each final's, by condition.
+
+    A record made for another specification is refused, because its shifts belong to that f0 and those supplies."""
     path = Path(path)
     if not path.is_file():
         raise OptimiseError(f"{path}: no record of the last run's shifts; give another with --spread, "
@@ -388,7 +390,13 @@ def read_record(path):
         raise OptimiseError(f"{path}: not a record of shifts ({error})") from error
     if not finals:
         raise OptimiseError(f"{path}: the record holds no final's shifts")
-    return {"reference": reference, "finals": finals, "source": str(path), "run": data.get("run", "")}
+    recorded = data.get("specification_digest")
+    if digest is not None and recorded != digest:
+        made = f"specification {recorded[:16]}" if isinstance(recorded, str) else "no recorded specification"
+        raise OptimiseError(f"{path}: the record was made at {made}, not at the judged {digest[:16]}; give a record "
+                            "of this specification with --spread, or --spread none to charge no spread")
+    return {"reference": reference, "finals": finals, "source": str(path), "run": data.get("run", ""),
+            "digest": recorded}
 
 
 def shift_spread(record, rows):
@@ -413,7 +421,7 @@ def shift_spread(record, rows):
     return spread, where
 
 
-def record_text(reference, finals, command, reference_path):
+def record_text(reference, finals, command, reference_path, digest):
     """The shifts of this run, for the next run's spread."""
     def rounded(values):
         return {condition_name: {name: round(value, 6) for name, value in figures.items()}
@@ -424,7 +432,7 @@ def record_text(reference, finals, command, reference_path):
         for layout in (final.before_trim, final):
             if layout is not None and not layout.failed and layout.shifts:
                 shifts[layout.name] = rounded(layout.shifts)
-    data = {"run": command, "reference": str(reference_path), "shifts": shifts}
+    data = {"run": command, "reference": str(reference_path), "specification_digest": digest, "shifts": shifts}
     return ("# Schematic-to-extracted shifts of the last size run, extracted less schematic\n"
             f"# Generated by `{command}`.\n" + yaml.safe_dump(data, sort_keys=False))
 
@@ -651,14 +659,26 @@ class Setting:
     supply_limit_ma: float
     spread: dict = field(default_factory=dict)
     sigmas: dict = field(default_factory=dict)
+    spec: object = None
+
+    @property
+    def f0(self):
+        return self.spec.f0
+
+    def run(self, kind, cells, corner, folder, seed=1, mismatch=False):
+        """One bench at the judged f0, and the line bench at the judged supplies."""
+        params = {}
+        if kind == "line":
+            params = dict(zip(("vdd_low", "vdd_high"), self.spec.line_supplies))
+        f0 = self.f0 if benches.takes_f0(benches.deck_path(kind)) else None
+        return benches.run(kind, cells, corner, folder, seed=seed, mismatch=mismatch, f0=f0, params=params)
 
 
-def setting(shifts, spread=None, sigmas=None):
-    conditions = bias_study.conditions()
-    spec = limits.load(LIMITS)
-    return Setting(conditions=conditions, locked=[corner.name for corner in spec.corners], rows=spec_rows(),
-                   shifts=shifts, supply_limit_ma=supply_limit(), spread=dict(spread or {}),
-                   sigmas=dict(sigmas or {}))
+def setting(shifts, spread=None, sigmas=None, spec=None):
+    spec = spec or limits.locked()
+    return Setting(conditions=spec.conditions, locked=spec.locked_names, rows=spec_rows(spec=spec),
+                   shifts=shifts, supply_limit_ma=supply_limit(spec=spec), spread=dict(spread or {}),
+                   sigmas=dict(sigmas or {}), spec=spec)
 
 
 def sizing_text(sizing, title):
@@ -680,7 +700,7 @@ def schematic_runs(cells, setting, folder, kinds=BENCHES):
     for corner in setting.conditions:
         for kind in kinds:
             try:
-                found = benches.run(kind, cells, corner, Path(folder) / corner.name / kind)
+                found = setting.run(kind, cells, corner, Path(folder) / corner.name / kind)
             except spice.SimulationError as error:
                 raise spice.SimulationError(f"{kind} at {corner.name}: {error}") from error
             figures.setdefault(corner.name, {}).update(found)
@@ -712,7 +732,7 @@ def trim(sizing, setting, folder):
     def difference(side, step):
         run = Path(folder) / f"trim_{step}"
         parsed = load_sizing(with_drain(side), run)
-        figures = benches.run("ac", cscd.netlist(parsed), corner, run / "ac")
+        figures = setting.run("ac", cscd.netlist(parsed), corner, run / "ac")
         return (figures["gain_rfout1_db"] + shift.get("gain_rfout1_db", 0.0)
                 - figures["gain_rfout2_db"] - shift.get("gain_rfout2_db", 0.0))
 
@@ -754,7 +774,7 @@ def evaluate(number, knobs, sizing, setting, folder):
     result.figures = correct(result.raw, setting.shifts)
     result.margins = margins(result.figures, setting.rows, setting.spread, setting.sigmas)
     result.broken = violations(result.figures, setting.supply_limit_ma, supply_allowance_ma=supply_allowance(setting))
-    result.broken += line_violations(result.figures)
+    result.broken += line_violations(result.figures, supplies=setting.spec.line_supplies)
     try:
         result.r2_gain_diff_db = r2_sensitivity(sizing, setting, Path(folder) / "r2")
     except OptimiseError as error:
@@ -771,7 +791,7 @@ def r2_sensitivity(sizing, setting, folder):
     """Corrected gain difference at tt of the candidate with R2 about 40 percent larger."""
     variant, _ = r2_variant(sizing)
     parsed = load_sizing(variant, folder, "Candidate with R2 larger.")
-    figures = benches.run("ac", cscd.netlist(parsed), condition(setting, BALANCE_CORNER), Path(folder) / "ac")
+    figures = setting.run("ac", cscd.netlist(parsed), condition(setting, BALANCE_CORNER), Path(folder) / "ac")
     return derive(correct({BALANCE_CORNER: figures}, setting.shifts)[BALANCE_CORNER])["gain_diff_db"]
 
 
@@ -1035,11 +1055,11 @@ class Final:
         return penalised(self.worst.margin, self.broken)
 
 
-def _run_all(tasks, workers):
+def _run_all(tasks, workers, setting):
     """Bench runs in parallel, one thread and one folder each, in the order given."""
     def one(task):
         kind, cells, corner, folder, seed, mismatch = task
-        return benches.run(kind, cells, corner, folder, seed=seed, mismatch=mismatch)
+        return setting.run(kind, cells, corner, folder, seed=seed, mismatch=mismatch)
 
     with ThreadPoolExecutor(workers) as pool:
         return list(pool.map(one, tasks))
@@ -1074,7 +1094,7 @@ def characterise(name, sizing_path, setting, folder, workers=2, p1db=True, sampl
                 tasks.append((bench, final.netlist, corner, folder / "mismatch" / f"{bench}_{where}" / f"sample_{seed}",
                               seed, True))
                 keys.append(("mismatch", (bench, where)))
-        for (view, key), figures in zip(keys, _run_all(tasks, workers)):
+        for (view, key), figures in zip(keys, _run_all(tasks, workers, setting)):
             if view == "p1db":
                 final.p1db[key] = figures["ip1db_dbm"]
             elif view == "mismatch":
@@ -1096,11 +1116,11 @@ def characterise(name, sizing_path, setting, folder, workers=2, p1db=True, sampl
 def judge(final, setting):
     """Margins and broken constraints of a laid-out sizing on its own extraction: no spread, three sigmas."""
     final.margins = margins(final.extracted, setting.rows, sigmas=setting.sigmas)
-    final.margins += p1db_margins(final.p1db)
+    final.margins += p1db_margins(final.p1db, spec=setting.spec)
     final.margins += sample_margins(final.mismatch, setting.rows)
     final.locked_margins = [item for item in final.margins if item.condition in setting.locked]
     final.broken = violations(final.extracted, setting.supply_limit_ma, supply_allowance_ma=supply_allowance(setting))
-    final.broken += line_violations(final.extracted)
+    final.broken += line_violations(final.extracted, supplies=setting.spec.line_supplies)
     final.broken += sample_violations(final.mismatch, setting.supply_limit_ma)
     final.ideal = [reason for reason, _ in phase_violations(final.schematic)]
 
@@ -1137,8 +1157,9 @@ def sample_violations(mismatch, supply_limit_ma):
     return broken
 
 
-def p1db_margins(values, path=LIMITS):
-    rows = [row for row in limits.load(path).rows if row.figure == "p1db.ip1db_dbm" and not row.samples]
+def p1db_margins(values, path=LIMITS, spec=None):
+    rows = [row for row in (spec.rows if spec is not None else limits.load(path).rows)
+            if row.figure == "p1db.ip1db_dbm" and not row.samples]
     found = []
     for row in rows:
         for condition_name, value in values.items():
@@ -1189,7 +1210,7 @@ def r2_run(final, sizing, setting, folder, log=say):
         extracted, _ = lay_out(Path(folder) / "sizing.yaml", Path(folder) / "layout")
         found = {}
         for name in setting.locked:
-            found[name] = benches.run("ac", extracted, condition(setting, name), Path(folder) / name)["gain_diff_db"]
+            found[name] = setting.run("ac", extracted, condition(setting, name), Path(folder) / name)["gain_diff_db"]
     except (cscd.SizingError, spice.SimulationError, OptimiseError) as error:
         final.r2_failed = str(error)
         final.broken.append((f"R2 run failed: {final.r2_failed.splitlines()[0]}", 1.0))
@@ -1260,22 +1281,25 @@ class Outcome:
     spread_where: dict = field(default_factory=dict)
     spread_source: str = ""
     sigmas: dict = field(default_factory=dict)
+    spec: object = None
 
 
 def optimise(base, space, budget, seed, folder, bias, start_current_ma, workers=2, finals=3, p1db=True,
              samples=MISMATCH_SAMPLES, reference=REFERENCE, sampler="tpe", log=say, record=RECORD, local=True,
-             batch=BATCH):
+             batch=BATCH, spec=None):
     """Shifts and sigmas from the reference layout, the search on corrected schematic figures, then the finals.
 
-    record is the last run's shifts file, or None to charge no spread."""
+    record is the last run's shifts file, or None to charge no spread; spec is the judged specification,
+    the locked one by default."""
     folder = Path(folder)
-    rows = spec_rows()
+    spec = spec or limits.locked()
+    rows = spec_rows(spec=spec)
 
     # spread of the shifts between the last run's layouts
     if record is None:
         spread, where, source = {}, {}, "none (--spread none)"
     else:
-        last = read_record(record)
+        last = read_record(record, spec.digest())
         spread, where = shift_spread(last, rows)
         source = str(record)
     log(f"optimiser: shift spread from {source}: "
@@ -1283,17 +1307,19 @@ def optimise(base, space, budget, seed, folder, bias, start_current_ma, workers=
 
     # shifts and mismatch sigmas on the reference layout
     log(f"optimiser: schematic-to-extracted shifts from the layout of {reference}")
-    measured = characterise("reference", reference, setting({}), folder / "reference", workers, p1db, 0, log)
+    measured = characterise("reference", reference, setting({}, spec=spec), folder / "reference", workers, p1db, 0,
+                            log)
     if measured.failed:
         raise OptimiseError(f"the reference {reference} could not be laid out and run: {measured.failed}")
     try:
-        sigmas = measure_sigmas(measured, setting({}), folder / "reference" / "mismatch", workers, samples, log)
+        sigmas = measure_sigmas(measured, setting({}, spec=spec), folder / "reference" / "mismatch", workers, samples,
+                                log)
     except spice.SimulationError as error:
         raise OptimiseError(f"mismatch samples of the reference: {error}") from error
     for item in sigmas.values():
         log(f"optimiser: {item.row} worst at {item.worst}, sigma {item.sigma:.4f} at {item.condition}")
-    chosen_setting = setting(measured.shifts, spread, sigmas)
-    final_setting = setting(measured.shifts, {}, sigmas)
+    chosen_setting = setting(measured.shifts, spread, sigmas, spec)
+    final_setting = setting(measured.shifts, {}, sigmas, spec)
     judge(measured, final_setting)
 
     # search from the table stage
@@ -1329,7 +1355,8 @@ def optimise(base, space, budget, seed, folder, bias, start_current_ma, workers=
     return Outcome(budget=budget, seed=seed, sampler=sampler, workers=workers, batch=batch,
                    reference_path=str(reference),
                    results=results, reference=measured, finals=done, chosen=chosen, chosen_name=name,
-                   p1db=p1db, samples=samples, spread=spread, spread_where=where, spread_source=source, sigmas=sigmas)
+                   p1db=p1db, samples=samples, spread=spread, spread_where=where, spread_source=source, sigmas=sigmas,
+                   spec=spec)
 
 
 # report
@@ -1364,7 +1391,8 @@ def report_lines(outcome, plot=None):
     first = first_feasible(results)
     best = ranked(results)[0] if feasible else None
     local = local_start(results)
-    rows = spec_rows()
+    spec = outcome.spec or limits.locked()
+    rows = spec_rows(spec=spec)
     lines = [
         "## Optimiser stage", "",
         f"The {outcome.sampler} sampler of optuna (seed {outcome.seed}) and any local stage after it proposed exactly "
@@ -1409,7 +1437,7 @@ def report_lines(outcome, plot=None):
     for condition_name, shift in outcome.reference.shifts.items():
         lines.append(f"| {condition_name} | " + " | ".join(
             f"{shift[name]:+.3f}" if name in shift else "" for name in BASE_FIGURES) + " |")
-    stretch = {row.name: row for row in limits.load(LIMITS).rows if row.stretch}
+    stretch = {row.name: row for row in spec.rows if row.stretch}
     lines += ["", "### Finals after extraction", "",
               "Every bench at every condition on sign-off's extraction of each layout, with no spread charged and "
               "the reference's three sigmas kept. The least margin covers the crossings and the finals' own mismatch "
@@ -1446,7 +1474,7 @@ def report_lines(outcome, plot=None):
               "| Layout | Condition | " + " | ".join(BASE_FIGURES) + " |", "|---|---|" + "---|" * len(BASE_FIGURES)]
     for final in outcome.finals:
         for condition_name, shift in final.shifts.items():
-            if condition_name in outcome.reference.shifts and condition_name in locked_names():
+            if condition_name in outcome.reference.shifts and condition_name in spec.locked_names:
                 lines.append(f"| {final.name} | {condition_name} | " + " | ".join(
                     f"{shift[name]:+.3f}" if name in shift else "" for name in BASE_FIGURES) + " |")
     lines += ["", f"Chosen: {outcome.chosen_name}.", ""]

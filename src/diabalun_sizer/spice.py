@@ -38,15 +38,23 @@ def inline_includes(text, base):
     return "\n".join(lines) + "\n"
 
 
-def header(corner, seed=1, mismatch=False):
+def header(corner, seed=1, mismatch=False, supply=True):
     lines = [f"* run at {corner.name}, {corner.vdd} V, {corner.temp} C"]
     lines += kit.model_lines(corner.process, corner.res, corner.cap, mismatch=mismatch)
-    lines += [f".option seed={seed}", f".temp {corner.temp}", f".param vdd={corner.vdd}"]
+    lines += [f".option seed={seed}", f".temp {corner.temp}"]
+    if supply:
+        lines.append(f".param vdd={corner.vdd}")
     return "\n".join(lines) + "\n"
 
 
-def compose(deck_path, cells_text, corner, seed=1, mismatch=False):
-    """A runnable deck: corner header, cells, then the bench body without its title line."""
+END = re.compile(r"^\s*\.end\s*$", re.IGNORECASE | re.MULTILINE)
+
+
+def compose(deck_path, cells_text, corner, seed=1, mismatch=False, params=None):
+    """A runnable deck: corner header, cells, the bench body without its title line, then the run parameters.
+
+    The parameters go after the body, because ngspice keeps the last .param of a name without a warning,
+    so a bench's own default would otherwise win."""
     deck_path = Path(deck_path)
     if not deck_path.is_file():
         raise SimulationError(f"{deck_path}: bench deck is missing")
@@ -54,7 +62,13 @@ def compose(deck_path, cells_text, corner, seed=1, mismatch=False):
     title, _, rest = body.partition("\n")
     if not title.strip() or title.lstrip().startswith("."):
         raise SimulationError(f"{deck_path}: the first line must be a title")
-    return header(corner, seed, mismatch) + cells_text.rstrip() + "\n" + rest
+    ends = list(END.finditer(rest))
+    if not ends:
+        raise SimulationError(f"{deck_path}: no .end line")
+    values = {"vdd": corner.vdd, **(params or {})}
+    run_lines = "* run parameters\n" + "".join(f".param {name}={value:.12g}\n" for name, value in values.items())
+    cut = ends[-1].start()
+    return header(corner, seed, mismatch, supply=False) + cells_text.rstrip() + "\n" + rest[:cut] + run_lines + rest[cut:]
 
 
 def prepare_folder(run_dir):
