@@ -344,6 +344,76 @@ study storage and verify.
        at tt on commit df10008), and tests/test_optimize.py holds a
        candidate whose fault passes to be infeasible.
 
+Fourth review of the plan
+-------------------------
+
+A newcomer's run of the sizer at 2.4 GHz showed that only its hand and table
+stages read the flags. The plan gained a section on the specification that a
+sizer judges, and its review found findings 22 to 26, covered here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 24 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - The sizer's decks wrote their ``.param`` lines before the bench body,
+       and ngspice keeps the last one without a warning, so a deck meant for
+       2.4 GHz ran at the bench's 5.8 GHz default and passed.
+     - high
+     - The benches take f0 as a parameter with 5.8 GHz as default and print
+       it as ``f0_hz``. ``spice.compose`` writes the run parameters after the
+       body, and a run whose printed f0 differs from the one asked for is
+       void.
+     - tests/test_benches.py: the RC network at 5.8 and 2.4 GHz against
+       its hand figures, a deck that prints another f0, which must fail, and
+       a deck with its parameter ahead of the body, which runs at the
+       default and fails the f0 check.
+   * - 23
+     - A stored study resumed at another specification keeps the scores
+       made at 5.8 GHz.
+     - high
+     - Every record carries the digest of the judged specification.
+     - The shift record: tests/test_spec.py refuses a record of another
+       digest and one with none. Stored studies are not built, so no study
+       is keyed yet.
+   * - 24
+     - The Makefile laid out build/cscd/sizing.yaml whenever it existed, so
+       a 2.4 GHz sizing would be signed off against the 5.8 GHz rows.
+     - medium
+     - ``make cscd-gds``, ``make netlist`` and ``make adopt-cscd`` take it
+       only when its recorded digest is the locked one, and stop otherwise
+       with the specification it names.
+     - tests/test_make.py: a sizing recorded at another f0 and one with
+       another digest stop both targets, one without a record stops, and one
+       of the locked specification is taken.
+   * - 25
+     - ``check`` fixed f0 at 5.8 GHz and the tt supply, so it refused a
+       2.4 GHz sizing.
+     - medium
+     - ``check`` runs tt at the recorded supply and the ac and noise benches
+       at the recorded f0, and holds each run to its printed f0.
+     - tests/test_check.py: decks recorded at 2.4 GHz and 1.1 V carry both,
+       and a check recorded at 2.4 GHz gives the ac bench's own 2.4 GHz
+       gain. ``verify`` is not built.
+   * - 26
+     - designs/cscd_shifts.yaml recorded neither f0 nor VDD, while the
+       phase-difference shift between layouts is 1.5 deg at 2.4 GHz against
+       0.05 deg at 5.8 GHz.
+     - medium
+     - The record carries the digest, and a run at another digest refuses it
+       unless given its own record or ``--spread none``. The committed record
+       had the locked digest added, because its run judged the locked
+       specification.
+     - tests/test_spec.py, and the short run at 2.4 GHz and 2 mA in
+       tests/test_size.py, whose outputs record its digest, whose report
+       begins with the judged table and whose feasible candidates and final
+       stay within 2 mA.
+
 Review of the chosen bias
 -------------------------
 

@@ -10,10 +10,11 @@ Build the tables first (`make lut`), then run
 
 | Option | Default | Meaning |
 |---|---|---|
-| `--vdd` | 1.2 | supply voltage in V |
-| `--f0` | 5.8e9 | carrier frequency in Hz (SI suffixes such as 5.8G are accepted) |
-| `--idd-max` | 2.5m | supply-current limit in A |
-| `--load` | loads/mixer_rf_pair.yaml | load description with its equivalent shunt R and C at f0 |
+| `--spec` | signoff/cscd.limits.toml | limits file that the sizer judges, with the three flags below applied |
+| `--vdd` | 1.2 | nominal supply in V; every condition keeps its share of the limits file's nominal |
+| `--f0` | 5.8e9 | carrier frequency in Hz of every ac, noise and p1db run (SI suffixes such as 5.8G are accepted) |
+| `--idd-max` | 2.5m | limit in A of every supply-current row |
+| `--load` | loads/mixer_rf_pair.yaml | load description, whose equivalent shunt R and C must lie within 1 percent of f0 |
 | `--lut` | build/lut | folder of the tables |
 | `--vov` | 0.2 | overdrive of the hand stage in V |
 | `--no-budget` | off | leaves out the ss_hot noise budget, which takes six noise runs |
@@ -26,7 +27,7 @@ Build the tables first (`make lut`), then run
 | `--samples` | 40 | mismatch samples of each bench and condition, for the reference's sigmas and for each final |
 | `--no-p1db` | off | leaves the p1db bench out of the reference and the finals |
 | `--reference` | designs/cscd.yaml | sizing whose layout gives the schematic-to-extracted shifts and the mismatch sigmas |
-| `--spread` | designs/cscd_shifts.yaml | the last run's shifts, whose spread between layouts is charged on the schematic stage; `none` charges none |
+| `--spread` | designs/cscd_shifts.yaml | the last run's shifts, whose spread between layouts is charged on the schematic stage; it must carry the digest of the judged specification, and `none` charges no spread |
 | `--no-local` | off | keeps TPE to the end of the budget even when it stalls |
 | `-o` | build/cscd | output folder |
 
@@ -42,7 +43,43 @@ The sizer prints each stage as it runs. The output folder receives these files t
 | shifts.yaml | the shifts of the reference and of every final's layouts, the record that the next run reads with `--spread` |
 | best_score.png | the best feasible score against the candidate count, with the local stage marked |
 
-Note that `make cscd-gds` and `make netlist` lay out build/cscd/sizing.yaml whenever it exists. Delete build/cscd before you sign off the committed design.
+Note that `make cscd-gds` and `make netlist` lay out build/cscd/sizing.yaml whenever it exists and was sized for the locked specification, and stop when it was sized for another. Delete build/cscd before you sign off the committed design.
+
+## The specification that the sizer judges
+
+The sizer judges the limits file of `--spec` with the flags applied, never the locked file alone. `--f0` sets the frequency of every ac, noise and p1db run. `--vdd` sets the nominal supply, and each condition keeps its supply's share of the limits file's nominal, so the extreme corners and the crossings stay at 0.9 and 1.1 times it and the supply-sensitivity bench runs between those two. `--idd-max` replaces the limit of every supply-current row, the mismatch rows included. report.md begins with the judged table, with the source of each row and condition, and sizing.yaml ends with a `specification` block that records the limits file and its SHA-256, f0, the supply, the current limit, the load and its SHA-256, each condition's supply and the digest of the whole.
+
+The digest is a SHA-256 of the judged table: the limits file, each condition with its supply, every row with its limits, f0 and the load. Flags equal to the locked values give the locked digest. The flags enter through what they change. The reference sizing does not enter, although the plan names it, because the shift record is written to be read by the next run, whose reference is the sizing adopted from this one.
+
+The benches take f0 as a parameter (`.param f0 = 5.8e9` with `.csparam f0`), so sign-off's runs do not change, and each prints the f0 that it ran as `f0_hz`. The sizer writes its run parameters after the bench body, as sign-off does, because ngspice keeps the last `.param` of a name without a warning. A run that prints another f0 than the one asked for, or none, is void.
+
+A load description holds its equivalent at one frequency. The sizer refuses one that lies more than 1 percent from f0 and prints the command that writes one at f0:
+
+    python3 loads/make_load.py loads/mixer_rf_pair.yaml --equivalent-at 2.4e9 --describe build/loads/mixer_rf_pair_2.4GHz.yaml
+
+The generator runs one side of the load under balanced drive at tt and f0 and writes the description again with that equivalent.
+
+Every record that a run reuses is tied to the specification. shifts.yaml carries the digest, and a run at another digest refuses a record unless it is given one of its own specification or `--spread none`. The stored studies of the plan are not built, so no study is keyed yet. `make cscd-gds`, `make netlist` and `make adopt-cscd` take build/cscd/sizing.yaml only when its recorded digest is the locked one (`diabalun-sizer recorded SIZING --locked`), and stop otherwise with the specification that it names. `diabalun-sizer check` reads f0 and the supply from predictions.yaml and runs tt at that supply with the ac and noise benches at that f0.
+
+### A run at another specification
+
+This short run sizes for 2.4 GHz and a 2 mA current limit, with a load written at 2.4 GHz and no spread, because the committed shift record belongs to the locked specification:
+
+    python3 loads/make_load.py loads/mixer_rf_pair.yaml --equivalent-at 2.4e9 --describe build/loads/mixer_rf_pair_2.4GHz.yaml
+    PYTHONPATH=src .venv/bin/python -m diabalun_sizer.cli size cscd --f0 2.4e9 --load build/loads/mixer_rf_pair_2.4GHz.yaml \
+        --idd-max 2m --spread none --lut build/lut --candidates 40 --finals 1 --workers 8 --no-p1db -o build/cscd-2g4
+
+The load at 2.4 GHz is 4970 Ohm in parallel with 32.48 fF, against 4831 Ohm and 32.47 fF at 5.8 GHz from the same generator. The run took 5 minutes on 8 cores on commit 2eb28fb (1965 ngspice runs), with its specification digest 7476cbd2a93154b6 against the locked 0289f59435c75ceb. Its report begins with the judged table, in which supply_current reads "at most 2 mA" with the source `--idd-max 2m`.
+
+| Figure | Value |
+|---|---|
+| reference at 2.4 GHz after extraction | least margin -5.33 steps, gain difference 2.87 dB at tt, 2.19 to 2.23 mA at three conditions against 2 mA |
+| candidates | 40, 4 feasible, 36 breaking a hard constraint, TPE stalled after 24 |
+| final 1 after extraction | least margin -7.88 steps (nf_worse_output at ss_hot, which puts the noise figure about 3.9 dB over the row), 19,913 um2 |
+| final 1 over 40 samples | gain difference at tt 0.068 dB at most, RFOUT1 at ss_cold -5.39 dB at least, 1.73 mA at most at ff_hot |
+| final 1 with R2 1.33 times larger | 1.93, 1.60 and 2.20 dB of gain difference at tt, ss_hot and ff_cold |
+
+Every feasible candidate and the final stay within 2 mA, and the sizing that was written records the 2.4 GHz specification, so `diabalun-sizer recorded build/cscd-2g4/sizing.yaml --locked` refuses it and the Makefile would not lay it out in build/cscd. The committed core was made for 5.8 GHz, and 40 candidates do not find a sizing that meets the noise figure at 2.4 GHz. tests/test_size.py runs the same kind of size with 4 candidates and one final on the short tables in CI.
 
 ## Hand stage
 
