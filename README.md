@@ -41,6 +41,8 @@ Only a last sign-off line of `SIGNOFF PASS` means the block is signed off. `SIGN
 | `make lut-short` | writes the coarse mos_tt tables with 2, 6 and 10 um fingers into build/lut/short/ |
 | `make lut-plots` | builds the tables and draws the plots of doc/lut.md |
 | `diabalun-sizer size cscd --vdd 1.2 --f0 5.8e9 --idd-max 2.5m --load loads/mixer_rf_pair.yaml` | sizes the CS/CD balun from the tables into build/cscd/ (doc/size.md) |
+| `diabalun-sizer recorded build/cscd/sizing.yaml --locked` | prints the specification that a sizing was sized for, and fails unless it is the locked one |
+| `python3 loads/make_load.py loads/mixer_rf_pair.yaml --equivalent-at F0 --describe FILE` | writes the load description with its equivalent shunt R and C at F0, which a size at that f0 needs |
 | `make size-cscd` | runs the sizer on the full tables with the optimiser's default budget of 300 candidates on every core into build/cscd/ and copies its shift record to designs/cscd_shifts.yaml (about 16 minutes on 8 cores on commit 4067c4e; not run in CI) |
 | `make adopt-cscd` | copies build/cscd/sizing.yaml over designs/cscd.yaml, writes cells/cscd.spice from it and rebuilds the views |
 | `diabalun-sizer check build/cscd` | simulates the sizer's predictions at tt and holds them to their windows |
@@ -53,6 +55,6 @@ Only a last sign-off line of `SIGNOFF PASS` means the block is signed off. `SIGN
 | `make crossings` | runs the op, ac, noise, zin and line benches on the extracted netlist at the five crossings, and the mismatch rows of signoff/crossings.toml at the crossings they name, and writes doc/crossings.md (minutes; not run in CI) |
 | `make bias-study` | characterises each bias candidate in designs/study/ on the schematic at the corners and crossings (bias point, gains, noise, supply sensitivity and start-up), with mismatch spreads and the noise budget, into build/study/ (not run in CI) |
 
-`make cscd-gds` lays out build/cscd/sizing.yaml when that file exists and designs/cscd.yaml otherwise, and prints the file and its SHA-256. The schematic for sign-off is built from the same file, while the committed cells/cscd.spice is compared with it, so a sizing that has not been adopted into designs/ never signs off.
+`make cscd-gds` lays out build/cscd/sizing.yaml when that file exists and was sized for the locked specification, stops when it was sized for another, and lays out designs/cscd.yaml otherwise. It prints the file and its SHA-256. The schematic for sign-off is built from the same file, while the committed cells/cscd.spice is compared with it, so a sizing that has not been adopted into designs/ never signs off.
 
 IHP ngspice runs need `PDK=ihp-sg13g2` and the kit's .spiceinit. The package sets both for its own runs.
