@@ -2,6 +2,8 @@ from pathlib import Path
 
 import pytest
 
+import yaml
+
 from diabalun_sizer import limits
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -32,3 +34,12 @@ def tt_tables(tmp_path_factory):
     folder = tmp_path_factory.mktemp("lut")
     lut.build("sg13_lv_nmos", ["mos_tt"], lut.GRIDS["default"], output=folder, command="tests/conftest.py")
     return folder
+
+
+def load_at(folder, frequency, description=ROOT / "loads" / "mixer_rf_pair.yaml"):
+    """The load description with its equivalent moved to another frequency, values unchanged."""
+    data = yaml.safe_load(Path(description).read_text())
+    data["equivalent"]["frequency_hz"] = frequency
+    path = Path(folder) / "load.yaml"
+    path.write_text(yaml.safe_dump(data))
+    return path

@@ -5,7 +5,7 @@ import re
 import pytest
 import yaml
 
-from conftest import ROOT
+from conftest import ROOT, load_at
 from diabalun_sizer import cli, cscd, kit, lut, size
 
 
@@ -150,15 +150,6 @@ def test_bad_load(short_tables, tmp_path, capsys, text, message):
     assert size_cli(short_tables, tmp_path / "cscd", load=load) == 1
     assert message in capsys.readouterr().err
     assert not (tmp_path / "cscd").exists()
-
-
-def load_at(tmp_path, frequency):
-    """The load description with its equivalent moved to another frequency, values unchanged."""
-    data = yaml.safe_load(LOAD.read_text())
-    data["equivalent"]["frequency_hz"] = frequency
-    path = tmp_path / "load.yaml"
-    path.write_text(yaml.safe_dump(data))
-    return path
 
 
 def test_earlier_outputs_kept_on_failure(short_tables, tmp_path):

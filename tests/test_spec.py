@@ -8,7 +8,7 @@ import pytest
 import yaml
 
 from diabalun_sizer import limits, optimize, size
-from conftest import ROOT
+from conftest import ROOT, load_at
 
 LOAD = ROOT / "loads" / "mixer_rf_pair.yaml"
 
@@ -69,14 +69,6 @@ def test_missing_spec_fails(tmp_path):
 def test_bad_flags_fail(flags, words):
     with pytest.raises(limits.SpecError, match=words):
         limits.judge(**flags)
-
-
-def load_at(tmp_path, frequency):
-    data = yaml.safe_load(LOAD.read_text())
-    data["equivalent"]["frequency_hz"] = frequency
-    path = tmp_path / "load.yaml"
-    path.write_text(yaml.safe_dump(data))
-    return path
 
 
 @pytest.mark.parametrize("offset, refused", [(0.009, False), (0.011, True), (-0.011, True), (0.02, True)])
