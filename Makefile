@@ -11,7 +11,7 @@ KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CSCD_SIZING := $(if $(wildcard build/cscd/sizing.yaml),build/cscd/sizing.yaml,designs/cscd.yaml)
 CSCD_GDS := build/gds/cscd.gds
 
-.PHONY: all setup netlist load cscd-sizing cscd-gds views lut lut-short lut-plots size-check size-cscd adopt-cscd prediction-check prediction-check-committed test signoff check pending crossings bias-study lock clean
+.PHONY: all setup netlist load cscd-sizing cscd-gds views lut lut-short lut-plots size-check size-cscd adopt-cscd prediction-check prediction-check-committed diffpair-check size-diffpair adopt-diffpair test signoff check pending crossings bias-study lock clean
 
 all: signoff
 
@@ -24,6 +24,7 @@ $(VENV)/.installed: pyproject.toml
 
 netlist: setup cscd-sizing
 	$(BIN)/diabalun-sizer netlist $(CSCD_SIZING) -o build/cells/cscd.spice
+	$(BIN)/diabalun-sizer netlist designs/diffpair.yaml -o build/cells/diffpair.spice
 
 load: setup
 	mkdir -p build/loads
@@ -50,7 +51,8 @@ views: netlist load cscd-gds
 lut: setup
 	$(BIN)/diabalun-sizer lut sg13_lv_nmos --corners mos_tt,mos_ss,mos_ff
 
-# coarse tables at mos_tt, 2 and 6 um fingers for M1 and 10 um for the bias loop, for the sizer's CI runs
+# coarse tables at mos_tt, 2 and 6 um fingers for M1, 10 um for the bias loop and 1 um for the differential
+# balun's tail, for the sizer's CI runs
 lut-short: setup
 	$(BIN)/diabalun-sizer lut sg13_lv_nmos --corners mos_tt --grid short --output build/lut/short
 
@@ -97,28 +99,55 @@ prediction-check: prediction-check-committed
 	$(MAKE) -s size-check
 	$(SIZER) check build/size-check --pending signoff/pending --name size-check
 
+# The differential balun has no layout: its committed sizing is checked, and the short-form size runs and is
+# checked as well.
+diffpair-check: lut-short
+	rm -rf build/diffpair-committed build/diffpair-committed_runs build/size-check-diffpair build/size-check-diffpair_runs
+	$(SIZER) predict designs/diffpair.yaml --lut build/lut/short -o build/diffpair-committed
+	$(SIZER) check build/diffpair-committed --pending signoff/pending --name diffpair-committed
+	$(SIZER) size diffpair --vdd 1.2 --f0 5.8e9 --idd-max 2.5m --load loads/mixer_rf_pair.yaml --lut build/lut/short \
+		--candidates 60 --seed 1 --finals 1 --no-p1db --workers $(WORKERS) -o build/size-check-diffpair
+	$(SIZER) check build/size-check-diffpair --pending signoff/pending --name diffpair-size-check
+
+# full size into build/diffpair, outside CI
+size-diffpair: lut
+	rm -rf build/diffpair build/diffpair_runs
+	$(SIZER) size diffpair --vdd 1.2 --f0 5.8e9 --idd-max 2.5m --load loads/mixer_rf_pair.yaml --lut build/lut \
+		--workers $(WORKERS) -o build/diffpair
+
+adopt-diffpair: setup
+	@test -f build/diffpair/sizing.yaml || { echo "adopt-diffpair: no build/diffpair/sizing.yaml; run make size-diffpair first"; exit 1; }
+	cp build/diffpair/sizing.yaml designs/diffpair.yaml
+	$(BIN)/diabalun-sizer netlist designs/diffpair.yaml -o cells/diffpair.spice
+	$(BIN)/diabalun-sizer netlist designs/diffpair.yaml -o build/cells/diffpair.spice
+	@echo "adopt-diffpair: designs/diffpair.yaml sha256 $$(sha256sum designs/diffpair.yaml | cut -d' ' -f1); run make signoff"
+
 test: setup
 	$(BIN)/python -m pytest -q tests
 
 signoff: views
 	signoff run signoff/cscd.toml
+	signoff run signoff/diffpair.toml
 
 pending:
 	@echo "== signoff/pending"
 	@grep -v '^#' signoff/pending
 
-check: test views prediction-check
-	status=0; signoff run signoff/cscd.toml || status=$$?; $(MAKE) -s pending; exit $$status
+check: test views prediction-check diffpair-check
+	status=0; signoff run signoff/cscd.toml || status=$$?; \
+		signoff run signoff/diffpair.toml || status=$$?; $(MAKE) -s pending; exit $$status
 
 # benches at the crossings on the extracted netlist, outside CI
 crossings: netlist load cscd-gds
 	$(BIN)/diabalun-sizer crossings signoff/crossings.toml -o doc/crossings.md
+	$(BIN)/diabalun-sizer crossings signoff/diffpair-crossings.toml -o doc/diffpair_crossings.md --benches op,ac,noise \
+		--sizing designs/diffpair.yaml --runs build/crossings-diffpair
 
 # bias candidates on the schematic at the corners and crossings, outside CI
 STUDY := $(sort $(wildcard designs/study/*.yaml))
 bias-study: setup
-	$(BIN)/python -m diabalun_sizer.bias_study $(STUDY) -o build/study --samples 40 --budget
-	$(BIN)/python -m diabalun_sizer.bias_study $(STUDY) -o build/study --report > build/study/tables.md
+	$(BIN)/python -m diabalun_sizer.cscd.study $(STUDY) -o build/study --samples 40 --budget
+	$(BIN)/python -m diabalun_sizer.cscd.study $(STUDY) -o build/study --report > build/study/tables.md
 	@echo "bias-study: tables in build/study/tables.md"
 
 # copy the locked specification; never run in CI

@@ -25,7 +25,7 @@ First review
      - high
      - Per-node brackets with degeneration and the bias-resistor terms, with the
        paper's figure printed beside them.
-     - The per-node form in src/diabalun_sizer/predict.py, held against an
+     - The per-node form in src/diabalun_sizer/cscd/model.py, held against an
        ngspice noise run of the same ideal small-signal circuit in
        tests/test_predict.py (1.3 and 5.6 percent below it at RFOUT1 and
        RFOUT2), and the prediction check, where it is 22 and 13 percent below

@@ -4,8 +4,9 @@ import math
 
 import pytest
 
-from diabalun_sizer import bias_study, cscd, kit, spice
-from diabalun_sizer.bias_study import StudyError
+from diabalun_sizer import cscd, kit, passives, spice
+from diabalun_sizer.cscd import study as bias_study
+from diabalun_sizer.cscd.study import StudyError
 from conftest import CASES, ROOT
 
 
@@ -191,7 +192,7 @@ def test_budget_known_cell(typical, run_dir, monkeypatch):
 
     # Stand the known-answer cell in for the schematic writer. The sizing then
     # supplies only the resistor sizes that the budget reads back from the kit.
-    monkeypatch.setattr(bias_study.cscd, "netlist", lambda sizing, command="": cell)
+    monkeypatch.setattr(bias_study.netlist, "netlist", lambda sizing, command="": cell)
     result = bias_study.budget(CASES / "budget_sizing.yaml", typical.name, run_dir)
     parts = result["parts_ohm"]
     print("  " + ", ".join(f"{name} {value:.3f}" for name, value in parts.items()) + " Ohm")
@@ -214,7 +215,7 @@ def test_budget_known_cell(typical, run_dir, monkeypatch):
 
 def test_rppd_unit_resistance(typical, run_dir):
     print("one rppd unit of 2 x 5.06 um at tt")
-    value = bias_study.resistance(kit.RESISTOR, cscd.Rect(2.0, 5.06), typical, run_dir)
+    value = passives.resistance(kit.RESISTOR, cscd.Rect(2.0, 5.06), typical, run_dir)
     print(f"  {value:.2f} Ohm against {hand_rppd_ohm(2.0, 5.06):.2f} Ohm by hand")
     assert value == pytest.approx(hand_rppd_ohm(2.0, 5.06), rel=0.02)
 
@@ -222,7 +223,7 @@ def test_rppd_unit_resistance(typical, run_dir):
 def test_resistance_unknown_model_fails(typical, run_dir):
     print("resistance of a model the kit does not have")
     with pytest.raises(spice.SimulationError):
-        bias_study.resistance("nokit", cscd.Rect(2.0, 5.06), typical, run_dir)
+        passives.resistance("nokit", cscd.Rect(2.0, 5.06), typical, run_dir)
 
 
 def test_unknown_condition_fails():

@@ -336,3 +336,38 @@ def test_sampled_row_with_every_sample_inside_is_met(project, monkeypatch):
     fake_tools(monkeypatch)
     crossings.run(output="doc/crossings.md", benches=("ac",))
     assert "| ss_cold | 3 | -8.95 | -8.85 | -8.7 | met |" in (project / "doc" / "crossings.md").read_text()
+
+
+# a block without layout
+
+SCHEMATIC_LIBRARY = '\n[library]\ncells = ["diffpair"]\nlayout = ""\n'
+
+
+def test_block_without_layout_is_run_on_its_schematic(project, monkeypatch):
+    print("whole run of a layout-less block on stand-in tools, with its sizing named")
+    config = project / "signoff" / "crossings.toml"
+    config.write_text(config.read_text() + SCHEMATIC_LIBRARY)
+    sizing = project / "diffpair.yaml"
+    sizing.write_text("cell: diffpair\n")
+    fake_tools(monkeypatch)
+    crossings.run(output="doc/crossings.md", benches=("ac",), sizing="diffpair.yaml")
+    text = (project / "doc" / "crossings.md").read_text()
+    assert text.splitlines()[1] == "# Differential balun at the crossings"
+    assert "simulated by sign-off on the schematic, in one nominal run" in text
+    digest = crossings.hashlib.sha256(sizing.read_bytes()).hexdigest()
+    assert f"on the schematic of the sizing diffpair.yaml (sha256 {digest})" in text
+    assert "(`make netlist load`)" in text
+
+
+def test_laid_out_block_names_its_extraction(project):
+    config = project / "signoff" / "crossings.toml"
+    config.write_text(config.read_text() + '\n[library]\ncells = ["cscd"]\nlayout = "build/gds/{cell}.gds"\n')
+    about = crossings.subject()
+    assert about.title == "CS/CD balun" and about.laid_out and about.netlist == "the extracted netlist"
+
+
+def test_missing_sizing_file_fails(project, monkeypatch):
+    fake_tools(monkeypatch)
+    with pytest.raises(crossings.CrossingError, match="absent.yaml: sizing file is missing"):
+        crossings.run(output="doc/crossings.md", benches=("ac",), sizing="absent.yaml")
+    assert not (project / "doc" / "crossings.md").exists()

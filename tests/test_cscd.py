@@ -175,7 +175,16 @@ def test_command_line_fails_on_bad_sizing(tmp_path):
     result = subprocess.run([sys.executable, "-m", "diabalun_sizer.cli", "netlist", str(bad), "-o",
                              str(tmp_path / "x.spice")], capture_output=True, text=True)
     assert result.returncode == 1
-    assert "not a cscd sizing" in result.stderr
+    assert "no block 'other'; blocks: cscd, diffpair" in result.stderr
+
+
+def test_command_line_fails_on_garbled_cscd_sizing(tmp_path):
+    bad = tmp_path / "bad.yaml"
+    bad.write_text("cell: cscd\nm1: 3\n")
+    result = subprocess.run([sys.executable, "-m", "diabalun_sizer.cli", "netlist", str(bad), "-o",
+                             str(tmp_path / "x.spice")], capture_output=True, text=True)
+    assert result.returncode == 1 and result.stderr.startswith("diabalun-sizer: ")
+    assert not (tmp_path / "x.spice").exists()
 
 
 @pytest.fixture

@@ -2,8 +2,9 @@ import math
 
 import pytest
 
-from diabalun_sizer import bias_study, cscd, spice
-from diabalun_sizer.bias_study import StudyError
+from diabalun_sizer import cscd, spice
+from diabalun_sizer.cscd import study as bias_study
+from diabalun_sizer.cscd.study import StudyError
 from conftest import CASES, ROOT
 
 

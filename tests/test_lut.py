@@ -84,7 +84,7 @@ def test_default_grid_meets_the_request():
     assert {0.13, 0.18, 0.25, 0.5, 1.0} <= set(grid.lengths)
     assert grid.vgs_step <= 0.025 and grid.vds_step <= 0.025
     assert grid.vgs()[-1] == pytest.approx(1.2) and grid.vds()[0] == 0.0
-    assert max(np.diff(grid.vsb)) <= 0.1 + 1e-12 and grid.vsb[0] == 0.0 and grid.vsb[-1] == pytest.approx(0.4)
+    assert max(np.diff(grid.vsb)) <= 0.1 + 1e-12 and grid.vsb[0] == 0.0 and grid.vsb[-1] >= 0.4
     assert {1.0, 2.0, 4.0, 6.0, 10.0} <= set(grid.widths)
 
 

@@ -6,8 +6,9 @@ from dataclasses import replace
 
 import pytest
 
-from diabalun_sizer import benches, cscd, kit, predict, spice
-from diabalun_sizer.predict import PredictionError, SmallSignal
+from diabalun_sizer import benches, cscd, kit, spice
+from diabalun_sizer.cscd import model as predict
+from diabalun_sizer.cscd.model import PredictionError, SmallSignal
 from conftest import ROOT
 
 F0 = 5.8e9

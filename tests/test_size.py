@@ -7,10 +7,11 @@ import yaml
 
 from conftest import ROOT, load_at
 from diabalun_sizer import cli, cscd, kit, lut, size
+from diabalun_sizer.cscd import design as cscd_design
 
 
 def test_paper_case_at_one_volt():
-    design = size.hand(1.0, 0.2, 0.4, 1e-3)
+    design = cscd_design.hand(1.0, 0.2, 0.4, 1e-3)
     print(f"hand stage at 1 V: V1 {design.v1:.3f} V, V2 {design.v2:.3f} V, VIN {design.vin:.3f} V, "
           f"gm/ID {design.gmid:.2f} /V")
     assert design.v1 == pytest.approx(0.2)
@@ -21,7 +22,7 @@ def test_paper_case_at_one_volt():
 
 
 def test_general_supply():
-    design = size.hand(1.2, 0.2, 0.45, 2e-3)
+    design = cscd_design.hand(1.2, 0.2, 0.45, 2e-3)
     assert design.v1 == pytest.approx(0.25) and design.v2 == pytest.approx(0.95)
     assert design.vin == pytest.approx(0.9)
     assert design.r1 == pytest.approx(125.0)
@@ -29,28 +30,28 @@ def test_general_supply():
 
 def test_headroom_just_inside_and_past():
     # V2 - V1 = VDD - 2 V1 against Vov
-    size.hand(1.2, 0.2, 0.4, 1e-3, v1=0.5 - 1e-6)
+    cscd_design.hand(1.2, 0.2, 0.4, 1e-3, v1=0.5 - 1e-6)
     with pytest.raises(size.SizeError, match="below Vov"):
-        size.hand(1.2, 0.2, 0.4, 1e-3, v1=0.5 + 1e-6)
+        cscd_design.hand(1.2, 0.2, 0.4, 1e-3, v1=0.5 + 1e-6)
 
 
 def test_supply_just_inside_and_past():
     # VIN = V1 + Vt + Vov with V1 = (VDD - Vov)/4 reaches VDD at VDD = 4/3 Vt + Vov
     edge = 4 / 3 * 0.4 + 0.2
-    size.hand(edge + 1e-6, 0.2, 0.4, 1e-3)
+    cscd_design.hand(edge + 1e-6, 0.2, 0.4, 1e-3)
     with pytest.raises(size.SizeError, match="below Vt \\+ Vov plus the source swing"):
-        size.hand(edge - 1e-6, 0.2, 0.4, 1e-3)
+        cscd_design.hand(edge - 1e-6, 0.2, 0.4, 1e-3)
 
 
 @pytest.mark.parametrize("current", [0.0, -1e-3])
 def test_current_must_be_positive(current):
     with pytest.raises(size.SizeError, match="drain current must be positive"):
-        size.hand(1.2, 0.2, 0.4, current)
+        cscd_design.hand(1.2, 0.2, 0.4, current)
 
 
 def test_overdrive_must_be_positive():
     with pytest.raises(size.SizeError, match="overdrive must be positive"):
-        size.hand(1.2, 0.0, 0.4, 1e-3)
+        cscd_design.hand(1.2, 0.0, 0.4, 1e-3)
 
 
 # the command on the short tables
@@ -96,7 +97,7 @@ def test_table_stage_follows_the_tables(sized, short_tables):
     hand = predictions["hand"]
     vgs = table.vgs_for_gmid(hand["gmid_per_v"], 0.13, hand["vds_v"], hand["vsb_v"])
     per_finger = table.at("ID", 0.13, vgs, hand["vds_v"], hand["vsb_v"])
-    budget = (2.5e-3 - size.CURRENT_MARGIN) / size.supply_share(size.start_sizing())
+    budget = (2.5e-3 - cscd_design.CURRENT_MARGIN) / cscd_design.supply_share(cscd_design.start_sizing())
     print(f"size: {sizing.fingers} fingers of {per_finger * 1e6:.1f} uA against {budget * 1e3:.3f} mA for M1")
     assert sizing.fingers * per_finger <= budget < (sizing.fingers + sizing.r1_segments) * per_finger
     assert sizing.fingers % sizing.r1_segments == 0
@@ -183,7 +184,7 @@ def other_spec(short_tables, tmp_path_factory):
     assert made.returncode == 0, made.stderr
     print("size: 4 candidates and one final at 2.4 GHz and 2 mA on the short tables")
     search = size.Search(candidates=4, seed=1, workers=8, finals=1, p1db=False, samples=2, spread=None, batch=4)
-    run = size.size_cscd(1.2, 2.4e9, 2.0e-3, load, tables=short_tables, output=folder / "cscd", budget=False,
+    run = size.run(cscd, 1.2, 2.4e9, 2.0e-3, load, tables=short_tables, output=folder / "cscd", budget=False,
                          command="tests/test_size.py", search=search)
     return folder / "cscd", run
 

@@ -7,7 +7,8 @@ import sys
 import pytest
 import yaml
 
-from diabalun_sizer import limits, optimize, size
+from diabalun_sizer import cscd, limits, search, size
+from diabalun_sizer.cscd import space
 from conftest import ROOT, load_at
 
 LOAD = ROOT / "loads" / "mixer_rf_pair.yaml"
@@ -90,7 +91,7 @@ def test_garbled_load_fails(tmp_path):
 
 def test_size_refuses_a_spec_it_cannot_read(tmp_path):
     with pytest.raises(size.SizeError, match="limits file is missing"):
-        size.size_cscd(1.2, 5.8e9, 2.5e-3, LOAD, output=tmp_path / "out", spec=tmp_path / "absent.toml")
+        size.run(cscd, 1.2, 5.8e9, 2.5e-3, LOAD, output=tmp_path / "out", spec=tmp_path / "absent.toml")
     assert not (tmp_path / "out").exists()
 
 
@@ -98,9 +99,9 @@ def test_size_refuses_a_spec_it_cannot_read(tmp_path):
 
 def test_shift_record_of_another_specification_is_refused():
     record = ROOT / "designs" / "cscd_shifts.yaml"
-    assert optimize.read_record(record, limits.locked().digest())["digest"] == limits.locked().digest()
-    with pytest.raises(optimize.OptimiseError, match="not at the judged .*--spread none"):
-        optimize.read_record(record, limits.judge(f0=2.4e9).digest())
+    assert search.read_record(record, limits.locked().digest())["digest"] == limits.locked().digest()
+    with pytest.raises(search.OptimiseError, match="not at the judged .*--spread none"):
+        search.read_record(record, limits.judge(f0=2.4e9).digest())
 
 
 def test_shift_record_without_a_specification_is_refused(tmp_path):
@@ -108,8 +109,8 @@ def test_shift_record_without_a_specification_is_refused(tmp_path):
     del data["specification_digest"]
     path = tmp_path / "shifts.yaml"
     path.write_text(yaml.safe_dump(data))
-    with pytest.raises(optimize.OptimiseError, match="no recorded specification"):
-        optimize.read_record(path, limits.locked().digest())
+    with pytest.raises(search.OptimiseError, match="no recorded specification"):
+        search.read_record(path, limits.locked().digest())
 
 
 def test_recorded_specification_of_a_sizing(tmp_path):
@@ -128,10 +129,10 @@ def test_recorded_specification_of_a_sizing(tmp_path):
 # the optimiser at a tighter current limit
 
 def test_candidate_just_past_the_flag_limit_is_infeasible():
-    setting = optimize.setting({}, spec=limits.judge(idd_max_ma=2.0))
+    setting = search.setting({}, spec=limits.judge(idd_max_ma=2.0))
     assert setting.supply_limit_ma == 2.0
     below = {name: {"idd_ma": 1.999, "gain_diff_db": 0.1} for name in ("tt", "ff_hot")}
     above = {name: {"idd_ma": 2.001 if name == "ff_hot" else 1.5, "gain_diff_db": 0.1} for name in ("tt", "ff_hot")}
-    assert optimize.violations(below, setting.supply_limit_ma) == []
-    broken = optimize.violations(above, setting.supply_limit_ma)
+    assert search.violations(below, setting.supply_limit_ma) == []
+    broken = search.violations(above, setting.supply_limit_ma)
     assert len(broken) == 1 and "2.001 mA at ff_hot (at most 2)" in broken[0][0]

@@ -13,8 +13,9 @@ DEFAULT_F0 = 5.8e9
 F0_MARK = ".csparam f0"
 
 
-def deck_path(name):
-    return BENCH_DIR / f"{name}.sp"
+def deck_path(name, folder=BENCH_DIR):
+    """A bench deck in a block's bench folder."""
+    return Path(folder) / f"{name}.sp"
 
 
 def takes_f0(path):

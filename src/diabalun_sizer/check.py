@@ -12,11 +12,9 @@ from pathlib import Path
 
 import yaml
 
-from . import benches, kit, limits, spice
+from . import benches, blocks, kit, limits, spice
 
 GENERATOR = "src/diabalun_sizer/check.py"
-LIMITS = benches.ROOT / "signoff" / "cscd.limits.toml"
-NETLIST = "cscd.spice"
 PREDICTIONS = "predictions.yaml"
 REPORT = "check.md"
 RUNS = "check_runs"
@@ -27,10 +25,11 @@ PARALLEL = 3
 AT_F0 = ("ac", "noise")
 
 M1 = ("fingers", "finger_width_um", "length_um")
-FIGURES = ("gm_s", "v_source_v", "v_drain_v", "v_gate_v", "gain_rfout1_db", "phase_rfout1_deg",
-           "gain_rfout2_db", "phase_rfout2_deg", "onoise_rfout1_v", "onoise_rfout2_v")
+# every block's figures; each block adds the node voltages that its op bench prints, as v_NODE_v
+FIGURES = ("gm_s", "gain_rfout1_db", "phase_rfout1_deg", "gain_rfout2_db", "phase_rfout2_deg", "onoise_rfout1_v",
+           "onoise_rfout2_v")
+VOLTAGE = re.compile(r"^v_(\w+)_v$")
 HAND = ("vov_v", "gmid_per_v", "vgs_v", "vds_v", "vsb_v", "length_um", "finger_width_um")
-MEASURED = FIGURES + ("hand_gmid_per_v",)
 OUTPUTS = {"rfout1": 0.0, "rfout2": 180.0}
 
 # windows, relative ones as a fraction of the simulated value
@@ -47,7 +46,6 @@ GMID_WINDOW = 0.25
 LEAST_VOV_V = 0.2
 
 FINGER = re.compile(r"^\s*(XM1_\d+)\s+(.*)$", re.IGNORECASE)
-SUBCKT = re.compile(r"^\s*\.subckt\s+cscd\s+RFIN\s+RFOUT1\s+RFOUT2\s+VDD\s+VSS\s*$", re.IGNORECASE)
 SIZE = re.compile(r"\b([wl])\s*=\s*(\S+)", re.IGNORECASE)
 
 _PRINTING = threading.Lock()
@@ -111,6 +109,22 @@ def section(data, key, names, source="predictions"):
     return {name: _number(entry, name, key, source) for name in names}
 
 
+def voltages(figures):
+    """The node-voltage figures among a predictions file's figures, v_NODE_v, in their order."""
+    return tuple(name for name in figures if VOLTAGE.match(str(name)))
+
+
+def block_of(data, path):
+    """The block package that the predictions name."""
+    name = data.get("block")
+    if not isinstance(name, str) or not name.strip():
+        raise CheckError(f"{path}: block is missing or not a name")
+    try:
+        return blocks.get(name)
+    except blocks.BlockError as error:
+        raise CheckError(f"{path}: {error}") from error
+
+
 def read_predictions(path):
     path = Path(path)
     if not path.is_file():
@@ -126,13 +140,18 @@ def read_predictions(path):
     for key in ("source", "corner"):
         if not isinstance(data.get(key), str) or not data[key].strip():
             raise CheckError(f"{path}: {key} is missing or not a name")
+    block = block_of(data, path)
+    nodes = voltages(_mapping(data, "figures", path))
+    if not nodes:
+        raise CheckError(f"{path}: figures hold no node voltage (v_NODE_v)")
     predictions = {
+        "block": block.NAME,
         "source": data["source"],
         "corner": data["corner"],
         "vdd_v": _number(data, "vdd_v", "", path),
         "f0_hz": _number(data, "f0_hz", "", path),
         "m1": section(data, "m1", M1, path),
-        "figures": section(data, "figures", FIGURES, path),
+        "figures": section(data, "figures", FIGURES + nodes, path),
         "hand": section(data, "hand", HAND, path),
     }
 
@@ -153,6 +172,18 @@ def read_predictions(path):
     return predictions
 
 
+def netlist_name(block_name):
+    return f"{block_name}.spice"
+
+
+def subckt_line(block):
+    return f".subckt {block.NAME} {' '.join(block.PORTS)}"
+
+
+def bench_dir(block_name):
+    return blocks.get(block_name).space.BLOCK.bench_dir
+
+
 # netlist
 
 def _micrometres(text, name, source):
@@ -163,8 +194,8 @@ def _micrometres(text, name, source):
     return value if match.group(2) else value * 1e6
 
 
-def read_netlist(path, m1):
-    """Netlist text, with M1's finger count and size held to the predictions."""
+def read_netlist(path, m1, block):
+    """Netlist text, with the block's cell line and M1's finger count and size held to the predictions."""
     path = Path(path)
     if not path.is_file():
         raise CheckError(f"{path}: netlist is missing")
@@ -173,8 +204,9 @@ def read_netlist(path, m1):
     except UnicodeDecodeError as error:
         raise CheckError(f"{path}: not a text netlist: {error}") from error
     lines = text.splitlines()
-    if not any(SUBCKT.match(line) for line in lines):
-        raise CheckError(f"{path}: no `.subckt cscd RFIN RFOUT1 RFOUT2 VDD VSS` line")
+    wanted = subckt_line(block).lower().split()
+    if not any(line.lower().split() == wanted for line in lines):
+        raise CheckError(f"{path}: no `{subckt_line(block)}` line")
 
     # count M1's fingers and read their size
     found = [FINGER.match(line) for line in lines]
@@ -199,11 +231,11 @@ def finger_vector(quantity):
     return f"@n.xdut.xm1_1.n{kit.NMOS}[{quantity}]"
 
 
-def gm_deck(cells, corner):
+def gm_deck(cells, corner, folder=benches.BENCH_DIR):
     """The op bench with the gm of M1's first finger printed as well."""
-    deck = spice.compose(benches.deck_path("op"), cells, corner)
+    deck = spice.compose(benches.deck_path("op", folder), cells, corner)
     if deck.count("\n.endc") != 1:
-        raise CheckError(f"{benches.deck_path('op')}: expected exactly one .endc")
+        raise CheckError(f"{benches.deck_path('op', folder)}: expected exactly one .endc")
     extra = f"\nlet finger_gm_s = {finger_vector('gm')}\nprint finger_gm_s\n.endc"
     return deck.replace("\n.endc", extra)
 
@@ -230,20 +262,22 @@ def hand_deck(hand, corner):
     return "\n".join(lines) + "\n"
 
 
-def typical_corner():
+def typical_corner(block_name):
+    path = blocks.get(block_name).design.LIMITS
     try:
-        return limits.load(LIMITS).corner(CORNER)
+        return limits.load(path).corner(CORNER)
     except (OSError, ValueError, KeyError) as error:
-        raise CheckError(f"{LIMITS}: {error}") from error
+        raise CheckError(f"{path}: {error}") from error
 
 
 def decks(predictions, cells, corner):
     """The check's decks at the recorded supply, with the spot runs at the recorded f0."""
+    folder = bench_dir(predictions["block"])
     try:
-        found = {name: spice.compose(benches.deck_path(name), cells, corner,
+        found = {name: spice.compose(benches.deck_path(name, folder), cells, corner,
                                      params={"f0": predictions["f0_hz"]} if name in AT_F0 else None)
                  for name in ("op", "ac", "noise")}
-        found["gm"] = gm_deck(cells, corner)
+        found["gm"] = gm_deck(cells, corner, folder)
         found["hand"] = hand_deck(predictions["hand"], corner)
     except (spice.SimulationError, kit.KitError) as error:
         raise CheckError(str(error)) from error
@@ -290,11 +324,11 @@ def _figure(figures, bench, name):
     return figures[bench][name]
 
 
-def measure(figures, fingers):
-    """Measured figures under the prediction keys."""
+def measure(figures, fingers, nodes):
+    """Measured figures under the prediction keys; the op bench prints each node voltage v_NODE_v as v_NODE."""
     measured = {"gm_s": fingers * _figure(figures, "gm", "finger_gm_s")}
-    for name in ("v_source", "v_drain", "v_gate"):
-        measured[f"{name}_v"] = _figure(figures, "op", name)
+    for name in nodes:
+        measured[name] = _figure(figures, "op", name[:-2])
     for output in OUTPUTS:
         for name in (f"gain_{output}_db", f"phase_{output}_deg"):
             measured[name] = _figure(figures, "ac", name)
@@ -311,12 +345,14 @@ def inputs(build_dir):
     """Predictions, netlist text and its sha256, and the corner, each checked before any run."""
     build_dir = Path(build_dir)
     predictions = read_predictions(build_dir / PREDICTIONS)
-    cells = read_netlist(build_dir / NETLIST, predictions["m1"])
-    typical = typical_corner()
+    block = blocks.get(predictions["block"])
+    netlist = build_dir / netlist_name(block.NAME)
+    cells = read_netlist(netlist, predictions["m1"], block)
+    typical = typical_corner(block.NAME)
     # run tt at the supply that the sizing was sized for
     corner = limits.Corner(typical.name, typical.process, predictions["vdd_v"], typical.temp, typical.res,
                            typical.cap)
-    digest = hashlib.sha256((build_dir / NETLIST).read_bytes()).hexdigest()
+    digest = hashlib.sha256(netlist.read_bytes()).hexdigest()
     return predictions, cells, digest, corner
 
 
@@ -328,7 +364,7 @@ def _simulate(predictions, cells, corner, run_root, log=say):
             benches.check_f0(figures.get(name, {}), predictions["f0_hz"], f"{name} bench")
         except spice.SimulationError as error:
             raise CheckError(str(error)) from error
-    return measure(figures, predictions["m1"]["fingers"])
+    return measure(figures, predictions["m1"]["fingers"], voltages(predictions["figures"]))
 
 
 def simulate(build_dir, run_root, log=say):
@@ -354,14 +390,16 @@ def _absolute(name, predicted, simulated, window, unit, error=None):
 
 
 def compare(predicted, measured):
-    figures = section(predicted, "figures", FIGURES)
+    nodes = voltages(_mapping(predicted, "figures", "predictions"))
+    figures = section(predicted, "figures", FIGURES + nodes)
     hand = section(predicted, "hand", HAND)
     if not isinstance(measured, dict):
         raise CheckError("measured figures are not a mapping")
-    measured = {name: _number(measured, name, "measured", "simulation") for name in MEASURED}
+    measured = {name: _number(measured, name, "measured", "simulation")
+                for name in FIGURES + nodes + ("hand_gmid_per_v",)}
 
     rows = [_relative("gm_s", figures["gm_s"], measured["gm_s"], GM_WINDOW, "S")]
-    for name in ("v_source_v", "v_drain_v", "v_gate_v"):
+    for name in nodes:
         rows.append(_absolute(name, figures[name], measured[name], VOLTAGE_WINDOW_V, "V"))
 
     # compare gain and phase of each output
@@ -493,7 +531,7 @@ def run(build_dir, runs=None, command=None, log=say, pending=None, name=None):
 
     # read and simulate
     predictions, cells, digest, corner = inputs(build_dir)
-    netlist = build_dir / NETLIST
+    netlist = build_dir / netlist_name(predictions["block"])
     log(f"{predictions['source']} at {CORNER}, netlist {netlist}, runs in {runs}")
     measured = _simulate(predictions, cells, corner, runs, log)
 

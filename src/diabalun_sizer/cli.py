@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import check, crossings, cscd, kit, limits, lut, optimize, size, spice
+from . import blocks, check, crossings, kit, limits, lut, search, size, spice
 
 
 def _si(text):
@@ -22,17 +22,21 @@ DEFAULT_CANDIDATES = 300
 
 
 def netlist_command(args):
-    sizing = cscd.load(args.sizing)
-    output = Path(args.output)
+    block = blocks.for_sizing(args.sizing)
+    sizing = block.load(args.sizing)
+    output = Path(args.output or f"cells/{block.NAME}.spice")
     command = f"diabalun-sizer netlist {args.sizing}"
     output.parent.mkdir(parents=True, exist_ok=True)
-    output.write_text(cscd.netlist(sizing, command=command))
+    output.write_text(block.netlist(sizing, command=command))
     print(f"netlist: wrote {output} from {sizing.source} (sha256 {sizing.digest[:12]})")
     return 0
 
 
 def crossings_command(args):
-    crossings.run(args.config, args.output, timeout=args.timeout)
+    benches = tuple(name for name in args.benches.split(",") if name)
+    if not benches:
+        raise crossings.CrossingError("--benches names no bench")
+    crossings.run(args.config, args.output, runs=args.runs, timeout=args.timeout, benches=benches, sizing=args.sizing)
     return 0
 
 
@@ -49,27 +53,33 @@ def check_command(args):
 
 
 def size_command(args):
-    if args.block != "cscd":
-        raise size.SizeError(f"no sizer for {args.block!r}; blocks: cscd")
-    command = (f"diabalun-sizer size cscd --spec {args.spec} --vdd {args.vdd:g} --f0 {args.f0:g} "
+    block = blocks.get(args.block)
+    design = block.design
+    spec = args.spec or str(design.LIMITS.relative_to(size.ROOT))
+    reference = args.reference or (str(design.REFERENCE.relative_to(size.ROOT)) if design.REFERENCE else "none")
+    spread = args.spread or (str(design.RECORD.relative_to(size.ROOT)) if design.RECORD else "none")
+    output = args.output or f"build/{block.NAME}"
+    command = (f"diabalun-sizer size {block.NAME} --spec {spec} --vdd {args.vdd:g} --f0 {args.f0:g} "
                f"--idd-max {args.idd_max:g} "
-               f"--load {args.load} --lut {args.lut} --vov {args.vov:g} --candidates {args.candidates} "
+               f"--load {args.load} --lut {args.lut} --vov {args.vov if args.vov is not None else design.CHECKED_VOV:g} "
+               f"--candidates {args.candidates} "
                f"--seed {args.seed} --sampler {args.sampler} --batch {args.batch} --workers {args.workers} "
                f"--finals {args.finals} "
-               f"--samples {args.samples} --reference {args.reference} --spread {args.spread}"
+               f"--samples {args.samples} --reference {reference} --spread {spread}"
                + (" --no-p1db" if args.no_p1db else "") + (" --no-local" if args.no_local else "")
-               + f" -o {args.output}")
+               + f" -o {output}")
     if args.candidates < 0 or args.finals < 0 or args.workers < 1 or args.samples < 0 or args.batch < 1:
         raise size.SizeError("--candidates, --finals and --samples must not be negative, and --workers and --batch "
                              "at least 1")
     if args.candidates and args.samples < 2:
         raise size.SizeError("the optimiser takes each row's mismatch sigma from --samples, which must be at least 2")
-    search = size.Search(candidates=args.candidates, seed=args.seed, workers=args.workers, finals=args.finals,
-                         p1db=not args.no_p1db, samples=args.samples, reference=args.reference,
-                         sampler=args.sampler, spread=None if args.spread == "none" else args.spread,
-                         local=not args.no_local, batch=args.batch)
-    size.size_cscd(args.vdd, args.f0, args.idd_max, args.load, tables=args.lut, output=args.output,
-                   vov=args.vov, budget=not args.no_budget, command=command, search=search, spec=args.spec)
+    search_options = size.Search(candidates=args.candidates, seed=args.seed, workers=args.workers,
+                                 finals=args.finals, p1db=not args.no_p1db, samples=args.samples,
+                                 reference=None if reference == "none" else reference, sampler=args.sampler,
+                                 spread=None if spread == "none" else spread, local=not args.no_local,
+                                 batch=args.batch)
+    size.run(block, args.vdd, args.f0, args.idd_max, args.load, tables=args.lut, output=output, vov=args.vov,
+             budget=not args.no_budget, command=command, search=search_options, spec=spec)
     return 0
 
 
@@ -82,7 +92,8 @@ def recorded_command(args):
 
 def predict_command(args):
     command = f"diabalun-sizer predict {args.sizing} --lut {args.lut} -o {args.output}"
-    size.predict_only(args.sizing, args.load, tables=args.lut, output=args.output, command=command)
+    block = blocks.for_sizing(args.sizing)
+    size.predict(block, args.sizing, args.load, tables=args.lut, output=args.output, command=command)
     return 0
 
 
@@ -92,13 +103,16 @@ def main(argv=None):
 
     netlist = commands.add_parser("netlist", help="write the schematic netlist of a sizing")
     netlist.add_argument("sizing")
-    netlist.add_argument("-o", "--output", default="cells/cscd.spice")
+    netlist.add_argument("-o", "--output", help="cells/BLOCK.spice by default, BLOCK being the sizing's cell")
     netlist.set_defaults(handler=netlist_command)
 
     crossing = commands.add_parser("crossings", help="run the benches at the crossings and write their table")
     crossing.add_argument("config", nargs="?", default=crossings.CONFIG)
     crossing.add_argument("-o", "--output", default=crossings.OUTPUT)
     crossing.add_argument("--timeout", type=float, default=spice.DEFAULT_TIMEOUT, help="seconds for each run")
+    crossing.add_argument("--benches", default=",".join(crossings.BENCHES), help="comma-separated benches to run")
+    crossing.add_argument("--sizing", help="sizing file that the page names, in place of make cscd-sizing's")
+    crossing.add_argument("--runs", default=crossings.RUNS, help="folder of the runs")
     crossing.set_defaults(handler=crossings_command)
 
     table = commands.add_parser("lut", help="build gm/ID tables of a device at process corners")
@@ -120,9 +134,9 @@ def main(argv=None):
     prediction.set_defaults(handler=check_command)
 
     sizer = commands.add_parser("size", help="size a block from the specification and the tables")
-    sizer.add_argument("block", help="cscd")
-    sizer.add_argument("--spec", default="signoff/cscd.limits.toml",
-                       help="limits file that the sizer judges, with the flags below applied")
+    sizer.add_argument("block", help="a block package: " + ", ".join(blocks.names()))
+    sizer.add_argument("--spec", help="limits file that the sizer judges, with the flags below applied; "
+                                      "signoff/BLOCK.limits.toml by default")
     sizer.add_argument("--vdd", type=float, default=1.2,
                        help="nominal supply; every condition keeps its share of the limits file's nominal")
     sizer.add_argument("--f0", type=_si, default=5.8e9, help="frequency of every ac, noise and p1db run")
@@ -131,7 +145,7 @@ def main(argv=None):
     sizer.add_argument("--load", default="loads/mixer_rf_pair.yaml",
                        help="load description, with its equivalent shunt R and C within 1 percent of f0")
     sizer.add_argument("--lut", default="build/lut", help="folder of the tables")
-    sizer.add_argument("--vov", type=float, default=size.CHECKED_VOV, help="overdrive of the hand stage in V")
+    sizer.add_argument("--vov", type=float, help="overdrive of the hand stage in V; the block's own by default")
     sizer.add_argument("--no-budget", action="store_true", help="leave out the ss_hot noise budget")
     sizer.add_argument("--candidates", type=int, default=DEFAULT_CANDIDATES,
                        help="the optimiser's budget, a count of candidates; 0 stops at the table stage")
@@ -139,20 +153,19 @@ def main(argv=None):
     sizer.add_argument("--sampler", choices=("tpe", "random"), default="tpe",
                        help="optuna's TPE sampler, or random search for comparison")
     sizer.add_argument("--workers", type=int, default=2, help="ngspice runs at once, one thread each")
-    sizer.add_argument("--batch", type=int, default=optimize.BATCH,
+    sizer.add_argument("--batch", type=int, default=search.BATCH,
                        help="candidates asked of the sampler at once; the search depends on it, not on --workers")
     sizer.add_argument("--finals", type=int, default=3, help="best candidates laid out, extracted and ranked")
-    sizer.add_argument("--samples", type=int, default=optimize.MISMATCH_SAMPLES,
+    sizer.add_argument("--samples", type=int, default=search.MISMATCH_SAMPLES,
                        help="mismatch samples of each bench and condition, for the reference's sigmas and each final")
-    sizer.add_argument("--spread", default="designs/cscd_shifts.yaml",
-                       help="the last run's shifts, whose spread between layouts is charged on the schematic stage; "
-                            "none charges no spread")
+    sizer.add_argument("--spread", help="the last run's shifts, whose spread between layouts is charged on the "
+                                        "schematic stage, the block's own record by default; none charges no spread")
     sizer.add_argument("--no-local", action="store_true", help="no CMA-ES stage when the TPE search stalls")
     sizer.add_argument("--no-p1db", action="store_true",
                        help="leave the p1db bench out of the reference and the finals")
-    sizer.add_argument("--reference", default="designs/cscd.yaml",
-                       help="sizing whose layout gives the schematic-to-extracted shifts and the mismatch sigmas")
-    sizer.add_argument("-o", "--output", default="build/cscd")
+    sizer.add_argument("--reference", help="sizing whose layout (or schematic, for a block without layout) gives the "
+                                           "shifts and the mismatch sigmas; the block's committed design by default")
+    sizer.add_argument("-o", "--output", help="build/BLOCK by default")
     sizer.set_defaults(handler=size_command)
 
     forecast = commands.add_parser("predict", help="write the predictions and netlist of an existing sizing")
@@ -170,8 +183,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         return args.handler(args)
-    except (cscd.SizingError, crossings.CrossingError, lut.LutError, kit.KitError, spice.SimulationError, size.SizeError,
-            check.CheckError, optimize.OptimiseError, limits.SpecError, OSError) as error:
+    except (blocks.BlockError, crossings.CrossingError, lut.LutError, kit.KitError, spice.SimulationError,
+            size.SizeError, check.CheckError, search.OptimiseError, limits.SpecError, OSError) + blocks.errors() as error:
         print(f"diabalun-sizer: {error}", file=sys.stderr)
         return 1
 

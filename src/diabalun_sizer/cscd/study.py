@@ -8,9 +8,10 @@ from pathlib import Path
 
 import yaml
 
-from . import benches, cscd, limits, spice
+from .. import benches, kit, limits, passives, spice
+from . import netlist
 
-ROOT = Path(__file__).resolve().parents[2]
+ROOT = Path(__file__).resolve().parents[3]
 LIMITS = ROOT / "signoff" / "cscd.limits.toml"
 CROSSINGS = ROOT / "signoff" / "crossings.toml"
 
@@ -106,8 +107,8 @@ KINDS = ("bias", "ac", "noise", "line", "startup")
 
 def characterise(sizing_path, work, workers=4):
     """Bias point, ac and noise figures, supply sensitivity and start-up of one candidate at every condition."""
-    sizing = cscd.load(sizing_path)
-    cells = probe_netlist(cscd.netlist(sizing))
+    sizing = netlist.load(sizing_path)
+    cells = probe_netlist(netlist.netlist(sizing))
     deck = bias_deck(sizing.scheme)
     tasks, keys = [], []
     for corner in conditions():
@@ -124,8 +125,8 @@ def characterise(sizing_path, work, workers=4):
 
 def spread(sizing_path, corner_name, kind, figure, samples, work, workers=4):
     """One figure over mismatch samples with fixed seeds 1 to samples."""
-    sizing = cscd.load(sizing_path)
-    cells = probe_netlist(cscd.netlist(sizing))
+    sizing = netlist.load(sizing_path)
+    cells = probe_netlist(netlist.netlist(sizing))
     corner = condition(corner_name)
     deck = bias_deck(sizing.scheme)
     tasks = [(kind, cells, corner, str(Path(work) / f"{corner_name}_{kind}_{seed}"), seed, True, deck)
@@ -178,24 +179,6 @@ def equivalent_ohm(nf_db):
     return (10 ** (nf_db / 10) - 1) * 50
 
 
-UNIT_DECK = """* one resistor at the corner
-XUNIT a 0 0 {model} w={width}u l={length}u b=0
-vunit a 0 1
-.control
-op
-let unit_ohm = -1 / i(vunit)
-print unit_ohm
-.endc
-.end
-"""
-
-
-def resistance(model, rect, corner, folder):
-    """Value of one kit resistor at a corner, from an operating point."""
-    deck = spice.header(corner) + UNIT_DECK.format(model=model, width=f"{rect.width_um:g}", length=f"{rect.length_um:g}")
-    return spice.run(deck, Path(folder))["unit_ohm"]
-
-
 def _replace(text, prefix, line):
     kept = [entry for entry in text.splitlines() if not entry.startswith(prefix)]
     if len(kept) == len(text.splitlines()):
@@ -210,13 +193,13 @@ def budget(sizing_path, corner_name, work, corner=None, f0=None, load=None):
     by a noiseless resistor from a source at the bias voltage, and the load by its noiseless shunt
     equivalent at f0. M1, the MOS capacitors and everything not listed form the remainder.
     """
-    sizing = cscd.load(sizing_path)
+    sizing = netlist.load(sizing_path)
     corner = corner or condition(corner_name)
     work = Path(work)
-    cells = cscd.netlist(sizing)
-    unit = resistance(cscd.kit.RESISTOR, sizing.unit, corner, work / "unit")
-    damping = resistance(cscd.kit.LOW_RESISTOR, sizing.damping, corner, work / "damping")
-    feed = resistance(cscd.kit.RESISTOR, sizing.gate, corner, work / "gate_feed")
+    cells = netlist.netlist(sizing)
+    unit = passives.resistance(kit.RESISTOR, sizing.unit, corner, work / "unit")
+    damping = passives.resistance(kit.LOW_RESISTOR, sizing.damping, corner, work / "damping")
+    feed = passives.resistance(kit.RESISTOR, sizing.gate, corner, work / "gate_feed")
     operating = _run(("bias", probe_netlist(cells), corner, str(work / "op"), 1, False, bias_deck(sizing.scheme)))
     variants = {
         "total": cells,
@@ -327,7 +310,7 @@ def report(records):
 def main(argv=None):
     import argparse
 
-    parser = argparse.ArgumentParser(prog="python -m diabalun_sizer.bias_study")
+    parser = argparse.ArgumentParser(prog="python -m diabalun_sizer.cscd.study")
     parser.add_argument("sizings", nargs="+")
     parser.add_argument("--report", action="store_true", help="print the tables of records already written")
     parser.add_argument("-o", "--output", default="build/study")

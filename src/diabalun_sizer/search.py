@@ -1,4 +1,4 @@
-"""Optimiser over the ngspice loop."""
+"""Optimiser over the ngspice loop, for any block that describes itself to it."""
 
 import copy
 import math
@@ -14,10 +14,9 @@ from pathlib import Path
 
 import yaml
 
-from . import benches, bias_study, check, cscd, limits, spice
+from . import benches, check, limits, spice
 
 ROOT = Path(__file__).resolve().parents[2]
-LIMITS = ROOT / "signoff" / "cscd.limits.toml"
 
 # Margins of rows in different units are compared in these steps. They are the first sizer's wiring
 # allowances, kept as a common scale only: nothing is charged by them.
@@ -30,8 +29,8 @@ SIGMAS = 3.0
 BALANCE_AT_TT_DB = 0.15
 BALANCE_CORNER = "tt"
 
-# candidate benches, each at every condition
-BENCHES = ("op", "ac", "noise", "line")
+# candidate benches of a block without benches of its own, each at every condition
+BENCHES = ("op", "ac", "noise")
 
 # figures that shift with extraction, from which the rows' figures follow
 BASE_FIGURES = ("idd_ma", "gain_rfout1_db", "gain_rfout2_db", "phase_rfout1_deg", "phase_rfout2_deg",
@@ -41,19 +40,6 @@ BASE_FIGURES = ("idd_ma", "gain_rfout1_db", "gain_rfout2_db", "phase_rfout1_deg"
 PENALTY = 10.0
 
 MISMATCH_SAMPLES = 40
-LEAST_MIM_UM = 4.0
-
-# mismatch samples of each final: the ac bench where the balance and RFOUT1 are set, op at the peak current
-FINAL_SAMPLES = (("ac", "tt"), ("ac", "ss_cold"), ("op", "ff_hot"))
-
-# the planted fault r2_plus_40pct, which every final must let the gain-difference row catch; candidates
-# are held to it at tt on the corrected schematic, with a margin for the final's own extraction
-R2_FACTOR = 1.4
-R2_MARGIN_DB = 0.1
-
-# M1's current over the servo's reference current, so that RB is N R1 with N = 32 whatever R1's segments
-REFERENCE_RATIO = 32
-
 # candidates asked of the sampler at once, whatever the count of workers
 BATCH = 8
 
@@ -61,32 +47,6 @@ BATCH = 8
 STALL_SHARE = 5
 IMPROVEMENT = 0.01
 LOCAL_SIGMA = 0.1
-FIXED_IN_LOCAL = ("finger_width_um", "length_um", "r1_segments")
-
-# Layout script limits, found by laying out and checking sizings across the space: fingers wider than
-# 6 um break M1.f at the ring tie, an output capacitor narrower than 3 fingers plus 7 um lets the MOS
-# capacitors reach the input plates, a loop resistor past 21.5 um meets the damping resistor, and a
-# one-finger MOS capacitor has no room for its gate contacts.
-WIDEST_FINGER_UM = 6.0
-LOOP_RESISTOR_UM = (1.0, 21.5)
-
-
-def least_cout_um(finger_width):
-    return max(3 * finger_width + 7.0, 14.0)
-
-
-def cap_fingers(count):
-    """A MOS capacitor of none or at least two fingers, because one gate leaves no room for its contacts."""
-    count = round(count)
-    return 2 if count == 1 else count
-
-
-# drain capacitor trim for the gain balance at tt
-TRIM_MIM_UM = 40.0
-TRIM_STEPS = 4
-TRIM_TOLERANCE_DB = 0.03
-AREA_LINE = re.compile(r"block ([\d.]+) x ([\d.]+) um, (\d+) um2")
-
 _PRINTING = threading.Lock()
 
 
@@ -97,6 +57,65 @@ class OptimiseError(RuntimeError):
 def say(text):
     with _PRINTING:
         print(f"size: {text}", flush=True)
+
+
+# what the search asks of a block
+
+class Block:
+    """The knobs, netlist, checks and layout of one block; each block package gives one."""
+    name = ""
+    title = ""
+    bench_dir = benches.BENCH_DIR
+    laid_out = True
+    benches = BENCHES
+    fixed_in_local = ()
+    final_samples = (("ac", "tt"), ("ac", "ss_cold"), ("op", "ff_hot"))
+    reference = None
+    record = None
+    prepare_note = ""
+    candidate_note = ""
+    final_note = ""
+
+    def suggest(self, trial, space, fixed=None):
+        raise NotImplementedError
+
+    def apply(self, base, knobs, bias):
+        raise NotImplementedError
+
+    def knobs_of(self, sizing, space, current_ma):
+        raise NotImplementedError
+
+    def load(self, path):
+        raise NotImplementedError
+
+    def netlist(self, parsed):
+        raise NotImplementedError
+
+    def sizing_text(self, sizing, title):
+        return f"# {self.title} sizing\n# {title}\n" + yaml.safe_dump(sizing, sort_keys=False)
+
+    def prepare(self, sizing, setting, folder):
+        """The candidate as it is run, after any trim of the block's own."""
+        return sizing
+
+    def candidate_checks(self, result, sizing, setting, folder):
+        """Hard constraints of the block's own on a candidate."""
+        return []
+
+    def final_checks(self, final, setting):
+        """Hard constraints of the block's own on a final's figures."""
+        return []
+
+    def lay_out(self, sizing_path, folder):
+        """Extracted netlist and area of a layout, or None for a block that has no layout."""
+        return None
+
+    def final_runs(self, final, sizing, setting, folder, log=say):
+        """Runs of the block's own on a final, such as a planted fault's variant."""
+
+    def final_columns(self):
+        """Extra columns of the finals table, as (title, text of a final)."""
+        return []
 
 
 # rows
@@ -140,10 +159,10 @@ class Margin:
         return (self.slack - self.allowance - self.mismatch) / self.scale
 
 
-def spec_rows(path=LIMITS, benches_run=BENCHES, spec=None):
+def spec_rows(path=None, benches_run=BENCHES, spec=None):
     """The binding rows that the candidate benches measure, of a limits file or a judged specification."""
     rows = []
-    for row in (spec.rows if spec is not None else limits.load(path).rows):
+    for row in (spec.rows if spec is not None else limits.load(path or limits.LOCKED).rows):
         bench = row.figure.partition(".")[0]
         if row.stretch or row.samples or bench not in benches_run:
             continue
@@ -231,45 +250,14 @@ def phase_violations(figures, corner=BALANCE_CORNER):
     return broken
 
 
-PROJECT = ROOT / "signoff" / "cscd.toml"
-LINE_ROW = "supply_sensitivity"
-
-
-def line_row(path=PROJECT, name=LINE_ROW):
-    """The project's row on the change of M1's current with the supply, as (figure key, least, greatest)."""
-    with Path(path).open("rb") as handle:
-        entries = tomllib.load(handle).get("spec", [])
-    for entry in entries:
-        if entry.get("name") == name:
-            if entry.get("min") is None or entry.get("max") is None:
-                raise OptimiseError(f"{path}: row {name} needs both bounds")
-            return entry["figure"].partition(".")[2], float(entry["min"]), float(entry["max"])
-    raise OptimiseError(f"{path}: no row {name}")
-
-
-def line_violations(figures, row=None, supplies=(1.08, 1.32)):
-    """The change of M1's current with the supply outside the project's row, at any condition."""
-    key, low, high = row or line_row()
-    broken = []
-    for condition, values in figures.items():
-        if key not in values:
-            raise OptimiseError(f"no {key} at {condition}")
-        value = values[key]
-        if value < low or value > high:
-            excess = low - value if value < low else value - high
-            broken.append((f"M1 current moves {value:+.2f} % from {supplies[0]:g} to {supplies[1]:g} V at {condition} "
-                           f"({low:g} to {high:g})", excess / SCALE["%"]))
-    return broken
-
-
-def supply_row(path=LIMITS, spec=None):
-    for row in (spec.rows if spec is not None else limits.load(path).rows):
+def supply_row(path=None, spec=None):
+    for row in (spec.rows if spec is not None else limits.load(path or limits.LOCKED).rows):
         if row.figure == "op.idd_ma" and not row.samples and row.max is not None:
             return row
     raise OptimiseError(f"{path if spec is None else spec.limits}: no supply current row")
 
 
-def supply_limit(path=LIMITS, spec=None):
+def supply_limit(path=None, spec=None):
     return supply_row(path, spec).max
 
 
@@ -478,135 +466,6 @@ def correct(figures, shifts):
 
 # search space
 
-@dataclass
-class Space:
-    finger_widths: tuple
-    lengths: tuple = (0.13, 0.15, 0.18)
-    fingers: tuple = (8, 48)
-    r1_segments: tuple = (2, 4, 8)
-    r2_per_r1: tuple = (0.5, 4.0)
-    unit_length_um: tuple = (1.0, 12.0)
-    cs_side_um: tuple = (0.0, 20.0)
-    source_cap_per_finger: tuple = (0.0, 1.5)
-    drain_cap_per_finger: tuple = (0.0, 0.25)
-    cin_side_um: tuple = (20.0, 45.0)
-    cout_side_um: tuple = (10.0, 40.0)
-    m1_current_ma: tuple = (1.0, 1.8)
-    output_fingers: tuple = (2, 12)
-
-
-def suggest(trial, space, fixed=None):
-    """One candidate's knobs from an optuna trial; knobs in fixed keep their given values."""
-    fixed = fixed or {}
-
-    def pick(name, draw):
-        return fixed[name] if name in fixed else draw(name)
-
-    return {
-        "finger_width_um": pick("finger_width_um",
-                                lambda name: trial.suggest_categorical(name, list(space.finger_widths))),
-        "length_um": pick("length_um", lambda name: trial.suggest_categorical(name, list(space.lengths))),
-        "fingers": pick("fingers", lambda name: trial.suggest_int(name, *space.fingers)),
-        "r1_segments": pick("r1_segments", lambda name: trial.suggest_categorical(name, list(space.r1_segments))),
-        "r2_per_r1": pick("r2_per_r1", lambda name: trial.suggest_float(name, *space.r2_per_r1, step=0.01)),
-        "unit_length_um": pick("unit_length_um",
-                               lambda name: trial.suggest_float(name, *space.unit_length_um, step=0.01)),
-        "cs_side_um": pick("cs_side_um", lambda name: trial.suggest_float(name, *space.cs_side_um, step=0.1)),
-        "source_cap_per_finger": pick("source_cap_per_finger",
-                                      lambda name: trial.suggest_float(name, *space.source_cap_per_finger, step=0.01)),
-        "drain_cap_per_finger": pick("drain_cap_per_finger",
-                                     lambda name: trial.suggest_float(name, *space.drain_cap_per_finger, step=0.01)),
-        "cin_side_um": pick("cin_side_um", lambda name: trial.suggest_float(name, *space.cin_side_um, step=0.1)),
-        "cout_side_um": pick("cout_side_um", lambda name: trial.suggest_float(name, *space.cout_side_um, step=0.1)),
-        "m1_current_ma": pick("m1_current_ma",
-                              lambda name: trial.suggest_float(name, *space.m1_current_ma, step=0.01)),
-        "output_fingers": pick("output_fingers", lambda name: trial.suggest_int(name, *space.output_fingers)),
-    }
-
-
-ORDER = ("cell", "m1", "resistor_unit", "r1_segments", "r2_segments", "cs", "cd", "source_cap_fingers",
-         "drain_cap_fingers", "cin", "cout", "decoupling", "bias")
-
-
-def _square(side):
-    return {"width_um": float(side), "length_um": float(side)}
-
-
-def apply(base, knobs, bias):
-    """The base sizing with a candidate's knobs set, in the order of designs/cscd.yaml.
-
-    bias gives the loop resistor's length for a loop current; CD is left to the trim."""
-    sizing = copy.deepcopy(base)
-    segments = knobs["r1_segments"]
-    fingers = max(segments, segments * round(knobs["fingers"] / segments))
-    sizing["m1"] = {"finger_width_um": float(knobs["finger_width_um"]), "length_um": float(knobs["length_um"]),
-                    "fingers": int(fingers)}
-    sizing["resistor_unit"]["length_um"] = round(float(knobs["unit_length_um"]), 2)
-    sizing["r1_segments"] = int(segments)
-    sizing["r2_segments"] = max(1, round(segments * knobs["r2_per_r1"]))
-    if knobs["cs_side_um"] >= LEAST_MIM_UM:
-        sizing["cs"] = _square(round(knobs["cs_side_um"], 2))
-    else:
-        sizing.pop("cs", None)
-    sizing.pop("cd", None)
-    sizing["source_cap_fingers"] = cap_fingers(fingers * knobs["source_cap_per_finger"])
-    sizing["drain_cap_fingers"] = cap_fingers(fingers * knobs["drain_cap_per_finger"])
-    sizing["cin"] = _square(round(knobs["cin_side_um"], 2))
-    sizing["cout"] = _square(round(max(knobs["cout_side_um"], least_cout_um(knobs["finger_width_um"])), 2))
-    loop = sizing["bias"]["loop"]
-    loop["output_fingers"] = int(knobs["output_fingers"])
-    if sizing["bias"]["scheme"] == "servo":
-        sizing["bias"]["reference_segments"] = max(1, round(REFERENCE_RATIO / segments))
-    current = knobs["m1_current_ma"] * 1e-3 / current_ratio(sizing)
-    current *= loop["pmos"]["fingers"] / loop["output_fingers"]
-    length = bias(current)
-    loop["resistor"]["length_um"] = round(min(max(length, LOOP_RESISTOR_UM[0]), LOOP_RESISTOR_UM[1]), 2)
-    return ordered(sizing)
-
-
-def current_ratio(sizing):
-    """M1's current over the reference current of a sizing in the schema of designs/cscd.yaml."""
-    bias = sizing["bias"]
-    if bias["scheme"] == "servo":
-        return bias["reference_segments"] * sizing["r1_segments"]
-    return sizing["m1"]["fingers"] / bias["replica_fingers"]
-
-
-def ordered(sizing):
-    return {key: sizing[key] for key in ORDER if key in sizing}
-
-
-def knobs_of(sizing, space, current_ma):
-    """The knobs that give a sizing back, clipped into the space, with M1's current at tt given."""
-    def clip(value, bounds):
-        return min(max(value, bounds[0]), bounds[1])
-
-    def side(key, bounds):
-        rect = sizing.get(key)
-        return clip(round(rect["width_um"], 1), bounds) if rect else 0.0
-
-    def nearest(value, choices):
-        return min(choices, key=lambda choice: abs(choice - value))
-
-    loop = sizing["bias"]["loop"]
-    fingers = clip(sizing["m1"]["fingers"], space.fingers)
-    return {
-        "finger_width_um": nearest(sizing["m1"]["finger_width_um"], space.finger_widths),
-        "length_um": nearest(sizing["m1"]["length_um"], space.lengths),
-        "fingers": fingers,
-        "r1_segments": nearest(sizing["r1_segments"], space.r1_segments),
-        "r2_per_r1": clip(round(sizing["r2_segments"] / sizing["r1_segments"], 2), space.r2_per_r1),
-        "unit_length_um": clip(round(sizing["resistor_unit"]["length_um"], 2), space.unit_length_um),
-        "cs_side_um": side("cs", space.cs_side_um),
-        "source_cap_per_finger": clip(round(sizing["source_cap_fingers"] / fingers, 2), space.source_cap_per_finger),
-        "drain_cap_per_finger": clip(round(sizing["drain_cap_fingers"] / fingers, 2), space.drain_cap_per_finger),
-        "cin_side_um": clip(round(sizing["cin"]["width_um"], 1), space.cin_side_um),
-        "cout_side_um": clip(round(sizing["cout"]["width_um"], 1), space.cout_side_um),
-        "m1_current_ma": clip(round(current_ma, 2), space.m1_current_ma),
-        "output_fingers": clip(loop["output_fingers"], space.output_fingers),
-    }
-
-
 def penalised(margin, broken):
     if not broken:
         return margin
@@ -632,7 +491,7 @@ class Result:
     failed: str = ""
     final_sizing: dict | None = None
     stage: str = ""
-    r2_gain_diff_db: float | None = None
+    extra: dict = field(default_factory=dict)
 
     @property
     def feasible(self):
@@ -660,45 +519,44 @@ class Setting:
     spread: dict = field(default_factory=dict)
     sigmas: dict = field(default_factory=dict)
     spec: object = None
+    block: Block = None
 
     @property
     def f0(self):
         return self.spec.f0
 
     def run(self, kind, cells, corner, folder, seed=1, mismatch=False):
-        """One bench at the judged f0, and the line bench at the judged supplies."""
+        """One of the block's benches at the judged f0, and the line bench at the judged supplies."""
         params = {}
         if kind == "line":
             params = dict(zip(("vdd_low", "vdd_high"), self.spec.line_supplies))
-        f0 = self.f0 if benches.takes_f0(benches.deck_path(kind)) else None
-        return benches.run(kind, cells, corner, folder, seed=seed, mismatch=mismatch, f0=f0, params=params)
+        deck = benches.deck_path(kind, self.block.bench_dir if self.block else benches.BENCH_DIR)
+        f0 = self.f0 if benches.takes_f0(deck) else None
+        return benches.run(kind, cells, corner, folder, seed=seed, mismatch=mismatch, f0=f0, params=params,
+                           deck=deck)
 
 
-def setting(shifts, spread=None, sigmas=None, spec=None):
+def setting(shifts, spread=None, sigmas=None, spec=None, block=None):
     spec = spec or limits.locked()
     return Setting(conditions=spec.conditions, locked=spec.locked_names, rows=spec_rows(spec=spec),
                    shifts=shifts, supply_limit_ma=supply_limit(spec=spec), spread=dict(spread or {}),
-                   sigmas=dict(sigmas or {}), spec=spec)
+                   sigmas=dict(sigmas or {}), spec=spec, block=block)
 
 
-def sizing_text(sizing, title):
-    return f"# CS/CD balun sizing\n# {title}\n" + yaml.safe_dump(sizing, sort_keys=False)
-
-
-def load_sizing(sizing, folder, title="Candidate of the optimiser."):
-    """Write a sizing into its folder and read it back through the schema."""
+def load_sizing(block, sizing, folder, title="Candidate of the optimiser."):
+    """Write a sizing into its folder and read it back through the block's schema."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "sizing.yaml"
-    path.write_text(sizing_text(sizing, title))
-    return cscd.load(path)
+    path.write_text(block.sizing_text(sizing, title))
+    return block.load(path)
 
 
-def schematic_runs(cells, setting, folder, kinds=BENCHES):
+def schematic_runs(cells, setting, folder, kinds=None):
     """Every bench at every condition, one after the other; a failed run names its bench and condition."""
     figures = {}
     for corner in setting.conditions:
-        for kind in kinds:
+        for kind in kinds or setting.block.benches:
             try:
                 found = setting.run(kind, cells, corner, Path(folder) / corner.name / kind)
             except spice.SimulationError as error:
@@ -714,97 +572,26 @@ def condition(setting, name):
     raise OptimiseError(f"no condition {name!r}")
 
 
-def trim(sizing, setting, folder):
-    """The drain MIM that brings RFOUT2's corrected gain at tt down to RFOUT1's.
-
-    CD only lowers RFOUT2, so a candidate whose RFOUT2 is already the lower one keeps none, and one that
-    needs more than the largest trim keeps the largest. Regula falsi runs on the MIM's area."""
-    corner = condition(setting, BALANCE_CORNER)
-    shift = setting.shifts.get(BALANCE_CORNER, {})
-
-    def with_drain(side):
-        trial = dict(sizing)
-        trial.pop("cd", None)
-        if side:
-            trial["cd"] = _square(side)
-        return ordered(trial)
-
-    def difference(side, step):
-        run = Path(folder) / f"trim_{step}"
-        parsed = load_sizing(with_drain(side), run)
-        figures = setting.run("ac", cscd.netlist(parsed), corner, run / "ac")
-        return (figures["gain_rfout1_db"] + shift.get("gain_rfout1_db", 0.0)
-                - figures["gain_rfout2_db"] - shift.get("gain_rfout2_db", 0.0))
-
-    # bracket the balance
-    low_area, low = 0.0, difference(0.0, 0)
-    if low >= -TRIM_TOLERANCE_DB:
-        return with_drain(0.0)
-    high_area, high = TRIM_MIM_UM ** 2, difference(TRIM_MIM_UM, 1)
-    if high <= 0:
-        return with_drain(TRIM_MIM_UM)
-
-    # close in on the area
-    best_side, best = (0.0, low) if abs(low) < abs(high) else (TRIM_MIM_UM, high)
-    for step in range(TRIM_STEPS):
-        area = low_area + (high_area - low_area) * -low / (high - low)
-        side = max(LEAST_MIM_UM, round(math.sqrt(area), 1))
-        value = difference(side, step + 2)
-        if abs(value) < abs(best):
-            best_side, best = side, value
-        if abs(value) < TRIM_TOLERANCE_DB:
-            break
-        if value < 0:
-            low_area, low = side * side, value
-        else:
-            high_area, high = side * side, value
-    return with_drain(best_side)
-
-
 def evaluate(number, knobs, sizing, setting, folder):
-    """One candidate trimmed, run at every condition, corrected by the shifts and held to the rows."""
+    """One candidate prepared by its block, run at every condition, corrected by the shifts and held to the rows."""
+    block = setting.block
     result = Result(number=number, knobs=knobs, sizing=sizing)
     try:
-        result.sizing = sizing = trim(sizing, setting, folder)
-        parsed = load_sizing(sizing, folder)
-        result.raw = schematic_runs(cscd.netlist(parsed), setting, folder)
-    except (cscd.SizingError, spice.SimulationError) as error:
+        result.sizing = sizing = block.prepare(sizing, setting, folder)
+        parsed = load_sizing(block, sizing, folder)
+        result.raw = schematic_runs(block.netlist(parsed), setting, folder)
+    except (ValueError, spice.SimulationError) as error:
         result.failed = str(error)
         return result
     result.figures = correct(result.raw, setting.shifts)
     result.margins = margins(result.figures, setting.rows, setting.spread, setting.sigmas)
     result.broken = violations(result.figures, setting.supply_limit_ma, supply_allowance_ma=supply_allowance(setting))
-    result.broken += line_violations(result.figures, supplies=setting.spec.line_supplies)
     try:
-        result.r2_gain_diff_db = r2_sensitivity(sizing, setting, Path(folder) / "r2")
-    except OptimiseError as error:
-        result.broken.append((f"no R2 fault: {error}", 1.0))
-        return result
-    except (cscd.SizingError, spice.SimulationError) as error:
-        result.failed = f"R2 run: {error}"
-        return result
-    result.broken += r2_violations(result.r2_gain_diff_db, setting)
+        result.broken += block.candidate_checks(result, sizing, setting, folder)
+    except (ValueError, spice.SimulationError) as error:
+        result.failed = str(error)
     return result
 
-
-def r2_sensitivity(sizing, setting, folder):
-    """Corrected gain difference at tt of the candidate with R2 about 40 percent larger."""
-    variant, _ = r2_variant(sizing)
-    parsed = load_sizing(variant, folder, "Candidate with R2 larger.")
-    figures = setting.run("ac", cscd.netlist(parsed), condition(setting, BALANCE_CORNER), Path(folder) / "ac")
-    return derive(correct({BALANCE_CORNER: figures}, setting.shifts)[BALANCE_CORNER])["gain_diff_db"]
-
-
-def r2_violations(value, setting):
-    """R2 40 percent larger must break the gain-difference row at tt, where the balance is held within 0.15 dB."""
-    row = next(row for row in setting.rows if row.key == "gain_diff_db")
-    if value > row.max + R2_MARGIN_DB:
-        return []
-    return [(f"R2 about 40 percent larger gives {value:.3f} dB of gain difference at {BALANCE_CORNER} "
-             f"(must exceed {row.max + R2_MARGIN_DB:g})", (row.max + R2_MARGIN_DB - value) / SCALE["dB"] + 0.01)]
-
-
-# search
 
 def startup_count(budget):
     """Random candidates with which TPE starts."""
@@ -862,8 +649,8 @@ def _batches(study, space, base, budget, results, setting, folder, bias, pool, b
         jobs = []
         for trial in trials:
             number = len(results) + len(jobs) + 1
-            knobs = suggest(trial, space, fixed)
-            jobs.append(pool.submit(evaluator, number, knobs, apply(base, knobs, bias), setting,
+            knobs = setting.block.suggest(trial, space, fixed)
+            jobs.append(pool.submit(evaluator, number, knobs, setting.block.apply(base, knobs, bias), setting,
                                     Path(folder) / f"candidate_{number:04d}"))
         for trial, job in zip(trials, jobs):
             result = job.result()
@@ -911,21 +698,21 @@ def local_study(study, results, seed, fixed, count):
 
 
 def search(base, space, budget, seed, setting, folder, bias, workers=2, sampler="tpe", start=None,
-           evaluator=evaluate, log=say, local=True, batch=None):
+           evaluator=evaluate, log=say, local=True, batch=None, also=()):
     """Exactly budget candidates, asked in batches and told in order, so a seed and batch size repeat the run.
 
     A batch size given apart from the workers makes the search the same on any number of cores.
 
-    A TPE search that stalls hands the rest of the budget to a CMA-ES stage around its best feasible
-    candidate."""
+    The start and then each of also (sizing and current) are the first candidates. A TPE search that stalls
+    hands the rest of the budget to a CMA-ES stage around its best feasible candidate."""
     import optuna
 
     if budget < 1:
         raise OptimiseError(f"the budget must be at least one candidate, not {budget}")
     optuna.logging.set_verbosity(optuna.logging.WARNING)
     study = optuna.create_study(direction="maximize", sampler=sampler_for(sampler, seed, budget))
-    if start is not None:
-        study.enqueue_trial(knobs_of(start["sizing"], space, start["current_ma"]))
+    for first in ([start] if start is not None else []) + list(also):
+        study.enqueue_trial(setting.block.knobs_of(first["sizing"], space, first["current_ma"]))
     results = []
     batch = batch or workers
     stop = (lambda done: stalled(done, budget)) if local and sampler == "tpe" else None
@@ -934,7 +721,7 @@ def search(base, space, budget, seed, setting, folder, bias, workers=2, sampler=
                  log, stop=stop)
         if len(results) < budget:
             best = max((result for result in results if result.feasible), key=lambda result: result.score)
-            fixed = {name: best.knobs[name] for name in FIXED_IN_LOCAL}
+            fixed = {name: best.knobs[name] for name in setting.block.fixed_in_local}
             local, sources = local_study(study, results, seed, fixed, batch)
             held = ", ".join(f"{name} {value:g}" for name, value in fixed.items())
             log(f"tpe stalled after {len(results)} candidates (best {best.score:+.2f} at {best.number}); cmaes around "
@@ -963,21 +750,6 @@ def local_start(results):
 
 # layout, extraction and final runs
 
-EXTRACT_CONFIG = """kind = "analog"
-kit = "ihp-sg13g2"
-
-[library]
-cells = ["cscd"]
-layout = "{layout}"
-schematic = "{schematic}"
-
-[[cell]]
-name = "cscd"
-ports = "RFIN RFOUT1 RFOUT2 VDD VSS"
-parasitics = "rc"
-"""
-
-
 def _command(command, what, cwd=ROOT):
     try:
         result = subprocess.run(command, cwd=cwd, capture_output=True, text=True)
@@ -987,36 +759,6 @@ def _command(command, what, cwd=ROOT):
         tail = (result.stdout + result.stderr).strip().splitlines()[-3:]
         raise OptimiseError(f"{what} failed (exit {result.returncode}): {' / '.join(tail)}")
     return result.stdout
-
-
-def lay_out(sizing_path, folder):
-    """GDS and extracted netlist of one sizing; gives the extracted text and the block area."""
-    folder = Path(folder).resolve()
-    gds = folder / "gds" / "cscd.gds"
-    schematic = folder / "cells" / "cscd.spice"
-    for path in (gds, schematic):
-        path.parent.mkdir(parents=True, exist_ok=True)
-    sizing = cscd.load(sizing_path)
-    schematic.write_text(cscd.netlist(sizing))
-    printed = _command(["make", "-s", "cscd-gds", f"CSCD_SIZING={Path(sizing_path).resolve()}", f"CSCD_GDS={gds}"],
-                       f"layout of {sizing_path}")
-    match = AREA_LINE.search(printed)
-    if not match:
-        raise OptimiseError(f"layout of {sizing_path}: the script printed no block size")
-    config = folder / "extract.toml"
-    config.write_text(EXTRACT_CONFIG.format(layout=gds.parent / "{cell}.gds", schematic=schematic.parent / "{cell}.spice"))
-    printed = _command(["signoff", "run", str(config), "--only", "drc,lvs", "-j", "1", "--out", str(folder / "signoff")],
-                       f"DRC and LVS of {sizing_path}")
-    for check_name in ("drc", "lvs"):
-        if not re.search(rf"(?m)^PASS\s+{check_name}\b", printed):
-            raise OptimiseError(f"{check_name.upper()} of {sizing_path} did not pass; see {folder / 'signoff'}")
-    # each extraction keeps its own log folder, because finals are extracted at once
-    _command(["signoff", "extract", str(config), "cscd", "-j", "1", "--to", str(folder / "extracted"),
-              "--out", str(folder / "signoff_extract")], f"extraction of {sizing_path}")
-    extracted = folder / "extracted" / "cscd.spice"
-    if not extracted.is_file():
-        raise OptimiseError(f"extraction of {sizing_path}: no {extracted}")
-    return extracted.read_text(), float(match.group(3))
 
 
 @dataclass
@@ -1037,8 +779,8 @@ class Final:
     ideal: list = field(default_factory=list)
     failed: str = ""
     before_trim: object = None
-    r2: dict = field(default_factory=dict)
-    r2_failed: str = ""
+    extra: dict = field(default_factory=dict)
+    laid_out: bool = True
 
     @property
     def worst(self):
@@ -1066,27 +808,38 @@ def _run_all(tasks, workers, setting):
 
 
 def characterise(name, sizing_path, setting, folder, workers=2, p1db=True, samples=MISMATCH_SAMPLES, log=say,
-                 plan=FINAL_SAMPLES):
+                 plan=None):
     """A sizing laid out and extracted, with every bench at every condition on both netlists.
 
-    samples mismatch runs of each bench and condition of plan go on the extraction as well."""
+    samples mismatch runs of each bench and condition of plan go on the extraction as well. A block with no
+    layout is judged on its schematic, which then stands in for the extraction with no shift."""
+    block = setting.block
+    plan = block.final_samples if plan is None else plan
     final = Final(name=name, sizing_path=str(sizing_path))
     folder = Path(folder)
     try:
-        sizing = cscd.load(sizing_path)
-        final.netlist, final.area_um2 = lay_out(sizing_path, folder / "layout")
-        log(f"{name}: laid out and extracted, {final.area_um2:.0f} um2")
-        netlists = {"schematic": cscd.netlist(sizing), "extracted": final.netlist}
+        sizing = block.load(sizing_path)
+        schematic = block.netlist(sizing)
+        laid = block.lay_out(sizing_path, folder / "layout")
+        if laid is None:
+            final.netlist, final.laid_out = schematic, False
+            netlists = {"schematic": schematic}
+            log(f"{name}: no layout, judged on the schematic")
+        else:
+            final.netlist, final.area_um2 = laid
+            netlists = {"schematic": schematic, "extracted": final.netlist}
+            log(f"{name}: laid out and extracted, {final.area_um2:.0f} um2")
         tasks, keys = [], []
         for view, cells in netlists.items():
             for corner in setting.conditions:
-                for kind in BENCHES:
+                for kind in block.benches:
                     tasks.append((kind, cells, corner, folder / view / corner.name / kind, 1, False))
                     keys.append((view, corner.name))
         if p1db:
             for corner in setting.conditions:
                 if corner.name in setting.locked:
-                    tasks.append(("p1db", final.netlist, corner, folder / "extracted" / corner.name / "p1db", 1, False))
+                    tasks.append(("p1db", final.netlist, corner, folder / "extracted" / corner.name / "p1db", 1,
+                              False))
                     keys.append(("p1db", corner.name))
         for bench, where in (plan if samples else ()):
             corner = condition(setting, where)
@@ -1101,14 +854,17 @@ def characterise(name, sizing_path, setting, folder, workers=2, p1db=True, sampl
                 final.mismatch.setdefault(key, []).append(derive(figures))
             else:
                 getattr(final, view).setdefault(key, {}).update(figures)
-    except (cscd.SizingError, spice.SimulationError, OptimiseError) as error:
+    except (ValueError, spice.SimulationError, OptimiseError) as error:
         final.failed = str(error)
         log(f"{name}: failed: {final.failed}")
         return final
+    if not final.laid_out:
+        final.extracted = final.schematic
     final.shifts = measure_shifts(final.schematic, final.extracted)
     judge(final, setting)
     worst = final.worst
-    log(f"{name}: after extraction least margin {worst.margin:+.2f} ({worst.row} at {worst.condition})"
+    view = "after extraction" if final.laid_out else "on the schematic"
+    log(f"{name}: {view} least margin {worst.margin:+.2f} ({worst.row} at {worst.condition})"
         + (f"; breaks {'; '.join(reason for reason, _ in final.broken)}" if final.broken else ""))
     return final
 
@@ -1120,7 +876,7 @@ def judge(final, setting):
     final.margins += sample_margins(final.mismatch, setting.rows)
     final.locked_margins = [item for item in final.margins if item.condition in setting.locked]
     final.broken = violations(final.extracted, setting.supply_limit_ma, supply_allowance_ma=supply_allowance(setting))
-    final.broken += line_violations(final.extracted, supplies=setting.spec.line_supplies)
+    final.broken += setting.block.final_checks(final, setting)
     final.broken += sample_violations(final.mismatch, setting.supply_limit_ma)
     final.ideal = [reason for reason, _ in phase_violations(final.schematic)]
 
@@ -1157,8 +913,8 @@ def sample_violations(mismatch, supply_limit_ma):
     return broken
 
 
-def p1db_margins(values, path=LIMITS, spec=None):
-    rows = [row for row in (spec.rows if spec is not None else limits.load(path).rows)
+def p1db_margins(values, path=None, spec=None):
+    rows = [row for row in (spec.rows if spec is not None else limits.load(path or limits.LOCKED).rows)
             if row.figure == "p1db.ip1db_dbm" and not row.samples]
     found = []
     for row in rows:
@@ -1186,69 +942,42 @@ def distinct(results):
     return kept
 
 
-# R2 made 40 percent larger
-
-def r2_variant(sizing):
-    """The sizing with R2 made larger by fewer parallel units, the count whose ratio lies nearest 1.4.
-
-    Gives the sizing and the ratio; R2 of one unit cannot be made larger this way."""
-    units = sizing["r2_segments"]
-    if units < 2:
-        raise OptimiseError(f"R2 of {units} unit cannot be made larger by fewer units")
-    fewer = min(range(1, units), key=lambda count: abs(units / count - R2_FACTOR))
-    variant = copy.deepcopy(sizing)
-    variant["r2_segments"] = fewer
-    return variant, units / fewer
-
-
-def r2_run(final, sizing, setting, folder, log=say):
-    """The final laid out again with R2 larger, and its gain difference after extraction at the locked corners."""
-    row = next(row for row in setting.rows if row.key == "gain_diff_db")
-    try:
-        variant, ratio = r2_variant(sizing)
-        load_sizing(variant, folder, f"{final.name} with R2 {ratio:.2f} times larger.")
-        extracted, _ = lay_out(Path(folder) / "sizing.yaml", Path(folder) / "layout")
-        found = {}
-        for name in setting.locked:
-            found[name] = setting.run("ac", extracted, condition(setting, name), Path(folder) / name)["gain_diff_db"]
-    except (cscd.SizingError, spice.SimulationError, OptimiseError) as error:
-        final.r2_failed = str(error)
-        final.broken.append((f"R2 run failed: {final.r2_failed.splitlines()[0]}", 1.0))
-        log(f"{final.name}: R2 run failed: {final.r2_failed}")
-        return
-    final.r2 = {"units": (sizing["r2_segments"], variant["r2_segments"]), "ratio": ratio, "gain_diff_db": found}
-    greatest = max(found.values())
-    log(f"{final.name}: R2 {ratio:.2f} times larger gives a gain difference of "
-        + ", ".join(f"{value:.3f} dB at {name}" for name, value in found.items()))
-    if greatest <= row.max:
-        final.broken.append((f"R2 {ratio:.2f} times larger leaves the gain difference at {greatest:.3f} dB at most "
-                             f"(row {row.max:g} dB), so the fault would pass", (row.max - greatest) / row.scale + 0.01))
-
+# the finals
 
 def run_final(index, result, setting, folder, workers, p1db, samples, log=say):
-    """One final: laid out as searched, CD trimmed on its own shifts, laid out again, sampled and R2 run."""
+    """One final: laid out as searched, prepared again on its own shifts, laid out again, sampled and run by its
+    block. A block without layout runs its final once, on the schematic."""
+    block = setting.block
     path = Path(folder) / f"final_{index}"
-    load_sizing(result.sizing, path / "first", f"Candidate {result.number} of the optimiser, final {index}.")
     log(f"final {index} is candidate {result.number} ({describe(result)})")
+    if not block.laid_out:
+        load_sizing(block, result.sizing, path, f"Candidate {result.number} of the optimiser, final {index}.")
+        final = characterise(f"final {index}", path / "sizing.yaml", setting, path / "runs", workers, p1db, samples,
+                             log)
+        final.number = result.number
+        if not final.failed:
+            block.final_runs(final, result.sizing, setting, path / "extra", log)
+        return final, result.sizing
+    load_sizing(block, result.sizing, path / "first", f"Candidate {result.number} of the optimiser, final {index}.")
     first = characterise(f"final {index} as searched", path / "first" / "sizing.yaml", setting,
                          path / "first" / "runs", workers, False, 0, log)
     first.number = result.number
     if first.failed:
         return first, None
     try:
-        trimmed = trim(result.sizing, Setting(**{**setting.__dict__, "shifts": first.shifts}), path / "trim")
-    except (cscd.SizingError, spice.SimulationError) as error:
-        first.failed = f"trim on its own shifts: {error}"
+        prepared = block.prepare(result.sizing, Setting(**{**setting.__dict__, "shifts": first.shifts}), path / "trim")
+    except (ValueError, spice.SimulationError) as error:
+        first.failed = f"{block.prepare_note or 'preparation'} on its own shifts: {error}"
         log(f"final {index}: failed: {first.failed}")
         return first, None
-    load_sizing(trimmed, path, f"Candidate {result.number} of the optimiser, final {index}, "
-                               "CD trimmed on its own layout's shifts.")
+    load_sizing(block, prepared, path, f"Candidate {result.number} of the optimiser, final {index}, "
+                                       "prepared again on its own layout's shifts.")
     final = characterise(f"final {index}", path / "sizing.yaml", setting, path / "runs", workers, p1db, samples, log)
     final.before_trim = first
     final.number = result.number
     if not final.failed:
-        r2_run(final, trimmed, setting, path / "r2", log)
-    return final, trimmed
+        block.final_runs(final, prepared, setting, path / "extra", log)
+    return final, prepared
 
 
 def share(workers, count):
@@ -1257,10 +986,6 @@ def share(workers, count):
 
 
 # the stage
-
-REFERENCE = ROOT / "designs" / "cscd.yaml"
-RECORD = ROOT / "designs" / "cscd_shifts.yaml"
-
 
 @dataclass
 class Outcome:
@@ -1282,18 +1007,25 @@ class Outcome:
     spread_source: str = ""
     sigmas: dict = field(default_factory=dict)
     spec: object = None
+    block: Block = None
 
 
-def optimise(base, space, budget, seed, folder, bias, start_current_ma, workers=2, finals=3, p1db=True,
-             samples=MISMATCH_SAMPLES, reference=REFERENCE, sampler="tpe", log=say, record=RECORD, local=True,
-             batch=BATCH, spec=None):
+BLOCK_RECORD = "block"
+
+
+def optimise(block, base, space, budget, seed, folder, bias, start_current_ma, workers=2, finals=3, p1db=True,
+             samples=MISMATCH_SAMPLES, reference=None, sampler="tpe", log=say, record=BLOCK_RECORD, local=True,
+             batch=BATCH, spec=None, also=()):
     """Shifts and sigmas from the reference layout, the search on corrected schematic figures, then the finals.
 
-    record is the last run's shifts file, or None to charge no spread; spec is the judged specification,
-    the locked one by default."""
+    record is the last run's shifts file, the block's own by default, or None to charge no spread; spec is the
+    judged specification, the locked one by default."""
     folder = Path(folder)
     spec = spec or limits.locked()
     rows = spec_rows(spec=spec)
+    reference = reference or block.reference
+    if record == BLOCK_RECORD:
+        record = block.record
 
     # spread of the shifts between the last run's layouts
     if record is None:
@@ -1307,26 +1039,26 @@ def optimise(base, space, budget, seed, folder, bias, start_current_ma, workers=
 
     # shifts and mismatch sigmas on the reference layout
     log(f"optimiser: schematic-to-extracted shifts from the layout of {reference}")
-    measured = characterise("reference", reference, setting({}, spec=spec), folder / "reference", workers, p1db, 0,
-                            log)
+    measured = characterise("reference", reference, setting({}, spec=spec, block=block), folder / "reference", workers,
+                            p1db, 0, log)
     if measured.failed:
         raise OptimiseError(f"the reference {reference} could not be laid out and run: {measured.failed}")
     try:
-        sigmas = measure_sigmas(measured, setting({}, spec=spec), folder / "reference" / "mismatch", workers, samples,
-                                log)
+        sigmas = measure_sigmas(measured, setting({}, spec=spec, block=block), folder / "reference" / "mismatch",
+                                workers, samples, log)
     except spice.SimulationError as error:
         raise OptimiseError(f"mismatch samples of the reference: {error}") from error
     for item in sigmas.values():
         log(f"optimiser: {item.row} worst at {item.worst}, sigma {item.sigma:.4f} at {item.condition}")
-    chosen_setting = setting(measured.shifts, spread, sigmas, spec)
-    final_setting = setting(measured.shifts, {}, sigmas, spec)
+    chosen_setting = setting(measured.shifts, spread, sigmas, spec, block)
+    final_setting = setting(measured.shifts, {}, sigmas, spec, block)
     judge(measured, final_setting)
 
     # search from the table stage
     log(f"optimiser: {budget} candidates, {sampler} sampler, seed {seed}, batches of {batch} on {workers} workers")
     start = {"sizing": base, "current_ma": start_current_ma}
     results = search(base, space, budget, seed, chosen_setting, folder, bias, workers, sampler, start=start, log=log,
-                     local=local, batch=batch)
+                     local=local, batch=batch, also=also)
 
     # lay out the best few at once and rank them after extraction
     ran = best_first(results)
@@ -1356,7 +1088,7 @@ def optimise(base, space, budget, seed, folder, bias, start_current_ma, workers=
                    reference_path=str(reference),
                    results=results, reference=measured, finals=done, chosen=chosen, chosen_name=name,
                    p1db=p1db, samples=samples, spread=spread, spread_where=where, spread_source=source, sigmas=sigmas,
-                   spec=spec)
+                   spec=spec, block=block)
 
 
 # report
@@ -1372,16 +1104,6 @@ def _samples_text(final, bench, where, key, pick):
     stats = sample_stats([figures[key] for figures in runs])
     value = stats["least"] if pick == "least" else stats["greatest"]
     return f"{pick} {value:.3f}, sigma {stats['sigma']:.3f}"
-
-
-def _r2_text(final):
-    if final.r2_failed:
-        return f"failed: {final.r2_failed.splitlines()[0]}"
-    if not final.r2:
-        return "not run"
-    units = final.r2["units"]
-    return (f"{units[0]} to {units[1]} units ({final.r2['ratio']:.2f} times): "
-            + ", ".join(f"{value:.2f}" for value in final.r2["gain_diff_db"].values()))
 
 
 def report_lines(outcome, plot=None):
@@ -1401,7 +1123,8 @@ def report_lines(outcome, plot=None):
         "slack to a binding row less the spread of the shifts between layouts and less three mismatch sigmas, "
         "counted in steps of 0.5 dB, 3 deg and 0.1 mA, and the score is the least of them. The hard constraints are "
         f"the gain difference at tt (at most {BALANCE_AT_TT_DB:g} dB) and the supply current with its allowance at "
-        "every condition. The drain MIM of each candidate is trimmed first for equal gains at tt.", "",
+        "every condition" + (f", with the block's own: {outcome.block.candidate_note}" if outcome.block.candidate_note
+                             else "") + ". " + outcome.block.prepare_note, "",
         "| Candidates | Count |", "|---|---|",
         f"| evaluated | {len(results)} |", f"| feasible | {len(feasible)} |",
         f"| infeasible | {len(results) - len(feasible) - len(failed)} |", f"| failed to run | {len(failed)} |",
@@ -1438,37 +1161,38 @@ def report_lines(outcome, plot=None):
         lines.append(f"| {condition_name} | " + " | ".join(
             f"{shift[name]:+.3f}" if name in shift else "" for name in BASE_FIGURES) + " |")
     stretch = {row.name: row for row in spec.rows if row.stretch}
-    lines += ["", "### Finals after extraction", "",
-              "Every bench at every condition on sign-off's extraction of each layout, with no spread charged and "
-              "the reference's three sigmas kept. The least margin covers the crossings and the finals' own mismatch "
-              "samples too; the locked column covers tt, ss_hot and ff_cold only. The finals run at once. Each is laid "
-              "out as searched, its drain MIM is trimmed again with the shifts of that layout, and the trimmed sizing "
-              "is laid out, run, sampled and ranked. It is then laid out once more with R2 about 40 percent larger, "
-              "and the gain difference of that layout at the locked corners must exceed the row somewhere, so that "
-              f"the planted fault would be caught. The stretch rows are {stretch['area'].max:g} um2 of area and "
-              f"{stretch['gain_difference_mc'].max:g} dB of gain difference for every mismatch sample at tt.", "",
+    block = outcome.block
+    columns = block.final_columns()
+    where = "sign-off's extraction of each layout" if block.laid_out else "the schematic, because the block has no layout"
+    stretch_text = " and ".join(f"{row.name} ({_limit_text(row)})" for row in stretch.values())
+    lines += ["", "### Finals", "",
+              f"Every bench at every condition on {where}, with no spread charged and the reference's three sigmas "
+              "kept. The least margin covers the crossings and the finals' own mismatch samples too; the locked column "
+              f"covers {', '.join(spec.locked_names)} only. The finals run at once. {block.final_note} "
+              f"The stretch rows are {stretch_text}.", "",
               "| Layout | Candidate | Area (um2) | Least margin | Locked corners | Input P1dB worst (dBm) | "
               "Gain difference over samples at tt (dB) | RFOUT1 gain over samples at ss_cold (dB) | "
               "Supply current over samples at ff_hot (mA) | "
-              "Gain difference with R2 larger, at the locked corners (dB) | "
-              "Broken | Outside the ideal-phase window |",
-              "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+              + "".join(f"{title} | " for title, _ in columns) + "Broken | Outside the ideal-phase window |",
+              "|---|---|---|---|---|---|---|---|---|" + "---|" * len(columns) + "---|---|"]
     shown = [outcome.reference]
     for final in outcome.finals:
         shown += [final.before_trim, final] if final.before_trim is not None else [final]
     for final in shown:
         if final.failed:
             lines.append(f"| {final.name} | {final.number or ''} | | failed: {final.failed.splitlines()[0]} "
-                         "| | | | | | | | |")
+                         "|" + " |" * (8 + len(columns)))
             continue
         p1db_text = f"{min(final.p1db.values()):.2f}" if final.p1db else "not run"
         broken = "; ".join(reason for reason, _ in final.broken) or "none"
-        lines.append(f"| {final.name} | {final.number or 'committed'} | {final.area_um2:.0f} | "
+        area = f"{final.area_um2:.0f}" if final.area_um2 is not None else "no layout"
+        lines.append(f"| {final.name} | {final.number or 'committed'} | {area} | "
                      f"{_margin_text(final.worst)} | {_margin_text(final.locked_worst)} | {p1db_text} | "
                      f"{_samples_text(final, 'ac', 'tt', 'gain_diff_db', 'greatest')} | "
                      f"{_samples_text(final, 'ac', 'ss_cold', 'gain_rfout1_db', 'least')} | "
-                     f"{_samples_text(final, 'op', 'ff_hot', 'idd_ma', 'greatest')} | {_r2_text(final)} | "
-                     f"{broken} | {'; '.join(final.ideal) or 'none'} |")
+                     f"{_samples_text(final, 'op', 'ff_hot', 'idd_ma', 'greatest')} | "
+                     + "".join(f"{text(final)} | " for _, text in columns)
+                     + f"{broken} | {'; '.join(final.ideal) or 'none'} |")
     lines += ["", "### Shifts re-measured on each final", "",
               "Extracted less schematic at the locked corners, on each final's own layout.", "",
               "| Layout | Condition | " + " | ".join(BASE_FIGURES) + " |", "|---|---|" + "---|" * len(BASE_FIGURES)]
@@ -1481,14 +1205,21 @@ def report_lines(outcome, plot=None):
     return lines
 
 
-def locked_names():
-    return [corner.name for corner in limits.load(LIMITS).corners]
+def _limit_text(row):
+    if row.min is not None and row.max is not None:
+        return f"{row.min:g} to {row.max:g} {row.unit}"
+    if row.max is not None:
+        return f"at most {row.max:g} {row.unit}"
+    if row.min is not None:
+        return f"at least {row.min:g} {row.unit}"
+    return "measured only"
 
 
 def candidates_csv(results):
     names = list(results[0].knobs) if results else []
+    extras = sorted({name for result in results for name in result.extra})
     lines = [",".join(["candidate", "sampler", "state", "score", "least_row", "least_condition"] + names
-                      + ["r2_gain_diff_db", "reason"])]
+                      + extras + ["reason"])]
     for result in results:
         state = "failed" if result.failed else "feasible" if result.feasible else "infeasible"
         worst = result.worst
@@ -1497,7 +1228,7 @@ def candidates_csv(results):
                                "" if result.score is None else f"{result.score:.4f}",
                                worst.row if worst else "", worst.condition if worst else ""]
                               + [f"{result.knobs[name]:g}" for name in names]
-                              + ["" if result.r2_gain_diff_db is None else f"{result.r2_gain_diff_db:.4f}"]
+                              + [f"{result.extra[name]:.4f}" if name in result.extra else "" for name in extras]
                               + ['"' + reason.replace('"', "'") + '"']))
     return "\n".join(lines) + "\n"
 

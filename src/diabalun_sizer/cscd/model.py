@@ -5,6 +5,8 @@ from dataclasses import dataclass, fields
 
 import numpy as np
 
+from .. import values
+
 BOLTZMANN = 1.380649e-23
 T0 = 290.0
 SOURCE_OHM = 50.0
@@ -16,8 +18,7 @@ OUTPUTS = (RFOUT1, RFOUT2)
 POSITIVE = ("r1", "r2", "r_gate", "load_r", "load_bias_r", "cin", "cout", "temp_k")
 
 
-class PredictionError(ValueError):
-    pass
+PredictionError = values.PredictionError
 
 
 @dataclass
@@ -47,16 +48,7 @@ class SmallSignal:
     load_bias_r: float = 5000.0
 
     def __post_init__(self):
-        for field in fields(self):
-            value = getattr(self, field.name)
-            if isinstance(value, bool) or not isinstance(value, (int, float, np.floating, np.integer)):
-                raise PredictionError(f"{field.name} must be a number, not {value!r}")
-            if not math.isfinite(value):
-                raise PredictionError(f"{field.name} must be finite, not {value!r}")
-            if field.name in POSITIVE and value <= 0:
-                raise PredictionError(f"{field.name} must be positive, not {value!r}")
-            if value < 0:
-                raise PredictionError(f"{field.name} must not be negative, not {value!r}")
+        values.check(((field.name, getattr(self, field.name)) for field in fields(self)), POSITIVE)
         if self.load_bias_r < self.load_r:
             raise PredictionError(f"load_bias_r ({self.load_bias_r:g} Ohm) is part of the load's shunt, so it "
                                   f"cannot be below load_r ({self.load_r:g} Ohm)")

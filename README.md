@@ -1,6 +1,6 @@
 # diabalun-sizer
 
-diabalun-sizer sizes, simulates, lays out and signs off an active balun for a 5.8 GHz receiver on the IHP SG13G2 process (1.2 V thin-oxide devices). The balun sits between a single-ended LNA and a double-balanced mixer. The first block is the common-source/drain (CS/CD) balun: one NMOS whose source output (RFOUT1) is in phase with RFIN and whose drain output (RFOUT2) is inverted, with rppd loads, cap_cmim coupling, a source capacitor that balances phase at 5.8 GHz, supply decoupling, and a servo bias that holds M1's source at a reference set by a cascoded PTAT loop with a start-up branch. Its design note is doc/cscd.md and its specification is signoff/cscd.limits.toml.
+diabalun-sizer sizes, simulates, lays out and signs off an active balun for a 5.8 GHz receiver on the IHP SG13G2 process (1.2 V thin-oxide devices). The balun sits between a single-ended LNA and a double-balanced mixer. The first block is the common-source/drain (CS/CD) balun: one NMOS whose source output (RFOUT1) is in phase with RFIN and whose drain output (RFOUT2) is inverted, with rppd loads, cap_cmim coupling, a source capacitor that balances phase at 5.8 GHz, supply decoupling, and a servo bias that holds M1's source at a reference set by a cascoded PTAT loop with a start-up branch. Its design note is doc/cscd.md and its specification is signoff/cscd.limits.toml. The second block is the three-transistor differential balun, sized by the same tool and held to its specification (signoff/diffpair.limits.toml) on the schematic, because it has no layout yet. Its design note is doc/diffpair.md.
 
 ## Getting started
 
@@ -16,17 +16,17 @@ and run the tests, build every netlist and layout from source, sign off and prin
 
 Both commands create the virtual environment in `.venv` and install the package on first use. `make check` is what CI runs, through `.ci/run`.
 
-Only a last sign-off line of `SIGNOFF PASS` means the block is signed off. `SIGNOFF OPEN` means every failing item is listed in signoff/pending, and the block is not signed off.
+Only a last sign-off line of `SIGNOFF PASS` means the block is signed off. `SIGNOFF OPEN` means every failing item is listed in signoff/pending, and the block is not signed off. `make signoff` runs signoff/cscd.toml and then signoff/diffpair.toml, and the differential balun stays OPEN while it has no layout.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
-| src/diabalun_sizer/ | the package and its command `diabalun-sizer` |
-| designs/ | committed sizings (designs/cscd.yaml) and the shift record of the last size run (designs/cscd_shifts.yaml) |
+| src/diabalun_sizer/ | the package and its command `diabalun-sizer`: shared machinery (kit, spice, lut, limits, search, check, circuits, report) and one package for each block (cscd/, diffpair/) with its hand equations, model, netlist writer and search space |
+| designs/ | committed sizings (designs/cscd.yaml, designs/diffpair.yaml) and the shift record of the last CS/CD size run (designs/cscd_shifts.yaml) |
 | cells/ | schematic netlists generated from the sizings |
 | loads/ | the mixer RF-pair load description and its generator |
-| benches/ | ngspice testbenches used by sign-off and by the tests |
+| benches/ | ngspice testbenches used by sign-off and by the tests; benches/diffpair/ holds the differential balun's, generated from the CS/CD benches by its make_benches.py |
 | layout/ | KLayout scripts |
 | signoff/ | sign-off configuration, the locked limits and the open items |
 | doc/ | design notes and the design review table |
@@ -38,12 +38,16 @@ Only a last sign-off line of `SIGNOFF PASS` means the block is signed off. `SIGN
 |---|---|
 | `diabalun-sizer netlist designs/cscd.yaml` | writes cells/cscd.spice from a sizing |
 | `diabalun-sizer lut sg13_lv_nmos --corners mos_tt,mos_ss,mos_ff` | writes the gm/ID tables of the NMOS for each corner and finger width into build/lut/ (doc/lut.md) |
-| `make lut-short` | writes the coarse mos_tt tables with 2, 6 and 10 um fingers into build/lut/short/ |
+| `make lut-short` | writes the coarse mos_tt tables with 1, 2, 6 and 10 um fingers into build/lut/short/ |
 | `make lut-plots` | builds the tables and draws the plots of doc/lut.md |
 | `diabalun-sizer size cscd --vdd 1.2 --f0 5.8e9 --idd-max 2.5m --load loads/mixer_rf_pair.yaml` | sizes the CS/CD balun from the tables into build/cscd/ (doc/size.md) |
 | `diabalun-sizer recorded build/cscd/sizing.yaml --locked` | prints the specification that a sizing was sized for, and fails unless it is the locked one |
 | `python3 loads/make_load.py loads/mixer_rf_pair.yaml --equivalent-at F0 --describe FILE` | writes the load description with its equivalent shunt R and C at F0, which a size at that f0 needs |
 | `make size-cscd` | runs the sizer on the full tables with the optimiser's default budget of 300 candidates on every core into build/cscd/ and copies its shift record to designs/cscd_shifts.yaml (about 16 minutes on 8 cores on commit 4067c4e; not run in CI) |
+| `diabalun-sizer size diffpair --vdd 1.2 --f0 5.8e9 --idd-max 2.5m` | sizes the differential balun into build/diffpair/ (doc/diffpair.md) |
+| `make size-diffpair` | runs that sizer on the full tables with 300 candidates on every core (not run in CI) |
+| `make adopt-diffpair` | copies build/diffpair/sizing.yaml over designs/diffpair.yaml and writes cells/diffpair.spice from it |
+| `make diffpair-check` | checks the predictions of designs/diffpair.yaml, sizes a short form (60 candidates, one final) into build/size-check-diffpair/ and checks it |
 | `make adopt-cscd` | copies build/cscd/sizing.yaml over designs/cscd.yaml, writes cells/cscd.spice from it and rebuilds the views |
 | `diabalun-sizer check build/cscd` | simulates the sizer's predictions at tt and holds them to their windows |
 | `make prediction-check-committed` | writes the predictions of designs/cscd.yaml on the short tables into build/size-check-committed/ and checks them |
@@ -52,7 +56,7 @@ Only a last sign-off line of `SIGNOFF PASS` means the block is signed off. `SIGN
 | `make netlist load cscd-gds` | builds the schematic, load and layout views into build/ |
 | `make test` | runs the unit and bench tests |
 | `make pending` | prints the open items |
-| `make crossings` | runs the op, ac, noise, zin and line benches on the extracted netlist at the five crossings, and the mismatch rows of signoff/crossings.toml at the crossings they name, and writes doc/crossings.md (minutes; not run in CI) |
+| `make crossings` | runs the op, ac, noise, zin and line benches on the extracted netlist at the five crossings, and the mismatch rows of signoff/crossings.toml at the crossings they name, and writes doc/crossings.md, then runs the op, ac and noise benches of the differential balun on its schematic at the same crossings into doc/diffpair_crossings.md (minutes; not run in CI) |
 | `make bias-study` | characterises each bias candidate in designs/study/ on the schematic at the corners and crossings (bias point, gains, noise, supply sensitivity and start-up), with mismatch spreads and the noise budget, into build/study/ (not run in CI) |
 
 `make cscd-gds` lays out build/cscd/sizing.yaml when that file exists and was sized for the locked specification, stops when it was sized for another, and lays out designs/cscd.yaml otherwise. It prints the file and its SHA-256. The schematic for sign-off is built from the same file, while the committed cells/cscd.spice is compared with it, so a sizing that has not been adopted into designs/ never signs off.

@@ -389,7 +389,7 @@ The servo keeps every device of the loop and the amplifier saturated at 1.08 V w
 
 ### Loop stability and start-up
 
-The servo's loop gain is measured by benches/loop_gain.sp on a schematic whose sense resistor ends on a separate node, closed for DC by a large inductor and driven through a large capacitor (`bias_study.loop_gain`, held against a two-pole loop by hand in tests/test_loop_gain.py). On the adopted sizing it gives, at each condition:
+The servo's loop gain is measured by benches/loop_gain.sp on a schematic whose sense resistor ends on a separate node, closed for DC by a large inductor and driven through a large capacitor (`loop_gain` in src/diabalun_sizer/cscd/study.py, held against a two-pole loop by hand in tests/test_loop_gain.py). On the adopted sizing it gives, at each condition:
 
 | Condition | tt | ss_hot | ff_cold | ss_cold | ff_hot_low | ff_hot | ss_hot_bcs | ff_cold_wcs |
 |---|---|---|---|---|---|---|---|---|

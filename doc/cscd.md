@@ -29,7 +29,7 @@ The figures below hold under these conditions, which the benches reproduce.
 
 ## Sizing
 
-The sizing is designs/cscd.yaml, written by the optimiser stage of `diabalun-sizer size cscd` (`make size-cscd` on commit 6338fd6, candidate 191 of 300, ranked first of three after extraction; doc/size.md) and adopted with `make adopt-cscd`. The servo bias was drawn by hand and the optimiser sized the core, the loop resistor and MP3 around it. The schematic cells/cscd.spice is generated from it by `diabalun-sizer netlist designs/cscd.yaml`, and every MOS device is written one instance per finger, because extraction returns one device per finger and the model adds fringe capacitance for each. Resistances are kit values at tt from a one-resistor operating point (`bias_study.resistance`), and capacitances from a one-capacitor ac run at 5.8 GHz and tt.
+The sizing is designs/cscd.yaml, written by the optimiser stage of `diabalun-sizer size cscd` (`make size-cscd` on commit 6338fd6, candidate 191 of 300, ranked first of three after extraction; doc/size.md) and adopted with `make adopt-cscd`. The servo bias was drawn by hand and the optimiser sized the core, the loop resistor and MP3 around it. The schematic cells/cscd.spice is generated from it by `diabalun-sizer netlist designs/cscd.yaml`, and every MOS device is written one instance per finger, because extraction returns one device per finger and the model adds fringe capacitance for each. Resistances are kit values at tt from a one-resistor operating point (`resistance` in src/diabalun_sizer/passives.py), and capacitances from a one-capacitor ac run at 5.8 GHz and tt.
 
 | Device | Kit cell | Size | Value at tt |
 |---|---|---|---|
@@ -60,7 +60,7 @@ The sizing is designs/cscd.yaml, written by the optimiser stage of `diabalun-siz
 | CDEC | cap_cmim | 4 units of 40 um x 40 um | 9.6 pF |
 | RDAMP | rsil | 10 um x 2 um | 2.3 Ohm |
 
-On the schematic at tt the bias-study bench reads 1.602 mA from VDD, of which M1 carries 1.492 mA and the bias network 0.110 mA, and 0.286 V on the source, which is 1.492 mA times R1 within 1 mV (`python -m diabalun_sizer.bias_study designs/study/servo.yaml`, doc/bias_study.md).
+On the schematic at tt the bias-study bench reads 1.602 mA from VDD, of which M1 carries 1.492 mA and the bias network 0.110 mA, and 0.286 V on the source, which is 1.492 mA times R1 within 1 mV (`python -m diabalun_sizer.bias_study designs/study/servo.yaml`, a module that is now `diabalun_sizer.cscd.study`; doc/bias_study.md).
 
 The drain is less capacitive than in the sizing before. The planted fault r2_plus_40pct, which draws R2 with 14 of its 19 units (1.36 times), raises the gain difference to 1.13, 1.11 and 1.04 dB at tt, ss_hot and ff_cold after extraction, which a resistive drain with omega R2 C of 1.0 would give, so the gain-difference row catches it (sign-off's faults check on commit f57fd41).
 

@@ -2,6 +2,8 @@
 
 `diabalun-sizer size cscd` sizes the common-source/drain balun from the supply, the carrier frequency, the supply-current limit and the load, using the gm/ID tables of `diabalun-sizer lut` (doc/lut.md). It runs in three stages. The hand stage applies the equal-load headroom equations of "Design of Common-Source/Drain Active Balun Using 90nm CMOS Technology" (Eq. 1 to 18) at any VDD. The table stage replaces the square law by the tables at the hand operating point and writes a complete sizing. The optimiser stage then searches width, current, loads and capacitors over the ngspice loop at the corners and crossings, lays out the best few candidates and ranks them on sign-off's extracted netlist.
 
+The sizer is shared by every block. Each block is a package under src/diabalun_sizer/ (cscd/ and diffpair/) that gives its netlist writer, its hand and table stages, its small-signal model and predictions, and its search space. The search loop, the finals and their ranking, the prediction check, the tables and the kit's passives are shared and name no block's devices. `diabalun-sizer size BLOCK` takes the block's package by name, and an unknown name lists the blocks that exist. The differential balun's sizer is described in doc/diffpair.md.
+
 ## Running the sizer
 
 Build the tables first (`make lut`), then run
@@ -153,7 +155,7 @@ The finals are ranked on their extracted figures over the locked corners, the cr
 
 ## Predictions and the prediction check
 
-The predictions are made for the sizing as written. The loop current follows from RS and the 10 um NMOS table, the mirrors and the replica are taken as ideal, and V1, V2 and VIN follow from the M1 current and the kit's resistor values. gm, gmb, gds, the gate and junction capacitances and gamma come from the 6 um table, and the gains at f0 and the integrated output noise come from the small-signal model in src/diabalun_sizer/predict.py. The report prints the paper's kT/C noise expression beside the per-node form with degeneration, and the check uses the per-node form.
+The predictions are made for the sizing as written. The loop current follows from RS and the 10 um NMOS table, the mirrors and the replica are taken as ideal, and V1, V2 and VIN follow from the M1 current and the kit's resistor values. gm, gmb, gds, the gate and junction capacitances and gamma come from the 6 um table, and the gains at f0 and the integrated output noise come from the small-signal model in src/diabalun_sizer/cscd/model.py. The report prints the paper's kT/C noise expression beside the per-node form with degeneration, and the check uses the per-node form.
 
 `diabalun-sizer check BUILD` simulates the written netlist at tt and holds each prediction to its window.
 
