@@ -9,7 +9,7 @@ import sys
 import pytest
 import yaml
 
-from diabalun_sizer import blocks, check, kit, lut, size, spice
+from diabalun_sizer import benches, blocks, check, kit, limits, lut, search, size, spice
 from diabalun_sizer import diffpair
 from diabalun_sizer.diffpair import design, model, space
 from conftest import ROOT
@@ -415,3 +415,50 @@ def test_check_holds_a_sized_build(tmp_path, tt_tables, capsys):
     print(f"  missed: {missed}")
     assert "| v_drain2_v |" in (output / "check.md").read_text()
     assert missed == ["phase_rfout1_ideal_deg", "phase_rfout2_ideal_deg"]
+
+
+# shunt trim for the balance at tt
+
+def stand_in_gains(first, second, slope):
+    """An ac bench whose RFOUT1 and RFOUT2 gains fall by slope dB per um2 of their own shunt."""
+    def run(kind, cells, corner, folder, **settings):
+        areas = {}
+        for name in ("XC1", "XC2"):
+            found = re.search(rf"(?m)^{name} \S+ \S+ cap_cmim w=([\d.]+)u l=([\d.]+)u", cells)
+            areas[name] = float(found[1]) * float(found[2]) if found else 0.0
+        return {"gain_rfout1_db": first - slope * areas["XC1"], "gain_rfout2_db": second - slope * areas["XC2"]}
+    return run
+
+
+def trim_setting():
+    return search.setting({}, spec=limits.judge(ROOT / "signoff" / "diffpair.limits.toml"), block=space.BLOCK)
+
+
+def unshunted():
+    base = yaml.safe_load(COMMITTED.read_text())
+    base["shunts"] = {"rfout1": None, "rfout2": None}
+    return base
+
+
+@pytest.mark.parametrize("first, second, side", [(-3.8, -4.2, "rfout1"), (-4.2, -3.8, "rfout2")])
+def test_trim_widens_the_stronger_side(tmp_path, monkeypatch, first, second, side):
+    print(f"trim: RFOUT1 {first} dB, RFOUT2 {second} dB, 0.004 dB per um2 of shunt")
+    monkeypatch.setattr(benches, "run", stand_in_gains(first, second, 0.004))
+    trimmed = space.trim(unshunted(), trim_setting(), tmp_path)
+    other = "rfout2" if side == "rfout1" else "rfout1"
+    assert trimmed["shunts"][other] is None
+    area = trimmed["shunts"][side]["width_um"] ** 2
+    print(f"  {side} shunt {trimmed['shunts'][side]['width_um']} um, left {abs(0.4 - 0.004 * area):.3f} dB")
+    assert abs(0.4 - 0.004 * area) <= 0.05
+
+
+def test_trim_leaves_a_balanced_block(tmp_path, monkeypatch):
+    monkeypatch.setattr(benches, "run", stand_in_gains(-4.0, -4.02, 0.004))
+    base = unshunted()
+    assert space.trim(base, trim_setting(), tmp_path) == base
+
+
+def test_trim_short_of_balance_keeps_the_widest(tmp_path, monkeypatch):
+    monkeypatch.setattr(benches, "run", stand_in_gains(-2.0, -4.0, 0.001))
+    trimmed = space.trim(unshunted(), trim_setting(), tmp_path)
+    assert trimmed["shunts"]["rfout1"]["width_um"] == space.TRIM_MIM_UM

@@ -19,6 +19,11 @@ LOOP_RESISTOR_UM = (1.0, 40.0)
 
 FIXED_IN_LOCAL = ("pair_finger_width_um", "reference_fingers")
 
+# shunt trim for the gain balance at tt
+TRIM_MIM_UM = 12.0
+TRIM_STEPS = 5
+TRIM_TOLERANCE_DB = 0.03
+
 
 @dataclass
 class Space:
@@ -138,6 +143,60 @@ def knobs_of(sizing, space, current_ma):
     }
 
 
+def trim(sizing, setting, folder):
+    """The shunt on the stronger output that brings the gains at tt together.
+
+    A shunt only lowers its own output, so the side whose corrected gain at tt is higher gets its shunt widened,
+    by false position on the shunt's area between its present size and the largest trim; one that needs more keeps
+    the largest."""
+    corner = search.condition(setting, search.BALANCE_CORNER)
+    shift = setting.shifts.get(search.BALANCE_CORNER, {})
+    runs = iter(range(TRIM_STEPS + 2))
+
+    def with_shunt(side, area):
+        trial = copy.deepcopy(sizing)
+        trial["shunts"] = {**trial["shunts"], side: _optional(area ** 0.5)}
+        return ordered(trial)
+
+    def excess(trial):
+        run = Path(folder) / f"trim_{next(runs)}"
+        parsed = search.load_sizing(BLOCK, trial, run)
+        figures = setting.run("ac", netlist.netlist(parsed), corner, run / "ac")
+        return (figures["gain_rfout1_db"] + shift.get("gain_rfout1_db", 0.0)
+                - figures["gain_rfout2_db"] - shift.get("gain_rfout2_db", 0.0))
+
+    # pick the stronger side
+    found = excess(sizing)
+    if abs(found) <= TRIM_TOLERANCE_DB:
+        return sizing
+    side, sign = ("rfout1", 1.0) if found > 0 else ("rfout2", -1.0)
+    present = (sizing.get("shunts") or {}).get(side)
+    low_area, low = (present["width_um"] * present["length_um"] if present else 0.0), sign * found
+    high_area = TRIM_MIM_UM ** 2
+    if low_area >= high_area:
+        return sizing
+    widest = with_shunt(side, high_area)
+    high = sign * excess(widest)
+    if high >= 0:
+        return widest
+
+    # close in on the area
+    best, best_excess = (sizing, low) if low < -high else (widest, -high)
+    for _ in range(TRIM_STEPS):
+        area = low_area + (high_area - low_area) * low / (low - high)
+        trial = with_shunt(side, area)
+        value = sign * excess(trial)
+        if abs(value) < best_excess:
+            best, best_excess = trial, abs(value)
+        if abs(value) <= TRIM_TOLERANCE_DB:
+            break
+        if value > 0:
+            low_area, low = area, value
+        else:
+            high_area, high = area, value
+    return best
+
+
 class DiffPair(search.Block):
     """The differential balun as the search sees it: no layout, so its finals are ranked on the schematic."""
     name = netlist.NAME
@@ -146,10 +205,14 @@ class DiffPair(search.Block):
     laid_out = False
     benches = ("op", "ac", "noise")
     fixed_in_local = FIXED_IN_LOCAL
-    final_samples = (("ac", "tt"), ("ac", "ss_hot"), ("op", "ff_hot"))
+    final_samples = (("ac", "tt"), ("ac", "ss_cold"), ("op", "ff_hot"))
     reference = REFERENCE
     record = None
+    prepare_note = "The shunt on the stronger output of each candidate is trimmed first for equal gains at tt."
     final_note = "The block has no layout, so each final is run once on its schematic."
+
+    def prepare(self, sizing, setting, folder):
+        return trim(sizing, setting, folder)
 
     # the search calls these with the block's own arguments
     suggest = staticmethod(suggest)

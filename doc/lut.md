@@ -26,7 +26,7 @@ The corners are the process sections of cornerMOSlv.lib in the installed kit, le
 | Grid | L (um) | VGS and VDS | VSB | Finger widths (um) | Device biases per corner |
 |---|---|---|---|---|---|
 | default | 0.13, 0.15, 0.18, 0.25, 0.35, 0.5, 0.7, 1.0, 2.0 | 0 to 1.2 V in 25 mV steps | 0 to 0.6 V in 0.1 V steps | 1, 2, 4, 6, 10 | 756,315 |
-| short | 0.13, 0.18, 0.25, 0.5, 1.0 | 0 to 1.2 V in 50 mV steps | 0 to 0.6 V in 0.1 V steps | 1, 2, 6, 10 | 87,500 |
+| short | 0.13, 0.18, 0.25, 0.5, 1.0 | 0 to 1.2 V in 50 mV steps | 0 to 0.6 V in 0.1 V steps | 1, 2, 4, 6, 10 | 109,375 |
 
 One table is written per corner and finger width, named `<device>_<corner>_w<width>.pkl` (for example build/lut/sg13_lv_nmos_mos_tt_w6.pkl). A decimal point in the width is written as `p`, so a 0.5 um finger gives `w0p5`. A table of the default grid is about 13.3 MB. The deck and log of each corner are kept in `runs/<corner>/` under the output folder, and the raw files are deleted once they have been read.
 
@@ -140,4 +140,4 @@ An op costs 6813 times the time per bias of the table build. The largest ID diff
 
     .venv/bin/diabalun-sizer lut sg13_lv_nmos --corners mos_tt --grid short --output build/lut/short
 
-This is one ngspice process with seven dc sweeps (one per VSB) of twenty devices. It writes build/lut/short/sg13_lv_nmos_mos_tt_w2.pkl and sg13_lv_nmos_mos_tt_w6.pkl for M1 (2 um is the finger width of designs/cscd.yaml, and 6 um the widest that the layout script draws cleanly), sg13_lv_nmos_mos_tt_w10.pkl for the NMOS of the bias loop, and sg13_lv_nmos_mos_tt_w1.pkl for the tail of the differential balun (1.9 MB each). VSB runs to 0.6 V, because the differential balun's common source sits near 0.45 V. With four widths and seven VSB points the command took 3.4 s wall on 2026-12-25 (a working tree on commit afd0bb7 with the package split uncommitted), against 1.3 s with three widths and five VSB points on 2026-12-24. `Library.table` raises `LutError` for any other width. It is read through the same API as the default tables and is meant for the sizer's CI runs (doc/size.md). The figures in this guide come from the default grid.
+This is one ngspice process with seven dc sweeps (one per VSB) of twenty-five devices. It writes build/lut/short/sg13_lv_nmos_mos_tt_w2.pkl and sg13_lv_nmos_mos_tt_w6.pkl for M1 (2 um is the finger width of designs/cscd.yaml, and 6 um the widest that the layout script draws cleanly), sg13_lv_nmos_mos_tt_w10.pkl for the NMOS of the bias loop, and sg13_lv_nmos_mos_tt_w1.pkl and sg13_lv_nmos_mos_tt_w4.pkl for the tail and the pair of the differential balun (1.9 MB each). VSB runs to 0.6 V, because the differential balun's common source sits at 0.37 V at tt in the adopted sizing and above 0.4 V in other candidates of its search. With five widths and seven VSB points the command took 3.4 s wall on 2026-12-25 (commit 696fdec with the 4 um width added uncommitted), against 1.3 s with three widths and five VSB points on 2026-12-24. `Library.table` raises `LutError` for any other width. It is read through the same API as the default tables and is meant for the sizer's CI runs (doc/size.md). The figures in this guide come from the default grid.
