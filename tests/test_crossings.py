@@ -7,7 +7,9 @@ import pytest
 
 from diabalun_sizer import crossings
 from diabalun_sizer.limits import Corner, Row
-from conftest import CASES
+from conftest import CASES, ROOT
+
+FIXTURES = ROOT / "tests" / "fixtures"
 
 DIGEST = "ab" * 32
 
@@ -171,6 +173,15 @@ def test_worst_crossing_in_both_orders(row, low, high, worse):
 def test_sim_output_met_and_missed_rows_accepted():
     crossings.check_exit(0, (CASES / "crossings_ac_met.txt").read_text(), "ac", "ff_hot")
     crossings.check_exit(1, (CASES / "crossings_noise_missed.txt").read_text(), "noise", "ss_hot_bcs")
+
+
+def test_row_missed_on_the_schematic_is_a_result():
+    print("signoff sim output of the differential balun's schematic, one row missed at ff_hot_low")
+    printed = (FIXTURES / "crossings_ac_missed_schematic.txt").read_text()
+    crossings.check_exit(1, printed, "ac", "ff_hot_low")
+    with pytest.raises(crossings.CrossingError, match="exited 1"):
+        crossings.check_exit(1, printed.replace("missed on the schematic", "measured on the schematic"), "ac",
+                             "ff_hot_low")
 
 
 @pytest.mark.parametrize("case, code, bench, corner, words", [

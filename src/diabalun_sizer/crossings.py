@@ -158,7 +158,7 @@ def check_exit(returncode, output, bench, crossing):
     head = f"{bench} {crossing}: "
     summary = next((line[len(head):].strip() for line in output.splitlines() if line.startswith(head)), None)
     clean = summary is not None and all(SUMMARY_ITEM.fullmatch(item) for item in summary.split(", "))
-    missed = re.search(r"(?m)^row \S+, missed:", output)
+    missed = re.search(r"(?m)^row \S+, missed( on the schematic)?:", output)
     if clean and (returncode == 0 or returncode == 1 and missed):
         return
     lines = output.strip().splitlines()
