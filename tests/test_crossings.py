@@ -367,7 +367,7 @@ def test_block_without_layout_is_run_on_its_schematic(project, monkeypatch):
     assert "simulated by sign-off on the schematic, in one nominal run" in text
     digest = crossings.hashlib.sha256(sizing.read_bytes()).hexdigest()
     assert f"on the schematic of the sizing diffpair.yaml (sha256 {digest})" in text
-    assert "(`make netlist load`)" in text
+    assert "The target builds the schematic and the load (`make netlist load`)" in text
 
 
 def test_laid_out_block_names_its_extraction(project):

@@ -36,7 +36,15 @@ def crossings_command(args):
     benches = tuple(name for name in args.benches.split(",") if name)
     if not benches:
         raise crossings.CrossingError("--benches names no bench")
-    crossings.run(args.config, args.output, runs=args.runs, timeout=args.timeout, benches=benches, sizing=args.sizing)
+    command = f"diabalun-sizer crossings {args.config} -o {args.output}"
+    if benches != crossings.BENCHES:
+        command += f" --benches {','.join(benches)}"
+    if args.sizing:
+        command += f" --sizing {args.sizing}"
+    if args.runs != crossings.RUNS:
+        command += f" --runs {args.runs}"
+    crossings.run(args.config, args.output, runs=args.runs, timeout=args.timeout, benches=benches, sizing=args.sizing,
+                  command=command)
     return 0
 
 

@@ -469,8 +469,8 @@ def render(plan, table, origin, config=CONFIG, runs=RUNS, samples=None, about=No
         "",
         "    make crossings",
         "",
-        "The target builds the schematic, the load" + (" and the layout (`make netlist load cscd-gds`)" if about.laid_out
-                                                       else " (`make netlist load`)") + " and then runs "
+        ("The target builds the schematic, the load and the layout (`make netlist load cscd-gds`)" if about.laid_out
+         else "The target builds the schematic and the load (`make netlist load`)") + " and then runs "
         f"`diabalun-sizer crossings {config}`. That command runs the {_words(plan.benches)} benches at each "
         f"crossing, at most {PARALLEL} at a time, as",
         "",
