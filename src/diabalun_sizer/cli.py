@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import blocks, check, crossings, kit, limits, lut, search, size, spice
+from . import blocks, check, crossings, kit, limits, lut, search, size, spice, values
 
 
 def _si(text):
@@ -69,7 +69,8 @@ def size_command(args):
     output = args.output or f"build/{block.NAME}"
     command = (f"diabalun-sizer size {block.NAME} --spec {spec} --vdd {args.vdd:g} --f0 {args.f0:g} "
                f"--idd-max {args.idd_max:g} "
-               f"--load {args.load} --lut {args.lut} --vov {args.vov if args.vov is not None else design.CHECKED_VOV:g} "
+               f"--load {args.load} --lut {args.lut} "
+               f"--vov {args.vov if args.vov is not None else design.CHECKED_VOV:g} "
                f"--candidates {args.candidates} "
                f"--seed {args.seed} --sampler {args.sampler} --batch {args.batch} --workers {args.workers} "
                f"--finals {args.finals} "
@@ -189,10 +190,12 @@ def main(argv=None):
     record.set_defaults(handler=recorded_command)
 
     args = parser.parse_args(argv)
+    reported = (blocks.BlockError, crossings.CrossingError, lut.LutError, kit.KitError, spice.SimulationError,
+                size.SizeError, check.CheckError, search.OptimiseError, limits.SpecError, values.PredictionError,
+                OSError) + blocks.errors()
     try:
         return args.handler(args)
-    except (blocks.BlockError, crossings.CrossingError, lut.LutError, kit.KitError, spice.SimulationError,
-            size.SizeError, check.CheckError, search.OptimiseError, limits.SpecError, OSError) + blocks.errors() as error:
+    except reported as error:
         print(f"diabalun-sizer: {error}", file=sys.stderr)
         return 1
 

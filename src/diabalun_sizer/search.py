@@ -1,12 +1,8 @@
 """Optimiser over the ngspice loop, for any block that describes itself to it."""
 
-import copy
-import math
-import re
 import statistics
 import subprocess
 import threading
-import tomllib
 import warnings
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field

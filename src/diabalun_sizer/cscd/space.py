@@ -7,7 +7,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import limits, search, spice
+from .. import search, spice
 from . import netlist
 
 ROOT = Path(__file__).resolve().parents[3]

@@ -27,7 +27,7 @@ Every figure is simulated by sign-off on the schematic, in one nominal run for e
 
 The rows measured by other benches or on the layout (input_p1db, area) and the mismatch rows (gain_difference_mc) are not run at the crossings.
 
-These figures were made by `diabalun-sizer crossings signoff/diffpair-crossings.toml -o doc/diffpair_crossings.md` on 2026-12-25, on commit f41c80f with a clean tree, on the schematic of the sizing designs/diffpair.yaml (sha256 9c51abd880e93c6c7b98155136e8d6bcf85d513ce5259c785a74b442e0ea17f5).
+These figures were made by `diabalun-sizer crossings signoff/diffpair-crossings.toml -o doc/diffpair_crossings.md --benches op,ac,noise --sizing designs/diffpair.yaml --runs build/crossings-diffpair` on 2026-12-25, on commit 58f29ce with a clean tree, on the schematic of the sizing designs/diffpair.yaml (sha256 9c51abd880e93c6c7b98155136e8d6bcf85d513ce5259c785a74b442e0ea17f5).
 
 ## Rerunning the crossings
 
@@ -35,7 +35,7 @@ You rerun every crossing and rewrite this page with
 
     make crossings
 
-The target builds the schematic, the load (`make netlist load`) and then runs `diabalun-sizer crossings signoff/diffpair-crossings.toml`. That command runs the op, ac and noise benches at each crossing, at most 3 at a time, as
+The target builds the schematic and the load (`make netlist load`) and then runs `diabalun-sizer crossings signoff/diffpair-crossings.toml`. That command runs the op, ac and noise benches at each crossing, at most 3 at a time, as
 
     signoff sim signoff/diffpair-crossings.toml BENCH --corner CROSSING --samples 0 -j 1 --out build/crossings-diffpair/CROSSING/BENCH
 
