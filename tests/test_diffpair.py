@@ -117,7 +117,7 @@ def test_netlist_outputs_on_the_right_drains():
 @pytest.mark.parametrize("change, message", [
     (lambda data: data.update(cell="cscd"), "not a diffpair sizing"),
     (lambda data: data.pop("tail"), "missing tail"),
-    (lambda data: data["tail"].update(fingers=data["reference_fingers"] * 3 + 1), "multiple of the reference"),
+    (lambda data: data.update(reference_fingers=3, tail={**data["tail"], "fingers": 10}), "multiple of the reference"),
     (lambda data: data["bias"]["gate"].update(length_um=1.0), "7 squares"),
     (lambda data: data.pop("loads"), "missing loads"),
     (lambda data: data["pair"].update(fingers=0), "at least 1"),
