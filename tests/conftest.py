@@ -43,3 +43,23 @@ def load_at(folder, frequency, description=ROOT / "loads" / "mixer_rf_pair.yaml"
     path = Path(folder) / "load.yaml"
     path.write_text(yaml.safe_dump(data))
     return path
+
+
+def ideal_load_and_ac(ss, f0):
+    """Deck lines of the mixer's inputs as ideal elements on both outputs (only the gate resistor noisy), and the
+    ac run at f0 that prints both gains and phases, for the ideal small-signal decks of the models."""
+    rest = 1 / (1 / ss.load_r - 1 / ss.load_bias_r)
+    lines = []
+    for side in ("1", "2"):
+        lines += [f"rgate{side} rfout{side} 0 {ss.load_bias_r:.9g}",
+                  f"rrest{side} rfout{side} 0 {rest:.9g} noisy=0",
+                  f"cload{side} rfout{side} 0 {ss.load_c:.9g}"]
+    return lines + [
+        ".control",
+        f"ac lin 1 {f0:g} {f0:g}",
+        "let gain1_db = db(v(rfout1) / v(rfin))",
+        "let gain2_db = db(v(rfout2) / v(rfin))",
+        "let phase1_deg = cph(v(rfout1) / v(rfin)) * 180 / pi",
+        "let phase2_deg = cph(v(rfout2) / v(rfin)) * 180 / pi",
+        "print gain1_db gain2_db phase1_deg phase2_deg",
+    ]

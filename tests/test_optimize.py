@@ -456,6 +456,25 @@ def test_final_whose_layout_fails_is_reported(base, tmp_path, monkeypatch):
     assert "| evaluated | 1 |" in text and "| first feasible | 1 |" in text
 
 
+def test_report_of_a_block_without_layout_names_no_shifts(base):
+    from diabalun_sizer.diffpair import space as diffpair_space
+
+    setting = search.setting({}, block=diffpair_space.BLOCK)
+    reference = search.Final(name="reference", sizing_path=str(COMMITTED), extracted=figures_at(LOCKED),
+                             schematic=figures_at(LOCKED), laid_out=False)
+    reference.margins = search.margins(reference.extracted, setting.rows)
+    results = [result_with(1, 0.2)]
+    results[0].knobs = {"pair_fingers": 16}
+    outcome = search.Outcome(budget=1, seed=1, sampler="tpe", workers=2, batch=8, reference_path=str(COMMITTED),
+                             results=results, reference=reference, finals=[], chosen={},
+                             chosen_name="candidate 1 (schematic only, no final ran)", p1db=False, samples=0,
+                             block=diffpair_space.BLOCK)
+    text = "\n".join(search.report_lines(outcome))
+    assert "No spread is charged, because the block has no layout." in text
+    assert "no schematic-to-extracted shift is added" in text and "### Shifts" not in text
+    assert "on the schematic, because the block has no layout" in text
+
+
 def test_mismatch_statistics():
     stats = search.sample_stats([0.1, 0.3, 0.2])
     assert stats["greatest"] == pytest.approx(0.3) and stats["sigma"] == pytest.approx(0.1)

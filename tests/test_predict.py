@@ -9,7 +9,7 @@ import pytest
 from diabalun_sizer import benches, cscd, kit, spice
 from diabalun_sizer.cscd import model as predict
 from diabalun_sizer.cscd.model import PredictionError, SmallSignal
-from conftest import ROOT
+from conftest import ROOT, ideal_load_and_ac
 
 F0 = 5.8e9
 
@@ -86,7 +86,6 @@ def test_spot_noise_by_hand():
 # ideal elements in ngspice
 
 def ideal_deck(ss):
-    rest = 1 / (1 / ss.load_r - 1 / ss.load_bias_r)
     lines = [
         "Ideal small-signal balun",
         f".temp {ss.temp_k - 273.15:.6g}",
@@ -109,19 +108,7 @@ def ideal_deck(ss):
         f"cout1 source rfout1 {ss.cout:.9g}",
         f"cout2 drain rfout2 {ss.cout:.9g}",
     ]
-    for side in ("1", "2"):
-        lines += [f"rgate{side} rfout{side} 0 {ss.load_bias_r:.9g}",
-                  f"rrest{side} rfout{side} 0 {rest:.9g} noisy=0",
-                  f"cload{side} rfout{side} 0 {ss.load_c:.9g}"]
-    lines += [
-        ".control",
-        f"ac lin 1 {F0:g} {F0:g}",
-        "let gain1_db = db(v(rfout1) / v(rfin))",
-        "let gain2_db = db(v(rfout2) / v(rfin))",
-        "let phase1_deg = cph(v(rfout1) / v(rfin)) * 180 / pi",
-        "let phase2_deg = cph(v(rfout2) / v(rfin)) * 180 / pi",
-        "print gain1_db gain2_db phase1_deg phase2_deg",
-    ]
+    lines += ideal_load_and_ac(ss, F0)
     for side in ("1", "2"):
         lines += [
             f"noise v(rfout{side}) vin lin 1 {F0:g} {F0:g} 1",

@@ -1136,11 +1136,14 @@ def report_lines(outcome, plot=None):
         lines += ["Candidates that failed to run:", ""]
         lines += [f"- candidate {result.number}: {result.failed.splitlines()[0]}" for result in failed]
         lines.append("")
+    block = outcome.block
+    spread_text = (f"The spread is the largest change of a row's shift between the reference's layout and a final's "
+                   f"own layout in the last run ({outcome.spread_source}). It is charged on the schematic stage only, "
+                   "because the finals are judged on their own extraction." if block.laid_out else
+                   "No spread is charged, because the block has no layout.")
     lines += ["### Allowances", "",
-              f"The spread is the largest change of a row's shift between the reference's layout and a final's "
-              f"own layout in the last run ({outcome.spread_source}). It is charged on the schematic stage only, "
-              "because the finals are judged on their own extraction. The mismatch sigma of each row is measured "
-              f"with {outcome.samples} samples on the reference's extraction, at the row's worst condition, and the "
+              f"{spread_text} The mismatch sigma of each row is measured with {outcome.samples} samples on the "
+              f"reference's {'extraction' if block.laid_out else 'schematic'}, at the row's worst condition, and the "
               "largest sigma of the row's figure over the conditions sampled for its bench is taken.", "",
               "| Row | Spread | Spread found at | Worst condition | Sigma | Sigma at | Three sigmas |",
               "|---|---|---|---|---|---|---|"]
@@ -1150,14 +1153,16 @@ def report_lines(outcome, plot=None):
                      f"{outcome.spread_where.get(row.name) or 'none'} | {sigma.worst if sigma else ''} | "
                      f"{f'{sigma.sigma:.4f}' if sigma else 'not measured'} | {sigma.condition if sigma else ''} | "
                      f"{f'{SIGMAS * sigma.sigma:.3f}' if sigma else ''} |")
-    lines += ["", f"### Shifts measured on the layout of {outcome.reference_path}", "",
-              "Extracted less schematic, added to every candidate's schematic figures.", "",
-              "| Condition | " + " | ".join(BASE_FIGURES) + " |", "|---|" + "---|" * len(BASE_FIGURES)]
-    for condition_name, shift in outcome.reference.shifts.items():
-        lines.append(f"| {condition_name} | " + " | ".join(
-            f"{shift[name]:+.3f}" if name in shift else "" for name in BASE_FIGURES) + " |")
+    if block.laid_out:
+        lines += ["", f"### Shifts measured on the layout of {outcome.reference_path}", "",
+                  "Extracted less schematic, added to every candidate's schematic figures.", "",
+                  "| Condition | " + " | ".join(BASE_FIGURES) + " |", "|---|" + "---|" * len(BASE_FIGURES)]
+        for condition_name, shift in outcome.reference.shifts.items():
+            lines.append(f"| {condition_name} | " + " | ".join(
+                f"{shift[name]:+.3f}" if name in shift else "" for name in BASE_FIGURES) + " |")
+    else:
+        lines += ["", "The block has no layout, so no schematic-to-extracted shift is added to the candidates."]
     stretch = {row.name: row for row in spec.rows if row.stretch}
-    block = outcome.block
     columns = block.final_columns()
     where = "sign-off's extraction of each layout" if block.laid_out else "the schematic, because the block has no layout"
     stretch_text = " and ".join(f"{row.name} ({_limit_text(row)})" for row in stretch.values())
@@ -1189,14 +1194,16 @@ def report_lines(outcome, plot=None):
                      f"{_samples_text(final, 'op', 'ff_hot', 'idd_ma', 'greatest')} | "
                      + "".join(f"{text(final)} | " for _, text in columns)
                      + f"{broken} | {'; '.join(final.ideal) or 'none'} |")
-    lines += ["", "### Shifts re-measured on each final", "",
-              "Extracted less schematic at the locked corners, on each final's own layout.", "",
-              "| Layout | Condition | " + " | ".join(BASE_FIGURES) + " |", "|---|---|" + "---|" * len(BASE_FIGURES)]
-    for final in outcome.finals:
-        for condition_name, shift in final.shifts.items():
-            if condition_name in outcome.reference.shifts and condition_name in spec.locked_names:
-                lines.append(f"| {final.name} | {condition_name} | " + " | ".join(
-                    f"{shift[name]:+.3f}" if name in shift else "" for name in BASE_FIGURES) + " |")
+    if block.laid_out:
+        lines += ["", "### Shifts re-measured on each final", "",
+                  "Extracted less schematic at the locked corners, on each final's own layout.", "",
+                  "| Layout | Condition | " + " | ".join(BASE_FIGURES) + " |",
+                  "|---|---|" + "---|" * len(BASE_FIGURES)]
+        for final in outcome.finals:
+            for condition_name, shift in final.shifts.items():
+                if condition_name in outcome.reference.shifts and condition_name in spec.locked_names:
+                    lines.append(f"| {final.name} | {condition_name} | " + " | ".join(
+                        f"{shift[name]:+.3f}" if name in shift else "" for name in BASE_FIGURES) + " |")
     lines += ["", f"Chosen: {outcome.chosen_name}.", ""]
     return lines
 
