@@ -171,7 +171,7 @@ The predictions are made for the sizing as written. The loop current follows fro
 
 The hand row simulates one finger at VGS = Vt + Vov and the hand stage's VDS and VSB. It runs only at a Vov of at least 0.2 V, because below about 0.175 V a correct 2/Vov already misses the window and no longer differs from 1/Vov by enough. The planted fault gmid_without_factor_2 (tests/faults/) drops the 2 from 2/Vov, and every `signoff run` shows the check catching it. A row that misses can be held open only by an `own:prediction-check/NAME/ROW` entry in signoff/pending. The prediction check is one of the project's own checks and is built, so its misses are listed under own rather than brief. The check fails if such a row passes or names no row.
 
-`make prediction-check`, which CI runs, writes the predictions of designs/cscd.yaml on the short tables into build/size-check-committed/ and checks them, then sizes a short form into build/size-check/ and checks that. The committed sizing goes first, because a fault in the hand stage can stop the short-form size before its check (with gm/ID = 1/Vov no multiple of four fingers fits the current limit). The short form runs the optimiser stage with 60 candidates in batches of 8, seed 1, one worker per core and one final without the p1db bench, on the short tables, where 6 um is the only finger width inside the layout limits. It reads the committed shift record, so its result follows the last full run. `make prediction-check` took 8 minutes on 8 cores (2026-12-25, after commit f57fd41, 2782 ngspice runs in the short form), twice its time before the servo, because every candidate and the final now run the line bench and the R2 run too. The planted fault gmid_without_factor_2 runs `make prediction-check-committed`, the first half alone, which takes about 4 seconds.
+`make prediction-check`, which CI runs, writes the predictions of designs/cscd.yaml on the short tables into build/size-check-committed/ and checks them, then sizes a short form into build/size-check/ and checks that. The committed sizing goes first, because a fault in the hand stage can stop the short-form size before its check (with gm/ID = 1/Vov no multiple of four fingers fits the current limit). The short form runs the optimiser stage with 60 candidates in batches of 8, seed 1, one worker per core and one final without the p1db bench, on the short tables, whose 2, 4 and 6 um fingers are the widths inside the layout limits, as on the full tables. The 4 um tables were added to the short grid for the differential balun, and the short form's result moved with them (phase of RFOUT2 29.9 deg from its ideal in CI on commit 2a20b1b, against 32.6 deg before). It reads the committed shift record, so its result follows the last full run. `make prediction-check` took 8 minutes on 8 cores (2026-12-25, after commit f57fd41, 2782 ngspice runs in the short form), twice its time before the servo, because every candidate and the final now run the line bench and the R2 run too. The planted fault gmid_without_factor_2 runs `make prediction-check-committed`, the first half alone, which takes about 4 seconds.
 
 ## Results at 1.2 V
 
