@@ -11,7 +11,7 @@ KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CSCD_SIZING := $(if $(wildcard build/cscd/sizing.yaml),build/cscd/sizing.yaml,designs/cscd.yaml)
 CSCD_GDS := build/gds/cscd.gds
 
-.PHONY: all setup netlist load cscd-sizing cscd-gds views lut lut-short lut-plots size-check size-cscd adopt-cscd prediction-check prediction-check-committed diffpair-check size-diffpair adopt-diffpair test signoff check pending crossings bias-study lock clean
+.PHONY: all setup netlist load cscd-sizing cscd-gds views lut lut-short lut-plots size-check size-cscd adopt-cscd prediction-check prediction-check-committed diffpair-check size-diffpair adopt-diffpair test signoff check verify-ci pending crossings bias-study lock clean
 
 all: signoff
 
@@ -135,7 +135,19 @@ pending:
 
 check: test views prediction-check diffpair-check
 	status=0; signoff run signoff/cscd.toml || status=$$?; \
-		signoff run signoff/diffpair.toml || status=$$?; $(MAKE) -s pending; exit $$status
+		signoff run signoff/diffpair.toml || status=$$?; \
+		$(MAKE) -s verify-ci || status=$$?; $(MAKE) -s pending; exit $$status
+
+# Both committed designs on the schematic after sign-off, without p1db, which sign-off runs after extraction.
+# verify runs signoff sim into its own build folder, so sign-off's reports must come out unchanged.
+VERIFY_CI := --corners tt,ss,ff --mc 10 --seed 1 --no-p1db --lut build/lut/short
+verify-ci: lut-short
+	@ls build/signoff/*/report.json >/dev/null 2>&1 || { echo "verify-ci: no report.json of signoff run"; exit 1; }
+	sha256sum build/signoff/*/report.json > build/signoff-reports.sha256
+	$(SIZER) verify designs/cscd.yaml $(VERIFY_CI) -o build/verify-cscd-ci
+	$(SIZER) verify designs/diffpair.yaml $(VERIFY_CI) -o build/verify-diffpair-ci
+	@sha256sum --check --quiet build/signoff-reports.sha256 || { echo "verify-ci: FAIL, sign-off's report.json changed"; exit 1; }
+	@echo "verify-ci: sign-off's $$(wc -l < build/signoff-reports.sha256) report.json files are unchanged"
 
 # benches at the crossings on the extracted netlist, outside CI
 crossings: netlist load cscd-gds

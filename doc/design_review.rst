@@ -276,10 +276,10 @@ Third review of the plan
 
 The plan was reviewed a third time before the crossings repair, the
 differential balun, verify, the layout checks, the second extraction and the
-views. Findings 17, 18 and 21 of that review are covered here. Findings 16,
-19 and 20 are not entered yet, although the lock change of finding 16 is
-built, because their own covering runs belong to the differential balun, the
-study storage and verify.
+views. Findings 17, 18, 20 and 21 of that review are covered here. Findings
+16 and 19 are not entered yet, although the lock change of finding 16 is
+built, because their own covering runs belong to the differential balun and
+the study storage.
 
 .. list-table::
    :header-rows: 1
@@ -325,6 +325,22 @@ study storage and verify.
        ss_cold and 0.035 mA at ff_hot, and the sizer's sigma is held
        against ``signoff sim`` on the same samples in
        tests/test_optimize.py.
+   * - 20
+     - ``signoff sim`` empties build/signoff/NAME by default, so verify would
+       delete sign-off's report.json, and a datasheet built from the last
+       table could publish schematic figures as signed off.
+     - medium
+     - verify passes ``--out BUILD/verify/signoff/RUN`` to every
+       ``signoff sim`` it starts. The datasheet is generated after
+       ``signoff run`` from its report.json and refuses a table not
+       simulated on the extracted netlist.
+     - ``make verify-ci``, the last step of ``make check``, takes the SHA-256
+       of every build/signoff/\*/report.json after both sign-off runs, runs
+       verify on designs/cscd.yaml and designs/diffpair.yaml, and fails if
+       any report changed. tests/test_verify.py holds the ``--out`` of every
+       run that verify composes under BUILD/verify/signoff. The datasheet
+       half is not covered, because the datasheet generator is not built
+       (brief:datasheet in signoff/pending).
    * - 21
      - The planted fault r2_plus_40pct must fail the gain-difference row,
        but the sizing adopted before had a capacitive drain at f0 (omega R2

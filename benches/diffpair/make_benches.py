@@ -8,7 +8,7 @@ from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 SOURCE = HERE.parent
-BENCHES = ("op", "ac", "noise", "p1db")
+BENCHES = ("op", "ac", "noise", "p1db", "device", "sweep")
 CELL = "diffpair"
 TITLE = "Differential balun"
 
@@ -24,6 +24,22 @@ print idd_ma v_source v_drain v_drain2 v_gate
 .endc
 """
 
+# the device bench prints the first finger of the pair and of the tail
+DEVICES = ("m1", "m2", "m3")
+QUANTITIES = (("id_a", "ids"), ("gm_s", "gm"), ("gds_s", "gds"), ("vth_v", "vth"), ("vdsat_v", "vdss"),
+              ("vds_v", "vds"), ("vgs_v", "vgs"))
+
+
+def device_control():
+    lines = [".control", "op", "* print the first finger of each device, as every finger has the same bias"]
+    for device in DEVICES:
+        names = []
+        for name, quantity in QUANTITIES:
+            lines.append(f"let {device}_{name} = @n.xdut.x{device}_1.nsg13_lv_nmos[{quantity}]")
+            names.append(f"{device}_{name}")
+        lines.append("print " + " ".join(names))
+    return "\n".join(lines + [".endc"]) + "\n"
+
 
 def converted(name, text):
     """One CS/CD bench with the differential balun in its place."""
@@ -37,10 +53,11 @@ def converted(name, text):
     if found != 1:
         raise SystemExit(f"{name}: expected one xdut line of the cscd cell, found {found}")
     body = body.replace(".include mixer_rf_pair.sp", ".include ../mixer_rf_pair.sp")
-    if name == "op":
-        body, found = re.subn(r"(?s)\.control\n.*?\.endc\n", OPERATING_POINT, body)
+    control = {"op": OPERATING_POINT, "device": device_control()}.get(name)
+    if control:
+        body, found = re.subn(r"(?s)\.control\n.*?\.endc\n", lambda match: control, body)
         if found != 1:
-            raise SystemExit("op: expected one control block")
+            raise SystemExit(f"{name}: expected one control block")
     return title + header + body
 
 

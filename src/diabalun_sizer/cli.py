@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import blocks, check, crossings, kit, limits, lut, search, size, spice, values
+from . import blocks, check, crossings, kit, limits, lut, search, size, spice, values, verify
 
 
 def _si(text):
@@ -106,6 +106,14 @@ def predict_command(args):
     return 0
 
 
+def verify_command(args):
+    command = (f"diabalun-sizer verify {args.target} --corners {args.corners} --mc {args.mc} --seed {args.seed}"
+               + (" --no-p1db" if args.no_p1db else "") + (f" -o {args.output}" if args.output else "")
+               + (f" --lut {args.lut}" if args.lut != "build/lut" else ""))
+    return verify.run(args.target, corners=args.corners, samples=args.mc, seed=args.seed, p1db=not args.no_p1db,
+                      output=args.output, tables=args.lut, jobs=args.jobs, command=command)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="diabalun-sizer", description="Active balun sizer for SG13G2")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -189,9 +197,22 @@ def main(argv=None):
     record.add_argument("--locked", action="store_true", help="fail unless it is the locked specification")
     record.set_defaults(handler=recorded_command)
 
+    checker = commands.add_parser("verify", help="run the benches of a sized design over corners and mismatch")
+    checker.add_argument("target", help="a build folder of size, or a sizing file")
+    checker.add_argument("--corners", default="tt,ss,ff",
+                         help="tt, ss and ff (the locked tt, ss_hot and ff_cold), a corner's own name, or crossings")
+    checker.add_argument("--mc", type=int, default=40, help="mismatch samples; 0 runs none")
+    checker.add_argument("--seed", type=int, default=1, help="seed of the mismatch samples")
+    checker.add_argument("--no-p1db", action="store_true", help="leave out the p1db bench")
+    checker.add_argument("-o", "--output", help="build folder for a sizing file, build/verify-NAME by default")
+    checker.add_argument("--lut", default="build/lut", help="folder of the tables, for a sizing file's predictions")
+    checker.add_argument("--jobs", type=int, default=verify.PARALLEL, help="signoff sim runs at once, one core each")
+    checker.set_defaults(handler=verify_command)
+
     args = parser.parse_args(argv)
     reported = (blocks.BlockError, crossings.CrossingError, lut.LutError, kit.KitError, spice.SimulationError,
                 size.SizeError, check.CheckError, search.OptimiseError, limits.SpecError, values.PredictionError,
+                verify.VerifyError,
                 OSError) + blocks.errors()
     try:
         return args.handler(args)

@@ -77,11 +77,13 @@ def write_outputs(output, files):
     staging.mkdir()
     try:
         for name, content in files.items():
+            (staging / name).parent.mkdir(parents=True, exist_ok=True)
             if isinstance(content, bytes):
                 (staging / name).write_bytes(content)
             else:
                 (staging / name).write_text(content)
         for name in files:
+            (output / name).parent.mkdir(parents=True, exist_ok=True)
             os.replace(staging / name, output / name)
     finally:
         shutil.rmtree(staging, ignore_errors=True)

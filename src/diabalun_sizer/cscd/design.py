@@ -12,6 +12,10 @@ from . import model, netlist, space, study
 
 ROOT = Path(__file__).resolve().parents[3]
 LIMITS = ROOT / "signoff" / "cscd.limits.toml"
+SIGNOFF = ROOT / "signoff" / "cscd.toml"
+CROSSINGS = ROOT / "signoff" / "crossings.toml"
+# devices whose first finger the device bench prints
+DEVICES = ("m1",)
 START = ROOT / "designs" / "cscd.yaml"
 RECORD = space.RECORD
 REFERENCE = space.REFERENCE

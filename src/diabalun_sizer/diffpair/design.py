@@ -12,6 +12,10 @@ from . import model, netlist, space
 
 ROOT = Path(__file__).resolve().parents[3]
 LIMITS = ROOT / "signoff" / "diffpair.limits.toml"
+SIGNOFF = ROOT / "signoff" / "diffpair.toml"
+CROSSINGS = ROOT / "signoff" / "diffpair-crossings.toml"
+# devices whose first finger the device bench prints
+DEVICES = ("m1", "m2", "m3")
 START = ROOT / "designs" / "diffpair.yaml"
 RECORD = None
 REFERENCE = space.REFERENCE

@@ -30,7 +30,7 @@ Only a last sign-off line of `SIGNOFF PASS` means the block is signed off. `SIGN
 | layout/ | KLayout scripts |
 | signoff/ | sign-off configuration, the locked limits and the open items |
 | doc/ | design notes and the design review table |
-| tests/ | unit and bench tests, with their own inputs in tests/cases/ |
+| tests/ | unit and bench tests, with their own inputs in tests/cases/ and files from sign-off and other tools in tests/fixtures/ |
 
 ## Commands
 
@@ -50,6 +50,7 @@ Only a last sign-off line of `SIGNOFF PASS` means the block is signed off. `SIGN
 | `make diffpair-check` | checks the predictions of designs/diffpair.yaml, sizes a short form (60 candidates, one final) into build/size-check-diffpair/ and checks it |
 | `make adopt-cscd` | copies build/cscd/sizing.yaml over designs/cscd.yaml, writes cells/cscd.spice from it and rebuilds the views |
 | `diabalun-sizer check build/cscd` | simulates the sizer's predictions at tt and holds them to their windows |
+| `diabalun-sizer verify build/cscd --corners tt,ss,ff --mc 40 --seed 7` | runs the benches of a sized design (a size build folder or a sizing file) on its schematic through `signoff sim` at the corners and under mismatch, with the prediction check, into BUILD/verify.md, verify.csv and plots/ (doc/verify.md) |
 | `make prediction-check-committed` | writes the predictions of designs/cscd.yaml on the short tables into build/size-check-committed/ and checks them |
 | `make prediction-check` | runs `make prediction-check-committed`, then sizes a short form (60 candidates in batches of 8, one final, one worker per core) into build/size-check/ and checks it |
 | `.venv/bin/python scripts/optimiser_benchmark.py` | runs the optimiser and random search with the same count and seed and prints their table (not run in CI) |
