@@ -299,6 +299,16 @@ def test_configuration_adds_a_sampled_twin_of_each_binding_row():
     assert {"phase_difference_samples", "supply_current_samples"} <= diffpair
 
 
+def test_row_corners_of_locked_project_and_twin_rows():
+    config = verify.configuration(CSCD, ROOT / "cells" / "cscd.spice", False, samples=10)
+    rows = {row.name: row for row in config.rows}
+    corners, crossings = ["tt", "ss_hot", "ff_cold"], ["ss_cold"]
+    assert verify.row_corners(rows["gain_difference"], corners, crossings) == set(corners + crossings)
+    assert verify.row_corners(rows["gain_difference_mc"], corners, crossings) == {"tt"}
+    assert verify.row_corners(rows["supply_current_mc"], corners, crossings) == {"ss_hot"}
+    assert verify.row_corners(rows["nf_worse_output_samples"], corners, crossings) == set(corners + crossings)
+
+
 def test_configuration_without_p1db():
     config = verify.configuration(CSCD, ROOT / "cells" / "cscd.spice", False, p1db=False)
     assert "p1db" not in config.benches

@@ -209,6 +209,7 @@ class Row:
     samples: bool
     corners: list | None
     entry: dict
+    twin: bool = False
 
     @property
     def bench(self):
@@ -267,7 +268,7 @@ def configuration(block, netlist, with_crossings, p1db=True, samples=40):
             entry = {key: row.entry[key] for key in ("figure", "min", "max", "unit") if key in row.entry}
             entry = {"name": f"{row.name}_samples", **entry, "samples": max(2, samples),
                      "about": f"every mismatch sample: {row.about}"}
-            added.append(Row(entry["name"], row.figure, entry["about"], True, None, entry))
+            added.append(Row(entry["name"], row.figure, entry["about"], True, row.corners, entry, twin=True))
     rows += added
     abouts = [row.about for row in rows]
     repeated = sorted({about for about in abouts if abouts.count(about) > 1})
@@ -664,10 +665,11 @@ def _stamp(judged):
 
 
 def row_corners(row, corners, crossings):
-    """The corners at which the specification holds the row: its own, tt for a sampled row, or all of them."""
+    """The corners at which the specification holds the row: its own, tt for a sampled row, or all of them; a sampled
+    twin holds its row's."""
     if row.corners:
         return set(row.corners)
-    if row.samples:
+    if row.samples and not row.twin:
         return {TYPICAL}
     return set(corners) | set(crossings)
 
