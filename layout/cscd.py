@@ -12,33 +12,14 @@ import klayout.db as db
 # Bytecode is kept out of src/ because KLayout runs this from the working tree.
 sys.dont_write_bytecode = True
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "src"))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 from diabalun_sizer import cscd as design  # noqa: E402
-
-GRID = 0.005
-LIBRARY = "SG13_dev"
-
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
-    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
-    "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
-    "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
-}
-METALS = {1: "Metal1", 2: "Metal2", 3: "Metal3", 4: "Metal4", 5: "Metal5", 6: "TopMetal1"}
-
-# cut, size, space, space inside a large array, enclosure
-CUTS = {
-    1: ("Via1", 0.19, 0.22, 0.29, 0.05),
-    2: ("Via2", 0.19, 0.22, 0.29, 0.05),
-    3: ("Via3", 0.19, 0.22, 0.29, 0.05),
-    4: ("Via4", 0.19, 0.22, 0.29, 0.05),
-    5: ("TopVia1", 0.42, 0.42, 0.42, 0.42),
-}
+from sg13g2 import METALS, RING, Canvas, LayoutError, box, geometry, mirror, slotted, snap, um  # noqa: E402
 
 # wiring, in um
 BUS = 2.0
 STRAP = 0.8
 SIDE = 1.0
-RING = 0.6
 PAD = 2.6
 RES_STRAP = 1.5
 RES_GAP = 0.9
@@ -62,121 +43,9 @@ LINE_PITCH = 0.6
 METAL_SPACE = 0.21
 
 
-def snap(value):
-    return round(value / GRID) * GRID
-
-
-def snap_down(value):
-    return math.floor(value / GRID + 1e-6) * GRID
-
-
 def fail(message):
     print(f"cscd layout: {message}", file=sys.stderr, flush=True)
     sys.exit(1)
-
-
-def box(x1, y1, x2, y2):
-    return db.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
-
-
-def slotted(area, limit=25.0, gap=1.0):
-    """Pieces of a wide sheet, split along x, so that none reaches the 30 um of the kit's slit rules."""
-    if area.width() <= limit or area.height() <= limit:
-        return [area]
-    count = math.ceil((area.width() + gap) / (limit / 2 + gap))
-    piece = (area.width() - (count - 1) * gap) / count
-    return [box(area.left + index * (piece + gap), area.bottom, area.left + index * (piece + gap) + piece, area.top)
-            for index in range(count)]
-
-
-def um(value):
-    return f"{value:.6g}u"
-
-
-def geometry(cell, name):
-    """Merged shapes of one layer in a PCell, as boxes sorted left to right."""
-    layout = cell.layout()
-    region = db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[name])))
-    region.merge()
-    return sorted((polygon.bbox().to_dtype(layout.dbu) for polygon in region.each()), key=lambda b: (b.left, b.bottom))
-
-
-class Canvas:
-    def __init__(self, layout, cell):
-        self.layout = layout
-        self.cell = cell
-
-    def layer(self, name):
-        return self.layout.layer(*LAYERS[name])
-
-    def rect(self, name, area):
-        self.cell.shapes(self.layer(name)).insert(area)
-        return area
-
-    def array(self, name, area, size, space, wide_space, limit):
-        def count(span, gap):
-            return int(math.floor((span - size) / (size + gap) + 1e-6)) + 1
-
-        # Arrays with more than limit rows and columns need the wider space (Cnt.b1, V1.b1).
-        columns, rows = count(area.width(), space), count(area.height(), space)
-        if columns > limit and rows > limit:
-            space = wide_space
-            columns, rows = count(area.width(), space), count(area.height(), space)
-        if columns < 1 or rows < 1:
-            fail(f"no {name} fits in {area}")
-        x0 = area.left + snap_down((area.width() - columns * size - (columns - 1) * space) / 2)
-        y0 = area.bottom + snap_down((area.height() - rows * size - (rows - 1) * space) / 2)
-        for column in range(columns):
-            for row in range(rows):
-                x, y = snap(x0 + column * (size + space)), snap(y0 + row * (size + space))
-                self.rect(name, db.DBox(x, y, x + size, y + size))
-
-    def vias(self, level, area, enclosure_x=None, enclosure_y=None):
-        name, size, space, wide, enclosure = CUTS[level]
-        inner = area.enlarged(-(enclosure if enclosure_x is None else enclosure_x),
-                              -(enclosure if enclosure_y is None else enclosure_y))
-        self.array(name, inner, size, space, wide, 3)
-
-    def contacts(self, area, enclosure_x, enclosure_y):
-        self.array("Cont", area.enlarged(-enclosure_x, -enclosure_y), 0.16, 0.18, 0.2, 4)
-
-    def stack(self, low, high, area):
-        for level in range(low, high + 1):
-            self.rect(METALS[level], area)
-        for level in range(low, high):
-            self.vias(level, area)
-
-    def pin(self, level, text, area):
-        number = LAYERS[METALS[level]][0]
-        self.cell.shapes(self.layout.layer(number, 2)).insert(area)
-        centre = area.center()
-        self.cell.shapes(self.layout.layer(number, 25)).insert(db.DText(text, centre.x, centre.y))
-
-    def place(self, child, x, y, rotation=0):
-        trans = db.DTrans(rotation, False, snap(x), snap(y))
-        self.cell.insert(db.DCellInstArray(child.cell_index(), trans))
-        return trans
-
-    def ring(self, inner):
-        """Contacted ptap ring just outside inner; returns its outer edge and its four sides."""
-        outer = inner.enlarged(RING, RING)
-        sides = {
-            "top": box(outer.left, inner.top, outer.right, outer.top),
-            "bottom": box(outer.left, outer.bottom, outer.right, inner.bottom),
-            "left": box(outer.left, inner.bottom, inner.left, inner.top),
-            "right": box(inner.right, inner.bottom, outer.right, inner.top),
-        }
-        for name, side in sides.items():
-            self.rect("Activ", side)
-            self.rect("Metal1", side)
-            if name in ("top", "bottom"):
-                self.contacts(side, 0.1, 0.22)
-            else:
-                self.contacts(side.enlarged(0, -0.2), 0.22, 0.1)
-        dbu = self.layout.dbu
-        implant = db.Region(outer.enlarged(0.1, 0.1).to_itype(dbu)) - db.Region(inner.enlarged(-0.1, -0.1).to_itype(dbu))
-        self.cell.shapes(self.layer("pSD")).insert(implant)
-        return outer, sides
 
 
 class Part:
@@ -280,19 +149,13 @@ class Row:
 class Balun:
     def __init__(self, values):
         self.values = values
-        self.layout = db.Layout()
-        self.layout.dbu = 0.001
-        self.layout.technology_name = "sg13g2"
-        self.top = self.layout.create_cell("cscd")
-        self.canvas = Canvas(self.layout, self.top)
+        self.canvas = Canvas.create("cscd")
+        self.layout, self.top = self.canvas.layout, self.canvas.cell
         self.rail_drops = []
         self.island_drops = []
 
     def pcell(self, name, **parameters):
-        cell = self.layout.create_cell(name, LIBRARY, parameters)
-        if cell is None:
-            fail(f"no PCell {LIBRARY}.{name}; KLAYOUT_PATH must name the kit's klayout folder")
-        return cell
+        return self.canvas.pcell(name, **parameters)
 
     def mim(self, rect):
         return self.pcell("cmim", w=um(rect.width_um), l=um(rect.length_um))
@@ -380,8 +243,8 @@ class Balun:
         bottom = snap(-length / 2)
 
         # place COUT1 and COUT2 mirrored about the vertical axis
-        self.cout = [box(-self.x_edge - 0.6 - width, bottom, -self.x_edge - 0.6, bottom + length),
-                     box(self.x_edge + 0.6, bottom, self.x_edge + 0.6 + width, bottom + length)]
+        right = box(self.x_edge + 0.6, bottom, self.x_edge + 0.6 + width, bottom + length)
+        self.cout = [mirror(right), right]
         for plate in self.cout:
             canvas.place(cout, plate.left, plate.bottom)
 
@@ -1159,8 +1022,9 @@ class Balun:
         for plate, edge in ((self.cout[0], outer.left), (self.cout[1], outer.right)):
             inside = plate.left + 1.2 if edge < 0 else plate.right - 1.2
             canvas.rect("TopMetal1", box(edge, -STUB / 2, inside, STUB / 2))
-        canvas.pin(6, "RFOUT1", box(outer.left, -STUB / 2, outer.left + STUB, STUB / 2))
-        canvas.pin(6, "RFOUT2", box(outer.right - STUB, -STUB / 2, outer.right, STUB / 2))
+        port = box(outer.right - STUB, -STUB / 2, outer.right, STUB / 2)
+        canvas.pin(6, "RFOUT1", mirror(port))
+        canvas.pin(6, "RFOUT2", port)
         tab = canvas.rect("Metal5", box(-STUB / 2, self.cin.top + 0.5, STUB / 2, outer.top))
         canvas.pin(5, "RFIN", box(tab.left, outer.top - STUB, tab.right, outer.top))
         rail = self.vdd_rail
@@ -1238,7 +1102,10 @@ def main():
           f" loop ratio {values.loop.ratio}, {values.loop.output_fingers} output fingers,"
           f" CC {values.amplifier.compensation.width_um} um, RZ {values.amplifier.zero_segments} units")
     balun = Balun(values)
-    balun.build()
+    try:
+        balun.build()
+    except LayoutError as error:
+        fail(str(error))
     output = Path(globals().get("output") or "build/gds/cscd.gds")
     output.parent.mkdir(parents=True, exist_ok=True)
     balun.layout.write(str(output))
