@@ -11,7 +11,7 @@ KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CSCD_SIZING := $(if $(wildcard build/cscd/sizing.yaml),build/cscd/sizing.yaml,designs/cscd.yaml)
 CSCD_GDS := build/gds/cscd.gds
 
-.PHONY: all setup netlist load cscd-sizing cscd-gds views lut lut-short lut-plots size-check size-cscd adopt-cscd prediction-check prediction-check-committed diffpair-check size-diffpair adopt-diffpair test signoff check verify-ci pending crossings bias-study lock clean
+.PHONY: all setup netlist load cscd-sizing cscd-gds views lut lut-short lut-plots size-check size-cscd adopt-cscd prediction-check prediction-check-committed diffpair-check size-diffpair adopt-diffpair test signoff check verify-ci pending crossings bias-study lock clean layout-checks
 
 all: signoff
 
@@ -46,6 +46,15 @@ cscd-gds: cscd-sizing
 	@test -s $(CSCD_GDS) || { echo "cscd-gds: no GDS written"; exit 1; }
 
 views: netlist load cscd-gds
+
+# The project's own layout checks run on every GDS in build/gds. A miss passes only while signoff/pending
+# holds it as own:CHECK/BLOCK/ITEM, and a check that cannot run fails.
+LAYOUT_CHECKS := guard_ring lu_b wide_metal_spacing
+layout-checks: cscd-gds
+	@ls build/gds/*.gds >/dev/null 2>&1 || { echo "layout-checks: no GDS in build/gds"; exit 1; }
+	@status=0; for gds in build/gds/*.gds; do for check in $(LAYOUT_CHECKS); do \
+		klayout -zz -r layout/checks/$$check.py -rd gds=$$gds -rd pending=signoff/pending || status=1; \
+	done; done; exit $$status
 
 # gm/ID tables of the NMOS at three corners, every finger width
 lut: setup
@@ -133,7 +142,7 @@ pending:
 	@echo "== signoff/pending"
 	@grep -v '^#' signoff/pending
 
-check: test views prediction-check diffpair-check
+check: test views layout-checks prediction-check diffpair-check
 	status=0; signoff run signoff/cscd.toml || status=$$?; \
 		signoff run signoff/diffpair.toml || status=$$?; \
 		$(MAKE) -s verify-ci || status=$$?; $(MAKE) -s pending; exit $$status

@@ -41,6 +41,10 @@ LINE = 2.5
 LINE_WIDTH = 0.3
 LINE_PITCH = 0.6
 METAL_SPACE = 0.21
+WIDE_TIE = 9.9
+SLOT = 0.6
+PLATE_CLEAR = 1.2
+LANDING_SPACE = 0.3
 
 
 def fail(message):
@@ -153,6 +157,7 @@ class Balun:
         self.layout, self.top = self.canvas.layout, self.canvas.cell
         self.rail_drops = []
         self.island_drops = []
+        self.damping = None
 
     def pcell(self, name, **parameters):
         return self.canvas.pcell(name, **parameters)
@@ -797,11 +802,16 @@ class Balun:
         low, high = (half - LINE, half) if sign < 0 else (outer, outer + SIDE)
         side = box(sign * low, activ.bottom - 0.25 - STRAP, sign * high, activ.top + 0.25 + STRAP)
 
-        # join the gates at both ends and frame them on Metal1 from the outer side bar
+        # join the gates at both ends, at least 0.3 um wide for a contact, and frame them on Metal1 from the
+        # outer side bar
         inner = centres[-1] + 0.43 if sign < 0 else centres[0] - 0.43
+        low, high = gates[0].left, gates[-1].right
+        if high - low < 0.3:
+            middle = (low + high) / 2
+            low, high = snap(middle - 0.15), snap(middle + 0.15)
         for edge, direction in ((activ.top, 1), (activ.bottom, -1)):
-            canvas.rect("GatPoly", box(gates[0].left, edge + direction * 0.12, gates[-1].right, edge + direction * 0.56))
-            canvas.contacts(box(gates[0].left, edge + direction * 0.30, gates[-1].right, edge + direction * 0.46), 0.07, 0.0)
+            canvas.rect("GatPoly", box(low, edge + direction * 0.12, high, edge + direction * 0.56))
+            canvas.contacts(box(low, edge + direction * 0.30, high, edge + direction * 0.46), 0.07, 0.0)
             canvas.rect("Metal1", box(side.left if sign < 0 else side.right, edge + direction * 0.25, inner,
                                       edge + direction * (0.25 + STRAP)))
         canvas.rect("Metal1", side)
@@ -811,13 +821,26 @@ class Balun:
         sheet = box(centres[0] - 0.145, activ.bottom, centres[-1] + 0.145, activ.top)
         return side, sheet
 
+    def join_plate(self, metal, cout):
+        """Fill Metal5 between a MOS capacitor on its output's net and that output's bottom plate.
+
+        Under a small output MIM the capacitor's Metal5 starts just above the plate, which the PCell draws
+        0.6 um outside its MIM, and a gap under M5.f's 0.6 um would be a notch or a space fault."""
+        plate = cout.enlarged(0.6, 0.6)
+        left, right = max(metal.left, plate.left), min(metal.right, plate.right)
+        if right - left >= 0.3 and plate.top < metal.bottom < plate.top + 0.6:
+            self.canvas.rect("Metal5", box(left, plate.top - 0.1, right, metal.bottom + 0.1))
+
     def draw_mos_caps(self, half, band):
         canvas = self.canvas
+        self.caps_top = None
 
         # stack the source capacitor into COUT1's bottom plate and feed its gate from a VDD line at the left edge
         if -1 in self.caps:
             side, sheet = self.draw_mos_cap(-1, half)
+            self.caps_top = max(side.top, sheet.top)
             canvas.stack(2, 5, sheet)
+            self.join_plate(sheet, self.cout[0])
             canvas.stack(1, 4, side)
             line = box(side.left, band, side.left + LINE, side.top)
             for level in (3, 4):
@@ -827,7 +850,9 @@ class Balun:
         # gate the drain capacitor from COUT2's bottom plate and drop its sources onto the ring tie
         if 1 in self.caps:
             side, sheet = self.draw_mos_cap(1, half)
+            self.caps_top = max(self.caps_top or side.top, side.top, sheet.top)
             canvas.stack(1, 5, side)
+            self.join_plate(side, self.cout[1])
             plate = self.cout[1].right + 0.6
             if side.left > plate - 1.0:
                 canvas.rect("Metal5", box(plate - 1.0, side.bottom, side.left + 0.1, side.top))
@@ -845,8 +870,14 @@ class Balun:
         self.vdd_rail = canvas.rect("TopMetal1", box(-half, bottom, half, top))
 
         # The rail carries its own via arrays, so a drop into it adds only Via1 and keeps the cuts on one grid.
+        # A Metal1 drop above the damping resistor's upper landing, which meets the rail's lower edge, stops
+        # M1.e's 0.22 um above it.
+        landing = self.damping_half_width() + LANDING_SPACE
         for low, column in self.rail_drops:
-            area = box(column.left, self.vss_rail.bottom + 0.1, column.right, self.vss_rail.top - 0.1)
+            foot = 0.1
+            if low == 1 and column.right > -landing and column.left < landing:
+                foot = LANDING_SPACE
+            area = box(column.left, self.vss_rail.bottom + foot, column.right, self.vss_rail.top - 0.1)
             for piece in slotted(box(column.left, area.bottom, column.right, column.bottom + 0.1)):
                 canvas.rect(METALS[low], piece)
             if low == 1:
@@ -883,10 +914,20 @@ class Balun:
         _, self.decap_columns, grid_width = best
         return grid_width
 
+    def damping_cell(self):
+        if self.damping is None:
+            damping = self.values.damping
+            self.damping = self.pcell("rsil", w=um(damping.width_um), l=um(damping.length_um))
+        return self.damping
+
+    def damping_half_width(self):
+        """Half the width of the damping resistor's landings, which are centred on the axis."""
+        ends = geometry(self.damping_cell(), "Metal1")
+        return max(item.width() for item in ends) / 2 + FLANK
+
     def draw_damping(self, top):
-        values, canvas = self.values, self.canvas
-        damping = values.damping
-        cell = self.pcell("rsil", w=um(damping.width_um), l=um(damping.length_um))
+        canvas = self.canvas
+        cell = self.damping_cell()
         ends = sorted(geometry(cell, "Metal1"), key=lambda item: item.bottom)
         low, high = ends[0], ends[-1]
 
@@ -937,8 +978,13 @@ class Balun:
         plate_top = cout_top - self.cout_inset
         cin, cin_cell = values.cin, self.mim(values.cin)
 
+        # Under a small output MIM the MOS capacitors reach above it. The input plates then keep M5.f's 0.6 um
+        # from their Metal5, which the PCell draws 0.6 um outside its MIM.
+        clear = -math.inf if self.caps_top is None else self.caps_top + PLATE_CLEAR
+
         # place CIN above M1 and bring the gate up to its top plate
-        bottom = snap(max(cout_top + 1.5, plate_top + TM1_SPACE - self.inset(cin_cell, cin), self.gate_pad.top + 0.9))
+        bottom = snap(max(cout_top + 1.5, plate_top + TM1_SPACE - self.inset(cin_cell, cin), self.gate_pad.top + 0.9,
+                          clear))
         self.cin = box(-cin.width_um / 2, bottom, -cin.width_um / 2 + cin.width_um, bottom + cin.length_um)
         canvas.place(cin_cell, self.cin.left, self.cin.bottom)
         canvas.rect("TopMetal1", box(self.gate_pad.left, self.gate_pad.bottom, self.gate_pad.right, bottom + 1.2))
@@ -948,7 +994,7 @@ class Balun:
         if values.cs is None and values.cd is None:
             return
         link = snap(max(plate_top + TM1_SPACE, cout_top + 0.6))
-        bottom = snap(link + 2.7)
+        bottom = snap(max(link + 2.7, clear))
         low, high = 0.0, math.inf
         for rect, sign in ((values.cs, -1), (values.cd, 1)):
             if rect is None:
@@ -1013,10 +1059,14 @@ class Balun:
         if self.cd is not None:
             canvas.rect("Metal5", box(self.cd.right, self.cd.bottom, sides["right"].right, self.cd.top))
 
-        # tie the inner ring to the outer one under both outputs, as wide as the inner ring's sides allow
+        # Tie the inner ring to the outer one under both outputs, as wide as the inner ring's sides allow. A tie
+        # of 10 um or more is slotted across, because M1.f would then hold the core ring and the MOS capacitor
+        # frames 0.6 um away.
         reach = self.drain_y
-        canvas.rect("Metal1", box(sides["left"].right - 0.1, -reach, self.core_ring.left + RING / 2, reach))
-        canvas.rect("Metal1", box(self.core_ring.right - RING / 2, -reach, sides["right"].left + 0.1, reach))
+        spans = [(-reach, reach)] if 2 * reach < WIDE_TIE else [(-reach, -SLOT / 2), (SLOT / 2, reach)]
+        for low, high in spans:
+            canvas.rect("Metal1", box(sides["left"].right - 0.1, low, self.core_ring.left + RING / 2, high))
+            canvas.rect("Metal1", box(self.core_ring.right - RING / 2, low, sides["right"].left + 0.1, high))
 
         # bring the ports to the edges
         for plate, edge in ((self.cout[0], outer.left), (self.cout[1], outer.right)):
