@@ -487,12 +487,12 @@ def test_p1db_margin_just_past_the_row():
     assert [item.margin > 0 for item in found] == [True, False]
 
 
-def test_mos_capacitor_never_has_one_finger(base):
-    assert [space.cap_fingers(count) for count in (0.4, 0.6, 1.4, 1.6, 2.4)] == [0, 2, 2, 2, 2]
+def test_mos_capacitor_takes_the_nearest_finger_count(base):
+    assert [space.cap_fingers(count) for count in (0.4, 0.6, 1.4, 1.6, 2.4)] == [0, 1, 1, 2, 2]
     knobs = space.knobs_of(base, SPACE, 1.61)
     knobs.update(fingers=12, r1_segments=4, source_cap_per_finger=0.08, drain_cap_per_finger=0.04)
     sizing = space.apply(base, knobs, flat_bias)
-    assert sizing["source_cap_fingers"] == 2 and sizing["drain_cap_fingers"] == 0
+    assert sizing["source_cap_fingers"] == 1 and sizing["drain_cap_fingers"] == 0
 
 
 # mismatch allowance

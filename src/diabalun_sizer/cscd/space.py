@@ -28,22 +28,18 @@ REFERENCE_RATIO = 32
 
 FIXED_IN_LOCAL = ("finger_width_um", "length_um", "r1_segments")
 
-# Layout script limits, found by laying out and checking sizings across the space: fingers wider than
-# 6 um break M1.f at the ring tie, an output capacitor narrower than 3 fingers plus 7 um lets the MOS
-# capacitors reach the input plates, a loop resistor past 21.5 um meets the damping resistor, and a
-# one-finger MOS capacitor has no room for its gate contacts.
-WIDEST_FINGER_UM = 6.0
-LOOP_RESISTOR_UM = (1.0, 21.5)
-
-
-def least_cout_um(finger_width):
-    return max(3 * finger_width + 7.0, 14.0)
+# Layout script limits, found by laying out and checking sizings at and past each edge: 12 um fingers
+# break M5.b beside the source plate and leave the source capacitor unjoined, an output capacitor of 8 um
+# leaves it unjoined with 10 um fingers and one of 6 um is refused with 2 um fingers, and the script refuses
+# a loop resistor of 170 um, which no longer fits under the decoupling.
+WIDEST_FINGER_UM = 10.0
+LEAST_COUT_UM = 10.0
+LOOP_RESISTOR_UM = (1.0, 165.0)
 
 
 def cap_fingers(count):
-    """A MOS capacitor of none or at least two fingers, because one gate leaves no room for its contacts."""
-    count = round(count)
-    return 2 if count == 1 else count
+    """The nearest whole number of fingers of a MOS capacitor; one finger is drawn with its gate contacts."""
+    return round(count)
 
 
 # drain capacitor trim for the gain balance at tt
@@ -157,7 +153,7 @@ def apply(base, knobs, bias):
     sizing["source_cap_fingers"] = cap_fingers(fingers * knobs["source_cap_per_finger"])
     sizing["drain_cap_fingers"] = cap_fingers(fingers * knobs["drain_cap_per_finger"])
     sizing["cin"] = _square(round(knobs["cin_side_um"], 2))
-    sizing["cout"] = _square(round(max(knobs["cout_side_um"], least_cout_um(knobs["finger_width_um"])), 2))
+    sizing["cout"] = _square(round(max(knobs["cout_side_um"], LEAST_COUT_UM), 2))
     loop = sizing["bias"]["loop"]
     loop["output_fingers"] = int(knobs["output_fingers"])
     if sizing["bias"]["scheme"] == "servo":

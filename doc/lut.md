@@ -140,4 +140,4 @@ An op costs 6813 times the time per bias of the table build. The largest ID diff
 
     .venv/bin/diabalun-sizer lut sg13_lv_nmos --corners mos_tt --grid short --output build/lut/short
 
-This is one ngspice process with seven dc sweeps (one per VSB) of twenty-five devices. It writes build/lut/short/sg13_lv_nmos_mos_tt_w2.pkl and sg13_lv_nmos_mos_tt_w6.pkl for M1 (2 um is the finger width of designs/cscd.yaml, and 6 um the widest that the layout script draws cleanly), sg13_lv_nmos_mos_tt_w10.pkl for the NMOS of the bias loop, and sg13_lv_nmos_mos_tt_w1.pkl and sg13_lv_nmos_mos_tt_w4.pkl for the tail and the pair of the differential balun (1.9 MB each). VSB runs to 0.6 V, because the differential balun's common source sits at 0.37 V at tt in the adopted sizing and above 0.4 V in other candidates of its search. With five widths and seven VSB points the command took 3.4 s wall on 2026-12-25 (commit 696fdec with the 4 um width added uncommitted), against 1.3 s with three widths and five VSB points on 2026-12-24. `Library.table` raises `LutError` for any other width. It is read through the same API as the default tables and is meant for the sizer's CI runs (doc/size.md). The figures in this guide come from the default grid.
+This is one ngspice process with seven dc sweeps (one per VSB) of twenty-five devices. It writes build/lut/short/sg13_lv_nmos_mos_tt_w2.pkl and sg13_lv_nmos_mos_tt_w6.pkl for M1 (2 um is the finger width of designs/cscd.yaml, and 6 um the width of the table stage), sg13_lv_nmos_mos_tt_w10.pkl for the NMOS of the bias loop and the widest M1 finger that the layout script draws, and sg13_lv_nmos_mos_tt_w1.pkl and sg13_lv_nmos_mos_tt_w4.pkl for the tail and the pair of the differential balun (1.9 MB each). VSB runs to 0.6 V, because the differential balun's common source sits at 0.37 V at tt in the adopted sizing and above 0.4 V in other candidates of its search. With five widths and seven VSB points the command took 3.4 s wall on 2026-12-25 (commit 696fdec with the 4 um width added uncommitted), against 1.3 s with three widths and five VSB points on 2026-12-24. `Library.table` raises `LutError` for any other width. It is read through the same API as the default tables and is meant for the sizer's CI runs (doc/size.md). The figures in this guide come from the default grid.

@@ -101,7 +101,7 @@ The stage starts from the table stage's sizing and keeps its bias scheme (the PT
 
 | Knob | Range |
 |---|---|
-| M1 finger width | the tables' widths from 2 to 6 um |
+| M1 finger width | the tables' widths from 2 to 10 um |
 | M1 length | 0.13, 0.15 or 0.18 um |
 | M1 fingers | 8 to 48, rounded to a multiple of the R1 segments |
 | R1 segments | 2, 4 or 8 |
@@ -115,7 +115,7 @@ The stage starts from the table stage's sizing and keeps its bias scheme (the PT
 
 The drain MIM CD is not a knob. Each candidate is first trimmed by a regula falsi search on the area of CD (at most 40 um square, up to six ac runs at tt) until the two outputs' corrected gains at tt agree within 0.03 dB. CD can only lower RFOUT2, so a candidate whose RFOUT2 is already the lower output keeps no CD.
 
-Three limits of the layout script bound the space, because outside them the script writes a GDS that fails DRC or LVS. Fingers wider than 6 um break the Metal1 width rule at the ring tie, an output MIM narrower than three finger widths plus 7 um lets the MOS capacitors reach the input plates, and a loop resistor longer than 21.5 um runs into the damping resistor. The output MIM is raised to its least size and RS is clipped to 21.5 um. Every final is still run through sign-off's DRC and LVS.
+Three limits of the layout script bound the space, because past them the script refuses the sizing or writes a GDS that fails DRC or LVS. Fingers of 12 um break M5.b beside the source plate and leave the source MOS capacitor off its net, so the widest finger is 10 um. An output MIM of 8 um beside 10 um fingers also leaves that capacitor off its net, so the output MIM is raised to 10 um, the least side of the space. A loop resistor of 170 um no longer fits the amplifier under the decoupling, so RS is clipped to 165 um. A MOS capacitor may have one finger. These edges were found by laying out the committed sizing with 10 um fingers, a 10 um output MIM and one-finger MOS capacitors at each edge and just past it, and tests/test_layout_limits.py keeps a case at and past each edge. Every final is still run through sign-off's DRC and LVS.
 
 ### Judging a candidate
 
@@ -171,7 +171,7 @@ The predictions are made for the sizing as written. The loop current follows fro
 
 The hand row simulates one finger at VGS = Vt + Vov and the hand stage's VDS and VSB. It runs only at a Vov of at least 0.2 V, because below about 0.175 V a correct 2/Vov already misses the window and no longer differs from 1/Vov by enough. The planted fault gmid_without_factor_2 (tests/faults/) drops the 2 from 2/Vov, and every `signoff run` shows the check catching it. A row that misses can be held open only by an `own:prediction-check/NAME/ROW` entry in signoff/pending. The prediction check is one of the project's own checks and is built, so its misses are listed under own rather than brief. The check fails if such a row passes or names no row.
 
-`make prediction-check`, which CI runs, writes the predictions of designs/cscd.yaml on the short tables into build/size-check-committed/ and checks them, then sizes a short form into build/size-check/ and checks that. The committed sizing goes first, because a fault in the hand stage can stop the short-form size before its check (with gm/ID = 1/Vov no multiple of four fingers fits the current limit). The short form runs the optimiser stage with 60 candidates in batches of 8, seed 1, one worker per core and one final without the p1db bench, on the short tables, whose 2, 4 and 6 um fingers are the widths inside the layout limits, as on the full tables. The 4 um tables were added to the short grid for the differential balun, and the short form's result moved with them (phase of RFOUT2 29.9 deg from its ideal in CI on commit 2a20b1b, against 32.6 deg before). It reads the committed shift record, so its result follows the last full run. `make prediction-check` took 8 minutes on 8 cores (2026-12-25, after commit f57fd41, 2782 ngspice runs in the short form), twice its time before the servo, because every candidate and the final now run the line bench and the R2 run too. The planted fault gmid_without_factor_2 runs `make prediction-check-committed`, the first half alone, which takes about 4 seconds.
+`make prediction-check`, which CI runs, writes the predictions of designs/cscd.yaml on the short tables into build/size-check-committed/ and checks them, then sizes a short form into build/size-check/ and checks that. The committed sizing goes first, because a fault in the hand stage can stop the short-form size before its check (with gm/ID = 1/Vov no multiple of four fingers fits the current limit). The short form runs the optimiser stage with 60 candidates in batches of 8, seed 1, one worker per core and one final without the p1db bench, on the short tables, whose 2, 4, 6 and 10 um fingers are the widths inside the layout limits, as on the full tables. The short form's result moves with the widths it may search. With the 4 um tables added for the differential balun the phase of RFOUT2 lay 29.9 deg from its ideal (CI on commit 2a20b1b, against 32.6 deg before), and with 10 um fingers inside the layout limits the final has 4 um fingers and RFOUT2 lies 39.3 deg from its ideal, with RFOUT1 34.8 deg from its own (make prediction-check on commit ac12361 with the wider space uncommitted). Both outputs lag alike, so the phase difference of 175.5 deg is met. It reads the committed shift record, so its result follows the last full run. `make prediction-check` took 8 minutes on 8 cores (2026-12-25, after commit f57fd41, 2782 ngspice runs in the short form), twice its time before the servo, because every candidate and the final now run the line bench and the R2 run too. The planted fault gmid_without_factor_2 runs `make prediction-check-committed`, the first half alone, which takes about 4 seconds.
 
 ## Results at 1.2 V
 
