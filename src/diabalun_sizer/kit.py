@@ -11,6 +11,10 @@ RESISTOR = "rppd"
 LOW_RESISTOR = "rsil"
 MIM = "cap_cmim"
 
+# cap_cmim at the typical corner: cap_carea, and CJSW on the perimeter, of the kit's capacitor models
+MIM_AREA_F_PER_UM2 = 1.5e-15
+MIM_PERIMETER_F_PER_UM = 40e-18
+
 # section names of the corner libraries, by process and passive corner
 MOS_SECTION = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff", "sf": "mos_sf", "fs": "mos_fs"}
 RES_SECTION = {"typ": "res_typ", "bcs": "res_bcs", "wcs": "res_wcs"}
