@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import blocks, check, crossings, kit, limits, lut, search, size, spice, values, verify
+from . import blocks, check, crossings, datasheet, kit, limits, lut, search, size, spice, symbol, values, verify
 
 
 def _si(text):
@@ -114,6 +114,21 @@ def verify_command(args):
                       output=args.output, tables=args.lut, jobs=args.jobs, command=command)
 
 
+def symbol_command(args):
+    symbol.write(args.block, args.output or f"symbols/{args.block}.sym")
+    return 0
+
+
+def datasheet_command(args):
+    command = (f"diabalun-sizer datasheet {args.run} --config {args.config} --lef {args.lef}"
+               + (f" --verify {args.verify}" if args.verify else "")
+               + (f" --crossings {args.crossings}" if args.crossings else "") + f" -o {args.output}")
+    datasheet.write(args.run, args.config, args.lef, args.output, verify=args.verify, crossings=args.crossings,
+                    crossings_config=args.crossings_config, run_command=args.run_command,
+                    crossings_command=args.crossings_command, command=command)
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="diabalun-sizer", description="Active balun sizer for SG13G2")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -209,10 +224,27 @@ def main(argv=None):
     checker.add_argument("--jobs", type=int, default=verify.PARALLEL, help="signoff sim runs at once, one core each")
     checker.set_defaults(handler=verify_command)
 
+    drawing = commands.add_parser("symbol", help="write the xschem symbol of a block from its ports")
+    drawing.add_argument("block", help="a block package: " + ", ".join(blocks.names()))
+    drawing.add_argument("-o", "--output", help="symbols/BLOCK.sym by default")
+    drawing.set_defaults(handler=symbol_command)
+
+    sheet = commands.add_parser("datasheet", help="write a block's datasheet from sign-off's run after extraction")
+    sheet.add_argument("run", help="the --out folder of signoff run, build/signoff/NAME by default")
+    sheet.add_argument("--config", default="signoff/cscd.toml", help="the run's configuration")
+    sheet.add_argument("--run-command", help="the sign-off command that the page names, signoff run CONFIG by default")
+    sheet.add_argument("--lef", default="lef/cscd.lef", help="the block's LEF, for its ports")
+    sheet.add_argument("--verify", help="build folder of a verify run, whose plots the page shows")
+    sheet.add_argument("--crossings", help="the --out folder of signoff run on the crossings' configuration")
+    sheet.add_argument("--crossings-config", default=crossings.CONFIG, help="the crossings' configuration")
+    sheet.add_argument("--crossings-command", help="the crossings' sign-off command, signoff run CONFIG by default")
+    sheet.add_argument("-o", "--output", default="build/doc/cscd_datasheet.md")
+    sheet.set_defaults(handler=datasheet_command)
+
     args = parser.parse_args(argv)
     reported = (blocks.BlockError, crossings.CrossingError, lut.LutError, kit.KitError, spice.SimulationError,
                 size.SizeError, check.CheckError, search.OptimiseError, limits.SpecError, values.PredictionError,
-                verify.VerifyError,
+                verify.VerifyError, symbol.SymbolError, datasheet.DatasheetError,
                 OSError) + blocks.errors()
     try:
         return args.handler(args)

@@ -1,0 +1,179 @@
+# LEF abstract of a block
+
+import os
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+sys.dont_write_bytecode = True
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "src"))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from diabalun_sizer import blocks  # noqa: E402
+from sg13g2 import LABEL, LAYERS, PIN  # noqa: E402
+
+# routing layers, named as in the kit's technology LEF
+ROUTING = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
+
+# LEF direction and use of each kind of port
+KINDS = {
+    "input": ("INPUT", "SIGNAL"),
+    "output": ("OUTPUT", "SIGNAL"),
+    "inout": ("INOUT", "SIGNAL"),
+    "power": ("INOUT", "POWER"),
+    "ground": ("INOUT", "GROUND"),
+}
+
+
+class LefError(RuntimeError):
+    pass
+
+
+def fail(text):
+    print(f"lef: {text}", file=sys.stderr)
+    sys.exit(1)
+
+
+def load(path):
+    if not Path(path).is_file():
+        raise LefError(f"{path}: no such GDS")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise LefError(f"{path}: cannot read the GDS: {error}") from error
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise LefError(f"{path}: {len(tops)} top cells, one expected")
+    if tops[0].bbox().empty():
+        raise LefError(f"{path}: top cell {tops[0].name} is empty")
+    return layout, tops[0]
+
+
+def region(layout, top, name, datatype=0, flat=True):
+    index = layout.find_layer(LAYERS[name][0], datatype)
+    if index is None:
+        return db.Region()
+    shapes = top.begin_shapes_rec(index) if flat else top.shapes(index)
+    return db.Region(shapes).merged()
+
+
+def pins(layout, top, directions):
+    """Pin boxes of every port, by name, each with its layer; labels and boxes come from the top cell only."""
+    found = {}
+    for name in ROUTING:
+        index = layout.find_layer(LAYERS[name][0], LABEL)
+        if index is None:
+            continue
+        boxes = region(layout, top, name, PIN, flat=False)
+        metal = region(layout, top, name)
+        for shape in top.shapes(index).each():
+            if not shape.is_text():
+                continue
+            text, point = shape.text.string, shape.text.trans.disp
+            if text not in directions:
+                raise LefError(f"label {text} on {name} is not a port of the block ({', '.join(directions)})")
+            under = [polygon for polygon in boxes.each() if polygon.inside(point)]
+            if not under:
+                raise LefError(f"label {text} on {name} at ({point.x * layout.dbu:.3f}, "
+                               f"{point.y * layout.dbu:.3f}) um has no pin box under it")
+            for polygon in under:
+                if not (db.Region(polygon) - metal).is_empty():
+                    raise LefError(f"pin box of {text} on {name} is not wholly on {name}")
+                found.setdefault(text, []).append((name, polygon))
+    missing = [port for port in directions if port not in found]
+    if missing:
+        raise LefError(f"no labelled pin for {', '.join(missing)}")
+    return found
+
+
+def coordinate(value, dbu):
+    text = f"{value * dbu:.3f}".rstrip("0").rstrip(".")
+    return "0" if text == "-0" else text
+
+
+def geometry(polygon, dbu):
+    if polygon.is_box():
+        box = polygon.bbox()
+        return "RECT " + " ".join(coordinate(value, dbu) for value in (box.left, box.bottom, box.right, box.top))
+    points = " ".join(f"{coordinate(point.x, dbu)} {coordinate(point.y, dbu)}" for point in polygon.each_point_hull())
+    return f"POLYGON {points}"
+
+
+def pieces(area):
+    """Rectangles of a merged region, with any shape that no rectangle makes kept as a polygon."""
+    result = []
+    for polygon in area.each():
+        result += polygon.decompose_trapezoids(db.Polygon.TD_htrapezoids)
+    return sorted((db.Polygon(piece) for piece in result), key=lambda piece: (piece.bbox().bottom, piece.bbox().left))
+
+
+def write(gds, block_name, output, generator):
+    block = blocks.get(block_name)
+    directions = getattr(block, "DIRECTIONS", None)
+    if not directions or list(directions) != list(block.PORTS):
+        raise LefError(f"block {block_name} gives no DIRECTIONS for its ports {' '.join(block.PORTS)}")
+    unknown = sorted(set(directions.values()) - set(KINDS))
+    if unknown:
+        raise LefError(f"block {block_name}: unknown port kinds {', '.join(unknown)}")
+    layout, top = load(gds)
+    if top.name != block.NAME:
+        raise LefError(f"{gds}: top cell {top.name}, not {block.NAME}")
+    dbu = layout.dbu
+    extent = top.bbox()
+    ports = pins(layout, top, directions)
+
+    # Shapes stay in the GDS's own coordinates. ORIGIN moves the lower-left corner to 0, 0, and FOREIGN names
+    # that corner too, which is what KLayout's LEF/DEF reader needs to place the GDS over the abstract.
+    lines = [f"# LEF abstract of {top.name}",
+             f"# Generated by `{generator}` from {gds}; do not edit.",
+             "VERSION 5.7 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "",
+             f"MACRO {top.name}", "  CLASS BLOCK ;",
+             f"  ORIGIN {coordinate(-extent.left, dbu)} {coordinate(-extent.bottom, dbu)} ;",
+             f"  FOREIGN {top.name} {coordinate(extent.left, dbu)} {coordinate(extent.bottom, dbu)} ;",
+             f"  SIZE {coordinate(extent.width(), dbu)} BY {coordinate(extent.height(), dbu)} ;",
+             "  SYMMETRY X Y ;"]
+
+    # pins in the block's port order
+    for port in directions:
+        direction, use = KINDS[directions[port]]
+        lines += [f"  PIN {port}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
+        lines.append("    PORT")
+        for layer in ROUTING:
+            shapes = [polygon for name, polygon in ports[port] if name == layer]
+            if shapes:
+                lines.append(f"      LAYER {layer} ;")
+                lines += [f"        {geometry(polygon, dbu)} ;" for polygon in shapes]
+        lines += ["    END", f"  END {port}"]
+
+    # every metal outside the pin boxes is an obstruction
+    lines.append("  OBS")
+    for layer in ROUTING:
+        covered = db.Region([polygon for shapes in ports.values() for name, polygon in shapes if name == layer])
+        blocked = region(layout, top, layer) - covered
+        if blocked.is_empty():
+            continue
+        lines.append(f"    LAYER {layer} ;")
+        lines += [f"      {geometry(piece, dbu)} ;" for piece in pieces(blocked)]
+    lines += ["  END", f"END {top.name}", "", "END LIBRARY", ""]
+
+    Path(output).parent.mkdir(parents=True, exist_ok=True)
+    Path(output).write_text("\n".join(lines))
+    print(f"lef: {top.name} {coordinate(extent.width(), dbu)} x {coordinate(extent.height(), dbu)} um, "
+          f"{len(ports)} ports, wrote {output}")
+
+
+def main():
+    gds = globals().get("gds") or os.environ.get("GDS")
+    output = globals().get("output") or os.environ.get("OUTPUT")
+    block_name = globals().get("block") or Path(gds or "").stem
+    if not gds or not output:
+        fail("give -rd gds=FILE -rd output=FILE, and -rd block=NAME where the GDS is not named after its block")
+    generator = f"klayout -zz -r layout/lef.py -rd gds={gds}"
+    try:
+        write(gds, block_name, output, generator)
+    except (LefError, blocks.BlockError) as error:
+        fail(str(error))
+
+
+main()
