@@ -11,7 +11,7 @@ KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CSCD_SIZING := $(if $(wildcard build/cscd/sizing.yaml),build/cscd/sizing.yaml,designs/cscd.yaml)
 CSCD_GDS := build/gds/cscd.gds
 
-.PHONY: all setup netlist load cscd-sizing cscd-gds views lut lut-short lut-plots size-check size-cscd adopt-cscd prediction-check prediction-check-committed diffpair-check size-diffpair adopt-diffpair test signoff check verify-ci pending crossings bias-study lock clean layout-checks
+.PHONY: all setup netlist load cscd-sizing cscd-gds lef views lut lut-short lut-plots size-check size-cscd adopt-cscd prediction-check prediction-check-committed diffpair-check size-diffpair adopt-diffpair test signoff check verify-ci datasheet pending crossings bias-study lock clean layout-checks
 
 all: signoff
 
@@ -45,7 +45,15 @@ cscd-gds: cscd-sizing
 	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r layout/cscd.py -rd sizing=$(CSCD_SIZING) -rd output=$(CSCD_GDS)
 	@test -s $(CSCD_GDS) || { echo "cscd-gds: no GDS written"; exit 1; }
 
-views: netlist load cscd-gds
+# LEF abstract of the built GDS, which sign-off compares with the committed lef/cscd.lef
+CSCD_LEF := build/lef/cscd.lef
+lef: cscd-gds
+	mkdir -p $(dir $(CSCD_LEF))
+	rm -f $(CSCD_LEF)
+	klayout -zz -r layout/lef.py -rd gds=$(CSCD_GDS) -rd output=$(CSCD_LEF)
+	@test -s $(CSCD_LEF) || { echo "lef: no LEF written"; exit 1; }
+
+views: netlist load cscd-gds lef
 
 # The project's own layout checks run on every GDS in build/gds. A miss passes only while signoff/pending
 # holds it as own:CHECK/BLOCK/ITEM, and a check that cannot run fails.
@@ -60,7 +68,7 @@ layout-checks: cscd-gds
 lut: setup
 	$(BIN)/diabalun-sizer lut sg13_lv_nmos --corners mos_tt,mos_ss,mos_ff
 
-# coarse tables at mos_tt, 2 and 6 um fingers for M1, 10 um for the bias loop and 1 um for the differential
+# coarse tables at mos_tt, 2, 6 and 10 um fingers for M1, 10 um for the bias loop and 1 um for the differential
 # balun's tail, for the sizer's CI runs
 lut-short: setup
 	$(BIN)/diabalun-sizer lut sg13_lv_nmos --corners mos_tt --grid short --output build/lut/short
@@ -94,6 +102,7 @@ adopt-cscd: setup
 	rm -rf build/cscd-adopted build/cells build/gds
 	mv build/cscd build/cscd-adopted
 	$(MAKE) -s views
+	cp $(CSCD_LEF) lef/cscd.lef
 	@echo "adopt-cscd: designs/cscd.yaml sha256 $$(sha256sum designs/cscd.yaml | cut -d' ' -f1); run make signoff"
 
 # predictions of the committed sizing only
@@ -142,10 +151,11 @@ pending:
 	@echo "== signoff/pending"
 	@grep -v '^#' signoff/pending
 
-check: test views layout-checks prediction-check diffpair-check
+check: test views layout-checks prediction-check diffpair-check kpex
 	status=0; signoff run signoff/cscd.toml || status=$$?; \
 		signoff run signoff/diffpair.toml || status=$$?; \
-		$(MAKE) -s verify-ci || status=$$?; $(MAKE) -s pending; exit $$status
+		$(MAKE) -s kpex-compare || status=$$?; $(MAKE) -s kpex-signoff || status=$$?; \
+		$(MAKE) -s verify-ci || status=$$?; $(MAKE) -s veriloga-check || status=$$?; $(MAKE) -s datasheet || status=$$?; $(MAKE) -s pending; exit $$status
 
 # Both committed designs on the schematic after sign-off, without p1db, which sign-off runs after extraction.
 # verify runs signoff sim into its own build folder, so sign-off's reports must come out unchanged.
@@ -157,6 +167,69 @@ verify-ci: lut-short
 	$(SIZER) verify designs/diffpair.yaml $(VERIFY_CI) -o build/verify-diffpair-ci
 	@sha256sum --check --quiet build/signoff-reports.sha256 || { echo "verify-ci: FAIL, sign-off's report.json changed"; exit 1; }
 	@echo "verify-ci: sign-off's $$(wc -l < build/signoff-reports.sha256) report.json files are unchanged"
+
+# klayout-pex needs Python 3.12 or newer, so it has its own environment from the system's Python, outside
+# the repository. Only the pinned version is installed.
+KPEX_VERSION := 0.6.12
+KPEX_PYTHON ?= /usr/bin/python3
+# The environment stays outside build/, because sign-off copies build/ into every fault copy.
+KPEX_VENV ?= $(HOME)/.cache/diabalun-sizer/kpex-venv
+KPEX_RUN := PYTHONPATH=src $(KPEX_VENV)/bin/python -m diabalun_sizer.extraction
+EXTRACTION := PYTHONPATH=src $(BIN)/python -m diabalun_sizer.extraction
+.PHONY: kpex kpex-compare kpex-signoff
+
+$(KPEX_VENV)/.installed-$(KPEX_VERSION):
+	@$(KPEX_PYTHON) -c 'import sys; sys.exit(sys.version_info < (3, 12))' || \
+		{ echo "kpex: $(KPEX_PYTHON) is older than Python 3.12"; exit 1; }
+	rm -rf $(KPEX_VENV)
+	$(KPEX_PYTHON) -m venv $(KPEX_VENV)
+	PIP_NO_CACHE_DIR=1 PIP_DISABLE_PIP_VERSION_CHECK=1 $(KPEX_VENV)/bin/pip install -q klayout-pex==$(KPEX_VERSION)
+	@echo "kpex: $$($(KPEX_VENV)/bin/kpex --version) on $$($(KPEX_VENV)/bin/python --version)"
+	touch $@
+
+# the CS/CD GDS through klayout-pex, once with the MIMs as devices (build/kpex/cscd.spice) and once as wiring
+kpex: $(KPEX_VENV)/.installed-$(KPEX_VERSION) netlist cscd-gds
+	rm -rf build/kpex
+	$(KPEX_RUN) extract $(CSCD_GDS) build/cells/cscd.spice --cell cscd --kpex $(KPEX_VENV)/bin/kpex --threads 2 \
+		-o build/kpex
+
+# each RF net's wiring capacitance against sign-off's Magic extraction, after signoff run signoff/cscd.toml
+kpex-compare: setup
+	@test -f build/signoff/cscd/netlists/cscd.spice || { echo "kpex-compare: no sign-off extraction in build/signoff/cscd"; exit 1; }
+	@test -f build/kpex/cscd.spice || { echo "kpex-compare: no klayout-pex netlist; run make kpex"; exit 1; }
+	$(EXTRACTION) compare --block cscd --cell cscd --schematic build/cells/cscd.spice \
+		--signoff build/signoff/cscd/netlists/cscd.spice --kpex build/kpex --pending signoff/pending \
+		-o build/kpex/compare.md
+
+# the spec group on the klayout-pex netlist, and every item beside sign-off's own run
+kpex-signoff: setup
+	@test -f build/kpex/cscd.spice || { echo "kpex-signoff: no klayout-pex netlist; run make kpex"; exit 1; }
+	signoff run signoff/cscd-kpex.toml --only spec
+	$(EXTRACTION) rows build/signoff/cscd build/signoff/cscd-kpex --config signoff/cscd-kpex.toml --pending signoff/pending \
+		-o build/kpex/rows.md
+
+# The datasheet is written from sign-off's own run on the extracted netlist, never from signoff sim, with the
+# verify plots beside it.
+datasheet: setup
+	$(SIZER) datasheet build/signoff/cscd --verify build/verify-cscd-ci -o build/doc/cscd_datasheet.md
+
+# Verilog-A model of the CS/CD block, compiled for ngspice's osdi
+.PHONY: veriloga veriloga-check veriloga-fit
+veriloga:
+	@command -v openvaf >/dev/null || { echo "veriloga: openvaf is not on PATH"; exit 1; }
+	mkdir -p build/veriloga
+	rm -f build/veriloga/cscd.osdi
+	openvaf veriloga/cscd.va -o build/veriloga/cscd.osdi
+
+# ac and noise on the model and on the extracted netlist at tt, 1 to 10 GHz, held at 5.8 GHz; the views must
+# be built, and signoff sim extracts into build/veriloga, never build/signoff
+veriloga-check: setup veriloga
+	@test -f $(CSCD_GDS) -a -f build/cells/cscd.spice || { echo "veriloga-check: no views in build; run make views"; exit 1; }
+	PYTHONPATH=src $(BIN)/python -m diabalun_sizer.veriloga check -o build/veriloga/check
+
+# refit veriloga/cscd.va to the extracted netlist, outside CI
+veriloga-fit: setup views
+	PYTHONPATH=src $(BIN)/python -m diabalun_sizer.veriloga fit -o build/veriloga/fit
 
 # benches at the crossings on the extracted netlist, outside CI
 crossings: netlist load cscd-gds

@@ -25,6 +25,7 @@ Only a last sign-off line of `SIGNOFF PASS` means the block is signed off. `SIGN
 | src/diabalun_sizer/ | the package and its command `diabalun-sizer`: shared machinery (kit, spice, lut, limits, search, check, circuits, report) and one package for each block (cscd/, diffpair/) with its hand equations, model, netlist writer and search space |
 | designs/ | committed sizings (designs/cscd.yaml, designs/diffpair.yaml) and the shift record of the last CS/CD size run (designs/cscd_shifts.yaml) |
 | cells/ | schematic netlists generated from the sizings |
+| lef/, symbols/ | the block's LEF abstract and xschem symbol, both generated |
 | loads/ | the mixer RF-pair load description and its generator |
 | benches/ | ngspice testbenches used by sign-off and by the tests; benches/diffpair/ holds the differential balun's, generated from the CS/CD benches by its make_benches.py |
 | layout/ | KLayout scripts |
@@ -37,6 +38,7 @@ Only a last sign-off line of `SIGNOFF PASS` means the block is signed off. `SIGN
 | Command | Does |
 |---|---|
 | `diabalun-sizer netlist designs/cscd.yaml` | writes cells/cscd.spice from a sizing |
+| `diabalun-sizer symbol cscd` | writes the xschem symbol symbols/cscd.sym from the block's ports: the input on the left, the outputs on the right, VDD on top and VSS below |
 | `diabalun-sizer lut sg13_lv_nmos --corners mos_tt,mos_ss,mos_ff` | writes the gm/ID tables of the NMOS for each corner and finger width into build/lut/ (doc/lut.md) |
 | `make lut-short` | writes the coarse mos_tt tables with 1, 2, 6 and 10 um fingers into build/lut/short/ |
 | `make lut-plots` | builds the tables and draws the plots of doc/lut.md |
@@ -55,7 +57,15 @@ Only a last sign-off line of `SIGNOFF PASS` means the block is signed off. `SIGN
 | `make prediction-check` | runs `make prediction-check-committed`, then sizes a short form (60 candidates in batches of 8, one final, one worker per core) into build/size-check/ and checks it |
 | `.venv/bin/python scripts/optimiser_benchmark.py` | runs the optimiser and random search with the same count and seed and prints their table (not run in CI) |
 | `make netlist load cscd-gds` | builds the schematic, load and layout views into build/ |
+| `make lef` | lays out the block and writes its LEF abstract into build/lef/cscd.lef with layout/lef.py (pins on their labelled metal, every other metal as an obstruction); sign-off checks the committed lef/cscd.lef and holds it equal to this one. `make views` runs it |
+| `make datasheet` | writes build/doc/cscd_datasheet.md from the report.json, values.csv and table.md of `signoff run signoff/cscd.toml` in build/signoff/cscd/, with the plots of `make verify-ci` beside it, and refuses any figure that was not simulated on the extracted netlist (part of `make check`) |
+| `make layout-checks` | runs the project's guard-ring, LU.b and wide-metal spacing checks of layout/checks/ on every GDS in build/gds/ |
+| `make kpex` | installs klayout-pex 0.6.12 into ~/.cache/diabalun-sizer/kpex-venv from the system's Python (3.12 or newer) and extracts build/gds/cscd.gds with it into build/kpex/ (cscd.spice with the MIM capacitors as devices, on the schematic's nets) |
+| `make kpex-compare` | holds each RF net's wiring capacitance in build/kpex/cscd.spice against sign-off's Magic extraction in build/signoff/cscd/, after `signoff run signoff/cscd.toml` |
+| `make kpex-signoff` | runs the spec group of signoff/cscd-kpex.toml on build/kpex/cscd.spice and writes every item on both extractions into build/kpex/rows.md |
 | `make test` | runs the unit and bench tests |
+| `make veriloga-check` | compiles veriloga/cscd.va with OpenVAF and runs the ac and noise benches on it and on the extracted netlist at tt from 1 to 10 GHz, and fails when they differ at 5.8 GHz by more than 0.5 dB, 3 deg or 0.5 dB of noise figure (about a minute; part of `make check`) |
+| `make veriloga-fit` | refits veriloga/cscd.va to the extracted netlist and rewrites it with its test reference (about two minutes; not run in CI) |
 | `make pending` | prints the open items |
 | `make crossings` | runs the op, ac, noise, zin and line benches on the extracted netlist at the five crossings, and the mismatch rows of signoff/crossings.toml at the crossings they name, and writes doc/crossings.md, then runs the op, ac and noise benches of the differential balun on its schematic at the same crossings into doc/diffpair_crossings.md (minutes; not run in CI) |
 | `make bias-study` | characterises each bias candidate in designs/study/ on the schematic at the corners and crossings (bias point, gains, noise, supply sensitivity and start-up), with mismatch spreads and the noise budget, into build/study/ (not run in CI) |
