@@ -11,7 +11,6 @@ from conftest import CASES, ROOT
 
 CHECKS = ROOT / "layout" / "checks"
 DRAW = CASES / "layout_check_cases.py"
-BUILT = ROOT / "build" / "gds" / "cscd.gds"
 KIT_MAP = ROOT / "nokit" / "sg13g2.map"
 
 
@@ -284,8 +283,21 @@ def test_make_runs_every_check_on_every_gds():
     assert "for check in guard_ring lu_b wide_metal_spacing" in result.stdout
 
 
-@pytest.mark.skipif(not BUILT.is_file(), reason="build/gds/cscd.gds is not built; make layout-checks builds it")
+@pytest.fixture(scope="module")
+def block(tmp_path_factory):
+    """The committed CS/CD sizing laid out by layout/cscd.py into a test folder, as make cscd-gds lays it out."""
+    kit = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2" / "libs.tech" / "klayout"
+    assert kit.is_dir(), f"{kit}: no SG13G2 KLayout folder under PDK_ROOT"
+    gds = tmp_path_factory.mktemp("block") / "cscd.gds"
+    print(f"layout checks: laying out designs/cscd.yaml into {gds}")
+    result = subprocess.run(["klayout", "-zz", "-r", str(ROOT / "layout" / "cscd.py"),
+                             "-rd", f"sizing={ROOT / 'designs' / 'cscd.yaml'}", "-rd", f"output={gds}"],
+                            capture_output=True, text=True, timeout=600, env={**os.environ, "KLAYOUT_PATH": str(kit)})
+    assert result.returncode == 0 and gds.is_file(), result.stdout + result.stderr
+    return gds
+
+
 @pytest.mark.parametrize("name", ALL)
-def test_built_block_misses_only_what_pending_holds(name):
-    result = check(name, BUILT, pending=ROOT / "signoff" / "pending")
+def test_built_block_misses_only_what_pending_holds(name, block):
+    result = check(name, block, pending=ROOT / "signoff" / "pending")
     assert result.returncode == 0
