@@ -78,6 +78,19 @@ def test_crossings_from_their_own_run(run, crossings):
     assert "| gain_rfout1 (dB) | at least -9 | -7.75 | -8.25 at ss_hot | met |" in page
 
 
+def test_crossings_mismatch_samples_at_the_crossings_only(run, crossings):
+    values = crossings / "values.csv"
+    values.write_text(values.read_text() + "phase_difference_mc,ff_hot sample 1,187.0,deg,layout\n"
+                                           "phase_difference_mc,ff_hot sample 2,185.0,deg,layout\n")
+    page = write(run, crossings=crossings, crossings_config=SOURCE / "crossings.toml").read_text()
+    section = page[page.index("## Crossings"):page.index("## Area and views")]
+    # By hand: 185 and 187 deg have a mean of 186 and a sample sigma of sqrt(2) = 1.414.
+    assert "| phase_difference_mc (deg) | ff_hot | 2 | at least 170, at most 190 | 186 | 1.414 | 185 | 187 | met |" \
+        in section
+    # the block's own tt samples stay in its mismatch table and are not repeated among the crossings
+    assert "| tt |" not in section and "| phase_difference_mc (deg) | tt | 4 |" in page
+
+
 def test_refuses_schematic_crossings(run, crossings):
     values = crossings / "values.csv"
     values.write_text(values.read_text().replace("ff_hot,-7.75,dB,layout", "ff_hot,-7.75,dB,schematic"))

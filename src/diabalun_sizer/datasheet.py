@@ -234,6 +234,23 @@ def samples(values, row):
     return by_corner
 
 
+def sample_lines(sampled, values, judged, corners=None):
+    """One line for each sampled row at each corner where it was sampled, or only at the given corners."""
+    lines = []
+    for row in sampled:
+        verdict = judged[row.name]
+        found = {corner: figures for corner, figures in samples(values, row.name).items()
+                 if corners is None or corner in corners}
+        if not found and corners is None:
+            lines.append(f"| {row.name} | | 0 | {verdict.limit} | | | | | {verdict.status} |")
+        for corner, figures in found.items():
+            sigma = number(statistics.stdev(figures)) if len(figures) > 1 else ""
+            lines.append(f"| {row.name} ({row.unit}) | {corner} | {len(figures)} | {verdict.limit} | "
+                         f"{number(statistics.fmean(figures))} | {sigma} | {number(min(figures))} | "
+                         f"{number(max(figures))} | {verdict.status} |")
+    return lines
+
+
 def ports_of(lef, directions):
     """Layer and pin box of each port, from the LEF, in its own coordinates."""
     text = _read(lef, "LEF")
@@ -304,8 +321,9 @@ def render(block, cell, config, report, values, judged, rows, run, lef, verify, 
         "",
         f"The {block.TITLE} (cell {cell}) is an active balun on IHP SG13G2. It takes one single-ended RF input and "
         "gives two outputs of equal gain and opposite phase, which drive the mixer's RF pair. Every figure of this "
-        "sheet comes from one sign-off run on the netlist extracted from the layout, except the plots, which come "
-        "from verify on the schematic and are marked so.",
+        "sheet comes from sign-off's run on the netlist extracted from the layout, and those of the crossings from a "
+        "second sign-off run on the same inputs, except the plots, which come from verify on the schematic and are "
+        "marked so.",
         "",
         "| Sign-off run | |",
         "|---|---|",
@@ -365,16 +383,7 @@ def render(block, cell, config, report, values, judged, rows, run, lef, verify, 
               "Sampled rows hold every mismatch sample to the limit. Sigma is the sample standard deviation.", "",
               "| Row | Corner | Samples | Limit | Mean | Sigma | Least | Greatest | Status |",
               "|---|---|---|---|---|---|---|---|---|"]
-    for row in sampled:
-        verdict = judged[row.name]
-        found = samples(values, row.name)
-        if not found:
-            lines.append(f"| {row.name} | | 0 | {verdict.limit} | | | | | {verdict.status} |")
-        for corner, figures in found.items():
-            sigma = number(statistics.stdev(figures)) if len(figures) > 1 else ""
-            lines.append(f"| {row.name} ({row.unit}) | {corner} | {len(figures)} | {verdict.limit} | "
-                         f"{number(statistics.fmean(figures))} | {sigma} | {number(min(figures))} | "
-                         f"{number(max(figures))} | {verdict.status} |")
+    lines += sample_lines(sampled, values, judged)
 
     # crossings
     lines += ["", "## Crossings", ""]
@@ -455,6 +464,11 @@ def crossing_lines(folder, config_path, inputs, run_command=None):
         cells = [nominal(values, row.name, name) for name in names]
         lines.append(f"| {row.name}{unit} | {verdict.limit} | " + " | ".join(cells) +
                      f" | {verdict.worst} at {verdict.where} | {verdict.status} |")
+    sampled = sample_lines([row for row in rows if row.samples], values, judged, corners=set(names))
+    if sampled:
+        lines += ["", "The crossings' run holds these mismatch samples at the crossings.", "",
+                  "| Row | Corner | Samples | Limit | Mean | Sigma | Least | Greatest | Status |",
+                  "|---|---|---|---|---|---|---|---|---|"] + sampled
     return lines
 
 

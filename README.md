@@ -58,7 +58,7 @@ Only a last sign-off line of `SIGNOFF PASS` means the block is signed off. `SIGN
 | `.venv/bin/python scripts/optimiser_benchmark.py` | runs the optimiser and random search with the same count and seed and prints their table (not run in CI) |
 | `make netlist load cscd-gds` | builds the schematic, load and layout views into build/ |
 | `make lef` | lays out the block and writes its LEF abstract into build/lef/cscd.lef with layout/lef.py (pins on their labelled metal, every other metal as an obstruction); sign-off checks the committed lef/cscd.lef and holds it equal to this one. `make views` runs it |
-| `make datasheet` | writes build/doc/cscd_datasheet.md from the report.json, values.csv and table.md of `signoff run signoff/cscd.toml` in build/signoff/cscd/, with the plots of `make verify-ci` beside it, and refuses any figure that was not simulated on the extracted netlist (part of `make check`) |
+| `make datasheet` | writes build/doc/cscd_datasheet.md from the report.json, values.csv and table.md of `signoff run signoff/cscd.toml` in build/signoff/cscd/, with the plots of `make verify-ci` beside it, and refuses any figure that was not simulated on the extracted netlist (part of `make check`); doc/cscd_datasheet.md is one written the same way with `--crossings` from a run of signoff/crossings.toml |
 | `make layout-checks` | runs the project's guard-ring, LU.b and wide-metal spacing checks of layout/checks/ on every GDS in build/gds/ |
 | `make kpex` | installs klayout-pex 0.6.12 into ~/.cache/diabalun-sizer/kpex-venv from the system's Python (3.12 or newer) and extracts build/gds/cscd.gds with it into build/kpex/ (cscd.spice with the MIM capacitors as devices, on the schematic's nets) |
 | `make kpex-compare` | holds each RF net's wiring capacitance in build/kpex/cscd.spice against sign-off's Magic extraction in build/signoff/cscd/, after `signoff run signoff/cscd.toml` |
