@@ -140,8 +140,22 @@ adopt-diffpair: setup
 	$(BIN)/diabalun-sizer netlist designs/diffpair.yaml -o build/cells/diffpair.spice
 	@echo "adopt-diffpair: designs/diffpair.yaml sha256 $$(sha256sum designs/diffpair.yaml | cut -d' ' -f1); run make signoff"
 
+# The tests run as two pytest processes at once, one on each core: the files of TESTS_SECOND, about half of the
+# time, and every other file. Each writes its own log into build/tests/, printed when both have ended, and
+# the target fails when either fails. Their temporary folders lie outside build/, which sign-off copies.
+TESTS_SECOND := tests/test_startup.py tests/test_layout_limits.py tests/test_layout_checks.py tests/test_lef.py \
+	tests/test_supply.py tests/test_veriloga.py tests/test_lut.py tests/test_check.py tests/test_loop_gain.py \
+	tests/test_predict.py tests/test_verify.py
 test: setup
-	$(BIN)/python -m pytest -q tests
+	rm -rf build/tests && mkdir -p build/tests
+	@for file in $(TESTS_SECOND); do test -f $$file || { echo "test: $$file is missing"; exit 1; }; done
+	@echo "test: $(words $(TESTS_SECOND)) files in one process, the rest in another; logs in build/tests/"
+	@temp=$$(mktemp -d); $(BIN)/python -m pytest -q -p no:cacheprovider --basetemp=$$temp/first tests \
+		$(addprefix --ignore=,$(TESTS_SECOND)) > build/tests/first.log 2>&1 & first=$$!; \
+	$(BIN)/python -m pytest -q -p no:cacheprovider --basetemp=$$temp/second $(TESTS_SECOND) \
+		> build/tests/second.log 2>&1; second=$$?; wait $$first; first=$$?; \
+	echo "== tests, first process"; cat build/tests/first.log; echo "== tests, second process"; cat build/tests/second.log; \
+	rm -rf $$temp; echo "test: first process exited $$first, second $$second"; test $$first -eq 0 -a $$second -eq 0
 
 signoff: views
 	signoff run signoff/cscd.toml
