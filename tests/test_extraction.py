@@ -1,7 +1,5 @@
 """The second extraction's netlist handling and its comparison with sign-off's"""
 
-import json
-
 import pytest
 
 from conftest import CASES
@@ -290,8 +288,13 @@ MET = {("gain", "tt"): [-7.9], ("gain", "ss_hot"): [-8.0], ("phase", "tt"): [183
        ("current_mc", "tt"): [1.6, 1.7, 1.65], ("area", "blk"): [26711.0]}
 
 
-def sign_off_run(folder, values, failed=()):
-    """A sign-off output folder with values.csv and report.json."""
+TABLE = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
+WORST = {"gain": "ss_hot", "phase": "ss_hot", "current_mc": "tt sample 2", "area": "the bounding box of blk"}
+
+
+def sign_off_run(folder, values, failed=(), worst=None):
+    """A sign-off output folder with values.csv, and a table.md whose statuses are given, not judged: a missed
+    row for each name in failed, with its worst figure where worst, or WORST, says."""
     (folder / "spec").mkdir(parents=True)
     lines = ["row,where,value,unit,netlist"]
     for (row, corner), figures in values.items():
@@ -299,9 +302,11 @@ def sign_off_run(folder, values, failed=()):
             where = f"{corner} sample {index}" if len(figures) > 1 else corner
             lines.append(f"{row},{where},{value},,layout")
     (folder / "spec" / "values.csv").write_text("\n".join(lines) + "\n")
-    items = [{"name": row, "status": "fail" if row in failed else "pass", "text": ""}
-             for row in ("gain", "phase", "current_mc")] + [{"name": "corners", "status": "pass", "text": "tt"}]
-    (folder / "report.json").write_text(json.dumps({"checks": {"spec": {"status": "pass", "items": items}}}))
+    table = TABLE
+    for row, where in {**WORST, **(worst or {})}.items():
+        status = "missed" if row in failed else "met"
+        table += f"| {row} | see the configuration | 0 | | {where} | 0 | 0 | {status}{' (stretch)' * (row == 'area')} |\n"
+    (folder / "spec" / "table.md").write_text(table)
     return folder
 
 
@@ -320,10 +325,12 @@ def test_rows_met_on_both(tmp_path):
     table = (tmp_path / "rows.md").read_text()
     print(table)
     assert "| phase | ss_hot | 170 to 190 deg | 186.2 | 186.2 | met |" in table
+    # sign-off's status stands on the line of the row's worst corner only
+    assert "| phase | tt | 170 to 190 deg | 183.7 | 183.7 |  |" in table
     assert "area" not in table
 
 
-def test_rows_just_past_a_limit_is_held_or_fails(tmp_path):
+def test_rows_missed_by_sign_off_is_held_or_fails(tmp_path):
     values = {**MET, ("phase", "ss_hot"): [190.01]}
     second = sign_off_run(tmp_path / "second", values, failed=["phase"])
     assert extraction.main(rows_args(tmp_path, second)) == 1
@@ -332,7 +339,7 @@ def test_rows_just_past_a_limit_is_held_or_fails(tmp_path):
     assert extraction.main(rows_args(tmp_path / "held", second, held_row)) == 0
 
 
-def test_rows_held_row_that_passes_fails(tmp_path):
+def test_rows_held_row_that_sign_off_passes_fails(tmp_path):
     second = sign_off_run(tmp_path / "second", {**MET, ("phase", "ss_hot"): [189.99]})
     assert extraction.main(rows_args(tmp_path, second, "own:kpex/phase/ss_hot  was 190.4 deg\n")) == 1
 
@@ -366,8 +373,32 @@ def test_rows_garbled_or_empty_values_fail(tmp_path):
     assert extraction.main(rows_args(tmp_path / "empty", second)) == 1
 
 
-def test_rows_verdict_and_figures_must_agree(tmp_path):
+def test_rows_status_is_sign_offs_not_the_projects(tmp_path):
+    """A figure inside its limit that sign-off marks missed is listed missed: the project does not judge it."""
     second = sign_off_run(tmp_path / "second", MET, failed=["gain"])
+    assert extraction.main(rows_args(tmp_path, second)) == 1
+    assert "| gain | ss_hot | at least -9 dB | -8 | -8 | missed |" in (tmp_path / "rows.md").read_text()
+    assert extraction.main(rows_args(tmp_path / "held", second, "own:kpex/gain/ss_hot  -8 dB\n")) == 0
+
+
+def test_rows_missed_at_a_sample_holds_its_corner(tmp_path):
+    second = sign_off_run(tmp_path / "second", MET, failed=["current_mc"], worst={"current_mc": "tt sample 3"})
+    assert extraction.main(rows_args(tmp_path, second, "own:kpex/current_mc/tt  1.7 mA\n")) == 0
+
+
+@pytest.mark.parametrize("change", ["no table", "no line", "garbled", "schematic"])
+def test_rows_missing_or_garbled_table_fails(tmp_path, change):
+    second = sign_off_run(tmp_path / "second", MET)
+    table = second / "spec" / "table.md"
+    text = table.read_text()
+    if change == "no table":
+        table.unlink()
+    elif change == "no line":
+        table.write_text("\n".join(line for line in text.splitlines() if not line.startswith("| phase ")) + "\n")
+    elif change == "garbled":
+        table.write_text(text.replace("| phase | see the configuration |", "| phase |"))
+    else:
+        table.write_text(text.replace("| met |\n", "| met on the schematic |\n", 1))
     assert extraction.main(rows_args(tmp_path, second)) == 1
 
 

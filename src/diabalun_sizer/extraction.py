@@ -3,7 +3,6 @@
 import argparse
 import csv
 import importlib
-import json
 import math
 import re
 import shlex
@@ -642,14 +641,18 @@ def worst_value(row, values):
     return min(values, key=lambda value: margin(row, value))
 
 
-def failed_items(folder):
-    path = Path(folder) / "report.json"
-    if not path.is_file():
-        raise ExtractionError(f"{path}: sign-off's report is missing")
-    spec = json.loads(path.read_text()).get("checks", {}).get("spec")
-    if not spec or not spec.get("items"):
-        raise ExtractionError(f"{path}: no spec items")
-    return {item["name"] for item in spec["items"] if item.get("status") != "pass"}
+def verdicts(folder, config):
+    """Sign-off's status of each row on the second extraction and the corner of its worst figure, read from the
+    run's table.md; the project never judges a row itself."""
+    # imported here, because klayout-pex's environment, which runs the extract step, has no yaml
+    from . import datasheet
+
+    try:
+        path = datasheet._find(folder, datasheet.TABLE)
+        judged = datasheet.read_table(path, datasheet.rows_of(datasheet.configuration(config)))
+    except datasheet.DatasheetError as error:
+        raise ExtractionError(str(error)) from error
+    return {name: (verdict.status, verdict.where.split(" sample ")[0]) for name, verdict in judged.items()}
 
 
 @dataclass
@@ -658,10 +661,14 @@ class Figure:
     corner: str
     first: float
     second: float
+    # sign-off's status of the row on the second extraction, and the corner of its worst figure
+    status: str = "met"
+    worst_corner: str = ""
 
     @property
     def missed(self):
-        return margin(self.row, self.second) < 0
+        """Sign-off missed the row on the second extraction, and its worst figure lies at this corner."""
+        return self.status.startswith("missed") and self.corner == self.worst_corner
 
     @property
     def key(self):
@@ -698,20 +705,22 @@ def run_rows(args, command):
     rows, corners = config_rows(args.config)
     figures = both_runs(rows, spec_values(args.first), spec_values(args.second), corners)
 
-    # sign-off's verdict on the second netlist and the figures must name the same rows
-    failed = failed_items(args.second)
-    missed_rows = {figure.row.name for figure in figures if figure.missed}
-    if failed != missed_rows:
-        raise ExtractionError(f"sign-off failed {sorted(failed)} on the second extraction, its figures miss "
-                              f"{sorted(missed_rows)}")
+    # the status of each row on the second netlist is sign-off's own, from its table
+    judged = verdicts(args.second, args.config)
+    for figure in figures:
+        if figure.row.name not in judged:
+            raise ExtractionError(f"{args.second}: sign-off's table has no status for {figure.row.name}")
+        figure.status, figure.worst_corner = judged[figure.row.name]
 
     lines = [f"Binding rows on sign-off's extraction (`{args.first}`) and on klayout-pex's (`{args.second}`), "
-             f"the worst figure at each corner. Made by `{command}`.", "",
-             "| Row | Corner | Limit | Magic | klayout-pex | On klayout-pex |", "|---|---|---|---|---|---|"]
+             f"the worst figure at each corner, with sign-off's status of the row on klayout-pex's netlist, which "
+             f"names the corner of its worst figure. Made by `{command}`.", "",
+             "| Row | Corner | Limit | Magic | klayout-pex | Sign-off on klayout-pex |", "|---|---|---|---|---|---|"]
     for figure in figures:
         unit = f" {figure.row.unit}" if figure.row.unit else ""
+        status = figure.status if figure.corner == figure.worst_corner else ""
         lines.append(f"| {figure.row.name} | {figure.corner} | {limit_text(figure.row)}{unit} | "
-                     f"{figure.first:.5g} | {figure.second:.5g} | {'missed' if figure.missed else 'met'} |")
+                     f"{figure.first:.5g} | {figure.second:.5g} | {status} |")
         if figure.missed:
             say(f"missed on klayout-pex's extraction: {figure.key} {figure.second:.5g}{unit} "
                 f"(limit {limit_text(figure.row)}; Magic {figure.first:.5g})")

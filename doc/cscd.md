@@ -148,7 +148,7 @@ The source and drain miss, and both stand in signoff/pending. Most of the differ
 
 Device capacitance is kept out of the comparison, and the step checks this on every net with a MIM plate. What the wiring run adds to the net must equal the kit's capacitance of its MIM devices (1.5 fF/um2 of plate and 0.04 fF/um of perimeter, the typical cap_cmim model) within 10 percent. For CIN, whose plates are RFIN and gate, the hand calculation is 38.9 um x 38.9 um = 1513.2 um2 at 1.5 fF/um2, 2269.8 fF, plus 155.6 um at 0.04 fF/um, 6.2 fF, so 2276.0 fF. The wiring run adds 2275.8 fF on RFIN. The other nets agree within 0.4 percent (9627.6 against 9625.6 fF on VDD).
 
-`make kpex-signoff` runs the spec group of signoff/cscd-kpex.toml, which includes signoff/cscd.toml and sets `extracted` to build/kpex/cscd.spice. Sign-off's LVS matched that netlist to the schematic uniquely. The table compares `signoff run signoff/cscd-kpex.toml --only spec -j 2`, with `kpex` set to that netlist, and `signoff run signoff/cscd.toml --only spec -j 2` on the same GDS and tree. build/kpex/rows.md gives every figure of a run. Each figure is the worst of the corner.
+`make kpex-signoff` runs the spec group of signoff/cscd-kpex.toml, which includes signoff/cscd.toml and sets `extracted` to build/kpex/cscd.spice. Sign-off's LVS matched that netlist to the schematic uniquely. The table compares `signoff run signoff/cscd-kpex.toml --only spec -j 2`, with `kpex` set to that netlist, and `signoff run signoff/cscd.toml --only spec -j 2` on the same GDS and tree. build/kpex/rows.md gives every figure of a run, with sign-off's own status of each row on klayout-pex's netlist, read from that run's table.md, on the line of the corner where its worst figure lies; the project does not judge these rows itself, and a row that sign-off missed stands in signoff/pending as own:kpex/ROW/CORNER. Each figure is the worst of the corner.
 
 | Row | Limit | tt, Magic | tt, klayout-pex | ss_hot, Magic | ss_hot, klayout-pex | ff_cold, Magic | ff_cold, klayout-pex |
 |---|---|---|---|---|---|---|---|
