@@ -38,11 +38,15 @@ cscd-sizing:
 		$(SIZER) recorded $(CSCD_SIZING) --locked || { echo "cscd-sizing: stopped"; exit 1; }; fi
 	@echo "cscd-sizing: $(CSCD_SIZING) sha256 $$(sha256sum $(CSCD_SIZING) | cut -d' ' -f1)"
 
+# The kit's PCell library writes each preprocessed module to one fixed name in the temporary folder and removes it
+# after loading, so two layouts at once (the faults' builds, the optimiser's finals) can take each other's file
+# away; each run gets a temporary folder of its own.
 cscd-gds: cscd-sizing
 	@test -d $(KIT_KLAYOUT) || { echo "cscd-gds: no SG13G2 KLayout folder under PDK_ROOT"; exit 1; }
 	mkdir -p $(dir $(CSCD_GDS))
 	rm -f $(CSCD_GDS)
-	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r layout/cscd.py -rd sizing=$(CSCD_SIZING) -rd output=$(CSCD_GDS)
+	temp=$$(mktemp -d); TMPDIR=$$temp KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r layout/cscd.py \
+		-rd sizing=$(CSCD_SIZING) -rd output=$(CSCD_GDS); status=$$?; rm -rf $$temp; exit $$status
 	@test -s $(CSCD_GDS) || { echo "cscd-gds: no GDS written"; exit 1; }
 
 # LEF abstract of the built GDS, which sign-off compares with the committed lef/cscd.lef

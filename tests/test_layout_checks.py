@@ -288,11 +288,15 @@ def block(tmp_path_factory):
     """The committed CS/CD sizing laid out by layout/cscd.py into a test folder, as make cscd-gds lays it out."""
     kit = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2" / "libs.tech" / "klayout"
     assert kit.is_dir(), f"{kit}: no SG13G2 KLayout folder under PDK_ROOT"
-    gds = tmp_path_factory.mktemp("block") / "cscd.gds"
+    folder = tmp_path_factory.mktemp("block")
+    gds = folder / "cscd.gds"
     print(f"layout checks: laying out designs/cscd.yaml into {gds}")
+    # a temporary folder of its own for the kit's PCell library, as make cscd-gds gives it
+    (folder / "temp").mkdir()
     result = subprocess.run(["klayout", "-zz", "-r", str(ROOT / "layout" / "cscd.py"),
                              "-rd", f"sizing={ROOT / 'designs' / 'cscd.yaml'}", "-rd", f"output={gds}"],
-                            capture_output=True, text=True, timeout=600, env={**os.environ, "KLAYOUT_PATH": str(kit)})
+                            capture_output=True, text=True, timeout=600,
+                            env={**os.environ, "KLAYOUT_PATH": str(kit), "TMPDIR": str(folder / "temp")})
     assert result.returncode == 0 and gds.is_file(), result.stdout + result.stderr
     return gds
 

@@ -30,6 +30,8 @@ def test_committed_sizing_without_build(project):
     assert f"designs/cscd.yaml sha256 {digest(project / 'designs' / 'cscd.yaml')}" in result.stdout
     dry = make(project, "-n", "cscd-gds")
     assert "-rd sizing=designs/cscd.yaml" in dry.stdout
+    # each layout run has a temporary folder of its own, which the kit's PCell library writes into
+    assert "temp=$(mktemp -d); TMPDIR=$temp KLAYOUT_PATH=" in dry.stdout
 
 
 def test_fresh_sizing_wins(sized):
