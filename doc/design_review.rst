@@ -170,14 +170,25 @@ tried with the shortest run that shows it, at one corner where that served.
        run by ``make crossings`` on commit f57fd41. The bias study runs 40
        samples of the supply current at the peak crossing (2.30 mA at most)
        and of the noise figure at ss_hot (9.37 dB at most, schematic).
-       Open: ``brief:mc-verify``.
+       ``diabalun-sizer verify`` runs a sized design's benches over corners
+       and mismatch samples (doc/verify.md), and the row
+       phase_difference_mc holds 40 samples at tt in every ``signoff run``.
    * - 4
      - A second extraction is accepted however far its capacitance is from
        sign-off's.
-     - Not run: klayout-pex is not installed here.
-     - Not built: ``brief:extraction-kpex`` carries the rule that every binding
-       row passes on both extractions with a limit on each RF net's capacitance
-       difference.
+     - ``make kpex`` and ``make kpex-compare`` on commit ac12361: the source
+       and drain nets differ from sign-off's by 22.80 and 22.40 fF, past
+       their limits of 19.34 and 18.96 fF (doc/cscd.md, Second extraction).
+     - ``make kpex-compare`` holds each RF net within 20 percent of sign-off's
+       figure or 5 fF, and ``make kpex-signoff`` runs the spec group on
+       klayout-pex's netlist in CI. Open: the source and drain nets and the
+       phase difference at ss_hot on that netlist, in signoff/pending.
+   * - 5
+     - The CS/CD P1dB is read before the bias servo responds; the Verilog-A
+       outputs conduct at DC; two differential-balun crossing misses were
+       unlisted.
+     - Differential balun's p1db and ac benches at three crossings.
+     - Documented; both misses in signoff/pending.
 
 Second review of the plan
 -------------------------

@@ -61,6 +61,20 @@ def test_sheet_of_an_extracted_run(run):
     assert "`diabalun-sizer verify designs/cscd.yaml --corners tt --mc 4`" in page
 
 
+def test_block_notes_follow_their_rows(run, monkeypatch):
+    # a note prints under the description table for a row that the run holds, once, and not for a row it lacks
+    from diabalun_sizer import cscd
+    monkeypatch.setattr(cscd, "ROW_NOTES", {"gain_rfout1": "Note on RFOUT1.", "input_p1db": "Note on P1dB."})
+    page = write(run).read_text()
+    assert page.count("Note on RFOUT1.") == 1 and "Note on P1dB." not in page
+    assert page.index("| gain_rfout1 | ") < page.index("Note on RFOUT1.") < page.index("## Mismatch")
+
+
+def test_cscd_p1db_note_names_the_short_tone():
+    from diabalun_sizer import cscd
+    assert "1.7 to 3.4 ns into a tone, before the bias servo responds" in cscd.ROW_NOTES["input_p1db"]
+
+
 @pytest.fixture
 def crossings(tmp_path):
     folder = tmp_path / "crossings"

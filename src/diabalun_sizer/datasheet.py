@@ -376,6 +376,10 @@ def render(block, cell, config, report, values, judged, rows, run, lef, verify, 
                      f" | {verdict.worst} at {verdict.where} | {verdict.status} |")
     lines += ["", "| Row | Description |", "|---|---|"]
     lines += [f"| {row.name} | {row.about} |" for row in nominal_rows]
+    notes = getattr(block, "ROW_NOTES", {})
+    for row in nominal_rows:
+        if row.name in notes:
+            lines += ["", notes[row.name]]
 
     # sampled rows
     sampled = [row for row in rows if row.samples]

@@ -103,6 +103,8 @@ Every figure in this section comes from `signoff run signoff/cscd.toml` on the a
 | area (um2) | at most 20,000 (stretch) | 26,711 | | | missed |
 | dynamic_range (dB) | none (stretch) | 67.3 | 66.2 | 68.8 | measured |
 
+input_p1db is measured 1.7 to 3.4 ns into a tone, before the bias servo responds. Under a continuous tone the servo lowers M1's gate, and the block compresses 1 dB at a lower input power than this figure. On the schematic at tt, a copy of benches/p1db.sp whose window is moved to cycles 1150 to 1160 (198 to 200 ns into the tone) gives -9.12 dBm, with RFOUT1 compressing first, against -7.89 dBm for the bench as committed (ngspice runs of that copy on commit 242c3a4 at -30, -12 to -8 dBm, not committed; the copy's settling after 200 ns was not checked).
+
 The project adds rows of its own for the integration conditions, the bias and the input.
 
 | Row | Limit | tt | ss_hot | ff_cold | Status |
@@ -169,6 +171,8 @@ Device capacitance is kept out of the comparison, and the step checks this on ev
 | supply_sensitivity (%) | -3 to 3 | +1.91 | +1.90 | +2.16 | +2.13 | +1.97 | +1.96 |
 | input_resistance (Ohm) | at least -25 | 0.9 | -3.1 | 0.6 | -1.1 | 1.0 | -4.4 |
 
+input_p1db is measured 1.7 to 3.4 ns into a tone, before the bias servo responds. Under a continuous tone the servo lowers M1's gate, and the block compresses 1 dB at a lower input power than this figure.
+
 On klayout-pex's netlist the phase difference is about 5 deg larger at every corner, and it passes 190 deg at ss_hot (191.6 deg, and 191.7 deg with supply wiring). The shift follows the capacitance, not the wiring resistance that the capacitance-only netlist leaves out: Magic's netlist with its wiring resistors shorted gives 181.8, 184.5 and 179.9 deg at tt, ss_hot and ff_cold (`signoff sim` of the ac bench on it). The drain MIM was trimmed on Magic's extraction, so the gain difference at tt is 0.35 dB on klayout-pex's netlist against 0.03 dB. Both phase misses stand in signoff/pending under own:kpex/ROW/CORNER with their figures, and as cscd-kpex:spec:ROW for the verdict of the variant run, which ends OPEN. The variant's spec group took 260 s with `-j 2` on a shared machine, against 939 s for Magic's resistive netlist.
 
 klayout-pex's RC mode was tried on the same GDS and had not finished after 10 minutes, so it was stopped and the second extraction carries no wiring resistance. Its FasterCap and Magic engines were not run. Every report names its extractor: build/kpex/compare.md and build/kpex/rows.md name both netlists and the command that made them, and the netlist's title names the klayout-pex version and mode. tests/test_extraction.py holds the comparison on small netlists in tests/cases/extraction/: a difference just inside and just past each limit, the worst net and the worst sample in both orders, a net missing from either netlist, an empty netlist and a garbled line, a MIM at twice and at half the kit's capacitance, and a pending row that no longer misses.
@@ -186,9 +190,9 @@ veriloga/cscd.va models the block's small-signal behaviour at tt for system simu
 | noise | 1.38 nV/rtHz on RFOUT1, and 1.68 nV/rtHz with 9.6 pA/rtHz on RFOUT2 |
 | supply current | 1.605 mA |
 
-veriloga/cscd.spice wraps the module as the subcircuit cscd with the block's ports, so every bench that uses the block runs on the model unchanged. `make veriloga` compiles the model with OpenVAF into build/veriloga/cscd.osdi. In your own ngspice deck, you load that file with `pre_osdi` (or an `osdi` line in .spiceinit) and include veriloga/cscd.spice. signoff/cscd-veriloga.toml runs the benches on it through `signoff sim`, with the compiled file in `[spice] osdi`.
+veriloga/cscd.spice wraps the module as the subcircuit cscd with the block's ports, so a bench can include the model in place of the block. `make veriloga` compiles the model with OpenVAF into build/veriloga/cscd.osdi. In your own ngspice deck, you load that file with `pre_osdi` (or an `osdi` line in .spiceinit) and include veriloga/cscd.spice. signoff/cscd-veriloga.toml runs the benches on it through `signoff sim`, with the compiled file in `[spice] osdi`.
 
-The model is linear and holds at tt only. The outputs sit at 0 V DC, the two outputs' noise is uncorrelated, and nothing compresses. The input impedance is right at 5.8 GHz only, because at 1 GHz the extracted block's real part is 110 Ohm against the model's 10.4 kOhm. The noise integrated from 1 MHz to 1 THz is 127 and 134 uV against 183 and 178 uV on the extracted netlist, so the noise bench's dr_db reads 70.0 dB against 67.3 dB.
+The model is linear and holds at tt only. The outputs are not AC coupled as the block's are. Their output conductance holds them at 0 V DC, so a load that is biased through its own resistors, such as the mixer's gates, needs a coupling capacitor at each output in your deck. The two outputs' noise is uncorrelated, and nothing compresses. The input impedance is right at 5.8 GHz only, because at 1 GHz the extracted block's real part is 110 Ohm against the model's 10.4 kOhm. The noise integrated from 1 MHz to 1 THz is 127 and 134 uV against 183 and 178 uV on the extracted netlist, so the noise bench's dr_db reads 70.0 dB against 67.3 dB.
 
 `make veriloga-check` runs the ac and noise benches on the model and on sign-off's extraction at tt, from 1 to 10 GHz, and fails when either output differs at 5.8 GHz by more than 0.5 dB in gain, 3 deg in phase or 0.5 dB in noise figure. The table below comes from `make veriloga-check` on commit ac12361, with the model's files not yet committed. At 5.8 GHz the model differs by +0.016 and +0.010 dB in gain, +0.08 and +0.24 deg in phase and +0.001 and -0.001 dB in noise figure on RFOUT1 and RFOUT2. Away from 5.8 GHz nothing is held, and RFOUT2's noise figure is 0.58 dB high at 1 GHz.
 

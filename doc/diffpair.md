@@ -122,4 +122,6 @@ Both outputs lag their ideal phases by about 87 deg while their difference stays
 
 The noise figure of RFOUT1 misses 10 dB at ss_hot (10.37 dB) and at the crossing ss_hot_bcs (10.26 dB), and the gain difference misses 1 dB at the crossing ff_hot_low (1.20 dB). This is attempt 1 of 3 on these rows, and each stands in signoff/pending with its figure. RFOUT1's noise is set by M2's channel noise, about 4.5 times the source's at ss_hot in a noise breakdown of a scratch probe, and it falls only with more pair current. The tail mirrors the PTAT loop, whose current follows 1/RS. In the scratch probes ss_hot needed about 2.0 to 2.1 mA for 10 dB, and the rppd corner (a factor of about 1.22), process (1.08) and supply (1.04) then put ff_hot near 2.75 mA, above the 2.5 mA that the optimiser holds at all eight conditions. A loop in strong inversion, whose current goes as 1/(mu RS^2), spread more in the same probes. The next attempt needs a tail reference that does not follow the rppd corner, or less noise from M2 at a given current.
 
+On the schematic the input P1dB also misses -15 dBm at the slow and cold crossing (ss, -40 C, wcs, at 1.08 V and at 1.32 V), where RFOUT1 compresses first: -15.46 and -15.09 dBm. The phase difference passes 190 deg on the schematic at ff, 1.08 V, 85 C with wcs passives, a crossing that doc/diffpair_crossings.md does not run: 190.63 deg, with a gain difference of 0.98 dB. Both figures come from the project's p1db and ac benches, run unchanged by `signoff sim` on commit 242c3a4 with a scratch configuration that includes signoff/diffpair.toml and adds these crossings. Both rows stand in signoff/pending, and neither has had an attempt yet.
+
 Each row of the specification also stays open as diffpair:spec:ROW, because the block has no layout yet and a row is met only after extraction.

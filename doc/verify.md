@@ -65,6 +65,8 @@ These figures come from `diabalun-sizer verify designs/cscd.yaml --corners tt,ss
 | input P1dB (dBm) | -7.89 | -7.78 | -8.57 |
 | supply current (mA) | 1.602 | 1.696 | 1.426 |
 
+input_p1db is measured 1.7 to 3.4 ns into a tone, before the bias servo responds. Under a continuous tone the servo lowers M1's gate, and the block compresses 1 dB at a lower input power than this figure.
+
 | Sampled row, 40 samples | Corner | Mean | Sigma | Least | Greatest |
 |---|---|---|---|---|---|
 | gain difference (dB) | tt | 0.301 | 0.0168 | 0.267 | 0.339 |
