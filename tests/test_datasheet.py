@@ -92,6 +92,18 @@ def test_crossings_from_their_own_run(run, crossings):
     assert "| gain_rfout1 (dB) | at least -9 | -7.75 | -8.25 at ss_hot | met |" in page
 
 
+def test_first_line_names_every_argument_given(run, crossings):
+    from diabalun_sizer import cli
+    out = run.parent / "out" / "sheet.md"
+    config = str(SOURCE / "crossings.toml")
+    assert cli.main(["datasheet", str(run), "--config", str(run / "config.toml"), "--lef", str(LEF),
+                     "--crossings", str(crossings), "--crossings-config", config,
+                     "--crossings-command", "signoff run crossings.toml --only spec", "-o", str(out)]) == 0
+    first = out.read_text().splitlines()[0]
+    assert f"--crossings-config {config} --crossings-command 'signoff run crossings.toml --only spec' -o" in first
+    assert "--run-command" not in first and "--verify" not in first
+
+
 def test_crossings_mismatch_samples_at_the_crossings_only(run, crossings):
     values = crossings / "values.csv"
     values.write_text(values.read_text() + "phase_difference_mc,ff_hot sample 1,187.0,deg,layout\n"

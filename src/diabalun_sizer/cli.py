@@ -1,6 +1,7 @@
 """diabalun-sizer command line."""
 
 import argparse
+import shlex
 import sys
 from pathlib import Path
 
@@ -120,9 +121,14 @@ def symbol_command(args):
 
 
 def datasheet_command(args):
+    # every argument that shapes the page, so that its first line reruns it
     command = (f"diabalun-sizer datasheet {args.run} --config {args.config} --lef {args.lef}"
+               + (f" --run-command {shlex.quote(args.run_command)}" if args.run_command else "")
                + (f" --verify {args.verify}" if args.verify else "")
-               + (f" --crossings {args.crossings}" if args.crossings else "") + f" -o {args.output}")
+               + (f" --crossings {args.crossings}" if args.crossings else "")
+               + (f" --crossings-config {args.crossings_config}" if args.crossings_config != crossings.CONFIG else "")
+               + (f" --crossings-command {shlex.quote(args.crossings_command)}" if args.crossings_command else "")
+               + f" -o {args.output}")
     datasheet.write(args.run, args.config, args.lef, args.output, verify=args.verify, crossings=args.crossings,
                     crossings_config=args.crossings_config, run_command=args.run_command,
                     crossings_command=args.crossings_command, command=command)

@@ -88,7 +88,7 @@ Two faults of signoff/cscd.toml change the layout script in a copy of the projec
 
 ## Sign-off results
 
-Every figure in this section comes from `signoff run signoff/cscd.toml` on the adopted sizing (sha256 257dc755) on commit df10008, 2026-12-25, which ended in SIGNOFF PASS. Lock, rebuilt, DRC, LVS, pex, spec and faults passed. DRC and LVS were clean (no violation on the kit's deck, and Magic and Netgen matched the layout to the schematic uniquely), and every figure is simulated on sign-off's extracted netlist with wiring resistance and capacitance (899.2 fF of wiring). The run of `make check` in CI on a clean clone of commit 6792e53 (2026-12-25) ended in SIGNOFF PASS with the same figures to the digits of these tables, and with the LEF and the two planted layout faults added: all four planted faults were caught, rfout1_contact_open by LVS (the source net split from R1's ends), resistor_spacing_cut by DRC (96 pSD.b spaces), r2_plus_40pct by the gain-difference row (1.04 to 1.13 dB) and gmid_without_factor_2 by the prediction check. Its phase_difference_mc row, 40 samples at tt, runs from 183.3 to 184.5 deg (limit 170 to 190 deg). doc/cscd_datasheet.md tables that run.
+Every figure in this section comes from `signoff run signoff/cscd.toml` on the adopted sizing (sha256 257dc755) on commit df10008, 2026-12-25, which ended in SIGNOFF PASS. Lock, rebuilt, DRC, LVS, pex, spec and faults passed. DRC and LVS were clean (no violation on the kit's deck, and Magic and Netgen matched the layout to the schematic uniquely), and every figure is simulated on sign-off's extracted netlist with wiring resistance and capacitance (899.2 fF of wiring). The run of `make check` in CI on a clean clone of commit 6792e53 (2026-12-25) ended in SIGNOFF PASS with the same figures to the digits of these tables, and with the LEF and the two planted layout faults added: all four planted faults were caught, rfout1_contact_open by LVS (the source net split from R1's ends), resistor_spacing_cut by DRC (96 pSD.b spaces), r2_plus_40pct by the gain-difference row (1.04 to 1.13 dB) and gmid_without_factor_2 by the prediction check. Its phase_difference_mc row, 40 samples at tt, runs from 183.3 to 184.5 deg (limit 170 to 190 deg). The same run in CI on a clean clone of commit bbcab59 (2026-12-26) ended in SIGNOFF PASS with the same figures to the digits of these tables and the same four faults caught, and doc/cscd_datasheet.md tables that run.
 
 | Row | Limit | tt | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|
@@ -229,7 +229,7 @@ You place the block from lef/cscd.lef, which layout/lef.py writes from the built
 
 symbols/cscd.sym is the xschem symbol, written by `diabalun-sizer symbol cscd` from the block's ports, with RFIN on the left, the outputs on the right, VDD on top and VSS below. It is a primitive, so xschem writes only the instance line and you include the block's netlist yourself. The unit tests netlist a testbench that wires the symbol as the ac bench wires the block, with xschem and no display, and run that netlist in ngspice on cells/cscd.spice at tt. Its gains are -7.4079 dB at RFOUT1 and -7.1167 dB at RFOUT2, the same as those of the ac bench and of `signoff sim signoff/cscd.toml ac --corner tt --schematic` (commit ac12361 with the views added). A copy of the symbol with the outputs exchanged fails the same test.
 
-The CS/CD balun datasheet is written by `make datasheet` after `signoff run` in CI, into build/doc/, with the verify plots beside it. It takes every figure from the run's report.json, values.csv and table.md and refuses any figure that was simulated on the schematic. doc/cscd_datasheet.md, with its plots in doc/cscd_datasheet/, was written by the generator on a clean clone of commit 6792e53 after that clone's CI run (`bash .ci/run`, SIGNOFF PASS), from its build/signoff/cscd and build/verify-cscd-ci, and from `signoff run signoff/crossings.toml --only spec` run afterwards in the same clone (433 s, OPEN: nf_worse_output 10.01 dB at ff_hot_low, the row held in signoff/pending). The sheet says "6792e53 with uncommitted changes" because the generator itself was changed there before it wrote the page, to add the crossings' mismatch samples and to name both runs; the run's inputs were those of 6792e53, as the sheet's input check holds.
+The CS/CD balun datasheet is written by `make datasheet` after `signoff run` in CI, into build/doc/, with the verify plots beside it. It takes every figure from the run's report.json, values.csv and table.md and refuses any figure that was simulated on the schematic. doc/cscd_datasheet.md, with its plots in doc/cscd_datasheet/, was written on a clean clone of commit bbcab59 after that clone's CI run (`bash .ci/run`, SIGNOFF PASS), from its build/signoff/cscd and build/verify-cscd-ci, and from `signoff run signoff/crossings.toml --only spec` run afterwards in the same clone (534 s, OPEN: nf_worse_output 10.01 dB at ff_hot_low, the row held in signoff/pending), by `diabalun-sizer datasheet build/signoff/cscd --config signoff/cscd.toml --lef lef/cscd.lef --verify build/verify-cscd-ci --crossings build/signoff/cscd-crossings --crossings-command "signoff run signoff/crossings.toml --only spec" -o doc/cscd_datasheet.md`. The sheet's first line, written by the generator of bbcab59, leaves out --crossings-command; the generator now names every argument given. Against the page written from the same kind of runs on commit 6792e53, some figures moved in their fourth or fifth digit, for example input_resistance at tt from 0.8889 to 0.8871 Ohm. Between the two commits the sizing, the layout script, the benches and the sign-off configurations did not change (the Makefile gave each layout run its own temporary folder), and the cause was not looked into.
 
 ## Open items
 

@@ -6,9 +6,9 @@ The CS/CD balun (cell cscd) is an active balun on IHP SG13G2. It takes one singl
 | Sign-off run | |
 |---|---|
 | Command | `signoff run signoff/cscd.toml` |
-| Commit | 6792e53 with uncommitted changes |
+| Commit | bbcab59 |
 | signoff | 1.6c, verdict PASS |
-| report.json sha256 | 11110e8fe7ef2dad |
+| report.json sha256 | ad3e8421d5e6399d |
 
 ## Ports
 
@@ -46,10 +46,10 @@ Each row is given at every corner where the run simulated it, with sign-off's li
 
 | Row | Limit | tt | ss_hot | ff_cold | Worst | Status |
 |---|---|---|---|---|---|---|
-| gain_difference (dB) | at most 1 | 0.02515 | 0.1972 | 0.2921 | 0.29206 at ff_cold | met |
+| gain_difference (dB) | at most 1 | 0.02517 | 0.1972 | 0.292 | 0.29203 at ff_cold | met |
 | phase_difference (deg) | at least 170, at most 190 | 183.7 | 186.2 | 182.1 | 186.21 at ss_hot | met |
 | gain_rfout1 (dB) | at least -9 | -7.885 | -8.002 | -7.887 | -8.0018 at ss_hot | met |
-| gain_rfout2 (dB) | at least -9 | -7.859 | -7.805 | -8.179 | -8.179 at ff_cold | met |
+| gain_rfout2 (dB) | at least -9 | -7.859 | -7.805 | -8.179 | -8.1789 at ff_cold | met |
 | nf_worse_output (dB) | at most 10 | 9.262 | 9.648 | 8.698 | 9.6482 at ss_hot | met |
 | input_p1db (dBm) | at least -15 | -7.968 | -7.856 | -8.625 | -8.6251 at ff_cold | met |
 | supply_current (mA) | at most 2.5 | 1.605 | 1.697 | 1.429 | 1.697 at ss_hot | met |
@@ -59,9 +59,9 @@ Each row is given at every corner where the run simulated it, with sign-off's li
 | supply_startup_state (mA) | at least 1 | 1.605 | 1.697 | 1.429 | 1.4287 at ff_cold | met |
 | phase_difference_wiring_low (deg) | at least 170 | 180 | 183.1 | 177.5 | 177.51 at ff_cold | met |
 | phase_difference_wiring_high (deg) | at most 190 | 183.8 | 186.2 | 182.5 | 186.21 at ss_hot | met |
-| gain_difference_wiring (dB) | at most 1 | 0.406 | 0.4517 | 0.3718 | 0.45167 at ss_hot | met |
+| gain_difference_wiring (dB) | at most 1 | 0.406 | 0.4516 | 0.3718 | 0.45165 at ss_hot | met |
 | supply_sensitivity (%) | at least -3, at most 3 | 1.912 | 2.162 | 1.969 | 2.1623 at ss_hot | met |
-| input_resistance (Ohm) | at least -25 | 0.8889 | 0.6117 | 1.026 | 0.61174 at ss_hot | met |
+| input_resistance (Ohm) | at least -25 | 0.8871 | 0.6112 | 1.024 | 0.61121 at ss_hot | met |
 
 | Row | Description |
 |---|---|
@@ -82,23 +82,25 @@ Each row is given at every corner where the run simulated it, with sign-off's li
 | supply_sensitivity | change of M1's current from a 1.08 V to a 1.32 V supply, at the corner's process, temperature and passives |
 | input_resistance | least real part of the input impedance from 0.1 to 200 GHz with RFIN driven by a current and both outputs on the mixer RF pair, a factor of 2 from oscillation with a 50 Ohm source |
 
+input_p1db is measured 1.7 to 3.4 ns into a tone, before the bias servo responds. Under a continuous tone the servo lowers M1's gate, and the block compresses 1 dB at a lower input power than this figure.
+
 ## Mismatch
 
 Sampled rows hold every mismatch sample to the limit. Sigma is the sample standard deviation.
 
 | Row | Corner | Samples | Limit | Mean | Sigma | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|---|
-| gain_difference_mc (dB) | tt | 40 | at most 0.3 | 0.03723 | 0.01926 | 0.007417 | 0.08746 | met (stretch) |
+| gain_difference_mc (dB) | tt | 40 | at most 0.3 | 0.03725 | 0.01926 | 0.007436 | 0.08748 | met (stretch) |
 | supply_current_mc (mA) | ss_hot | 40 | at most 2.5 | 1.682 | 0.02907 | 1.624 | 1.746 | met |
 | phase_difference_mc (deg) | tt | 40 | at least 170, at most 190 | 183.9 | 0.2767 | 183.3 | 184.5 | met |
 
 ## Crossings
 
-These figures come from a second sign-off run, `signoff run signoff/crossings.toml --only spec` on the same 11 inputs (report.json sha256 cfb0bf4e75d32bab), at the crossings of the corners. Its worst case and status cover the locked corners too.
+These figures come from a second sign-off run, `signoff run signoff/crossings.toml --only spec` on the same 11 inputs (report.json sha256 f8fdc5ff7101b9e5), at the crossings of the corners. Its worst case and status cover the locked corners too.
 
 | Row | Limit | ss_cold | ff_hot_low | ff_hot | ss_hot_bcs | ff_cold_wcs | Worst | Status |
 |---|---|---|---|---|---|---|---|---|
-| gain_difference (dB) | at most 1 | 0.391 | 0.614 | 0.3947 | 0.5397 | 0.4401 | 0.61404 at ff_hot_low | met |
+| gain_difference (dB) | at most 1 | 0.391 | 0.614 | 0.3946 | 0.5396 | 0.4402 | 0.61402 at ff_hot_low | met |
 | phase_difference (deg) | at least 170, at most 190 | 188.6 | 181.1 | 180 | 180.4 | 188.6 | 188.6 at ss_cold | met |
 | gain_rfout1 (dB) | at least -9 | -8.684 | -7.286 | -7.265 | -7.301 | -8.695 | -8.6949 at ff_cold_wcs | met |
 | gain_rfout2 (dB) | at least -9 | -8.293 | -7.9 | -7.66 | -7.841 | -8.255 | -8.2929 at ss_cold | met |
@@ -111,9 +113,9 @@ These figures come from a second sign-off run, `signoff run signoff/crossings.to
 | supply_startup_state (mA) | at least 1 | 1.084 | 2.189 | 2.23 | 2.141 | 1.134 | 1.084 at ss_cold | met |
 | phase_difference_wiring_low (deg) | at least 170 | 185.5 | 176.7 | 175.5 | 176.1 | 185.3 | 175.46 at ff_hot | met |
 | phase_difference_wiring_high (deg) | at most 190 | 188.7 | 181.2 | 180.1 | 180.5 | 188.7 | 188.7 at ss_cold | met |
-| gain_difference_wiring (dB) | at most 1 | 0.7216 | 0.7094 | 0.4925 | 0.6307 | 0.7889 | 0.78889 at ff_cold_wcs | met |
+| gain_difference_wiring (dB) | at most 1 | 0.7215 | 0.7094 | 0.4925 | 0.6307 | 0.7889 | 0.78886 at ff_cold_wcs | met |
 | supply_sensitivity (%) | at least -3, at most 3 | 2.411 | 1.721 | 1.721 | 2.944 | 1.931 | 2.9436 at ss_hot_bcs | met |
-| input_resistance (Ohm) | at least -25 | 0.6748 | 0.9813 | 0.4435 | 0.7655 | -0.02479 | -0.024787 at ff_cold_wcs | met |
+| input_resistance (Ohm) | at least -25 | 0.6722 | 0.9807 | 0.4418 | 0.7651 | -0.02771 | -0.027708 at ff_cold_wcs | met |
 
 The crossings' run holds these mismatch samples at the crossings.
 
