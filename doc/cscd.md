@@ -103,7 +103,7 @@ Every figure in this section comes from `signoff run signoff/cscd.toml` on the a
 | area (um2) | at most 20,000 (stretch) | 26,711 | | | missed |
 | dynamic_range (dB) | none (stretch) | 67.3 | 66.2 | 68.8 | measured |
 
-input_p1db is measured 1.7 to 3.4 ns into a tone, before the bias servo responds. Under a continuous tone the servo lowers M1's gate, and the block compresses 1 dB at a lower input power than this figure. On the schematic at tt, a copy of benches/p1db.sp whose window is moved to cycles 1150 to 1160 (198 to 200 ns into the tone) gives -9.12 dBm, with RFOUT1 compressing first, against -7.89 dBm for the bench as committed (ngspice runs of that copy on commit 242c3a4 at -30, -12 to -8 dBm, not committed; the copy's settling after 200 ns was not checked).
+input_p1db is measured 1.7 to 3.4 ns into a tone, before the bias servo responds. Under a continuous tone the servo lowers M1's gate, and the block compresses 1 dB at a lower input power than this figure. On the schematic at tt, a copy of benches/p1db.sp whose window is moved to cycles 1150 to 1160 (198 to 200 ns into the tone) gives -9.12 dBm, with RFOUT1 compressing first, against -7.89 dBm for the bench as committed (`signoff sim signoff/cscd.toml p1db --corner tt --schematic` on commit 242c3a4, whose run deck the copy was made from; ngspice runs of the copy at -30 and -12 to -8 dBm, not committed; the copy's settling after 200 ns was not checked).
 
 The project adds rows of its own for the integration conditions, the bias and the input.
 
