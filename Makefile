@@ -144,22 +144,29 @@ adopt-diffpair: setup
 	$(BIN)/diabalun-sizer netlist designs/diffpair.yaml -o build/cells/diffpair.spice
 	@echo "adopt-diffpair: designs/diffpair.yaml sha256 $$(sha256sum designs/diffpair.yaml | cut -d' ' -f1); run make signoff"
 
-# The tests run as two pytest processes at once, one on each core: the files of TESTS_SECOND, about half of the
-# time, and every other file. Each writes its own log into build/tests/, printed when both have ended, and
-# the target fails when either fails. Their temporary folders lie outside build/, which sign-off copies.
-TESTS_SECOND := tests/test_startup.py tests/test_layout_limits.py tests/test_layout_checks.py tests/test_lef.py \
-	tests/test_supply.py tests/test_veriloga.py tests/test_lut.py tests/test_check.py tests/test_loop_gain.py \
-	tests/test_predict.py tests/test_verify.py
+# The tests run as four pytest processes at once: the files of TESTS_1, TESTS_2 and TESTS_3, and every other file.
+# Each group takes about a quarter of the time (each file timed alone, eight files at once, on 2026-12-26: test_size
+# 247 s, test_layout_limits 166 s, test_startup 164 s, test_optimize 101 s, the rest 56 s or less). Each writes its own
+# log into build/tests/, printed when all have ended, and the target fails when any fails. Their temporary folders lie
+# outside build/, which sign-off copies.
+TESTS_1 := tests/test_size.py
+TESTS_2 := tests/test_layout_limits.py tests/test_optimize.py
+TESTS_3 := tests/test_startup.py tests/test_layout_checks.py tests/test_benches.py
+TESTS_GROUPED := $(TESTS_1) $(TESTS_2) $(TESTS_3)
+PYTEST := $(BIN)/python -m pytest -q -p no:cacheprovider
 test: setup
 	rm -rf build/tests && mkdir -p build/tests
-	@for file in $(TESTS_SECOND); do test -f $$file || { echo "test: $$file is missing"; exit 1; }; done
-	@echo "test: $(words $(TESTS_SECOND)) files in one process, the rest in another; logs in build/tests/"
-	@temp=$$(mktemp -d); $(BIN)/python -m pytest -q -p no:cacheprovider --basetemp=$$temp/first tests \
-		$(addprefix --ignore=,$(TESTS_SECOND)) > build/tests/first.log 2>&1 & first=$$!; \
-	$(BIN)/python -m pytest -q -p no:cacheprovider --basetemp=$$temp/second $(TESTS_SECOND) \
-		> build/tests/second.log 2>&1; second=$$?; wait $$first; first=$$?; \
-	echo "== tests, first process"; cat build/tests/first.log; echo "== tests, second process"; cat build/tests/second.log; \
-	rm -rf $$temp; echo "test: first process exited $$first, second $$second"; test $$first -eq 0 -a $$second -eq 0
+	@for file in $(TESTS_GROUPED); do test -f $$file || { echo "test: $$file is missing"; exit 1; }; done
+	@echo "test: $(words $(TESTS_GROUPED)) files in three processes, the rest of tests/ in a fourth; logs in build/tests/"
+	@temp=$$(mktemp -d); \
+	$(PYTEST) --basetemp=$$temp/1 $(TESTS_1) > build/tests/1.log 2>&1 & one=$$!; \
+	$(PYTEST) --basetemp=$$temp/2 $(TESTS_2) > build/tests/2.log 2>&1 & two=$$!; \
+	$(PYTEST) --basetemp=$$temp/3 $(TESTS_3) > build/tests/3.log 2>&1 & three=$$!; \
+	$(PYTEST) --basetemp=$$temp/4 tests $(addprefix --ignore=,$(TESTS_GROUPED)) > build/tests/4.log 2>&1; four=$$?; \
+	wait $$one; one=$$?; wait $$two; two=$$?; wait $$three; three=$$?; \
+	for n in 1 2 3 4; do echo "== tests, process $$n"; cat build/tests/$$n.log; done; \
+	rm -rf $$temp; echo "test: the processes exited $$one, $$two, $$three and $$four"; \
+	test $$one -eq 0 -a $$two -eq 0 -a $$three -eq 0 -a $$four -eq 0
 
 signoff: views
 	signoff run signoff/cscd.toml

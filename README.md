@@ -63,7 +63,7 @@ Only a last sign-off line of `SIGNOFF PASS` means the block is signed off. `SIGN
 | `make kpex` | installs klayout-pex 0.6.12 into ~/.cache/diabalun-sizer/kpex-venv from the system's Python (3.12 or newer) and extracts build/gds/cscd.gds with it into build/kpex/ (cscd.spice with the MIM capacitors as devices, on the schematic's nets) |
 | `make kpex-compare` | holds each RF net's wiring capacitance in build/kpex/cscd.spice against sign-off's Magic extraction in build/signoff/cscd/, after `signoff run signoff/cscd.toml` |
 | `make kpex-signoff` | runs the spec group of signoff/cscd-kpex.toml on build/kpex/cscd.spice and writes every item on both extractions into build/kpex/rows.md |
-| `make test` | runs the unit and bench tests as two pytest processes at once, one on each core, and prints both logs (build/tests/) when both have ended |
+| `make test` | runs the unit and bench tests as four pytest processes at once and prints their logs (build/tests/) when all have ended |
 | `make veriloga-check` | compiles veriloga/cscd.va with OpenVAF and runs the ac and noise benches on it and on the extracted netlist at tt from 1 to 10 GHz, and fails when they differ at 5.8 GHz by more than 0.5 dB, 3 deg or 0.5 dB of noise figure (about a minute; part of `make check`) |
 | `make veriloga-fit` | refits veriloga/cscd.va to the extracted netlist and rewrites it with its test reference (about two minutes; not run in CI) |
 | `make pending` | prints the open items |
