@@ -417,6 +417,21 @@ class Balun:
             canvas.contacts(box(column, ntap.top + 0.3, column + 1.0, above.bottom - 0.3), 0.1, 0.2)
         return nwell, ntap
 
+    def draw_upper_tie(self, parts, downs, left, right, activ_top):
+        """Substrate tie over the NMOS groups of a row, reached by their VSS source strips.
+
+        The groups hang from the top of the row, which is as deep as its tallest device, so the top of a short group
+        can lie more than 20 um from the tie below the row. LU.b holds every part of an N+ area within 20 um."""
+        canvas = self.canvas
+        tie = box(left, activ_top + 1.0, right, activ_top + 2.0)
+        canvas.ptap(tie)
+        for part in parts:
+            if part.source != "VSS":
+                continue
+            for centre in downs[part]:
+                canvas.rect("Metal2", box(centre - 0.145, part.activ.top, centre + 0.145, tie.top))
+                canvas.vias(1, box(centre - 0.145, tie.bottom, centre + 0.145, tie.top))
+
     def draw_sense(self, row):
         """RSENSE along the sense track, fed from the R1 strap through the gap between R1 and R2."""
         canvas = self.canvas
@@ -520,15 +535,13 @@ class Balun:
         taps = self.pmos_parts
         nwell, ntap = self.draw_nwell(nwell_left, taps[0].activ.left, x - PART_GAP, activ_top, activ_bottom)
 
-        # tie the substrate under the NMOS groups
-        canvas.rect("Activ", ptap)
-        canvas.rect("Metal1", ptap)
-        canvas.contacts(ptap, 0.1, 0.2)
-        canvas.rect("pSD", ptap.enlarged(0.1, 0.1))
+        # tie the substrate under and over the NMOS groups
+        canvas.ptap(ptap)
         for part, centres in downs.items():
             tap = ptap if part.source == "VSS" else ntap if part in taps else None
             for centre in centres if tap is not None else ():
                 canvas.vias(1, box(centre - 0.145, tap.bottom, centre + 0.145, tap.top))
+        self.draw_upper_tie(self.nmos_parts, downs, ptap.left, ptap.right, activ_top)
 
         # strap the sources: VSS to the rail, VDD to an island, ns over RS
         vdd = [supply] + [centre for part in self.pmos_parts for centre in downs[part]]
@@ -682,14 +695,12 @@ class Balun:
         ptap = box(nwell.right + 0.5, activ_bottom - 1.1, x - PART_GAP, activ_bottom - 0.5)
         for part in self.amplifier_nmos:
             downs[part] = row.draw(part, strap_bottom)
-        canvas.rect("Activ", ptap)
-        canvas.rect("Metal1", ptap)
-        canvas.contacts(ptap, 0.1, 0.2)
-        canvas.rect("pSD", ptap.enlarged(0.1, 0.1))
+        canvas.ptap(ptap)
         for part, centres in downs.items():
             tap = ptap if part.source == "VSS" else ntap
             for centre in centres:
                 canvas.vias(1, box(centre - 0.145, tap.bottom, centre + 0.145, tap.top))
+        self.draw_upper_tie(self.amplifier_nmos, downs, ptap.left, ptap.right, activ_top)
 
         # strap the sources
         vdd = [centre for part in self.amplifier_pmos if isinstance(part, Part) for centre in downs[part]]
@@ -1067,6 +1078,17 @@ class Balun:
         for low, high in spans:
             canvas.rect("Metal1", box(sides["left"].right - 0.1, low, self.core_ring.left + RING / 2, high))
             canvas.rect("Metal1", box(self.core_ring.right - RING / 2, low, sides["right"].left + 0.1, high))
+
+        # Run a substrate tie between the rings along the top of each join. The MOS capacitors stand just above,
+        # and the middle of a long one lies more than LU.b's 20 um from either ring. The tie stays 0.3 um clear of
+        # both rings, because joined to them it would become part of the ring, leaving the plates above it in no
+        # ring's interior.
+        bottom, top = snap(reach - 0.9), snap(reach - 0.2)
+        for left, right in ((sides["left"].right, self.core_ring.left), (self.core_ring.right, sides["right"].left)):
+            strip = box(left + 0.3, bottom, right - 0.3, top)
+            canvas.rect("Activ", strip)
+            canvas.rect("pSD", box(left, bottom - 0.1, right, top + 0.1))
+            canvas.contacts(strip, 0.1, 0.2)
 
         # bring the ports to the edges
         for plate, edge in ((self.cout[0], outer.left), (self.cout[1], outer.right)):

@@ -126,6 +126,13 @@ class Canvas:
     def contacts(self, area, enclosure_x, enclosure_y):
         self.array("Cont", area.enlarged(-enclosure_x, -enclosure_y), 0.16, 0.18, 0.2, 4)
 
+    def ptap(self, area):
+        """Contacted substrate tie, covered by Metal1 and pSD."""
+        self.rect("Activ", area)
+        self.rect("Metal1", area)
+        self.contacts(area, 0.1, 0.2)
+        self.rect("pSD", area.enlarged(0.1, 0.1))
+
     def stack(self, low, high, area):
         for level in range(low, high + 1):
             self.rect(METALS[level], area)

@@ -6,8 +6,11 @@ import subprocess
 from pathlib import Path
 
 import pytest
+import yaml
 
 from conftest import CASES, ROOT
+from diabalun_sizer import search
+from diabalun_sizer.cscd import space
 
 CHECKS = ROOT / "layout" / "checks"
 DRAW = CASES / "layout_check_cases.py"
@@ -283,25 +286,75 @@ def test_make_runs_every_check_on_every_gds():
     assert "for check in guard_ring lu_b wide_metal_spacing" in result.stdout
 
 
-@pytest.fixture(scope="module")
-def block(tmp_path_factory):
-    """The committed CS/CD sizing laid out by layout/cscd.py into a test folder, as make cscd-gds lays it out."""
+def lay_out(sizing, folder):
+    """One CS/CD sizing laid out by layout/cscd.py into folder/cscd.gds, as make cscd-gds lays it out."""
     kit = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2" / "libs.tech" / "klayout"
     assert kit.is_dir(), f"{kit}: no SG13G2 KLayout folder under PDK_ROOT"
-    folder = tmp_path_factory.mktemp("block")
     gds = folder / "cscd.gds"
-    print(f"layout checks: laying out designs/cscd.yaml into {gds}")
+    print(f"layout checks: laying out {sizing} into {gds}")
     # a temporary folder of its own for the kit's PCell library, as make cscd-gds gives it
     (folder / "temp").mkdir()
     result = subprocess.run(["klayout", "-zz", "-r", str(ROOT / "layout" / "cscd.py"),
-                             "-rd", f"sizing={ROOT / 'designs' / 'cscd.yaml'}", "-rd", f"output={gds}"],
+                             "-rd", f"sizing={sizing}", "-rd", f"output={gds}"],
                             capture_output=True, text=True, timeout=600,
                             env={**os.environ, "KLAYOUT_PATH": str(kit), "TMPDIR": str(folder / "temp")})
     assert result.returncode == 0 and gds.is_file(), result.stdout + result.stderr
     return gds
 
 
+@pytest.fixture(scope="module")
+def block(tmp_path_factory):
+    """The committed CS/CD sizing, laid out."""
+    return lay_out(ROOT / "designs" / "cscd.yaml", tmp_path_factory.mktemp("block"))
+
+
 @pytest.mark.parametrize("name", ALL)
 def test_built_block_misses_only_what_pending_holds(name, block):
     result = check(name, block, pending=ROOT / "signoff" / "pending")
     assert result.returncode == 0
+
+
+
+# layouts that the optimiser makes
+
+def variant_layout(tmp_path, change, title):
+    sizing = yaml.safe_load((ROOT / "designs" / "cscd.yaml").read_text())
+    change(sizing)
+    return lay_out(search.load_sizing(space.BLOCK, sizing, tmp_path, title).source, tmp_path)
+
+
+def r2_larger(sizing):
+    sizing["r2_segments"] = space.r2_variant(sizing)[0]["r2_segments"]
+
+
+def edge_of_space(sizing):
+    sizing["m1"]["finger_width_um"] = space.WIDEST_FINGER_UM
+    sizing["cout"] = {"width_um": space.LEAST_COUT_UM, "length_um": space.LEAST_COUT_UM}
+    sizing["bias"]["loop"]["resistor"]["length_um"] = space.LOOP_RESISTOR_UM[1]
+    sizing["source_cap_fingers"] = sizing["drain_cap_fingers"] = 1
+
+
+@pytest.fixture(scope="module")
+def edge_block(tmp_path_factory):
+    """10 um fingers, the least output MIM, the longest loop resistor and one-finger MOS capacitors together."""
+    return variant_layout(tmp_path_factory.mktemp("edge"), edge_of_space, "Layout at the edges of the sizer's space.")
+
+
+def test_lu_b_passes_the_r2_variant(tmp_path):
+    """The committed sizing with R2 larger, as the optimiser lays it out for its planted-fault run."""
+    gds = variant_layout(tmp_path, r2_larger, "The committed sizing with R2 larger.")
+    result = check("lu_b", gds)
+    assert result.returncode == 0 and "lu-b: PASS" in result.stdout
+
+
+def test_lu_b_passes_the_edge_of_the_space(edge_block):
+    result = check("lu_b", edge_block)
+    assert result.returncode == 0 and "lu-b: PASS" in result.stdout
+
+
+@pytest.mark.xfail(strict=False, raises=AssertionError, reason="listed miss: at the edges of the sizer's space the "
+                   "layout script leaves Metal5 0.5 um from a line wider than 10 um over runs of 12.3 and 12.7 um "
+                   "near (-20.3, 25.5) and (20.3, 25.7) um (M5.f, 0.6 um), which the kit deck passes")
+def test_wide_metal_spacing_passes_the_edge_of_the_space(edge_block):
+    result = check("wide_metal_spacing", edge_block)
+    assert result.returncode == 0 and "wide-metal-spacing: PASS" in result.stdout
