@@ -353,8 +353,8 @@ def test_lu_b_passes_the_edge_of_the_space(edge_block):
 
 
 @pytest.mark.xfail(strict=False, raises=AssertionError, reason="listed miss: at the edges of the sizer's space the "
-                   "layout script leaves Metal5 0.5 um from a line wider than 10 um over runs of 12.3 and 12.7 um "
-                   "near (-20.3, 25.5) and (20.3, 25.7) um (M5.f, 0.6 um), which the kit deck passes")
+                   "layout script leaves CIN's Metal5 0.5 um from that of CS and of CD, over runs of 12.3 and 12.7 um "
+                   "beside a line wider than 10 um (M5.f, 0.6 um), which the kit deck passes")
 def test_wide_metal_spacing_passes_the_edge_of_the_space(edge_block):
     result = check("wide_metal_spacing", edge_block)
     assert result.returncode == 0 and "wide-metal-spacing: PASS" in result.stdout

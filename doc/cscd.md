@@ -66,7 +66,7 @@ The drain is less capacitive than in the sizing before. The planted fault r2_plu
 
 ## Layout
 
-layout/cscd.py draws the block in KLayout from the sizing with the kit's SG13_dev PCells. M1 sits in the centre, and COUT1 and COUT2 are mirrored on either side of it, so RFOUT1 and RFOUT2 leave on mirrored TopMetal1 stubs at the left and right edges. MCS lies under COUT1 and MCD at the mirror position under COUT2. CS and CD sit over COUT1 and COUT2 as mirror images. RB, R1 and R2 are segments of one rppd array with a shorted dummy at each end. The bias loop takes a row between the array and the supply band, with the PMOS devices in one NWell tapped on three sides, and CC sits over its NMOS side. XRSENSE lies under the array, fed from the R1 strap down the gap between R1 and R2. The amplifier takes a row under the top-left decoupling MIM, with MPA and MPB side by side. The decoupling grid, the damping rsil and the supply rails are placed below, with CIN above M1. A closed, contacted ptap ring on VSS surrounds the block. The block measures 125.10 um x 213.52 um (26,711 um2), over the 20,000 um2 stretch row. The re-sized core is larger than the one before (48 fingers of M1, 8 and 19 rppd units of 11.6 um), and the optimiser does not weigh area. You build it with `make cscd-gds`, which writes build/gds/cscd.gds.
+layout/cscd.py draws the block in KLayout from the sizing with the kit's SG13_dev PCells. M1 sits in the centre, and COUT1 and COUT2 are mirrored on either side of it, so RFOUT1 and RFOUT2 leave on mirrored TopMetal1 stubs at the left and right edges. MCS lies under COUT1 and MCD at the mirror position under COUT2. CS and CD sit over COUT1 and COUT2 as mirror images. RB, R1 and R2 are segments of one rppd array with a shorted dummy at each end. The bias loop takes a row between the array and the supply band, with the PMOS devices in one NWell tapped on three sides, and CC sits over its NMOS side. XRSENSE lies under the array, fed from the R1 strap down the gap between R1 and R2. The amplifier takes a row under the top-left decoupling MIM, with MPA and MPB side by side. The decoupling grid, the damping rsil and the supply rails are placed below, with CIN above M1. A closed, contacted ptap ring on VSS surrounds the block, and M1 has a ring of its own. Each row's NMOS groups have a tap strip below and another 1 um above them, which their VSS source strips reach. A tap strip also runs between M1's ring and the outer ring on each side, just under MCS and MCD, so every part of an N+ area lies within 20 um of a tie (LU.b). The block measures 125.10 um x 213.52 um (26,711 um2), over the 20,000 um2 stretch row. The re-sized core is larger than the one before (48 fingers of M1, 8 and 19 rppd units of 11.6 um), and the optimiser does not weigh area. You build it with `make cscd-gds`, which writes build/gds/cscd.gds.
 
 The shapes that every layout of the project needs are in layout/sg13g2.py: the kit's layer numbers, PCell placement, via stacks, the guard ring, mirrored shapes and pins. layout/cscd.py draws only the block's own floor plan with them. The script refuses a sizing that it cannot place, with a message that names the part, rather than write a GDS that breaks a rule. It draws fingers up to 10 um wide (a ring tie of 10 um or more is slotted across for M1.f), output MIMs down to 10 um square (Metal5 fillers join the MOS capacitor's sheet to its output plate where the gap would be a notch), loop resistors up to 165 um (the rail drops beside the damping resistor start 0.3 um higher) and MOS capacitors of one finger. These are the edges of the sizer's space (doc/size.md).
 
@@ -80,7 +80,7 @@ The shapes that every layout of the project needs are in layout/sg13g2.py: the k
 | lu_b.py | every part of an N+ active area outside an NWell lies within 20 um of a contacted ptap (LU.b) |
 | wide_metal_spacing.py | 0.22 um on Metal1 beside a line wider than 0.3 um and 0.24 um on Metal2 to Metal5 beside a line wider than 0.39 um, each over a run above 1 um, 0.6 um where width and run both pass 10 um, and 5 um on TopMetal2 beside a line wider than 5 um over a run above 50 um |
 
-Each script prints every violation with its place and exits non-zero on one, and exits with status 2 when it cannot read the GDS or the kit's layer map. A miss is let through only while signoff/pending holds it as own:CHECK/BLOCK/ITEM, and a pending row that no longer misses fails the check. On the committed block (`make layout-checks` on commit ac12361) the guard ring and wide-metal checks pass. LU.b finds nine parts of N+ active between 20.4 and 23.5 um from a tie. The farthest lies in MCS between M1's ring and the outer ring, and the others are the top 0.4 um of the NMOS groups of the bias loop and the amplifier. The kit's deck passes them, because it flags an N+ area only when no part of it lies within 20 um of a tie. The miss is held open in signoff/pending. The tests of tests/test_layout_checks.py draw small layouts at test time from tests/cases/layout_check_cases.py, with a case just inside and just past each limit.
+Each script prints every violation with its place and exits non-zero on one, and exits with status 2 when it cannot read the GDS or the kit's layer map. A miss is let through only while signoff/pending holds it as own:CHECK/BLOCK/ITEM, and a pending row that no longer misses fails the check. All three pass on the committed block (`make layout-checks` on commit 724915d), and signoff/pending holds none of their items. The kit's deck flags an N+ area only when no part of it lies within 20 um of a tie, so it passes layouts that lu_b.py fails. tests/test_layout_checks.py also lays out the committed sizing with R2 larger, as the optimiser does for its planted-fault run, and the sizing at the edges of the sizer's space, and checks LU.b on both. At the edges of the space the wide-metal check finds Metal5 0.5 um from a line wider than 10 um over runs of about 12.5 um (M5.f) between CIN and each of CS and CD, which the deck passes. That case is a listed miss of the tests, and the optimiser's own layout step runs only sign-off's DRC and LVS. The tests of tests/test_layout_checks.py draw small layouts at test time from tests/cases/layout_check_cases.py, with a case just inside and just past each limit.
 
 ### Planted layout faults
 
@@ -124,6 +124,7 @@ The schematic-to-extracted shift of each base figure at each locked corner is ta
 
 The crossings are run on the extracted netlist by `make crossings`, and doc/crossings.md has every row there, with 40 mismatch samples of RFOUT1's gain and the phase difference at ss_cold and of the supply current at ff_hot. They draw at most 2.23 mA (ff, 1.32 V, 85 C, bcs), and 2.30 mA for the greatest of the 40 samples there.
 
+The tables above predate the tap strips of the Layout section. A local `signoff run signoff/cscd.toml` on commit 724915d, which adds them, ended in SIGNOFF PASS with spec 17 of 17 and faults 4 of 4, and each row's worst figure lies within 0.01 of its unit of the datasheet's (doc/cscd_datasheet.md, from the CI run of bbcab59): gain difference 0.29 dB, phase difference 186.2 deg, RFOUT1 -8.00 dB, RFOUT2 -8.18 dB, noise figure 9.65 dB, input_p1db -8.62 dBm and supply current 1.70 mA.
 
 ## Second extraction
 
@@ -233,4 +234,4 @@ The CS/CD balun datasheet is written by `make datasheet` after `signoff run` in 
 
 ## Open items
 
-At the crossings the block misses the noise figure by 0.01 dB (10.01 dB) at ff, 1.08 V, 85 C, bcs, where the bcs loads lower R2 and the supply leaves the servo little headroom for more current. This stands in signoff/pending under the crossing configuration, with the analysis of doc/bias_study.md and the three attempts on this window. Both outputs lag their ideal phases by 32.6 and 32.1 deg on the schematic at tt, outside the 30 deg windows of the prediction check, and RFOUT1's integrated output noise is 45 percent above its per-node prediction because of the servo's noise below 100 MHz. Those rows are held open in signoff/pending. The block is 26,711 um2, over the 20,000 um2 stretch row. On klayout-pex's extraction the source and drain carry 23 percent less wiring capacitance than on Magic's, and the phase difference at ss_hot is 191.6 deg. Those misses are held open as well (see Second extraction).
+At the crossings the block misses the noise figure by 0.01 dB (10.01 dB) at ff, 1.08 V, 85 C, bcs, where the bcs loads lower R2 and the supply leaves the servo little headroom for more current. This stands in signoff/pending under the crossing configuration, with the analysis of doc/bias_study.md and the three attempts on this window. Both outputs lag their ideal phases by 32.6 and 32.1 deg on the schematic at tt, outside the 30 deg windows of the prediction check, and RFOUT1's integrated output noise is 45 percent above its per-node prediction because of the servo's noise below 100 MHz. Those rows are held open in signoff/pending. The block is 26,711 um2, over the 20,000 um2 stretch row. On klayout-pex's extraction the source and drain carry 23 percent less wiring capacitance than on Magic's, and the phase difference at ss_hot is 191.6 deg. Those misses are held open as well (see Second extraction). At the edges of the sizer's space, which no committed sizing reaches, the layout breaks M5.f between CIN and each of CS and CD, a listed miss of tests/test_layout_checks.py (see Layout checks).

@@ -115,7 +115,7 @@ The stage starts from the table stage's sizing and keeps its bias scheme (the PT
 
 The drain MIM CD is not a knob. Each candidate is first trimmed by a regula falsi search on the area of CD (at most 40 um square, up to six ac runs at tt) until the two outputs' corrected gains at tt agree within 0.03 dB. CD can only lower RFOUT2, so a candidate whose RFOUT2 is already the lower output keeps no CD.
 
-Three limits of the layout script bound the space, because past them the script refuses the sizing or writes a GDS that fails DRC or LVS. Fingers of 12 um break M5.b beside the source plate and leave the source MOS capacitor off its net, so the widest finger is 10 um. An output MIM of 8 um beside 10 um fingers also leaves that capacitor off its net, so the output MIM is raised to 10 um, the least side of the space. A loop resistor of 170 um no longer fits the amplifier under the decoupling, so RS is clipped to 165 um. A MOS capacitor may have one finger. These edges were found by laying out the committed sizing with 10 um fingers, a 10 um output MIM and one-finger MOS capacitors at each edge and just past it, and tests/test_layout_limits.py keeps a case at and past each edge. Every final is still run through sign-off's DRC and LVS.
+Three limits of the layout script bound the space, because past them the script refuses the sizing or writes a GDS that fails DRC or LVS. Fingers of 12 um break M5.b beside the source plate and leave the source MOS capacitor off its net, so the widest finger is 10 um. An output MIM of 8 um beside 10 um fingers also leaves that capacitor off its net, so the output MIM is raised to 10 um, the least side of the space. A loop resistor of 170 um no longer fits the amplifier under the decoupling, so RS is clipped to 165 um. A MOS capacitor may have one finger. These edges were found by laying out the committed sizing with 10 um fingers, a 10 um output MIM and one-finger MOS capacitors at each edge and just past it, and tests/test_layout_limits.py keeps a case at and past each edge. Every final is still run through sign-off's DRC and LVS, but not through the project's own layout checks. At the edges of the space lu_b.py passes and the wide-metal check finds an M5.f miss that the kit's deck passes (doc/cscd.md, Layout checks).
 
 ### Judging a candidate
 
