@@ -314,7 +314,6 @@ def test_built_block_misses_only_what_pending_holds(name, block):
     assert result.returncode == 0
 
 
-
 # layouts that the optimiser makes
 
 def variant_layout(tmp_path, change, title):
